@@ -1,0 +1,40 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/joltra.toml
+PYTHON ?= python3
+RUN := build/run
+DEPS := build/.python-deps
+
+.PHONY: all twotone test tables pytest signoff pending clean
+
+all: test
+
+$(DEPS):
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
+	mkdir -p build && touch $@
+
+# MAIN JOB: two tones at the typical corner, injection on and off
+twotone: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
+
+test: pytest signoff pending
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# DEVICE TABLES (generated into tables/)
+tables: $(DEPS)
+	mkdir -p $(RUN)/tables
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/tables/
+	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/npn_tables.sp > npn_tables.log 2>&1
+	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/mos_tables.sp > mos_tables.log 2>&1
+	$(PYTHON) tables/plot_tables.py $(RUN)/tables
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+Joltra small-signal gain, match and stability
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/joltra.spice
+
+.param env=1 test=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref 0 iref 100u
+rref iref 0 1meg
+
+* LOGIC INPUTS
+vtest testin 0 {test*vddd}
+rtest testin test 1k
+venv envin 0 {env*vddd}
+renv envin env_en 1k
+
+* PORTS
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+vto tbias 0 0.6
+rto tbias testout 1k
+
+xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+
+.control
+set num_threads=1
+
+* TEST LOW
+sp lin 400 50e6 20e9
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+let det = s11*s22 - s12*s21
+let mu = (1 - abs(s11)^2)/(abs(s22 - det*conj(s11)) + abs(s12*s21))
+let mu_min = minimum(mu)
+print mu_min
+destroy all
+sp lin 61 1.92e9 1.98e9
+let s11db = db(s_1_1)
+let s11_max_db = maximum(s11db)
+print s11_max_db
+meas sp gain_db find vdb(s_2_1) at=1.95e9
+set glow = $&gain_db
+destroy all
+
+* TEST HIGH
+alterparam test=1
+reset
+sp lin 61 1.92e9 1.98e9
+meas sp gain_high_db find vdb(s_2_1) at=1.95e9
+let test_shift_db = abs(gain_high_db - $glow)
+print test_shift_db
+.endc
+.end

@@ -1,0 +1,42 @@
+Joltra test-pin detector copy under one -15 dBm tone
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/joltra.spice
+
+.param env=1
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref 0 iref 100u
+rref iref 0 1meg
+
+* LOGIC INPUTS
+vtest testin 0 {vddd}
+rtest testin test 1k
+venv envin 0 {env*vddd}
+renv envin env_en 1k
+
+* RF: -15 dBm available from 50 ohm, switched on at 400 ns
+vs s1 0 sin(0 {sqrt(8*50*1e-3*10^(-1.5))} 1.95e9 400n)
+rs s1 rfin 50
+rl rfout 0 50
+
+* TEST PIN
+vto tbias 0 0.6
+rto tbias testout 1k
+
+xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+
+.control
+set num_threads=1
+save v(testout)
+tran 16p 800n 0 16p
+let itest = (v(testout) - 0.6)/1k
+meas tran idark avg itest from=300n to=400n
+meas tran ilit avg itest from=700n to=800n
+let rise_ua = (ilit - idark)*1e6
+let dark_ua = idark*1e6
+print dark_ua rise_ua
+.endc
+.end

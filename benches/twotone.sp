@@ -1,0 +1,65 @@
+Joltra two-tone intermodulation at -10 dBm per tone
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/joltra.spice
+
+.param env=1
+.param amp=0.03 flat=0 tone2=1
+
+* SUPPLIES
+vdd vdd 0 pwl(0 {flat*vdd} 10n {vdd})
+vddd vddd 0 pwl(0 {flat*vddd} 10n {vddd})
+iref 0 iref pwl(0 {flat*100u} 10n 100u)
+rref iref 0 1meg
+
+* LOGIC INPUTS
+vtest test 0 0
+venv envin 0 pwl(0 {flat*env*vddd} 10n {env*vddd})
+renv envin env_en 1k
+
+* RF SOURCE AND LOAD
+* The one-tone calibration drives 1.95 GHz alone: 20 ns hold exactly 39 periods.
+vs1 s1 0 sin(0 {amp} {tone2 ? 1947.5e6 : 1.95e9})
+vs2 s2 s1 sin(0 {tone2*amp} 1952.5e6)
+rs s2 rfin 50
+rl rfout 0 50
+
+* TEST PIN
+vto tbias 0 0.6
+rto tbias testout 1k
+
+xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+
+.control
+set num_threads=1
+save v(rfout) v(xdut.xle.m)
+
+* LEVEL: one tone from the operating point, then scale to 0.1 V at the load
+let guess = 0.03
+alterparam amp=$&guess
+alterparam flat=1
+alterparam tone2=0
+reset
+tran 4p 40n 20n 4p
+linearize v(rfout)
+let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
+let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
+let anew = 0.1*guess/sqrt(vc^2 + vq^2)
+set anew = $&anew
+echo "calibration: input amplitude $anew V"
+destroy all
+
+* TWO TONES FROM POWER-UP
+alterparam amp=$anew
+alterparam flat=0
+alterparam tone2=1
+reset
+tran 4p 1.4u 0 4p
+let vout = v(rfout)
+* QA current from the loss resistor of Le (0.45 nH, Q 10)
+let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.dat vout iqa
+.endc
+.end

@@ -1,0 +1,186 @@
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 1000
+GRID_STEP = 2e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# READING
+
+def read_wrdata(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data rows")
+
+    header = lines[0].split()
+    try:
+        rows = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {str(error).split(';')[0]}")
+    if rows.shape[1] != len(header):
+        raise MeasureError(f"{path} has {rows.shape[1]} columns under {len(header)} names")
+
+    missing = [name for name in ["time"] + names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    if not np.isfinite(rows).all():
+        row = np.nonzero(~np.isfinite(rows).all(axis=1))[0][0]
+        raise MeasureError(f"{path} holds a NaN or infinity in data row {row + 1}")
+    time = rows[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"time in {path} does not increase at every row")
+
+    return time, [rows[:, header.index(name)] for name in names]
+
+
+# HELPERS
+
+def check_span(time, start, length, what):
+    end = start + length
+
+    # Allow 1 fs for the rounding of the printed time
+    if time[0] > start + 1e-15 or time[-1] < end - 1e-15:
+        raise MeasureError(
+            f"data span {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not cover "
+            f"the {what} from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+
+
+def check_points(time, start, length, what):
+    count = np.count_nonzero((time >= start) & (time < start + length))
+    if count < MIN_POINTS:
+        raise MeasureError(f"only {count} points in the {what}, at least {MIN_POINTS} needed")
+
+
+def resample(time, values, start, length, step=GRID_STEP):
+    count = int(round(length / step))
+    grid = start + np.arange(count) * (length / count)
+    return grid, np.interp(grid, time, values)
+
+
+def bin_amplitude(samples, index):
+    # Reduce k*n modulo N first so that the phase stays exact on long records.
+    count = len(samples)
+    phase = (index * np.arange(count)) % count
+    return 2 * abs(np.dot(samples, np.exp(-2j * np.pi * phase / count))) / count
+
+
+def dbm(amplitude, load):
+    return 10 * np.log10(amplitude**2 / (2 * load) / 1e-3)
+
+
+# TWO-TONE
+
+def running_charge(time, current):
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+
+def settle_time(time, current, window, reference, band=0.01):
+    charge = running_charge(time, current)
+    ends = time[time >= time[0] + window]
+    if not ends.size:
+        raise MeasureError("data shorter than one settling window")
+    means = (charge[-ends.size:] - np.interp(ends - window, time, charge)) / window
+    outside = np.abs(means - reference) > band * abs(reference)
+    return ends[outside][-1] if outside.any() else ends[0]
+
+
+def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, bin_hz=2.5e6,
+            tone_bins=(779, 781), load=50.0, window=200e-9, step=GRID_STEP):
+    periods = record * bin_hz
+    if periods < 0.5 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"the record of {record * 1e9:g} ns is not a whole number of "
+                           f"{bin_hz / 1e6:g} MHz bin periods")
+    low, high = tone_bins
+    bins = [2 * low - high, low, high, 2 * high - low]
+    if low >= high or bins[0] <= 0 or bins[-1] * periods >= record / step / 2:
+        raise MeasureError(f"tone bins {low} and {high} do not leave both IM3 bins on the grid")
+
+    check_span(time, record_start - window, record + window, "record and settling window")
+    check_points(time, record_start, record, "record")
+
+    # tone and IM3 bins
+    _, samples = resample(time, vout, record_start, record, step)
+    lower3, lower, upper, upper3 = (bin_amplitude(samples, k * round(periods)) for k in bins)
+    if min(lower, upper) == 0:
+        raise MeasureError("a tone bin is empty")
+    im3l = 20 * np.log10(lower3 / lower)
+    im3u = 20 * np.log10(upper3 / upper)
+
+    # mean of iqa
+    edges = np.interp([record_start, record_start + record], time, running_charge(time, iqa))
+    iqa_mean = (edges[1] - edges[0]) / record
+    if iqa_mean <= 0:
+        raise MeasureError(f"mean of iqa over the record is {iqa_mean * 1e3:g} mA, not positive")
+
+    figures = {
+        "pout_dbm": dbm(np.sqrt((lower**2 + upper**2) / 2), load),
+        "pout_lo_dbm": dbm(lower, load),
+        "pout_hi_dbm": dbm(upper, load),
+        "im3l_dbc": im3l,
+        "im3u_dbc": im3u,
+        "imr3_dbc": -max(im3l, im3u),
+        "im3_asym_db": abs(im3l - im3u),
+        "iqa_ma": iqa_mean * 1e3,
+        "settle_ns": settle_time(time, iqa, window, iqa_mean) * 1e9,
+    }
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasureError(f"{', '.join(bad)} not finite, an IM3 bin is empty")
+    return figures
+
+
+# STEPPED COMPRESSION
+
+def fundamental(time, values, frequency):
+    omega = 2 * np.pi * frequency * (time - time[0])
+    basis = [np.ones_like(omega)]
+    for harmonic in (1, 2, 3):
+        basis += [np.cos(harmonic * omega), np.sin(harmonic * omega)]
+    coefficients = np.linalg.lstsq(np.column_stack(basis), values, rcond=None)[0]
+    return np.hypot(coefficients[1], coefficients[2])
+
+
+def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-9,
+         frequency=1.95e9, load=50.0, start=0.0, step=GRID_STEP):
+    if count < 2 or step_db <= 0 or not 0 < read <= dwell:
+        raise MeasureError("the sweep needs at least two rising steps and a read window inside each dwell")
+    check_span(time, start, count * dwell, "sweep")
+
+    pin = first_dbm + step_db * np.arange(count)
+    pout = np.empty(count)
+    vce_max = -np.inf
+    for k in range(count):
+        begin = start + (k + 1) * dwell - read
+        check_points(time, begin, read, f"read window of step {k}")
+        grid, samples = resample(time, vout, begin, read, step)
+        pout[k] = dbm(fundamental(grid, samples, frequency), load)
+        inside = (time >= begin) & (time < begin + read)
+        vce_max = max(vce_max, vce[inside].max())
+    if not np.isfinite(pout).all():
+        raise MeasureError("no output at the fundamental in some step")
+
+    gain = pout - pin
+    compression = gain[0] - gain
+    crossed = np.nonzero(compression >= 1)[0]
+    if not crossed.size:
+        raise MeasureError(f"the sweep never compresses by 1 dB (at most {compression.max():.3f} dB "
+                           f"up to {pin[-1]:g} dBm in)")
+
+    k = crossed[0]
+    fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
+    return {
+        "gain_ss_db": gain[0],
+        "op1db_dbm": pout[k - 1] + fraction * (pout[k] - pout[k - 1]),
+        "ip1db_dbm": pin[k - 1] + fraction * step_db,
+        "vce_max_v": vce_max,
+        "pout_max_dbm": pout.max(),
+    }

@@ -1,0 +1,91 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from joltra import measure
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m joltra.post")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    twotone = benches.add_parser("twotone")
+    twotone.add_argument("--record-start-ns", type=float, default=1000)
+    twotone.add_argument("--record-ns", type=float, default=400)
+    twotone.add_argument("--bin-hz", type=float, default=2.5e6)
+    twotone.add_argument("--tone-bins", type=int, nargs=2, default=[779, 781])
+    twotone.add_argument("--load-ohm", type=float, default=50)
+    twotone.add_argument("--target-dbm", type=float, default=-10)
+    twotone.add_argument("--tolerance-db", type=float, default=0.1)
+    twotone.add_argument("--window-ns", type=float, default=200)
+
+    p1db = benches.add_parser("p1db")
+    p1db.add_argument("--first-dbm", type=float, required=True)
+    p1db.add_argument("--step-db", type=float, default=1)
+    p1db.add_argument("--count", type=int, required=True)
+    p1db.add_argument("--dwell-ns", type=float, default=200)
+    p1db.add_argument("--read-ns", type=float, default=50)
+    p1db.add_argument("--freq-hz", type=float, default=1.95e9)
+    p1db.add_argument("--load-ohm", type=float, default=50)
+    p1db.add_argument("--start-ns", type=float, default=0)
+
+    for bench in (twotone, p1db):
+        bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    return parser.parse_args(argv)
+
+
+def run(options):
+    if not options.dir:
+        raise measure.MeasureError("no run folder, set SIGNOFF_DIR or give --dir")
+    path = Path(options.dir) / f"{options.bench}.dat"
+
+    if options.bench == "twotone":
+        time, (vout, iqa) = measure.read_wrdata(path, ["vout", "iqa"])
+        return measure.twotone(
+            time, vout, iqa,
+            record_start=options.record_start_ns * 1e-9,
+            record=options.record_ns * 1e-9,
+            bin_hz=options.bin_hz,
+            tone_bins=options.tone_bins,
+            load=options.load_ohm,
+            window=options.window_ns * 1e-9)
+
+    time, (vout, vce) = measure.read_wrdata(path, ["vout", "vce"])
+    return measure.p1db(
+        time, vout, vce,
+        first_dbm=options.first_dbm,
+        count=options.count,
+        step_db=options.step_db,
+        dwell=options.dwell_ns * 1e-9,
+        read=options.read_ns * 1e-9,
+        frequency=options.freq_hz,
+        load=options.load_ohm,
+        start=options.start_ns * 1e-9)
+
+
+def fail(message):
+    print(" ".join(message.split()), file=sys.stderr)
+    sys.exit(1)
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        figures = run(options)
+    except measure.MeasureError as error:
+        fail(f"{options.bench}: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # A run off the target level is void, because every IM3 row is held at that level
+    if options.bench == "twotone":
+        miss = figures["pout_dbm"] - options.target_dbm
+        if abs(miss) > options.tolerance_db:
+            fail(f"twotone: pout_dbm {figures['pout_dbm']:.4f} is {miss:+.4f} dB off the "
+                 f"{options.target_dbm:g} dBm target, beyond {options.tolerance_db:g} dB")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+.subckt jt_amp B C E OUT VCAS VSS
+
+* QA: 16 x Nx=8, 0.5 mA each (62.5 uA per Nx, fT about 100 GHz at VCE 0.45 V)
+xqa1 C B E VSS npn13G2 Nx=8
+xqa2 C B E VSS npn13G2 Nx=8
+xqa3 C B E VSS npn13G2 Nx=8
+xqa4 C B E VSS npn13G2 Nx=8
+xqa5 C B E VSS npn13G2 Nx=8
+xqa6 C B E VSS npn13G2 Nx=8
+xqa7 C B E VSS npn13G2 Nx=8
+xqa8 C B E VSS npn13G2 Nx=8
+xqa9 C B E VSS npn13G2 Nx=8
+xqa10 C B E VSS npn13G2 Nx=8
+xqa11 C B E VSS npn13G2 Nx=8
+xqa12 C B E VSS npn13G2 Nx=8
+xqa13 C B E VSS npn13G2 Nx=8
+xqa14 C B E VSS npn13G2 Nx=8
+xqa15 C B E VSS npn13G2 Nx=8
+xqa16 C B E VSS npn13G2 Nx=8
+
+* CASCODE
+xmc OUT VCAS C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um, VGS 0.91 V with body effect, VCE 0.43 V at ss_cold
+xcvcas VCAS VSS cap_cmim w=80u l=80u                       ; 9.6 pF, three times Cgs of xmc
+
+* WIRE LOADS
+xwb B VSS cparasitic c=20f
+xwc C VSS cparasitic c=40f
+xwe E VSS cparasitic c=20f
+xwo OUT VSS cparasitic c=40f
+.ends jt_amp

@@ -1,0 +1,69 @@
+.subckt jt_det B IBD IDET ICOPY VDD VSS
+
+* BASE-VOLTAGE DEVICE: 16 x Nx=1 at 1.25 uA each
+xqd1 IBD IBD VSS VSS npn13G2 Nx=1
+xqd2 IBD IBD VSS VSS npn13G2 Nx=1
+xqd3 IBD IBD VSS VSS npn13G2 Nx=1
+xqd4 IBD IBD VSS VSS npn13G2 Nx=1
+xqd5 IBD IBD VSS VSS npn13G2 Nx=1
+xqd6 IBD IBD VSS VSS npn13G2 Nx=1
+xqd7 IBD IBD VSS VSS npn13G2 Nx=1
+xqd8 IBD IBD VSS VSS npn13G2 Nx=1
+xqd9 IBD IBD VSS VSS npn13G2 Nx=1
+xqd10 IBD IBD VSS VSS npn13G2 Nx=1
+xqd11 IBD IBD VSS VSS npn13G2 Nx=1
+xqd12 IBD IBD VSS VSS npn13G2 Nx=1
+xqd13 IBD IBD VSS VSS npn13G2 Nx=1
+xqd14 IBD IBD VSS VSS npn13G2 Nx=1
+xqd15 IBD IBD VSS VSS npn13G2 Nx=1
+xqd16 IBD IBD VSS VSS npn13G2 Nx=1
+
+* SENSE: QS, 16 x Nx=1, driven from B through the MIM ratio
+xqs1 CS DB VSS VSS npn13G2 Nx=1
+xqs2 CS DB VSS VSS npn13G2 Nx=1
+xqs3 CS DB VSS VSS npn13G2 Nx=1
+xqs4 CS DB VSS VSS npn13G2 Nx=1
+xqs5 CS DB VSS VSS npn13G2 Nx=1
+xqs6 CS DB VSS VSS npn13G2 Nx=1
+xqs7 CS DB VSS VSS npn13G2 Nx=1
+xqs8 CS DB VSS VSS npn13G2 Nx=1
+xqs9 CS DB VSS VSS npn13G2 Nx=1
+xqs10 CS DB VSS VSS npn13G2 Nx=1
+xqs11 CS DB VSS VSS npn13G2 Nx=1
+xqs12 CS DB VSS VSS npn13G2 Nx=1
+xqs13 CS DB VSS VSS npn13G2 Nx=1
+xqs14 CS DB VSS VSS npn13G2 Nx=1
+xqs15 CS DB VSS VSS npn13G2 Nx=1
+xqs16 CS DB VSS VSS npn13G2 Nx=1
+xrs IBD DB VSS rppd w=0.5u l=20u                            ; 20 kohm, RF off the diode
+xcd B DB cap_cmim w=10u l=10u                              ; 150 fF from B
+xc2 DB VSS cap_cmim w=15u l=15u                            ; 340 fF, swamps the 40 fF of QS so the ratio holds over corners
+
+* REPLICA: QR, undriven, 8 + 8 x Nx=1 take half of Ic(QS) off each output
+xqrd1 IDET NR VSS VSS npn13G2 Nx=1
+xqrd2 IDET NR VSS VSS npn13G2 Nx=1
+xqrd3 IDET NR VSS VSS npn13G2 Nx=1
+xqrd4 IDET NR VSS VSS npn13G2 Nx=1
+xqrd5 IDET NR VSS VSS npn13G2 Nx=1
+xqrd6 IDET NR VSS VSS npn13G2 Nx=1
+xqrd7 IDET NR VSS VSS npn13G2 Nx=1
+xqrd8 IDET NR VSS VSS npn13G2 Nx=1
+xqrc1 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc2 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc3 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc4 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc5 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc6 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc7 ICOPY NR VSS VSS npn13G2 Nx=1
+xqrc8 ICOPY NR VSS VSS npn13G2 Nx=1
+xrr IBD NR VSS rppd w=0.5u l=20u
+
+* OUTPUT MIRROR
+xmpd CS CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+xmpo IDET CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+xmpc ICOPY CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+
+* WIRE LOADS
+xwdb DB VSS cparasitic c=5f
+xwcs CS VSS cparasitic c=10f
+.ends jt_det

@@ -1,0 +1,250 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from joltra import measure, post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BIN = 2.5e6
+LOAD = 50.0
+TAU = 50e-9
+WINDOW = 200e-9
+
+
+def jittered_time(end, step=4e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.6, 1.0, int(end / step / 0.6) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < end], end)
+
+
+def amplitude(power_dbm):
+    return np.sqrt(2 * LOAD * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0)):
+    low, high = amplitude(tone_dbm[0]), amplitude(tone_dbm[1])
+    lines = [
+        (low, 779, 0.3),
+        (high, 781, 1.1),
+        (low * 10 ** (im3_dbc[0] / 20), 777, 2.0),
+        (high * 10 ** (im3_dbc[1] / 20), 783, -0.7),
+        (0.01, 1560, 0.5),  # second harmonic
+        (0.005, 2, 0.0),  # envelope at the tone spacing
+    ]
+    vout = 0.02 + sum(a * np.cos(2 * np.pi * k * BIN * time + phase) for a, k, phase in lines)
+
+    # Settling current with envelope and RF ripple that average out over each window
+    iqa = (8e-3 * (1 + np.exp(-time / TAU))
+           + 1e-3 * np.cos(2 * np.pi * 5e6 * time)
+           + 2e-3 * np.cos(2 * np.pi * 1.95e9 * time))
+    return vout, iqa
+
+
+def expected_settle():
+    excess = TAU / WINDOW * (np.exp(WINDOW / TAU) - 1)
+    return TAU * np.log(excess / 0.01)
+
+
+def write_wrdata(path, names, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.8e", header=" ".join(names), comments="")
+
+
+@pytest.fixture(scope="module")
+def record_time():
+    return jittered_time(1400e-9)
+
+
+# READER
+
+def test_reader_on_ngspice_file():
+    time, (vout, current) = measure.read_wrdata(CASES / "rc_sine.dat", ["vout", "iin"])
+
+    # RC of 50 ohm and 1 pF driven by a 0.3 V sine at 1.95 GHz from rest
+    omega, tau = 2 * np.pi * 1.95e9, 50e-12
+    x = omega * tau
+    exact = 0.3 / (1 + x**2) * (np.sin(omega * time) - x * np.cos(omega * time) + x * np.exp(-time / tau))
+    assert len(time) == 84 and time[-1] == pytest.approx(0.3e-9)
+    assert np.max(np.abs(vout - exact)) < 2e-3
+    assert np.max(np.abs(current - (0.3 * np.sin(omega * time) - vout) / 50)) < 1e-6
+
+
+# TWO-TONE
+
+@pytest.mark.parametrize("im3_dbc", [(-45.0, -48.0), (-48.0, -45.0)])
+def test_twotone_figures(record_time, im3_dbc):
+    vout, iqa = two_tone(record_time, tone_dbm=(-10.3, -9.8), im3_dbc=im3_dbc)
+    figures = measure.twotone(record_time, vout, iqa)
+
+    mean_dbm = 10 * np.log10((10**-1.03 + 10**-0.98) / 2)
+    assert figures["pout_dbm"] == pytest.approx(mean_dbm, abs=0.05)
+    assert figures["pout_lo_dbm"] == pytest.approx(-10.3, abs=0.05)
+    assert figures["pout_hi_dbm"] == pytest.approx(-9.8, abs=0.05)
+    assert figures["im3l_dbc"] == pytest.approx(im3_dbc[0], abs=0.05)
+    assert figures["im3u_dbc"] == pytest.approx(im3_dbc[1], abs=0.05)
+    assert figures["imr3_dbc"] == pytest.approx(45.0, abs=0.05)
+    assert figures["im3_asym_db"] == pytest.approx(3.0, abs=0.05)
+    assert figures["iqa_ma"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(expected_settle() * 1e9, abs=0.01)
+
+
+def test_twotone_grid_step_at_minus_60_dbc(record_time):
+    vout, iqa = two_tone(record_time, im3_dbc=(-60.0, -60.0))
+    fine = measure.twotone(record_time, vout, iqa, step=2e-12)
+    coarse = measure.twotone(record_time, vout, iqa, step=4e-12)
+
+    for name in ("im3l_dbc", "im3u_dbc"):
+        assert fine[name] == pytest.approx(-60.0, abs=0.05)
+        assert abs(fine[name] - coarse[name]) < 0.1
+
+
+def test_settle_when_never_outside(record_time):
+    current = 8e-3 + 2e-3 * np.cos(2 * np.pi * 1.95e9 * record_time)
+    settle = measure.settle_time(record_time, current, WINDOW, 8e-3)
+    assert settle == pytest.approx(WINDOW, abs=5e-12)
+
+
+@pytest.mark.parametrize("tone_dbm, passes", [(-10.2, False), (-10.05, True)])
+def test_level_check(record_time, tmp_path, capsys, tone_dbm, passes):
+    vout, iqa = two_tone(record_time, tone_dbm=(tone_dbm, tone_dbm))
+    write_wrdata(tmp_path / "twotone.dat", ["time", "vout", "iqa"], [record_time, vout, iqa])
+
+    if passes:
+        post.main(["twotone", "--dir", str(tmp_path)])
+    else:
+        with pytest.raises(SystemExit) as error:
+            post.main(["twotone", "--dir", str(tmp_path)])
+        assert error.value.code == 1
+
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert len(figures) == 9
+    assert float(figures["pout_dbm"]) == pytest.approx(tone_dbm, abs=0.01)
+    assert ("target" in output.err) != passes
+
+
+# BAD INPUT
+
+def small_record(path, end=1400e-9, step=1e-9, header="time vout iqa"):
+    time = np.arange(0, end + step / 2, step)
+    np.savetxt(path, np.column_stack([time, np.cos(time * 1e9), np.full_like(time, 8e-3)]),
+               fmt="%.8e", header=header, comments="")
+    return path.read_text().splitlines()
+
+
+def replace_line(path, index, text):
+    lines = path.read_text().splitlines()
+    lines[index] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def garbled(path):
+    small_record(path)
+    replace_line(path, 100, " 9.90000000e-08  abc  8.00000000e-03")
+
+
+def truncated(path):
+    small_record(path)
+    replace_line(path, 100, " 9.90000000e-08  1.00000000e-01")
+
+
+def with_nan(path):
+    small_record(path)
+    replace_line(path, 100, " 9.90000000e-08  nan  8.00000000e-03")
+
+
+def backwards(path):
+    lines = small_record(path)
+    lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("make, reason", [
+    (lambda path: None, "cannot read"),
+    (lambda path: path.write_text(""), "no data rows"),
+    (lambda path: small_record(path, header="time vout iq"), "no column iqa"),
+    (garbled, "garbled"),
+    (truncated, "garbled"),
+    (with_nan, "NaN"),
+    (backwards, "does not increase"),
+    (lambda path: small_record(path, end=1200e-9), "does not cover"),
+    (lambda path: small_record(path), "only 400 points"),
+])
+def test_twotone_bad_input(tmp_path, capsys, make, reason):
+    make(tmp_path / "twotone.dat")
+    with pytest.raises(SystemExit) as error:
+        post.main(["twotone", "--dir", str(tmp_path)])
+    assert error.value.code == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_missing_file_from_command_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "joltra.post", "twotone"], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+
+
+# STEPPED COMPRESSION
+
+SATURATION = 0.5
+VOLTAGE_GAIN = 10 ** (15 / 20)
+THETA = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+
+def tanh_pout(pin_dbm, saturation=SATURATION):
+    drive = VOLTAGE_GAIN * amplitude(pin_dbm) / saturation
+    first = 2 * np.mean(np.tanh(drive * np.cos(THETA)) * np.cos(THETA))
+    return 10 * np.log10((saturation * first) ** 2 / (2 * LOAD) / 1e-3)
+
+
+def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9):
+    step = np.floor(time / dwell).astype(int)
+    drive = VOLTAGE_GAIN * amplitude(first_dbm + step) / saturation
+    phase = 2 * np.pi * 1.95e9 * time
+    swing = saturation * np.tanh(drive * np.cos(phase))
+    vout = 0.05 + swing + 0.01 * np.cos(2 * phase + 0.4)
+
+    # Spike at the start of each step, outside the read window
+    vce = 0.75 - 0.9 * swing + 0.3 * (time - step * dwell < 10e-9)
+    return vout, vce
+
+
+def test_p1db_on_tanh_amplifier():
+    first, count = -24.0, 14
+    time = jittered_time(count * 200e-9)
+    vout, vce = tanh_sweep(time, first)
+    figures = measure.p1db(time, vout, vce, first_dbm=first, count=count)
+
+    gain_ss = tanh_pout(first) - first
+    low, high = first, first + count
+    for _ in range(50):
+        middle = (low + high) / 2
+        if gain_ss - (tanh_pout(middle) - middle) < 1:
+            low = middle
+        else:
+            high = middle
+    last = first + count - 1
+    vce_max = 0.75 + 0.9 * SATURATION * np.tanh(VOLTAGE_GAIN * amplitude(last) / SATURATION)
+
+    assert figures["gain_ss_db"] == pytest.approx(gain_ss, abs=0.02)
+    assert figures["ip1db_dbm"] == pytest.approx(low, abs=0.1)
+    assert figures["op1db_dbm"] == pytest.approx(tanh_pout(low), abs=0.1)
+    assert figures["pout_max_dbm"] == pytest.approx(tanh_pout(last), abs=0.02)
+    assert figures["vce_max_v"] == pytest.approx(vce_max, abs=1e-3)
+
+
+def test_p1db_never_compresses(tmp_path, capsys):
+    time = jittered_time(600e-9, step=10e-12)
+    vout, vce = tanh_sweep(time, -24.0, saturation=100.0)
+    write_wrdata(tmp_path / "p1db.dat", ["time", "vout", "vce"], [time, vout, vce])
+
+    with pytest.raises(SystemExit) as error:
+        post.main(["p1db", "--dir", str(tmp_path), "--first-dbm", "-24", "--count", "3"])
+    assert error.value.code == 1
+    assert "never compresses" in capsys.readouterr().err
