@@ -47,7 +47,8 @@ reset
 tran 1n 2u
 meas tran vle avg v(xdut.xle.m) from=1.5u to=2u
 let iqa_env0_ma = vle/(2*pi*1.95e9*0.45e-9/10)*1000
-let iqa_env_shift_pct = ($iqa_as_set/iqa_env0_ma - 1)*100
+* MAGNITUDE: the row bounds the size of the shift, either way
+let iqa_env_shift_pct = abs($iqa_as_set/iqa_env0_ma - 1)*100
 print iqa_env0_ma iqa_env_shift_pct
 .endc
 .end

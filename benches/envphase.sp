@@ -1,0 +1,60 @@
+Joltra envelope path at 5 MHz and detector drive at 1.95 GHz, small signal
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/joltra.spice
+
+.param env=1
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref 0 iref 100u
+rref iref 0 1meg
+
+* LOGIC INPUTS
+vtest test 0 0
+venv envin 0 {env*vddd}
+renv envin env_en 1k
+
+* PORTS: the 50 ohm source and load stay attached, as in the two-tone bench
+vp1 rfs 0 dc 0 ac 0
+rs rfs rfin 50
+rl rfout 0 50
+vto tbias 0 0.6
+rto tbias testout 1k
+
+xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+
+* PROBES: a rise of Ic(QS) pulls current out of its collector node; the second
+* source feeds B alone, for B's own impedance
+ienv xdut.xcore.xdet.cs 0 dc 0 ac 1
+ib 0 xdut.b dc 0 ac 0
+
+.control
+set num_threads=1
+
+* ENVELOPE TRANSFER: Ic(QS) to QA's vbe at 5 MHz
+ac lin 1 5e6 5e6
+let t = (v(xdut.b) - v(xdut.e))/1
+let vbe_mv_per_ua = abs(t)*1e-3
+let vbe_phase_deg = cph(t)*180/pi
+print vbe_mv_per_ua vbe_phase_deg
+destroy all
+
+* B'S IMPEDANCE AT 5 MHZ, the source that QA's own baseband current sees
+alter ienv acmag=0
+alter ib acmag=1
+ac lin 1 5e6 5e6
+let zb_ohm = abs(v(xdut.b))
+let zb_phase_deg = cph(v(xdut.b))*180/pi
+print zb_ohm zb_phase_deg
+destroy all
+
+* DETECTOR DRIVE: QS's base over B at 1.95 GHz, from the RF port
+alter ib acmag=0
+alter vp1 acmag=1
+ac lin 1 1.95e9 1.95e9
+let drive_ratio = abs(v(xdut.xcore.xdet.db)/v(xdut.b))
+print drive_ratio
+.endc
+.end
