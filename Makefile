@@ -16,7 +16,10 @@ $(DEPS):
 twotone: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
-test: pytest signoff pending
+# TESTS: the pending list is printed whatever the verdict, and the verdict is kept
+test: pytest
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

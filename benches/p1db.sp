@@ -32,7 +32,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 set num_threads=1
 save v(rfout) v(xdut.c) v(xdut.e)
 
-tran 5p 3.8u 0 5p
+tran 10p 3.8u 0 10p
 let vout = v(rfout)
 let vce = v(xdut.c) - v(xdut.e)
 set wr_singlescale

@@ -177,10 +177,20 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
 
     k = crossed[0]
     fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
+    ip1db = pin[k - 1] + fraction * step_db
+
+    # The sweep spans 10 dB below compression to 3 dB past it, to half a step
+    if pin[0] > ip1db - 10 + step_db / 2:
+        raise MeasureError(f"the sweep starts {ip1db - pin[0]:.2f} dB below compression, "
+                           "less than 10 dB")
+    if pin[-1] < ip1db + 3 - step_db / 2:
+        raise MeasureError(f"the sweep ends {pin[-1] - ip1db:.2f} dB past compression, "
+                           "less than 3 dB")
+
     return {
         "gain_ss_db": gain[0],
         "op1db_dbm": pout[k - 1] + fraction * (pout[k] - pout[k - 1]),
-        "ip1db_dbm": pin[k - 1] + fraction * step_db,
+        "ip1db_dbm": ip1db,
         "vce_max_v": vce_max,
         "pout_max_dbm": pout.max(),
     }

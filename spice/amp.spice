@@ -1,6 +1,8 @@
 .subckt jt_amp B C E OUT VCAS VSS
 
-* QA: 16 x Nx=8, 0.5 mA each (62.5 uA per Nx, fT about 100 GHz at VCE 0.45 V)
+* QA: 16 x Nx=8 at 0.5 mA each
+* 62.5 uA per Nx gives gm/IC 34.6 /V and fT 65 GHz at VCE 0.45 V (npn13G2
+* table), far below the fT peak at 1.64 mA per Nx, so no high injection at ss_cold
 xqa1 C B E VSS npn13G2 Nx=8
 xqa2 C B E VSS npn13G2 Nx=8
 xqa3 C B E VSS npn13G2 Nx=8
@@ -19,7 +21,7 @@ xqa15 C B E VSS npn13G2 Nx=8
 xqa16 C B E VSS npn13G2 Nx=8
 
 * CASCODE
-xmc OUT VCAS C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um, VGS 0.91 V with body effect, VCE 0.43 V at ss_cold
+xmc OUT VCAS C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um: gm/ID 9.8 /V, VGS 0.89 V at VSB 0.45 V (sg13_hv table)
 xcvcas VCAS VSS cap_cmim w=80u l=80u                       ; 9.6 pF, three times Cgs of xmc
 
 * WIRE LOADS

@@ -1,9 +1,9 @@
 .subckt jt_bias IREF B VCAS IBD ILB VDD VSS
 
 * REFERENCE INPUT
-xmnr IREF IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8      ; 100 uA near 0.9 V
+xmnr IREF IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8      ; 3 uA/um, IREF at 0.86 V
 xmnp P IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8
-xmpr P P VDD VDD sg13_hv_pmos w=80u l=1u ng=16
+xmpr P P VDD VDD sg13_hv_pmos w=80u l=1u ng=16            ; 1.25 uA/um, unit of every copy below
 
 * CURRENT COPIES
 xmpq1 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 5.5 x 100 uA into the npn reference; the extra 0.5 covers
@@ -14,7 +14,9 @@ xmpc VCAS P VDD VDD sg13_hv_pmos w=80u l=1u ng=16            ; 100 uA into the c
 xmpd IBD P VDD VDD sg13_hv_pmos w=16u l=1u ng=4            ; 20 uA for the detector
 xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead mirror
 
-* NPN REFERENCE: 8 x Nx=1 at 62.5 uA each, the current density of QA
+* NPN REFERENCE
+* 8 x Nx=1 at 62.5 uA each is QA's density (VBE 0.777 V, npn13G2 table), so
+* QA's 128 Nx carry 16 times the reference
 xqr1 N NB VSS VSS npn13G2 Nx=1
 xqr2 N NB VSS VSS npn13G2 Nx=1
 xqr3 N NB VSS VSS npn13G2 Nx=1
@@ -24,10 +26,10 @@ xqr6 N NB VSS VSS npn13G2 Nx=1
 xqr7 N NB VSS VSS npn13G2 Nx=1
 xqr8 N NB VSS VSS npn13G2 Nx=1
 xrx N NB VSS rppd w=1u l=30u                               ; 16 x Rb, so both bases drop alike
-xrb N B VSS rppd w=2u l=3.6u                               ; Rb, 500 ohm
+xrb N B VSS rppd w=2u l=3.6u                               ; Rb, 500 ohm puts B's 5 MHz pole above 60 MHz
 xcn N VSS cap_cmim w=40u l=40u                             ; 2.4 pF keeps RF from B off the reference
 
 * CASCODE GATE: VGS of a replica at 5 uA/um plus 0.75 V, clamped by VDD
 xrv VCAS VR VSS rppd w=1u l=28u                              ; 7.5 kohm at 100 uA
-xmrep VR VR VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xmrep VR VR VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2       ; 5 uA/um, xmc's density (sg13_hv table)
 .ends jt_bias

@@ -1,6 +1,7 @@
 .subckt jt_det B IBD IDET ICOPY VDD VSS
 
-* BASE-VOLTAGE DEVICE: 16 x Nx=1 at 1.25 uA each
+* BASE-VOLTAGE DEVICE
+* 16 x Nx=1 at 1.25 uA each, VBE 0.67 V and gm/IC 37.7 /V (npn13G2 table)
 xqd1 IBD IBD VSS VSS npn13G2 Nx=1
 xqd2 IBD IBD VSS VSS npn13G2 Nx=1
 xqd3 IBD IBD VSS VSS npn13G2 Nx=1
@@ -18,7 +19,8 @@ xqd14 IBD IBD VSS VSS npn13G2 Nx=1
 xqd15 IBD IBD VSS VSS npn13G2 Nx=1
 xqd16 IBD IBD VSS VSS npn13G2 Nx=1
 
-* SENSE: QS, 16 x Nx=1, driven from B through the MIM ratio
+* SENSE
+* QS copies the diode's density, 20 uA in all, and sees 0.27 of B's swing
 xqs1 CS DB VSS VSS npn13G2 Nx=1
 xqs2 CS DB VSS VSS npn13G2 Nx=1
 xqs3 CS DB VSS VSS npn13G2 Nx=1
@@ -36,7 +38,7 @@ xqs14 CS DB VSS VSS npn13G2 Nx=1
 xqs15 CS DB VSS VSS npn13G2 Nx=1
 xqs16 CS DB VSS VSS npn13G2 Nx=1
 xrs IBD DB VSS rppd w=0.5u l=20u                            ; 20 kohm, RF off the diode
-xcd B DB cap_cmim w=10u l=10u                              ; 150 fF from B
+xcd B DB cap_cmim w=10u l=10u                              ; 150 fF from B, light drive keeps the rise near square law
 xc2 DB VSS cap_cmim w=15u l=15u                            ; 340 fF, swamps the 40 fF of QS so the ratio holds over corners
 
 * REPLICA: QR, undriven, 8 + 8 x Nx=1 take half of Ic(QS) off each output
@@ -59,6 +61,7 @@ xqrc8 ICOPY NR VSS VSS npn13G2 Nx=1
 xrr IBD NR VSS rppd w=0.5u l=20u
 
 * OUTPUT MIRROR
+* 2 uA/um at 20 uA, long channel for matching between IDET and ICOPY
 xmpd CS CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
 xmpo IDET CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
 xmpc ICOPY CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2

@@ -2,14 +2,14 @@
 
 * INPUT MATCH
 xcin RFIN IN1 cap_cmim w=45u l=45u                         ; 3 pF
-xlb IN1 B jt_coil l=6n
+xlb IN1 B jt_coil l=6n                                     ; with Cin, tunes B's input to 50 ohm across 1.92 to 1.98 GHz
 
 * CORE
 xcore B C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
-xle E VSS jt_coil l=0.45n
+xle E VSS jt_coil l=0.45n                                  ; degeneration sets the input's real part
 
 * OUTPUT MATCH
-xld VDD OUT jt_coil l=2.5n
+xld VDD OUT jt_coil l=2.5n                                 ; with Cout, sets the load at the drain and so the gain
 xcout OUT RFOUT cap_cmim w=45u l=45u                       ; 3 pF
 
 * BIAS AND TEST

@@ -1,11 +1,11 @@
 .subckt jt_lead IDET ENV_H B ILB VDD VSS
 
 * INPUT MIRROR
-xmn1 IDET IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+xmn1 IDET IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1          ; about 5 uA/um with ILB, VGS 0.81 V (sg13_hv table)
 xrj ILB IDET VSS rppd w=2u l=2u                            ; ILB joins IDET, so the mirror keeps its speed at no RF
 xmn2 P1 IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 xmp1 P1 P1 VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmp2 P2 P1 VDD VDD sg13_hv_pmos w=25u l=1u ng=5           ; K = 2.5
+xmp2 P2 P1 VDD VDD sg13_hv_pmos w=25u l=1u ng=5           ; K = 2.5, the amplitude that cancels the fixed IM3 at tt
 
 * STEERING: ENV_H high sends the signal to R1, low to the dummy
 xmpi ENV_L ENV_H VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -14,9 +14,11 @@ xmson R1T ENV_L P2 VDD sg13_hv_pmos w=20u l=0.45u ng=2
 xmsoff RDT ENV_H P2 VDD sg13_hv_pmos w=20u l=0.45u ng=2
 
 * LEAD NETWORK
-xr1 R1T VSS VSS rppd w=1u l=38u                            ; R1, 10 kohm
+xr1 R1T VSS VSS rppd w=1u l=38u                            ; R1, 10 kohm, sets the envelope voltage
 xrd RDT VSS VSS rppd w=1u l=38u                            ; dummy of R1
-xc1 R1T B cap_cmim w=80u l=80u                             ; C1, last element so no DC reaches B
+xc1 R1T B cap_cmim w=80u l=80u                             ; C1, 9.6 pF, last so no DC reaches B
+*                                                            C1 (R1 + B) leads 17 degrees at 5 MHz, which cancels the
+*                                                            lags of the detector, mirrors and B
 
 * WIRE LOADS
 xwr R1T VSS cparasitic c=10f

@@ -216,7 +216,7 @@ def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9):
 
 
 def test_p1db_on_tanh_amplifier():
-    first, count = -24.0, 14
+    first, count = -24.0, 15
     time = jittered_time(count * 200e-9)
     vout, vce = tanh_sweep(time, first)
     figures = measure.p1db(time, vout, vce, first_dbm=first, count=count)
@@ -248,3 +248,14 @@ def test_p1db_never_compresses(tmp_path, capsys):
         post.main(["p1db", "--dir", str(tmp_path), "--first-dbm", "-24", "--count", "3"])
     assert error.value.code == 1
     assert "never compresses" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, count, reason", [
+    (-24.0, 12, "less than 3 dB"),
+    (-20.0, 10, "less than 10 dB"),
+])
+def test_p1db_sweep_range(first, count, reason):
+    time = jittered_time(count * 200e-9)
+    vout, vce = tanh_sweep(time, first)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.p1db(time, vout, vce, first_dbm=first, count=count)
