@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN := build/run
 DEPS := build/.python-deps
 
-.PHONY: all twotone test tables pytest signoff pending clean
+.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check plots clean
 
 all: test
 
@@ -38,6 +38,19 @@ tables: $(DEPS)
 	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/npn_tables.sp > npn_tables.log 2>&1
 	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/mos_tables.sp > mos_tables.log 2>&1
 	$(PYTHON) tables/plot_tables.py $(RUN)/tables
+
+# REVIEW RUNS (outside CI, recorded in doc/design_review.rst)
+amplitude-sweep: $(DEPS)
+	review/dr4_amplitude.sh
+
+dwell-check: $(DEPS)
+	review/dr7_dwell.sh
+
+# PLOTS FOR THE DATASHEET (from the tt runs above)
+TWOTONE_RUNS := build/signoff/joltra.sim.twotone/spec/twotone
+plots: $(DEPS)
+	PYTHONPATH=. $(PYTHON) doc/plot_results.py --on $(TWOTONE_RUNS)/tt --off $(TWOTONE_RUNS)/tt_env_0 \
+	  --sweep build/review/dr4 --built 2.5 65.06 --off-imr3 49.10 --out doc
 
 clean:
 	rm -rf build

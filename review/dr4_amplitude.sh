@@ -9,6 +9,7 @@ spiceinit=build/signoff/joltra.sim.twotone/spice/.spiceinit
 [ -f "$src/run.sp" ] || signoff sim signoff/joltra.toml twotone --corner tt --samples 0
 out=${OUT:-build/review/dr4}
 mkdir -p "$out"
+pids=()
 # ONE RUN PER MIRROR GAIN
 # xmp2 has 5 um fingers against two in xmp1, so K is half its finger count.
 for ng in ${FINGERS:-2 3 4 6 7 8}; do
@@ -17,7 +18,12 @@ for ng in ${FINGERS:-2 3 4 6 7 8}; do
   cp "$src/run.sp" "$src/cells.spice" "$spiceinit" "$run/"
   sed -i "s/^xmp2 P2 P1 VDD VDD sg13_hv_pmos w=25u l=1u ng=5/xmp2 P2 P1 VDD VDD sg13_hv_pmos w=$((5*ng))u l=1u ng=$ng/" "$run/cells.spice"
   grep -q "ng=$ng\$" <(grep '^xmp2 ' "$run/cells.spice") || { echo "patch failed for ng=$ng" >&2; exit 1; }
-  ( cd "$run" && ngspice -b run.sp > run.log 2>&1 \
-      && python3 -m joltra.post twotone --dir . > post.log 2>&1; echo "K=$(echo "$ng/2" | bc -l | cut -c1-4) $(tr '\n' ' ' < post.log)" ) &
+  ( cd "$run" && ngspice -b run.sp > run.log 2>&1 && python3 -m joltra.post twotone --dir . > post.log 2>&1 \
+      && echo "K=$((ng / 2)).$((ng % 2 * 5)) $(tr '\n' ' ' < post.log)" \
+      || { echo "K=$((ng / 2)).$((ng % 2 * 5)) failed, see $run" >&2; exit 1; } ) &
+  pids+=($!)
 done
-wait
+
+status=0
+for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+exit $status
