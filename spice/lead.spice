@@ -5,7 +5,7 @@ xmn1 IDET IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1          ; about 5 uA/um with
 xrj ILB IDET VSS rppd w=2u l=2u                            ; ILB joins IDET, so the mirror keeps its speed at no RF
 xmn2 P1 IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 xmp1 P1 P1 VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmp2 P2 P1 VDD VDD sg13_hv_pmos w=25u l=1u ng=5           ; K = 2.5, the amplitude that cancels the fixed IM3 at tt
+xmp2 P2 P1 VDD VDD sg13_hv_pmos w=20u l=1u ng=4           ; K = 2, about 0.7 of the deepest cancellation at tt
 
 * STEERING: ENV_H high sends the signal to R1, low to the dummy
 xmpi ENV_L ENV_H VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -16,8 +16,8 @@ xmsoff RDT ENV_H P2 VDD sg13_hv_pmos w=20u l=0.45u ng=2
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=38u                            ; R1, 10 kohm, sets the envelope voltage
 xrd RDT VSS VSS rppd w=1u l=38u                            ; dummy of R1
-xc1 R1T B cap_cmim w=80u l=80u                             ; C1, 9.6 pF, last so no DC reaches B
-*                                                            C1 (R1 + B) leads 17 degrees at 5 MHz, which cancels the
+xc1 R1T B cap_cmim w=78u l=78u                             ; C1, 9.1 pF, last so no DC reaches B
+*                                                            C1 (R1 + B) is 96 ns and leads 18 degrees at 5 MHz, which cancels the
 *                                                            lags of the detector, mirrors and B
 
 * WIRE LOADS
