@@ -34,23 +34,31 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 set num_threads=1
 save v(rfout) v(xdut.xle.m)
 
-* LEVEL: one tone from the operating point, then scale to 0.1 V at the load
-let guess = 0.03
-alterparam amp=$&guess
-alterparam flat=1
-alterparam tone2=0
-reset
-tran 4p 40n 20n 4p
-linearize v(rfout)
-let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
-let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
-let anew = 0.1*guess/sqrt(vc^2 + vq^2)
-set anew = $&anew
-echo "calibration: input amplitude $anew V"
-destroy all
+* LEVEL
+* Two tones compress each other three times as much as one tone of the same
+* amplitude does, so the one-tone run is held at sqrt(3) times the amplitude
+* per tone and its output at sqrt(3) times 0.1 V. Two passes take up the
+* compression at the first guess.
+set level = 0.03
+repeat 2
+  let drive = sqrt(3)*$level
+  set drive = $&drive
+  alterparam amp=$drive
+  alterparam flat=1
+  alterparam tone2=0
+  reset
+  tran 4p 40n 20n 4p
+  linearize v(rfout)
+  let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
+  let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
+  let next = $level*sqrt(3)*0.1/sqrt(vc^2 + vq^2)
+  set level = $&next
+  destroy all
+end
+echo "calibration: input amplitude per tone $level V"
 
 * TWO TONES FROM POWER-UP
-alterparam amp=$anew
+alterparam amp=$level
 alterparam flat=0
 alterparam tone2=1
 reset

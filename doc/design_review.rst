@@ -34,7 +34,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - DR4
      - blocker
      - tt, imr3_typ: an envelope sized for an injection-off IMR3 of 32 dBc would overshoot the real fixed term by about 27 dB
-     - the fixed term was found with an ideal 5 MHz current into B (0.9 uA in phase cancels it), and K = 2.5 follows from the path's 0.86 mV per uA
+     - the fixed term was found with an ideal 5 MHz current into B (0.9 uA in phase cancels it); K was then set from the sweep below, at 2, about 0.7 of the deepest cancellation, so that the sidebands stay together
      - twotone at tt with env 1 and env 0; an amplitude sweep of K at tt (below)
      - yes. IMR3 65.06 dBc with injection and 49.10 dBc without at tt, an injection gain of 15.96 dB; the sweep below puts the optimum near K = 3 (twotone, schematic)
    * - DR5
@@ -89,7 +89,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 Envelope amplitude at tt
 ------------------------
 
-The two-tone bench at tt was run with the lead mirror's gain K changed by the finger count of xmp2 (``make amplitude-sweep``, which runs ``review/dr4_amplitude.sh``). K = 0 is the injection-off run. All runs are schematic, at -10 dBm out per tone.
+The two-tone bench at tt was run with the lead mirror's gain K changed by the finger count of xmp2 (``make amplitude-sweep``, which runs ``review/dr4_amplitude.sh``). K = 0 is the injection-off run. All runs are schematic, at -10 dBm out per tone, with C1 = 9.6 pF and the one-tone level calibration of the first bench, before C1 was trimmed to 9.1 pF and the calibration was corrected for two-tone compression.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The two-tone bench at tt was run with the lead mirror's gain K changed by the fi
      - -59.11
      - 59.11
      - 0.05
-   * - 2.5 (built)
+   * - 2.5
      - -65.38
      - -65.06
      - 65.06
@@ -140,7 +140,7 @@ The two-tone bench at tt was run with the lead mirror's gain K changed by the fi
      - 57.87
      - 0.01
 
-Both sidebands fall and rise together, which shows that the injected term and the fixed term are aligned in phase. K = 3 cancels deepest but leaves the sidebands 1.84 dB apart, beyond the specification's 1.5 dB, because the residual there is small in both. K = 2.5 keeps IMR3 above 59 dBc for a 20 % error of K either way.
+Both sidebands fall and rise together, which shows that the injected term and the fixed term are aligned in phase. K = 3 cancels deepest but leaves the sidebands 1.84 dB apart, because the residual there is small in both. K = 2.5 was built first. Its corner and mismatch runs split the sidebands by up to 3.9 dB, so K = 2 is now built, about 0.7 of the deepest point (the design notes give the runs).
 
 .. image:: amplitude_tt.png
 
@@ -149,4 +149,4 @@ Notes
 -----
 
 - The specification asks the lead network for a phase close to +90 degrees. The current fed into B leads the detector current by about 17 degrees in this design, because a larger lead raises both sidebands (SR1). This wording of the specification is not followed, and the row env_phase holds the phase that cancels.
-- The architecture allows no time constant above 100 ns. C1 (R1 + B) is 9.6 pF times 10.47 kohm, or 100.5 ns. The settle row is met (467 ns at tt), and the next revision of the lead network can trim C1.
+- The architecture allows no time constant above 100 ns. C1 (R1 + B) was 100.5 ns with C1 = 9.6 pF, and is 96 ns with the 9.1 pF now built.

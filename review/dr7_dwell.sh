@@ -4,8 +4,8 @@ cd "$(dirname "$0")/.."
 export PYTHONPATH=$PWD
 
 # TT DECK FROM SIGNOFF
-src=build/signoff/joltra.sim.p1db/spec/p1db/tt
-spiceinit=build/signoff/joltra.sim.p1db/spice/.spiceinit
+src=${SRC:-build/signoff/joltra.sim.p1db/spec/p1db/tt}
+spiceinit=${SPICEINIT:-build/signoff/joltra.sim.p1db/spice/.spiceinit}
 [ -f "$src/run.sp" ] || signoff sim signoff/joltra.toml p1db --corner tt --samples 0
 run=${OUT:-build/review/dr7}
 rm -rf "$run" && mkdir -p "$run"
