@@ -42,7 +42,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - test-pin spread at 27 C: few QS instances and a drive that follows the MIM and cje corners
      - QS and its base-voltage device 16 separate instances each, QR 8 and 8, QS driven at 0.27 of B's swing from a 150 fF and 340 fF MIM tap (jt_det)
      - rows test_rise_low, test_rise_high and the spread goals; envphase prints drive_ratio at every corner
-     - @DR5@
+     - no. QS's drive against B moves by 1.3 % over the corners (drive_ratio 0.2652 to 0.2686, envphase), and mismatch gives 3 sigma of 12 % at tt, as budgeted. But B's own swing for a -15 dBm tone moves with process, which the plan did not count: at 27 C the mean rise is 2.15 uA at ss_cold and 3.37 uA at ff_hot against 2.81 uA typical (testpin, 12 samples each, schematic). Both spread goals are on the pending list
    * - DR6
      - major
      - model against twotone with injection on: nothing in the planned model converts RF to the 5 MHz envelope
