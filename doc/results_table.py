@@ -1,0 +1,89 @@
+import argparse
+import csv
+import statistics
+import tomllib
+from collections import defaultdict
+
+
+def rows_of(config):
+    with open(config, "rb") as handle:
+        own = tomllib.load(handle)
+    with open(own["include"], "rb") as handle:
+        locked = tomllib.load(handle)
+    return locked.get("spec", []) + own.get("spec", [])
+
+
+def pending_keys(path):
+    keys = set()
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                keys.add(line.split()[0])
+    return keys
+
+
+def three_sigma(found, sign):
+    groups = defaultdict(list)
+    for value, where, netlist in found:
+        groups[(where.split(" sample")[0], netlist)].append(value)
+    return [(statistics.mean(group) + sign * 3 * statistics.stdev(group), f"{where}, mean {'-' if sign < 0 else '+'} 3 sigma", netlist)
+            for (where, netlist), group in groups.items() if len(group) > 1]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    if row.get("stretch"):
+        parts.append("stretch")
+    return ", ".join(parts) or "printed"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--config", default="signoff/joltra.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    options = parser.parse_args()
+
+    # VALUES BY ROW
+    values = defaultdict(list)
+    with open(options.values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values[record["row"]].append((float(record["value"]), record["where"], record["netlist"]))
+    pending = pending_keys(options.pending)
+
+    # WORST PLACE OF EACH ROW
+    print("| row | bench.figure | limit | worst | unit | where | netlist | status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows_of(options.config):
+        found = values.get(row["name"])
+        if not found:
+            status = "pending" if f"joltra:spec:{row['name']}" in pending else "not run"
+            print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | | {row.get('unit', '')} | | | {status} |")
+            continue
+        if row.get("statistic") == "3sigma":
+            found = three_sigma(found, -1 if "min" in row else 1)
+        if "min" in row:
+            value, where, netlist = min(found)
+        else:
+            value, where, netlist = max(found)
+        missed = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+        if not missed:
+            status = "met" if ("min" in row or "max" in row) else "printed"
+        elif f"joltra:spec:{row['name']}" in pending:
+            status = "missed, pending"
+        elif row.get("stretch"):
+            status = "missed (stretch)"
+        else:
+            status = "missed"
+        if len(found) > 1:
+            where = f"{where} (worst of {len(found)})"
+        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {value:.5g} | "
+              f"{row.get('unit', '')} | {where} | {netlist} | {status} |")
+
+
+if __name__ == "__main__":
+    main()
