@@ -24,19 +24,19 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - ENV_EN toggled, and mismatch: a standing mirror current into B moves QA's current by several percent
      - C1 is the last element of the envelope path, and ENV_EN steers only the mirror's output, into a dummy of R1 (jt_lead)
      - rows env_dc_shift (every corner) and env_dc_shift_mm (8 samples at tt), idle bench at env 1 and env 0
-     - yes. QA's current at env 1 and env 0 is 7.2997 mA at tt, 6.8445 at ss_cold, 7.2403 at ss_hot, 7.1419 at ff_cold and 7.6488 at ff_hot, equal in both states to 0.00015 % or better; the 8 samples give 6.888 to 7.696 mA and at most 0.00007 % (idle, schematic)
+     - yes. QA's current at env 1 and env 0 is 7.2997 mA at tt, 6.8445 at ss_cold, 7.2403 at ss_hot, 7.1419 at ff_cold and 7.6488 at ff_hot, equal in both states to 0.0001 % or better; the 8 samples give 6.888 to 7.696 mA and at most 0.00007 % (idle, schematic, CI run)
    * - DR3
      - blocker
      - tt, injection gain: a large Cin and slow poles left the envelope at QA's vbe too far from the phase that cancels
-     - Rb of 500 ohm sets B's 5 MHz pole at about 100 MHz; Cin is 3 pF behind Lb; the phase at vbe is held by a row (see SR1)
+     - Rb of 500 ohm sets B's 5 MHz pole near 90 MHz; Cin is 3 pF behind Lb; the phase at vbe is held by a row (see SR1)
      - rows b_pole and env_phase at every corner (envphase bench, an AC run from Ic(QS) to QA's vbe at 5 MHz); twotone at env 1 and env 0
-     - yes. Phase at vbe +4.5 deg at tt, +0.4 at ss_cold, -1.1 at ss_hot, +10.4 at ff_cold, +8.6 at ff_hot; amplitude 0.753 to 0.865 mV per uA of Ic(QS) (15 % spread); B's impedance lags 2.3 to 3.1 deg, a pole at 92 to 124 MHz (envphase, schematic). The phase spread of 11 deg is over the plan's 8 deg, inside the row's 30 deg
+     - yes. Phase at vbe +5.2 deg at tt, +0.9 at ss_cold, -0.3 at ss_hot, +11.2 at ff_cold, +9.7 at ff_hot; amplitude 0.606 to 0.688 mV per uA of Ic(QS) (13 % spread); B's impedance lags 2.8 to 3.5 deg, a pole at 83 to 103 MHz (envphase, schematic, CI run). The phase spread of 11.5 deg is over the plan's 8 deg and inside the row's 30 deg
    * - DR4
      - blocker
      - tt, imr3_typ: an envelope sized for an injection-off IMR3 of 32 dBc would overshoot the real fixed term by about 27 dB
      - the fixed term was found with an ideal 5 MHz current into B (0.9 uA in phase cancels it); K was then set from the sweep below, at 2, about 0.7 of the deepest cancellation, so that the sidebands stay together
      - twotone at tt with env 1 and env 0; an amplitude sweep of K at tt (below)
-     - yes. IMR3 65.06 dBc with injection and 49.10 dBc without at tt, an injection gain of 15.96 dB; the sweep below puts the optimum near K = 3 (twotone, schematic)
+     - yes. IMR3 58.89 dBc with injection and 48.98 dBc without at tt, an injection gain of 9.91 dB (twotone, schematic, CI run); the sweep below puts the deepest point near K = 3
    * - DR5
      - major
      - test-pin spread at 27 C: few QS instances and a drive that follows the MIM and cje corners
@@ -72,7 +72,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - 8 mA from a 100 uA reference needs a ratio the planned counts cannot give
      - npn reference of 8 instances at 0.5 mA, QA at 16 times its area
      - idle row at tt
-     - yes, 8.246 mA at tt (idle, schematic)
+     - yes, 8.237 mA at tt (idle, schematic, CI run)
    * - DR11
      - minor
      - gain: capacitance at B to lower the gain would pull B's pole down
@@ -82,9 +82,9 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - SR1
      - blocker
      - the envelope placed near +90 degrees at QA's vbe adds to both IM3 sidebands at once; in a run with an ideal 5 MHz current into B at tt, injection at 90 deg gave 39.5 dBc against 48.9 dBc with injection off
-     - the injected vbe follows the envelope in phase, because the fixed term is QA's own baseband base current through B's nearly real impedance. The lead network only cancels the path's lags
+     - the injected vbe follows the envelope in phase, which the ideal-current runs showed to cancel (0.9 uA in phase gave 61.3 dBc). B's 5 MHz impedance is nearly real, so the lead network only cancels the path's lags
      - row env_phase (within 30 deg at every corner, envphase bench); twotone at env 1 and env 0
-     - yes, see DR3 for the phases; twotone at tt gives 65.06 dBc with injection and 49.10 dBc without (schematic)
+     - yes, see DR3 for the phases; twotone at tt gives 58.89 dBc with injection and 48.98 dBc without (schematic, CI run)
 
 Envelope amplitude at tt
 ------------------------

@@ -62,7 +62,14 @@ The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at
 
 `signoff/pending` lists every row, goal or part that is not met or not built yet, with its reason. CI prints it after the verdict.
 
-@PENDING@
+At this revision the list holds:
+
+- the sideband split at the fast corners and in one mismatch sample (im3_asym, im3_asym_mm),
+- the test-pin spread over process (test_rise_spread_low and test_rise_spread_high),
+- QA's peak VCE at ff_cold (vce_max) and the missed stretch P1dB at ss_hot,
+- the IMD model with its rows and goals, the drawn core, the planted faults, the crossing runs and the envelope-phase trim, which are not built yet.
+
+Each row gives its figure and reason in the file.
 
 ## Documents
 

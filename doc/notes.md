@@ -12,7 +12,7 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 ## Amplifier and envelope path
 
-- **Quadrature injection raises both sidebands.** The plan placed the injected envelope at QA's vbe about 84 degrees ahead of the detected envelope. With an ideal 5 MHz current fed into B (QA alone at tt, 50 ohm source), injection off gave IMR3 48.9 dBc. Injection at 90 degrees lowered it to 39.5 dBc and at 180 degrees to 37.7 dBc. In phase, 0.9 uA gave 61.3 dBc. The fixed term at vbe is QA's own baseband base current through B's 5 MHz impedance, which is nearly real, so it can only be cancelled by a term in phase with the envelope. We kept the lead network to cancel the lags of the detector, mirror and B, and set the mirror polarity so that the injected vbe follows the envelope. The row env_phase now holds that phase within 30 degrees at every corner.
+- **Quadrature injection raises both sidebands.** The plan placed the injected envelope at QA's vbe about 84 degrees ahead of the detected envelope. With an ideal 5 MHz current fed into B (QA alone at tt, 50 ohm source), injection off gave IMR3 48.9 dBc. Injection at 90 degrees lowered it to 39.5 dBc and at 180 degrees to 37.7 dBc. In phase, 0.9 uA gave 61.3 dBc. So the term that cancels the fixed IM3 is a vbe in phase with the envelope, and since B's 5 MHz impedance is nearly real (under 4 degrees of lag), the current into B must be close to in phase as well. We kept the lead network to cancel the lags of the detector, mirror and B, and set the mirror polarity so that the injected vbe follows the envelope. The row env_phase now holds that phase within 30 degrees at every corner.
 - **Sidebands split where the cancellation is deepest.** With K = 2.5 the two-tone bench gave IMR3 65.06 dBc and 0.32 dB of asymmetry at tt, but ss_cold gave 1.58 dB (at 69.8 dBc), ff_cold 2.13 dB (at 49.3 dBc), and three mismatch samples at tt 3.88, 0.70 and 3.06 dB (twotone, schematic). Near full cancellation the residual is small, so a few degrees between the fixed term and the injected term split the sidebands by more than the specification's 1.5 dB. The detector's rise also grows 1.8 times from 27 C to -40 C (testpin at tt), which pushes the cold corners towards full cancellation. We lowered K to 2, about 0.7 of the deepest point of the amplitude sweep at tt, so that the residual stays mostly the symmetric fixed term. With K = 2 (and C1 9.1 pF) tt gives 58.93 dBc and 0.06 dB, ss_cold 0.03 dB, ss_hot 0.10 dB and seven of the eight mismatch samples 0.03 to 0.84 dB. The fast corners got no better: ff_cold 3.45 dB (at 51.5 dBc) and ff_hot 1.78 dB (at 59.2 dBc), and sample 5 gives 1.94 dB. At ff_cold both sidebands improved as K fell, so the fast corners need less envelope than tt, while ss_hot (44.4 dBc) needs more. A fixed K cannot follow that spread, and the rows im3_asym and im3_asym_mm stay on the pending list after these two attempts.
 - **C1 time constant at the limit.** C1 of 9.6 pF with R1 and B gave 100.5 ns, over the 100 ns that the settling budget allows. C1 is now 9.1 pF (96 ns), which moves the lead by less than 1 degree.
 - **Two-tone level off by 0.16 dB at ss_hot.** The one-tone run that sets the input level assumed that two tones compress like one. At ss_hot, where the gain is lowest, the two-tone output landed at -10.16 dBm and the bench voided the run. Two tones compress each tone three times as much as one tone of the same amplitude, so the one-tone run now drives sqrt(3) times the amplitude per tone and aims at sqrt(3) times 0.1 V, in two passes.
@@ -28,4 +28,4 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 ## Simulation cost
 
-- **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 HICUM instances with self-heating and 49 PSP instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
+- **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 npn13G2 instances with self-heating and 49 sg13_hv instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
