@@ -50,7 +50,7 @@ dwell-check: $(DEPS)
 TWOTONE_RUNS := build/signoff/joltra.sim.twotone/spec/twotone
 plots: $(DEPS)
 	PYTHONPATH=. $(PYTHON) doc/plot_results.py --on $(TWOTONE_RUNS)/tt --off $(TWOTONE_RUNS)/tt_env_0 \
-	  --sweep build/review/dr4 --built 2.5 65.06 --off-imr3 49.10 --out doc
+	  --sweep build/review/dr4 --built 2 59.11 --off-imr3 49.10 --out doc
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import statistics
 import tomllib
 from collections import defaultdict
 
@@ -20,14 +19,6 @@ def pending_keys(path):
             if line.strip() and not line.startswith("#"):
                 keys.add(line.split()[0])
     return keys
-
-
-def three_sigma(found, sign):
-    groups = defaultdict(list)
-    for value, where, netlist in found:
-        groups[(where.split(" sample")[0], netlist)].append(value)
-    return [(statistics.mean(group) + sign * 3 * statistics.stdev(group), f"{where}, mean {'-' if sign < 0 else '+'} 3 sigma", netlist)
-            for (where, netlist), group in groups.items() if len(group) > 1]
 
 
 def limit_text(row):
@@ -64,9 +55,10 @@ def main():
             status = "pending" if f"joltra:spec:{row['name']}" in pending else "not run"
             print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | | {row.get('unit', '')} | | | {status} |")
             continue
-        if row.get("statistic") == "3sigma":
-            found = three_sigma(found, -1 if "min" in row else 1)
-        if "min" in row:
+        # A 3 sigma row holds mean - 3 sigma and mean + 3 sigma of each corner
+        if "min" in row and "max" in row:
+            value, where, netlist = min(found, key=lambda item: min(item[0] - row["min"], row["max"] - item[0]))
+        elif "min" in row:
             value, where, netlist = min(found)
         else:
             value, where, netlist = max(found)
