@@ -3,7 +3,13 @@ Joltra output compression, one tone stepped in power
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param env=1 first=-24 count=19 dwell=200n
+.param env=1 first=-24 count=19 dwell=150n
+
+* INTEGRATION: trap at a fixed 20 ps (step study in the design review table)
+.param step=20p trap=1
+.csparam step={step}
+.csparam trap={trap}
+.csparam span={count*dwell}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -32,7 +38,10 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 set num_threads=1
 save v(rfout) v(xdut.c) v(xdut.e)
 
-tran 10p 3.8u 0 10p
+if trap > 0
+  option method=trap
+end
+tran $&step $&span 0 $&step
 let vout = v(rfout)
 let vce = v(xdut.c) - v(xdut.e)
 set wr_singlescale

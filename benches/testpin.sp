@@ -5,6 +5,11 @@ Joltra test-pin detector copy under one -15 dBm tone
 
 .param env=1
 
+* INTEGRATION: trap at a fixed 16 ps (step study in the design review table)
+.param step=16p trap=1
+.csparam step={step}
+.csparam trap={trap}
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,8 +22,9 @@ rtest testin test 1k
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
-* RF: -15 dBm available from 50 ohm, switched on at 400 ns
-vs s1 0 sin(0 {sqrt(8*50*1e-3*10^(-1.5))} 1.95e9 400n)
+* RF: -15 dBm available from 50 ohm, switched on at 20 ns
+* The operating point is the dark state, so 10 ns of DC after it is enough.
+vs s1 0 sin(0 {sqrt(8*50*1e-3*10^(-1.5))} 1.95e9 20n)
 rs s1 rfin 50
 rl rfout 0 50
 
@@ -31,10 +37,13 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 .control
 set num_threads=1
 save v(testout)
-tran 16p 800n 0 16p
+if trap > 0
+  option method=trap
+end
+tran $&step 420n 0 $&step
 let itest = (v(testout) - 0.6)/1k
-meas tran idark avg itest from=300n to=400n
-meas tran ilit avg itest from=700n to=800n
+meas tran idark avg itest from=10n to=20n
+meas tran ilit avg itest from=320n to=420n
 let rise_ua = (ilit - idark)*1e6
 let dark_ua = idark*1e6
 print dark_ua rise_ua

@@ -6,6 +6,11 @@ Joltra two-tone intermodulation at -10 dBm per tone
 .param env=1
 .param amp=0.03 flat=0 tone2=1
 
+* INTEGRATION: trap at a fixed 16 ps (step study in the design review table)
+.param step=16p trap=1
+.csparam step={step}
+.csparam trap={trap}
+
 * SUPPLIES
 vdd vdd 0 pwl(0 {flat*vdd} 10n {vdd})
 vddd vddd 0 pwl(0 {flat*vddd} 10n {vddd})
@@ -33,6 +38,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 .control
 set num_threads=1
 save v(rfout) v(xdut.xle.m)
+* The method is set after each reset, which drops an option given in .control
 
 * LEVEL
 * Two tones compress each other three times as much as one tone of the same
@@ -47,7 +53,10 @@ repeat 2
   alterparam flat=1
   alterparam tone2=0
   reset
-  tran 4p 40n 20n 4p
+  if trap > 0
+    option method=trap
+  end
+  tran $&step 40n 20n $&step
   linearize v(rfout)
   let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
   let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
@@ -62,7 +71,10 @@ alterparam amp=$level
 alterparam flat=0
 alterparam tone2=1
 reset
-tran 4p 1.4u 0 4p
+if trap > 0
+  option method=trap
+end
+tran $&step 1.4u 0 $&step
 let vout = v(rfout)
 * QA current from the loss resistor of Le (0.45 nH, Q 10)
 let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)

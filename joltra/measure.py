@@ -157,14 +157,15 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
 
     pin = first_dbm + step_db * np.arange(count)
     pout = np.empty(count)
-    vce_max = -np.inf
     for k in range(count):
         begin = start + (k + 1) * dwell - read
         check_points(time, begin, read, f"read window of step {k}")
         grid, samples = resample(time, vout, begin, read, step)
         pout[k] = dbm(fundamental(grid, samples, frequency), load)
-        inside = (time >= begin) & (time < begin + read)
-        vce_max = max(vce_max, vce[inside].max())
+
+    # VCE peaks at each step's edge as well as in its read window
+    sweep = (time >= start) & (time <= start + count * dwell)
+    vce_max = vce[sweep].max()
     if not np.isfinite(pout).all():
         raise MeasureError("no output at the fundamental in some step")
 

@@ -210,7 +210,7 @@ def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9):
     swing = saturation * np.tanh(drive * np.cos(phase))
     vout = 0.05 + swing + 0.01 * np.cos(2 * phase + 0.4)
 
-    # Spike at the start of each step, outside the read window
+    # Spike at the start of each step, outside the read window but inside the sweep
     vce = 0.75 - 0.9 * swing + 0.3 * (time - step * dwell < 10e-9)
     return vout, vce
 
@@ -230,7 +230,7 @@ def test_p1db_on_tanh_amplifier():
         else:
             high = middle
     last = first + count - 1
-    vce_max = 0.75 + 0.9 * SATURATION * np.tanh(VOLTAGE_GAIN * amplitude(last) / SATURATION)
+    vce_max = 0.75 + 0.9 * SATURATION * np.tanh(VOLTAGE_GAIN * amplitude(last) / SATURATION) + 0.3
 
     assert figures["gain_ss_db"] == pytest.approx(gain_ss, abs=0.02)
     assert figures["ip1db_dbm"] == pytest.approx(low, abs=0.1)
