@@ -16,9 +16,13 @@ $(DEPS):
 twotone: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
-# TESTS: the pending list is printed whatever the verdict, and the verdict is kept
+# TESTS: every configuration in signoff/, then the pending list whatever the verdicts
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest: $(DEPS)

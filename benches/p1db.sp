@@ -47,5 +47,8 @@ let vce = v(xdut.c) - v(xdut.e)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat vout vce
+
+* COST: CPU seconds and time points of the last transient
+rusage time trantpts
 .endc
 .end

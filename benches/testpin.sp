@@ -47,5 +47,8 @@ meas tran ilit avg itest from=320n to=420n
 let rise_ua = (ilit - idark)*1e6
 let dark_ua = idark*1e6
 print dark_ua rise_ua
+
+* COST: CPU seconds and time points of the last transient
+rusage time trantpts
 .endc
 .end

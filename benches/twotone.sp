@@ -81,5 +81,8 @@ let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
 set wr_singlescale
 set wr_vecnames
 wrdata twotone.dat vout iqa
+
+* COST: CPU seconds and time points of the last transient
+rusage time trantpts
 .endc
 .end

@@ -1,8 +1,15 @@
 import argparse
 import csv
+import json
+import re
 import tomllib
 from collections import defaultdict
+from pathlib import Path
 
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+# CONFIGURATION AND PENDING LIST
 
 def rows_of(config):
     with open(config, "rb") as handle:
@@ -21,24 +28,17 @@ def pending_keys(path):
     return keys
 
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+def read_values(path):
+    values = defaultdict(list)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values[record["row"]].append((float(record["value"]), record["where"], record["netlist"], record["unit"]))
+    if not values:
+        raise SystemExit(f"{path} holds no figures")
+    return values
 
 
-def by_corner(values):
-    print("| row | unit | " + " | ".join(CORNERS) + " | other runs | netlist |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
-    for row, found in values.items():
-        places = {where: value for value, where, *_ in found}
-        cells = [f"{places[corner]:.5g}" if corner in places else "" for corner in CORNERS]
-        others = [value for value, where, *_ in found if where not in CORNERS]
-        if len(others) == 1:
-            other = next(f"{value:.5g} ({where})" for value, where, *_ in found if where not in CORNERS)
-        elif others:
-            other = f"{min(others):.5g} to {max(others):.5g} ({len(others)} runs)"
-        else:
-            other = ""
-        print(f"| {row} | {found[0][3]} | " + " | ".join(cells) + f" | {other} | {found[0][2]} |")
-
+# FORMATTING
 
 def limit_text(row):
     parts = []
@@ -51,53 +51,126 @@ def limit_text(row):
     return ", ".join(parts) or "printed"
 
 
+def margin(row, value):
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides) if sides else None
+
+
+def worst(row, found):
+    # A 3 sigma row holds mean - 3 sigma and mean + 3 sigma of each corner
+    if "min" in row or "max" in row:
+        return min(found, key=lambda item: margin(row, item[0]))
+    return found[0]
+
+
+def status_of(row, value, key, pending):
+    missed = margin(row, value) is not None and margin(row, value) < 0
+    if not missed:
+        return "met" if ("min" in row or "max" in row) else "printed"
+    if key in pending:
+        return "missed, pending"
+    return "missed (stretch)" if row.get("stretch") else "missed"
+
+
+# TABLES
+
+def results(config, values, pending, prefix):
+    lines = ["| row | bench.figure | limit | tt | worst | where | margin | unit | netlist | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows_of(config):
+        key = f"{prefix}:spec:{row['name']}"
+        found = values.get(row["name"])
+        if not found:
+            status = "pending" if key in pending else "not run"
+            lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | | | | | "
+                         f"{row.get('unit', '')} | | {status} |")
+            continue
+        typical = next((f"{value:.5g}" for value, where, *_ in found if where == "tt"), "")
+        value, where, netlist, _ = worst(row, found)
+        room = margin(row, value)
+        room = "" if room is None else f"{room:.4g}"
+        if len(found) > 1:
+            where = f"{where} (worst of {len(found)})"
+        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {typical} | {value:.5g} | "
+                     f"{where} | {room} | {row.get('unit', '')} | {netlist} | "
+                     f"{status_of(row, value, key, pending)} |")
+    return lines
+
+
+def by_corner(config, values):
+    lines = ["| row | limit | unit | min | typ | max | " + " | ".join(CORNERS) + " | other runs | netlist |",
+             "|---|---|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows_of(config):
+        found = values.get(row["name"])
+        if not found:
+            continue
+        places = {where: value for value, where, *_ in found}
+        cells = [f"{places[corner]:.5g}" if corner in places else "" for corner in CORNERS]
+        others = [(value, where) for value, where, *_ in found if where not in CORNERS]
+        if len(others) == 1:
+            other = f"{others[0][0]:.5g} ({others[0][1]})"
+        elif others:
+            numbers = [value for value, _ in others]
+            other = f"{min(numbers):.5g} to {max(numbers):.5g} ({len(others)} runs)"
+        else:
+            other = ""
+        numbers = [value for value, *_ in found]
+        typical = f"{places['tt']:.5g}" if "tt" in places else ""
+        lines.append(f"| {row['name']} | {limit_text(row)} | {found[0][3]} | {min(numbers):.5g} | {typical} | "
+                     f"{max(numbers):.5g} | " + " | ".join(cells) + f" | {other} | {found[0][2]} |")
+    return lines
+
+
+def goals(report):
+    lines = ["| goal | value | bound | status |", "|---|---|---|---|"]
+    data = json.loads(Path(report).read_text())
+    found = False
+    for check in data.get("checks", []):
+        if check.get("name") != "goals":
+            continue
+        for item in check.get("items", []):
+            found = True
+            lines.append(f"| {item.get('name', '')} | {item.get('value', '')} | {item.get('limit', item.get('bound', ''))} | "
+                         f"{item.get('status', '')} |")
+    if not found:
+        raise SystemExit(f"{report} has no goals check")
+    return lines
+
+
+def replace_between(path, tag, lines):
+    text = Path(path).read_text()
+    begin, end = f"<!-- {tag} begin -->", f"<!-- {tag} end -->"
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"{path} has no {begin} ... {end} block")
+    block = "\n".join([begin, "<!-- generated by doc/results_table.py; do not edit -->", *lines, end])
+    Path(path).write_text(pattern.sub(lambda _: block, text))
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser = argparse.ArgumentParser(description="Results tables from the spec/values.csv of a signoff run")
+    parser.add_argument("run", help="a signoff run folder, such as build/signoff/joltra")
     parser.add_argument("--config", default="signoff/joltra.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--prefix", default="joltra", help="the configuration's name in pending keys")
+    parser.add_argument("--tag", default="results", help="the marked block to replace in --write files")
+    parser.add_argument("--write", nargs="*", default=[], help="README.md or doc/datasheet.md; stdout if none")
     parser.add_argument("--by-corner", action="store_true", help="every row's figure at each corner")
     options = parser.parse_args()
 
-    # VALUES BY ROW
-    values = defaultdict(list)
-    with open(options.values, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values[record["row"]].append((float(record["value"]), record["where"], record["netlist"], record["unit"]))
+    values = read_values(Path(options.run) / "spec" / "values.csv")
     if options.by_corner:
-        by_corner(values)
-        return
-    pending = pending_keys(options.pending)
-
-    # WORST PLACE OF EACH ROW
-    print("| row | bench.figure | limit | worst | unit | where | netlist | status |")
-    print("|---|---|---|---|---|---|---|---|")
-    for row in rows_of(options.config):
-        found = values.get(row["name"])
-        if not found:
-            status = "pending" if f"joltra:spec:{row['name']}" in pending else "not run"
-            print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | | {row.get('unit', '')} | | | {status} |")
-            continue
-        # A 3 sigma row holds mean - 3 sigma and mean + 3 sigma of each corner
-        if "min" in row and "max" in row:
-            value, where, netlist, _ = min(found, key=lambda item: min(item[0] - row["min"], row["max"] - item[0]))
-        elif "min" in row:
-            value, where, netlist, _ = min(found)
-        else:
-            value, where, netlist, _ = max(found)
-        missed = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
-        if not missed:
-            status = "met" if ("min" in row or "max" in row) else "printed"
-        elif f"joltra:spec:{row['name']}" in pending:
-            status = "missed, pending"
-        elif row.get("stretch"):
-            status = "missed (stretch)"
-        else:
-            status = "missed"
-        if len(found) > 1:
-            where = f"{where} (worst of {len(found)})"
-        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {value:.5g} | "
-              f"{row.get('unit', '')} | {where} | {netlist} | {status} |")
+        lines = by_corner(options.config, values)
+    else:
+        lines = results(options.config, values, pending_keys(options.pending), options.prefix)
+    if not options.write:
+        print("\n".join(lines))
+    for path in options.write:
+        replace_between(path, options.tag, lines)
 
 
 if __name__ == "__main__":
