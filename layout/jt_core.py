@@ -1,0 +1,562 @@
+"""Draws the Joltra core (jt_core) from the SG13G2 device PCells into build/gds/jt_core.gds."""
+
+import os
+import sys
+
+PDK_PYTHON = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
+
+import gdstk  # noqa: E402
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+OUT_DIR = "build/gds"
+GRID = 0.005
+
+# LAYERS
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+CONT, POLY, ACTIV, NWELL, TGO = (6, 0), (5, 0), (1, 0), (31, 0), (44, 0)
+VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0), M5: (125, 0)}
+UP = {M1: M2, M2: M3, M3: M4, M4: M5, M5: TM1}
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25), TM1: (126, 25)}
+STUB_WIDTH = {M2: 0.4, M5: 2.0, TM1: 2.0}
+
+# DEVICE GROUPS
+# name, PCell, parameters, count, nets by terminal
+AMP = [
+    ("qa", "npn13G2", {"Nx": 8}, 16, {"C": "C", "B": "B", "E": "E"}),
+    ("mc", "nmosHV", {"w": "200u", "l": "0.45u", "ng": 20}, 8, {"D": "OUT", "G": "VCAS", "S": "C"}),  # 8 x 200 um = xmc's 1600 um
+    ("cvcas", "cmim", {"w": "40u", "l": "80u"}, 2, {"PLUS": "VCAS", "MINUS": "VSS"}),  # two halves of 80 x 80 um (MIM.g)
+]
+DET = [
+    ("qd", "npn13G2", {"Nx": 1}, 16, {"C": "IBD", "B": "IBD", "E": "VSS"}),
+    ("qs", "npn13G2", {"Nx": 1}, 16, {"C": "CS", "B": "DB", "E": "VSS"}),
+    ("qrd", "npn13G2", {"Nx": 1}, 8, {"C": "IDET", "B": "NR", "E": "VSS"}),
+    ("qrc", "npn13G2", {"Nx": 1}, 8, {"C": "ICOPY", "B": "NR", "E": "VSS"}),
+    ("qdummy", "npn13G2", {"Nx": 1}, 8, {"C": "VSS", "B": "VSS", "E": "VSS"}),
+    ("rs", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "DB"}),
+    ("rr", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "NR"}),
+    ("cd", "cmim", {"w": "10u", "l": "10u"}, 1, {"PLUS": "B", "MINUS": "DB"}),
+    ("c2", "cmim", {"w": "15u", "l": "15u"}, 1, {"PLUS": "DB", "MINUS": "VSS"}),
+    ("mpd", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CS", "G": "CS", "S": "VDD"}),
+    ("mpo", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "IDET", "G": "CS", "S": "VDD"}),
+    ("mpc", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "ICOPY", "G": "CS", "S": "VDD"}),
+]
+LEAD = [
+    ("mn1", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "IDET", "G": "IDET", "S": "VSS"}),
+    ("mn2", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "P1", "G": "IDET", "S": "VSS"}),
+    ("rj", "rppd", {"w": "2u", "l": "2u", "b": 0}, 1, {"1": "ILB", "2": "IDET"}),
+    ("mp1", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "P1", "G": "P1", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "20u", "l": "1u", "ng": 4}, 1, {"D": "P2", "G": "P1", "S": "VDD"}),
+    ("mpi", "pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VDD"}),
+    ("mni", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VSS"}),
+    ("mson", "pmosHV", {"w": "20u", "l": "0.45u", "ng": 2}, 1, {"D": "R1T", "G": "ENV_L", "S": "P2"}),
+    ("msoff", "pmosHV", {"w": "20u", "l": "0.45u", "ng": 2}, 1, {"D": "RDT", "G": "ENV_H", "S": "P2"}),
+    ("r1", "rppd", {"w": "1u", "l": "38u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
+    ("rd", "rppd", {"w": "1u", "l": "38u", "b": 0}, 1, {"1": "RDT", "2": "VSS"}),
+    ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "R1T", "MINUS": "B"}),  # two halves of 78 x 78 um (MIM.g)
+]
+PORTS = ["B", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
+
+# FLOORPLAN
+# Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
+# A row mirrored in y ("flip") turns its pins the other way.
+DET_ROW_A = ["qdummy", "qd", "qs", "qrd", "qs", "qd", "qrc", "qrc", "qd", "qs", "qrd", "qs", "qd", "qdummy"]
+DET_ROW_B = list(reversed(DET_ROW_A))
+ROWS = [
+    ("res", False, ["rs", "rr", "rj", "r1", "rd"]),
+    ("nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
+    ("pmos", False, ["ntap", "mpd", "mpo", "mpc", "ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
+    ("det1", True, DET_ROW_A),
+    ("det2", False, DET_ROW_B),
+    ("det3", True, DET_ROW_A),
+    ("det4", False, DET_ROW_B),
+    ("qa1", False, ["qa"] * 8),
+    ("mc", False, ["mc"] * 8),
+    ("qa2", True, ["qa"] * 8),
+    ("caps", False, ["c1", "c1", "cd", "c2", "cvcas", "cvcas"]),
+]
+ROW_FLIPPED_CAPS = {"cd"}  # top plate down, onto B's track
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# DEVICE CELLS
+class Device:
+    """One kit device variant: its GDS cell and the geometry that the wiring needs."""
+
+    def __init__(self, pcell, params):
+        self.pcell = pcell
+        self.params = params
+        key = "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        self.name = f"{pcell}_{key}".replace(".", "p")
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        cell = layout.create_cell(self.name)
+        cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans()))
+        cell.flatten(True)
+        self.boxes = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            region = kdb.Region(cell.begin_shapes_rec(index))
+            self.boxes[(info.layer, info.datatype)] = [
+                (b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001) for b in (p.bbox() for p in region.each())
+            ]
+        box = cell.bbox()
+        self.bbox = (box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
+        os.makedirs(f"{OUT_DIR}/cells", exist_ok=True)
+        self.path = f"{OUT_DIR}/cells/{self.name}.gds"
+        layout.write(self.path, kdb.SaveLayoutOptions())
+        self.cell = None
+
+
+DEVICES = {}
+
+
+def device(pcell, params):
+    key = (pcell, tuple(sorted(params.items())))
+    if key not in DEVICES:
+        DEVICES[key] = Device(pcell, params)
+    return DEVICES[key]
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.shapes = []  # (layer, box, net)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
+        if net is not None:
+            self.shapes.append((layer, box, net))
+
+    def square(self, layer, x, y, size, net=None):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+    def via(self, lower, x, y, net, upper_pad=None):
+        """One via from lower to the metal above it, with pads on both."""
+        upper = UP[lower]
+        if lower == M5:
+            self.square(VIA[M5], x, y, 0.42)
+            self.square(M5, x, y, 0.84, net)
+            self.square(TM1, x, y, upper_pad or 2.0, net)
+            return
+        self.square(VIA[lower], x, y, 0.19)
+        self.square(lower, x, y, 0.40, net)
+        self.square(upper, x, y, upper_pad or 0.40, net)
+
+    def stack(self, lower, upper, x, y, net):
+        layers = [M1, M2, M3, M4, M5, TM1]
+        a, b = sorted((layers.index(lower), layers.index(upper)))
+        for layer in layers[a:b]:
+            self.via(layer, x, y, net)
+
+    def label(self, layer, x, y, text):
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+class Pin:
+    def __init__(self, net, x, y, layer, direction, spare=False, group=None):
+        self.net, self.x, self.y, self.layer, self.direction = net, x, y, layer, direction
+        self.spare = spare  # may be dropped where it would crowd another stub
+        self.group = group  # spare stubs of one terminal, of which at least one is drawn
+
+
+class Placed:
+    """A device placed in a row; pins and extra wiring in row coordinates."""
+
+    def __init__(self, name, dev, nets, x, flip, style):
+        self.name, self.dev, self.nets, self.x, self.flip, self.style = name, dev, nets, x, flip, style
+
+
+def npn_wiring(draw, dev, nets, x0, y0, sign, offset):
+    """Collector stubs up and base stubs down (before the row's flip), the emitter strap and the ring tie."""
+    pins = []
+    nx = dev.params["Nx"]
+    c_box = max(dev.boxes[(8, 2)], key=lambda b: b[3])
+    b_box = min(dev.boxes[(8, 2)], key=lambda b: b[1])
+    for k in range(nx):
+        x = x0 + k * 1.85 + offset
+        draw.rect(M1, x - 0.2, y0 + sign * c_box[1], x + 0.2, y0 + sign * (c_box[3] + 0.6), nets["C"])
+        draw.via(M1, x, y0 + sign * (c_box[3] + 0.35), nets["C"])
+        pins.append(Pin(nets["C"], x, y0 + sign * (c_box[3] + 0.35), M2, sign, nx > 1, (x0, y0, "C")))
+        draw.rect(M1, x - 0.2, y0 + sign * b_box[3], x + 0.2, y0 + sign * (b_box[1] - 0.6), nets["B"])
+        draw.via(M1, x, y0 + sign * (b_box[1] - 0.35), nets["B"])
+        pins.append(Pin(nets["B"], x, y0 + sign * (b_box[1] - 0.35), M2, -sign, nx > 1, (x0, y0, "B")))
+        for dx in (-0.55, 0.55):
+            for dy in (-0.45, 0.0, 0.45):
+                draw.square(VIA[M2], x - offset + dx, y0 + sign * dy, 0.19)
+    # substrate tie: contacts on the device's own p+ ring, top and bottom sides
+    ring = [b for b in dev.boxes[ACTIV] if b[3] - b[1] > 5]
+    left, bottom, right, top = ring[0] if ring else dev.bbox
+    for side in (top - 0.25, bottom + 0.25):
+        x = left + 0.7
+        while x < right - 0.7:
+            draw.square(CONT, x0 + x, y0 + sign * side, 0.16)
+            x += 0.5
+    return pins
+
+
+def mos_wiring(draw, dev, nets, x0, y0, sign, style):
+    """Source stubs down, drain stubs up, gate strap on a poly bar above the fingers."""
+    pins = []
+    ws = max(b[3] for b in dev.boxes[M1] if b[1] == 0)
+    strips = sorted((b for b in dev.boxes[M1] if abs(b[1]) < 1e-6 and abs(b[3] - ws) < 1e-6), key=lambda b: b[0])
+    fingers = sorted((b for b in dev.boxes[POLY] if b[3] > ws), key=lambda b: b[0])
+    centers = [(b[0] + b[2]) / 2 for b in strips]
+    y = lambda v: y0 + sign * v  # noqa: E731
+    for k, cx in enumerate(centers):
+        x = x0 + cx
+        if k % 4 == 2 and style == "cascode":
+            # every other source strip of the cascode leaves upwards, to the second QA row
+            draw.rect(M1, x - 0.145, y(ws - 0.45), x + 0.145, y(ws - 0.05), nets["S"])
+            draw.via(M1, x, y(ws - 0.25), nets["S"])
+            pins.append(Pin(nets["S"], x, y(ws - 0.25), M2, sign))
+        elif k % 2 == 0:
+            draw.rect(M1, x - 0.145, y(0.05), x + 0.145, y(0.45), nets["S"])
+            draw.via(M1, x, y(0.25), nets["S"])
+            pins.append(Pin(nets["S"], x, y(0.25), M2, -sign))
+        elif style == "cascode":
+            draw.rect(M1, x - 0.145, y(ws / 2 - 0.2), x + 0.145, y(ws / 2 + 0.2), nets["D"])
+            draw.via(M1, x, y(ws / 2), nets["D"])
+            draw.via(M2, x, y(ws / 2), nets["D"])
+        else:
+            draw.rect(M1, x - 0.145, y(ws - 0.45), x + 0.145, y(ws - 0.05), nets["D"])
+            draw.via(M1, x, y(ws - 0.25), nets["D"])
+            pins.append(Pin(nets["D"], x, y(ws - 0.25), M2, sign))
+    draw.rect(POLY, x0 + fingers[0][0], y(ws + 0.18), x0 + fingers[-1][2], y(ws + 0.62))
+    for f in fingers:
+        draw.square(CONT, x0 + (f[0] + f[2]) / 2, y(ws + 0.42), 0.16)
+    gate_x = x0 + (centers[1] if style == "cascode" else centers[0])
+    draw.rect(M1, min(gate_x - 0.2, x0 + fingers[0][0]), y(ws + 0.24), max(gate_x + 0.2, x0 + fingers[-1][2]), y(ws + 0.60),
+              nets["G"])
+    draw.via(M1, gate_x, y(ws + 0.42), nets["G"])
+    pins.append(Pin(nets["G"], gate_x, y(ws + 0.42), M2, sign))
+    return pins
+
+
+def rppd_wiring(draw, dev, nets, x0, y0, sign):
+    pins = []
+    ends = sorted(dev.boxes[(8, 2)], key=lambda b: b[1])
+    for terminal, box, direction in (("1", ends[0], -1), ("2", ends[1], 1)):
+        x, yc = x0 + (box[0] + box[2]) / 2, y0 + sign * (box[1] + box[3]) / 2
+        draw.via(M1, x, yc, nets[terminal])
+        pins.append(Pin(nets[terminal], x, yc, M2, direction * sign))
+    return pins
+
+
+def mim_wiring(draw, dev, nets, x0, y0, sign):
+    """Top plate (PLUS) leaves on TopMetal1, bottom plate (MINUS) on Metal5 the other way; sign -1 turns both."""
+    top = dev.boxes[TM1][0]
+    bottom = dev.boxes[M5][0]
+    xc = x0 + (bottom[0] + bottom[2]) / 2
+    if sign > 0:
+        return [Pin(nets["PLUS"], xc, y0 + top[3] - 1.0, TM1, 1), Pin(nets["MINUS"], xc, y0 + bottom[1] + 1.0, M5, -1)]
+    return [Pin(nets["PLUS"], xc, y0 + top[1] + 1.0, TM1, -1), Pin(nets["MINUS"], xc, y0 + bottom[3] - 1.0, M5, 1)]
+
+
+def tap_pin(draw, x0, y0, net, direction):
+    draw.via(M1, x0 + 0.39, y0 + 0.39, net)
+    return [Pin(net, x0 + 0.39, y0 + 0.39, M2, direction)]
+
+
+# TRACKS AND SPINES
+TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 1.2, "VDD": 1.2, "VCAS": 1.0}
+SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
+
+
+def track_width(net):
+    return TRACK_WIDTH.get(net, 0.6)
+
+
+
+class NullDrawing(Drawing):
+    def __init__(self):
+        self.shapes = []
+
+    def rect(self, *args, **kwargs):
+        pass
+
+    def label(self, *args, **kwargs):
+        pass
+
+
+GAP = {"npn13G2": 0.0, "nmosHV": 1.0, "pmosHV": 1.0, "rppd": 1.5, "cmim": 3.0, "ptap1": 1.0, "ntap1": 2.5}
+
+
+def place_rows(groups, ptap, ntap):
+    """Instances of every row with their x origin, in table order."""
+    used = {name: 0 for name in groups}
+    rows = []
+    for row_name, flip, entries in ROWS:
+        cursor = 0.0
+        items = []
+        for entry in entries:
+            if entry in ("ptap", "ntap"):
+                dev, nets, name = (ptap, {"1": "VSS"}, entry) if entry == "ptap" else (ntap, {"1": "VDD"}, entry)
+            else:
+                dev, nets, _ = groups[entry]
+                used[entry] += 1
+                name = f"{entry}{used[entry]}"
+            gap = GAP[dev.pcell] if items else 0.0
+            x0 = cursor + gap - dev.bbox[0]
+            items.append((name, entry, dev, nets, snap(x0)))
+            cursor = x0 + dev.bbox[2]
+        rows.append((row_name, -1 if flip else 1, items))
+    for name, (dev, nets, count) in groups.items():
+        assert used[name] == count, f"{name}: {used[name]} placed, {count} in the table"
+    return rows
+
+
+def wire_row(draw, row, y0, real):
+    """Draws one row at y0; returns its pins, its strips (net, layer, x0, x1, y, width) and its extent."""
+    row_name, sign, items = row
+    pins, strips = [], []
+    offset = -0.5 if sign > 0 else 0.5
+    lows, highs = [], []
+    for name, entry, dev, nets, x0 in items:
+        lo, hi = dev.bbox[1], dev.bbox[3]
+        if dev.pcell in ("nmosHV", "pmosHV"):
+            hi += 0.9
+        lows.append(y0 + (lo if sign > 0 else -hi))
+        highs.append(y0 + (hi if sign > 0 else -lo))
+        if real:
+            draw.top.add(gdstk.Reference(dev.cell, (x0, y0), x_reflection=sign < 0))
+        if dev.pcell == "npn13G2":
+            pins += npn_wiring(draw, dev, nets, x0, y0, sign, offset)
+            emitter = dev.boxes[M2][0]
+            strips.append((nets["E"], M3, x0 + emitter[0], x0 + emitter[2], y0, 1.4))
+            ring = [b for b in dev.boxes[ACTIV] if b[3] - b[1] > 5][0]
+            for side in (ring[3] - 0.25, ring[1] + 0.25):
+                strips.append(("VSS", M1, x0 + ring[0] + 0.4, x0 + ring[2] - 0.4, y0 + sign * side, 0.36))
+        elif dev.pcell in ("nmosHV", "pmosHV"):
+            pins += mos_wiring(draw, dev, nets, x0, y0, sign, "cascode" if entry == "mc" else "plain")
+            if entry == "mc":
+                ws = float(dev.params["w"][:-1]) / dev.params["ng"]
+                strips.append((nets["D"], M3, x0, x0 + dev.bbox[2] - 0.3, y0 + sign * ws / 2, 1.0))
+        elif dev.pcell == "rppd":
+            pins += rppd_wiring(draw, dev, nets, x0, y0, sign)
+        elif dev.pcell == "cmim":
+            pins += mim_wiring(draw, dev, nets, x0, y0, -sign if entry in ROW_FLIPPED_CAPS else sign)
+        else:
+            direction = -1
+            pins += tap_pin(draw, x0, y0, nets["1"], direction)
+    return pins, strips, (min(lows), max(highs))
+
+
+def merge_strips(strips):
+    """Joins the strips of one net at one height into single bars."""
+    merged = {}
+    for net, layer, x0, x1, y, width in strips:
+        key = (net, layer, round(y, 3), width)
+        lo, hi = merged.get(key, (x0, x1))
+        merged[key] = (min(lo, x0), max(hi, x1))
+    return [(net, layer, lo, hi, y, width) for (net, layer, y, width), (lo, hi) in merged.items()]
+
+
+def channel_tracks(below, above):
+    """Track order in a channel: nets of the lower row only, shared nets, nets of the upper row only."""
+    low = [p.net for p in below]
+    high = [p.net for p in above]
+    order = []
+    for net in low:
+        if net not in high and net not in order:
+            order.append(net)
+    for net in low + high:
+        if net in low and net in high and net not in order:
+            order.append(net)
+    for net in high:
+        if net not in order:
+            order.append(net)
+    return order
+
+
+def build():
+    groups = {}
+    for table in (AMP, DET, LEAD):
+        for name, pcell, params, count, nets in table:
+            groups[name] = (device(pcell, params), nets, count)
+    ptap = device("ptap1", {})
+    ntap = device("ntap1", {"w": "1u", "l": "1u"})
+    rows = place_rows(groups, ptap, ntap)
+
+    # VERTICAL PLACEMENT
+    # Each row is first wired at y = 0 to learn its pins and extent; the
+    # channel below it then gets one track per net.
+    null = NullDrawing()
+    row_y, channels = [], []
+    cursor = 0.0
+    previous_pins = []
+    for index, row in enumerate(rows):
+        pins, _, (lo, hi) = wire_row(null, row, 0.0, False)
+        below = [p for p in previous_pins if p.direction > 0]
+        above = [p for p in pins if p.direction < 0]
+        nets = channel_tracks(below, above)
+        y = cursor + 0.8
+        tracks = {}
+        for net in nets:
+            tracks[net] = y + track_width(net) / 2
+            y += track_width(net) + 1.0
+        channels.append(tracks)
+        row_y.append(snap(y + 0.2 - lo))
+        cursor = row_y[-1] + hi
+        previous_pins = pins
+    tracks = {}
+    y = cursor + 0.8
+    for net in channel_tracks([p for p in previous_pins if p.direction > 0], []):
+        tracks[net] = y + track_width(net) / 2
+        y += track_width(net) + 1.0
+    channels.append(tracks)
+    height = y
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for dev in DEVICES.values():
+        source = gdstk.read_gds(dev.path)
+        for cell in source.cells:
+            lib.add(cell)
+        dev.cell = [c for c in source.cells if c.name == dev.name][0]
+    top = lib.new_cell("jt_core")
+    draw = Drawing(top)
+
+    # DEVICES, STUBS AND TRACKS
+    elements = {}  # net -> list of (layer, x at the left end, y, width)
+    track_spans = {}
+    all_pins = []
+    for index, row in enumerate(rows):
+        pins, strips, _ = wire_row(draw, row, row_y[index], True)
+        for pin in pins:
+            channel = channels[index + (1 if pin.direction > 0 else 0)]
+            all_pins.append((pin, index + (1 if pin.direction > 0 else 0), channel[pin.net]))
+        for net, layer, x0, x1, y, width in merge_strips(strips):
+            if net == "E":
+                draw.rect(layer, x0, y - width / 2, x1, y + width / 2, net)
+                continue
+            draw.rect(layer, x0, y - width / 2, x1, y + width / 2, net)
+            elements.setdefault(net, []).append((layer, x0, y, width))
+    kept = {}
+    reached = set()
+    spare = [entry for entry in all_pins if entry[0].spare]
+    chosen = [entry for entry in all_pins if not entry[0].spare]
+    for entry in chosen:
+        kept.setdefault(entry[1], []).append(entry[0].x)
+    for entry in spare:
+        if not any(abs(entry[0].x - x) < 0.8 for x in kept.get(entry[1], [])):
+            kept.setdefault(entry[1], []).append(entry[0].x)
+            chosen.append(entry)
+            reached.add(entry[0].group)
+    for entry in spare:
+        if entry[0].group is not None and entry[0].group not in reached:
+            chosen.append(entry)
+            reached.add(entry[0].group)
+    for pin, channel_index, track_y in chosen:
+        width = STUB_WIDTH[pin.layer]
+        draw.rect(pin.layer, pin.x - width / 2, pin.y, pin.x + width / 2, track_y, pin.net)
+        draw.stack(pin.layer, M3, pin.x, track_y, pin.net)
+        lo, hi = track_spans.get((channel_index, pin.net), (pin.x, pin.x))
+        track_spans[(channel_index, pin.net)] = (min(lo, pin.x), max(hi, pin.x))
+    for (channel_index, net), (lo, hi) in track_spans.items():
+        y = channels[channel_index][net]
+        width = track_width(net)
+        draw.rect(M3, lo - 0.3, y - width / 2, hi + 0.3, y + width / 2, net)
+        elements.setdefault(net, []).append((M3, lo - 0.3, y, width))
+
+    # SPINES: nets with more than one track or strip meet on Metal4 at the left
+    spine_x = {}
+    x = -3.0
+    for net in sorted(elements, key=lambda n: (n not in ("VSS", "VDD"), n)):
+        if len(elements[net]) < 2:
+            continue
+        width = SPINE_WIDTH.get(net, 0.8)
+        spine_x[net] = x - width / 2
+        x -= width + 1.0
+    for net, xs in spine_x.items():
+        width = SPINE_WIDTH.get(net, 0.8)
+        ys = []
+        for layer, left, y, element_width in elements[net]:
+            draw.rect(layer, xs - 0.3, y - element_width / 2, left, y + element_width / 2, net)
+            draw.stack(layer, M4, xs, y, net)
+            ys.append(y)
+        draw.rect(M4, xs - width / 2, min(ys) - 0.3, xs + width / 2, max(ys) + 0.3, net)
+
+    # EMITTER PLANE: Metal4 and Metal5 over both QA rows, joined across the cascode
+    qa_rows = [i for i, row in enumerate(rows) if row[0] in ("qa1", "qa2")]
+    planes = []
+    for index in qa_rows:
+        _, sign, items = rows[index]
+        y0 = row_y[index]
+        left = min(x0 + dev.bbox[0] for _, _, dev, _, x0 in items)
+        right = max(x0 + dev.bbox[2] for _, _, dev, _, x0 in items)
+        for layer in (M4, M5):
+            draw.rect(layer, left + 1, y0 - 2.5, right - 1, y0 + 2.5, "E")
+        for _, _, dev, _, x0 in items:
+            for k in range(dev.params["Nx"]):
+                for dy in (-0.3, 0.3):
+                    draw.square(VIA[M3], x0 + k * 1.85, y0 + dy, 0.19)
+                    draw.square(VIA[M4], x0 + k * 1.85 + 0.6, y0 + dy, 0.19)
+        planes.append((left, right, y0))
+    middle = (planes[0][0] + planes[0][1]) / 2
+    for layer in (M4, M5):
+        draw.rect(layer, middle - 6, planes[0][2], middle + 6, planes[1][2], "E")
+    draw.label(M5, middle, (planes[0][2] + planes[1][2]) / 2, "E")
+
+    # WELLS
+    for row_name, sign, items in rows:
+        mos = [(x0, dev) for _, _, dev, _, x0 in items if dev.pcell in ("nmosHV", "pmosHV", "ntap1")]
+        if not mos:
+            continue
+        index = [r[0] for r in rows].index(row_name)
+        left = min(x0 + dev.bbox[0] for x0, dev in mos)
+        right = max(x0 + dev.bbox[2] for x0, dev in mos)
+        low = min(dev.bbox[1] for _, dev in mos) + row_y[index]
+        high = max(dev.bbox[3] for _, dev in mos) + row_y[index]
+        if any(dev.pcell == "pmosHV" for _, dev in mos):
+            left, low, right, high = left - 1.3, low - 1.3, right + 1.3, high + 1.3
+            draw.rect(NWELL, left, low, right, high)
+        draw.rect(TGO, left, low, right, high)
+
+    # PORTS
+    for net in PORTS:
+        if net == "E":
+            continue
+        if net in spine_x:
+            ys = [y for _, _, y, _ in elements[net]]
+            draw.label(M4, spine_x[net], (min(ys) + max(ys)) / 2, net)
+        else:
+            layer, left, y, width = elements[net][0]
+            draw.label(layer, left + 0.5, y, net)
+
+    os.makedirs(OUT_DIR, exist_ok=True)
+    lib.write_gds(f"{OUT_DIR}/jt_core.gds")
+    return draw, height
+
+
+def check(draw):
+    """Shorts and spacing between different nets, from the shapes drawn with a net."""
+    space = {M1: 0.18, M2: 0.21, M3: 0.21, M4: 0.21, M5: 0.21, TM1: 1.64}
+    problems = 0
+    for layer, gap in space.items():
+        regions = {}
+        for shape_layer, box, net in draw.shapes:
+            if shape_layer == layer:
+                regions.setdefault(net, kdb.Region()).insert(
+                    kdb.Box(*(int(round(v * 1000)) for v in box)))
+        nets = sorted(regions)
+        grown = {net: regions[net].sized(int(gap * 500)) for net in nets}
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                clash = grown[a] & grown[b]
+                if not clash.is_empty():
+                    problems += 1
+                    box = clash.bbox()
+                    print(f"{layer}: {a} / {b} near ({box.center().x / 1000:.2f}, {box.center().y / 1000:.2f})")
+    return problems
+
+
+if __name__ == "__main__":
+    drawing, _ = build()
+    sys.exit(1 if check(drawing) else 0)
