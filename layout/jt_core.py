@@ -64,9 +64,8 @@ PORTS = ["B", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "V
 DET_ROW_A = ["qdummy", "qd", "qs", "qrd", "qs", "qd", "qrc", "qrc", "qd", "qs", "qrd", "qs", "qd", "qdummy"]
 DET_ROW_B = list(reversed(DET_ROW_A))
 ROWS = [
-    ("res", False, ["rs", "rr", "rj", "r1", "rd"]),
-    ("nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
-    ("pmos", False, ["ntap", "mpd", "mpo", "mpc", "ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
+    ("det_res", False, ["rs", "rr"]),
+    ("det_pmos", False, ["ntap", "mpd", "mpo", "mpc", "ntap"]),
     ("det1", True, DET_ROW_A),
     ("det2", False, DET_ROW_B),
     ("det3", True, DET_ROW_A),
@@ -75,6 +74,9 @@ ROWS = [
     ("mc", False, ["mc"] * 8),
     ("qa2", True, ["qa"] * 8),
     ("caps", False, ["c1", "c1", "cd", "c2", "cvcas", "cvcas"]),
+    ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
+    ("lead_nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
+    ("lead_res", False, ["rj", "r1", "rd"]),
 ]
 ROW_FLIPPED_CAPS = {"cd"}  # top plate down, onto B's track
 
@@ -260,9 +262,9 @@ def mim_wiring(draw, dev, nets, x0, y0, sign):
     return [Pin(nets["PLUS"], xc, y0 + top[1] + 1.0, TM1, -1), Pin(nets["MINUS"], xc, y0 + bottom[3] - 1.0, M5, 1)]
 
 
-def tap_pin(draw, x0, y0, net, direction):
-    draw.via(M1, x0 + 0.39, y0 + 0.39, net)
-    return [Pin(net, x0 + 0.39, y0 + 0.39, M2, direction)]
+def tap_pin(draw, x0, y0, net, sign):
+    draw.via(M1, x0 + 0.39, y0 + sign * 0.39, net)
+    return [Pin(net, x0 + 0.39, y0 + sign * 0.39, M2, -sign)]
 
 
 # TRACKS AND SPINES
@@ -323,6 +325,8 @@ def wire_row(draw, row, y0, real):
         lo, hi = dev.bbox[1], dev.bbox[3]
         if dev.pcell in ("nmosHV", "pmosHV"):
             hi += 0.9
+        if dev.pcell in ("pmosHV", "ntap1"):
+            lo, hi = lo - 1.5, hi + 1.5
         lows.append(y0 + (lo if sign > 0 else -hi))
         highs.append(y0 + (hi if sign > 0 else -lo))
         if real:
@@ -344,8 +348,7 @@ def wire_row(draw, row, y0, real):
         elif dev.pcell == "cmim":
             pins += mim_wiring(draw, dev, nets, x0, y0, -sign if entry in ROW_FLIPPED_CAPS else sign)
         else:
-            direction = -1
-            pins += tap_pin(draw, x0, y0, nets["1"], direction)
+            pins += tap_pin(draw, x0, y0, nets["1"], sign)
     return pins, strips, (min(lows), max(highs))
 
 
@@ -512,8 +515,9 @@ def build():
         index = [r[0] for r in rows].index(row_name)
         left = min(x0 + dev.bbox[0] for x0, dev in mos)
         right = max(x0 + dev.bbox[2] for x0, dev in mos)
-        low = min(dev.bbox[1] for _, dev in mos) + row_y[index]
-        high = max(dev.bbox[3] for _, dev in mos) + row_y[index]
+        low = min(dev.bbox[1] for _, dev in mos)
+        high = max(dev.bbox[3] for _, dev in mos)
+        low, high = (row_y[index] + low, row_y[index] + high) if sign > 0 else (row_y[index] - high, row_y[index] - low)
         if any(dev.pcell == "pmosHV" for _, dev in mos):
             left, low, right, high = left - 1.3, low - 1.3, right + 1.3, high + 1.3
             draw.rect(NWELL, left, low, right, high)
