@@ -1,5 +1,6 @@
 """Draws the Joltra core (jt_core) from the SG13G2 device PCells into build/gds/jt_core.gds."""
 
+import math
 import os
 import sys
 
@@ -73,12 +74,13 @@ ROWS = [
     ("qa1", False, ["qa"] * 8),
     ("mc", False, ["mc"] * 8),
     ("qa2", True, ["qa"] * 8),
-    ("caps", False, ["c1", "c1", "cd", "c2", "cvcas", "cvcas"]),
+    ("caps", False, ["cvcas", "cvcas", "c2", "cd", "c1", "c1"]),
     ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
     ("lead_nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
     ("lead_res", False, ["rj", "r1", "rd"]),
 ]
 ROW_FLIPPED_CAPS = {"cd"}  # top plate down, onto B's track
+ROW_ALIGN = {"lead_pmos": "c1", "lead_nmos": "c1", "lead_res": "c1"}  # lead mirror, R1 and RD start above C1
 
 
 def snap(value):
@@ -268,7 +270,7 @@ def tap_pin(draw, x0, y0, net, sign):
 
 
 # TRACKS AND SPINES
-TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 1.2, "VDD": 1.2, "VCAS": 1.0}
+TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 2.0, "VDD": 1.2, "VCAS": 1.0}
 SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
 
 
@@ -295,8 +297,9 @@ def place_rows(groups, ptap, ntap):
     """Instances of every row with their x origin, in table order."""
     used = {name: 0 for name in groups}
     rows = []
+    starts = {}
     for row_name, flip, entries in ROWS:
-        cursor = 0.0
+        cursor = starts.get(ROW_ALIGN.get(row_name), 0.0)
         items = []
         for entry in entries:
             if entry in ("ptap", "ntap"):
@@ -308,6 +311,7 @@ def place_rows(groups, ptap, ntap):
             gap = GAP[dev.pcell] if items else 0.0
             x0 = cursor + gap - dev.bbox[0]
             items.append((name, entry, dev, nets, snap(x0)))
+            starts.setdefault(entry, x0 + dev.bbox[0])
             cursor = x0 + dev.bbox[2]
         rows.append((row_name, -1 if flip else 1, items))
     for name, (dev, nets, count) in groups.items():
@@ -524,8 +528,11 @@ def build():
         draw.rect(TGO, left, low, right, high)
 
     # PORTS
+    # VSS is labelled on its spine level with E, where the ground end of Le lands
+    e_label_y = (planes[0][2] + planes[1][2]) / 2
+    draw.label(M4, spine_x["VSS"], e_label_y, "VSS")
     for net in PORTS:
-        if net == "E":
+        if net in ("E", "VSS"):
             continue
         if net in spine_x:
             ys = [y for _, _, y, _ in elements[net]]
@@ -536,7 +543,42 @@ def build():
 
     os.makedirs(OUT_DIR, exist_ok=True)
     lib.write_gds(f"{OUT_DIR}/jt_core.gds")
-    return draw, height
+
+    # STRAP GEOMETRY for the inductance estimate
+    caps_index = [r[0] for r in rows].index("caps")
+    bypass_x = [pin.x for pin, _, _ in chosen if pin.net == "VSS" and pin.layer == M5]
+    geometry = {
+        "row_half_length": (planes[0][1] - planes[0][0] - 2) / 2,
+        "row_width": 5.0,
+        "bridge_half_length": (planes[1][2] - planes[0][2]) / 2,
+        "bridge_width": 12.0,
+        "spine_length": abs(channels[caps_index]["VSS"] - e_label_y),
+        "spine_width": SPINE_WIDTH["VSS"],
+        "track_length": sum(bypass_x) / len(bypass_x) - spine_x["VSS"],
+        "track_width": track_width("VSS"),
+    }
+    return draw, geometry
+
+
+def strap_nh(length, width, thickness=2.0):
+    """Partial self-inductance of a flat strap (Ruehli), lengths in um, result in nH."""
+    l, s = length * 1e-6, (width + thickness) * 1e-6
+    return 2e-7 * l * (math.log(2 * l / s) + 0.5 + 0.2235 * s / l) * 1e9
+
+
+def straps(geometry):
+    """Emitter strap from the QA emitters to the E label, and the ground strap from VSS to the VCAS bypass.
+
+    Each QA row half is fed evenly along its length, which gives a third of the
+    strap's inductance; the four row halves and the two bridge halves are in
+    parallel. Mutual inductance is ignored, so the figures are estimates.
+    Metal4 and Metal5 are taken as one strap 2 um thick.
+    """
+    rows = strap_nh(geometry["row_half_length"], geometry["row_width"]) / 3 / 4
+    bridge = strap_nh(max(geometry["bridge_half_length"], geometry["bridge_width"]), geometry["bridge_width"]) / 2
+    ground = strap_nh(geometry["spine_length"], geometry["spine_width"], 1.0) + \
+        strap_nh(geometry["track_length"], geometry["track_width"], 0.5)
+    return rows + bridge, ground
 
 
 def check(draw):
@@ -562,5 +604,8 @@ def check(draw):
 
 
 if __name__ == "__main__":
-    drawing, _ = build()
+    drawing, geometry = build()
+    emitter, ground = straps(geometry)
+    area = sum((b[2] - b[0]) * (b[3] - b[1]) for layer, b, net in drawing.shapes if net == "B")
+    print(f"emitter strap {emitter:.4f} nH, ground strap {ground:.4f} nH, B drawn metal {area:.0f} um2")
     sys.exit(1 if check(drawing) else 0)
