@@ -54,3 +54,25 @@ plots: $(DEPS)
 
 clean:
 	rm -rf build
+
+# DRAWN CORE
+PYTHON_EXE ?= python3
+CORE_GDS := build/gds/jt_core.gds
+CORE_SCHEMATIC := build/gds/jt_core.spice
+BLOCKS := spice/core.spice spice/amp.spice spice/det.spice spice/lead.spice
+
+.PHONY: gds layout-png
+
+gds: $(CORE_GDS) $(CORE_SCHEMATIC)
+
+$(CORE_GDS): layout/jt_core.py
+	$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
+	$(PYTHON_EXE) layout/jt_core.py
+
+# LVS takes the blocks without their estimated wire loads, which the drawing replaces
+$(CORE_SCHEMATIC): $(BLOCKS)
+	mkdir -p build/gds
+	cat $(BLOCKS) | grep -v cparasitic > $@
+
+layout-png: gds
+	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/layout.png

@@ -3,7 +3,7 @@ Joltra core gain between 50 ohm ports
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param lstrap=0.02n
+.param lstrap=0.082n
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ set num_threads=1
 let vbias = 0.8
 let target = 7.5e-3
 let step = 0
-while step < 6
+while step < 10
   alter vb dc = vbias
   op
   let iqa_now = abs(lst#branch)
