@@ -3,10 +3,12 @@ Joltra core gain between 50 ohm ports
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param lstrap=0.082n
+.param lstrap=0.082n iqa=7.3m
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
+viqa iqa_set 0 {iqa}               ; QA's emitter current in the IP at tt (idle), read by the bias loop
+riqa iqa_set 0 1meg
 vb vbias 0 0.8
 rb vbias b 500                     ; Rb of jt_bias
 vvcas vcsrc 0 1.2
@@ -37,11 +39,11 @@ set num_threads=1
 
 * BIAS POINT: B's source is set for QA's current, as jt_bias would
 let vbias = 0.8
-let target = 7.5e-3
 let step = 0
 while step < 10
   alter vb dc = vbias
   op
+  let target = v(iqa_set)
   let iqa_now = abs(lst#branch)
   let vbias = vbias + 0.03*ln(target/iqa_now)
   let step = step + 1

@@ -1,5 +1,3 @@
-"""Draws the Joltra core (jt_core) from the SG13G2 device PCells into build/gds/jt_core.gds."""
-
 import math
 import os
 import sys
@@ -171,13 +169,6 @@ class Pin:
         self.group = group  # spare stubs of one terminal, of which at least one is drawn
 
 
-class Placed:
-    """A device placed in a row; pins and extra wiring in row coordinates."""
-
-    def __init__(self, name, dev, nets, x, flip, style):
-        self.name, self.dev, self.nets, self.x, self.flip, self.style = name, dev, nets, x, flip, style
-
-
 def npn_wiring(draw, dev, nets, x0, y0, sign, offset):
     """Collector stubs up and base stubs down (before the row's flip), the emitter strap and the ring tie."""
     pins = []
@@ -278,8 +269,9 @@ def track_width(net):
     return TRACK_WIDTH.get(net, 0.6)
 
 
-
 class NullDrawing(Drawing):
+    """Collects pins without drawing, for the first placement pass."""
+
     def __init__(self):
         self.shapes = []
 
@@ -419,7 +411,6 @@ def build():
         tracks[net] = y + track_width(net) / 2
         y += track_width(net) + 1.0
     channels.append(tracks)
-    height = y
 
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for dev in DEVICES.values():
@@ -440,11 +431,10 @@ def build():
             channel = channels[index + (1 if pin.direction > 0 else 0)]
             all_pins.append((pin, index + (1 if pin.direction > 0 else 0), channel[pin.net]))
         for net, layer, x0, x1, y, width in merge_strips(strips):
-            if net == "E":
-                draw.rect(layer, x0, y - width / 2, x1, y + width / 2, net)
-                continue
             draw.rect(layer, x0, y - width / 2, x1, y + width / 2, net)
-            elements.setdefault(net, []).append((layer, x0, y, width))
+            if net != "E":
+                elements.setdefault(net, []).append((layer, x0, y, width))
+    # STUBS: spare stubs give way to any stub closer than 0.8 um in the same channel
     kept = {}
     reached = set()
     spare = [entry for entry in all_pins if entry[0].spare]

@@ -1,5 +1,3 @@
-"""Renders build/gds/jt_core.gds to doc/layout.png."""
-
 import sys
 
 import klayout.db as kdb

@@ -29,3 +29,24 @@ Failures met while building the first circuit, each with its cause and the fix w
 ## Simulation cost
 
 - **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 npn13G2 instances with self-heating and 49 sg13_hv instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
+
+## Drawn core
+
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QS, its base-voltage device and the replica are interleaved across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes over both QA rows and a 12 um bridge across the cascode, and E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
+
+Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
+
+| strap | geometry | estimate |
+|---|---|---|
+| emitter, QA to the E label | four row halves of 77.6 x 5 um fed evenly (L/3 each, in parallel), and two bridge halves of 14.75 x 12 um | 0.007 nH |
+| ground, VSS label to the VCAS bypass | 21.5 um of 2 um spine and 68 um of 2 um track | 0.075 nH |
+
+Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.082 nH), which costs 0.5 dB at ss_hot (14.23 dB without, 13.72 dB with, QA at 7.5 mA). B carries 730 um2 of drawn wiring, and the extraction gives 178 fF on B in all (115 fF to VSS, 40 fF to E, 11 fF to R1T), against the 20 fF estimated in jt_amp.
+
+- **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
+- **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
+- **Gate via against the source strip.** The gate strap's via pad sat 0.17 um above the end of the first source strip (M1.b). The poly bar, strap and via moved up by 0.05 um.
+- **Merged vias of one net.** QA's collector stubs and the cascode's source stubs meet on the C track, and two stubs 0.16 um apart merged their Via2 (V2.a, V2.b, M2.b). QA's eight stubs per terminal are now spares that give way to any stub closer than 0.8 um, with at least one kept per device, and the cascode's source strips alternate between the two QA rows.
+- **ntap1 at the well edge.** ntap1 close to the pMOS row's NWell edge failed NW.e1, TGO.a and NBL.a, and a 46 um row with taps at its ends failed LU.a. Each pMOS row now gets one NWell and ThickGateOx 1.3 um beyond its taps, with a tap between device groups.
+- **Mirrored rows.** In mirrored rows the tap vias were placed unmirrored, so the lead's NWell floated (LVS: a well net with five pMOS bodies and no VDD), and the well boxes were drawn on the wrong side, over the next row. Both now follow the row's sign.
+- **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) are each drawn as two halves (MIM.g); LVS merges the parallel halves.
