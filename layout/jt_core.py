@@ -263,6 +263,7 @@ def tap_pin(draw, x0, y0, net, sign):
 # TRACKS AND SPINES
 TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 2.0, "VDD": 1.2, "VCAS": 1.0}
 SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
+PLANE_HALF_WIDTH = 1.0  # emitter plane kept off the base and collector strips
 
 
 def track_width(net):
@@ -489,7 +490,7 @@ def build():
         left = min(x0 + dev.bbox[0] for _, _, dev, _, x0 in items)
         right = max(x0 + dev.bbox[2] for _, _, dev, _, x0 in items)
         for layer in (M4, M5):
-            draw.rect(layer, left + 1, y0 - 2.5, right - 1, y0 + 2.5, "E")
+            draw.rect(layer, left + 1, y0 - PLANE_HALF_WIDTH, right - 1, y0 + PLANE_HALF_WIDTH, "E")
         for _, _, dev, _, x0 in items:
             for k in range(dev.params["Nx"]):
                 for dy in (-0.3, 0.3):
@@ -539,7 +540,7 @@ def build():
     bypass_x = [pin.x for pin, _, _ in chosen if pin.net == "VSS" and pin.layer == M5]
     geometry = {
         "row_half_length": (planes[0][1] - planes[0][0] - 2) / 2,
-        "row_width": 5.0,
+        "row_width": 2 * PLANE_HALF_WIDTH,
         "bridge_half_length": (planes[1][2] - planes[0][2]) / 2,
         "bridge_width": 12.0,
         "spine_length": abs(channels[caps_index]["VSS"] - e_label_y),

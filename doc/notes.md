@@ -32,16 +32,16 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QS, its base-voltage device and the replica are interleaved across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes over both QA rows and a 12 um bridge across the cascode, and E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QS, its base-voltage device and the replica are interleaved across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
 | strap | geometry | estimate |
 |---|---|---|
-| emitter, QA to the E label | four row halves of 77.6 x 5 um fed evenly (L/3 each, in parallel), and two bridge halves of 14.75 x 12 um | 0.007 nH |
+| emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 14.75 x 12 um | 0.008 nH |
 | ground, VSS label to the VCAS bypass | 21.5 um of 2 um spine and 68 um of 2 um track | 0.075 nH |
 
-Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.082 nH), which costs 0.5 dB at ss_hot (14.23 dB without, 13.72 dB with, QA at 7.5 mA). B carries 730 um2 of drawn wiring, and the extraction gives 178 fF on B in all (115 fF to VSS, 40 fF to E, 11 fF to R1T), against the 20 fF estimated in jt_amp.
+Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.082 nH), which costs 0.5 dB at ss_hot (14.15 dB without, 13.65 dB with). B carries 730 um2 of drawn wiring, and the extraction gives 170 fF on B in all (31 fF of it to E and 11 fF to R1T), against the 20 fF estimated in jt_amp. About 42 fF of it is C1's bottom plate: with C1's top plate on B, as the architecture asks, B falls to about 135 fF (tried on a copy of the schematic with xc1's terminals swapped, LVS matched).
 
 - **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
 - **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
