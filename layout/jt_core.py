@@ -32,7 +32,7 @@ DET = [
     ("qs", "npn13G2", {"Nx": 1}, 16, {"C": "CS", "B": "DB", "E": "VSS"}),
     ("qrd", "npn13G2", {"Nx": 1}, 8, {"C": "IDET", "B": "NR", "E": "VSS"}),
     ("qrc", "npn13G2", {"Nx": 1}, 8, {"C": "ICOPY", "B": "NR", "E": "VSS"}),
-    ("qdummy", "npn13G2", {"Nx": 1}, 8, {"C": "VSS", "B": "VSS", "E": "VSS"}),
+    ("qdummy", "npn13G2", {"Nx": 1}, 8, {"C": "VSS", "B": "VSS", "E": "VSS"}),  # one at each end of the four rows
     ("rs", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "DB"}),
     ("rr", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "NR"}),
     ("cd", "cmim", {"w": "10u", "l": "10u"}, 1, {"PLUS": "B", "MINUS": "DB"}),
@@ -58,21 +58,38 @@ LEAD = [
 PORTS = ["B", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
 
 # FLOORPLAN
+def count(name):
+    return next(group[3] for group in AMP + DET + LEAD if group[0] == name)
+
+
+def interleave(names, rows):
+    """Spreads the instances of several groups evenly over rows, with a dummy at each row end."""
+    total = sum(count(name) for name in names)
+    placed = {name: 0 for name in names}
+    sequence = []
+    for k in range(total):
+        name = max(names, key=lambda n: count(n) * (k + 1) / total - placed[n])
+        placed[name] += 1
+        sequence.append(name)
+    size = math.ceil(total / rows)
+    return [["qdummy"] + sequence[i:i + size] + ["qdummy"] for i in range(0, total, size)]
+
+
 # Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
 # A row mirrored in y ("flip") turns its pins the other way.
-DET_ROW_A = ["qdummy", "qd", "qs", "qrd", "qs", "qd", "qrc", "qrc", "qd", "qs", "qrd", "qs", "qd", "qdummy"]
-DET_ROW_B = list(reversed(DET_ROW_A))
+DET_ROWS = interleave(["qd", "qs", "qrd", "qrc"], 4)
+QA_FIRST_ROW = count("qa") // 2
 ROWS = [
     ("det_res", False, ["rs", "rr"]),
     ("det_pmos", False, ["ntap", "mpd", "mpo", "mpc", "ntap"]),
-    ("det1", True, DET_ROW_A),
-    ("det2", False, DET_ROW_B),
-    ("det3", True, DET_ROW_A),
-    ("det4", False, DET_ROW_B),
-    ("qa1", False, ["qa"] * 8),
-    ("mc", False, ["mc"] * 8),
-    ("qa2", True, ["qa"] * 8),
-    ("caps", False, ["cvcas", "cvcas", "c2", "cd", "c1", "c1"]),
+    ("det1", True, DET_ROWS[0]),
+    ("det2", False, DET_ROWS[1][::-1]),
+    ("det3", True, DET_ROWS[2]),
+    ("det4", False, DET_ROWS[3][::-1]),
+    ("qa1", False, ["qa"] * QA_FIRST_ROW),
+    ("mc", False, ["mc"] * count("mc")),
+    ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd"] + ["c1"] * count("c1")),
     ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
     ("lead_nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
     ("lead_res", False, ["rj", "r1", "rd"]),
