@@ -61,7 +61,7 @@ CORE_GDS := build/gds/jt_core.gds
 CORE_SCHEMATIC := build/gds/jt_core.spice
 BLOCKS := spice/core.spice spice/amp.spice spice/det.spice spice/lead.spice
 
-.PHONY: gds layout-png
+.PHONY: gds layout-png core-signoff
 
 gds: $(CORE_GDS) $(CORE_SCHEMATIC)
 
@@ -76,3 +76,6 @@ $(CORE_SCHEMATIC): $(BLOCKS)
 
 layout-png: gds
 	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/layout.png
+
+core-signoff: gds
+	$(SIGNOFF) run signoff/core.toml

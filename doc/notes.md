@@ -32,7 +32,7 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QS, its base-voltage device and the replica are interleaved across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, its base-voltage device and the replica are interleaved evenly across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
