@@ -554,7 +554,7 @@ def build():
 
     # STRAP GEOMETRY for the inductance estimate
     caps_index = [r[0] for r in rows].index("caps")
-    bypass_x = [pin.x for pin, _, _ in chosen if pin.net == "VSS" and pin.layer == M5]
+    bypass_x = [x0 + (dev.bbox[0] + dev.bbox[2]) / 2 for _, entry, dev, _, x0 in rows[caps_index][2] if entry == "cvcas"]
     geometry = {
         "row_half_length": (planes[0][1] - planes[0][0] - 2) / 2,
         "row_width": 2 * PLANE_HALF_WIDTH,
@@ -579,8 +579,9 @@ def straps(geometry):
 
     Each QA row half is fed evenly along its length, which gives a third of the
     strap's inductance; the four row halves and the two bridge halves are in
-    parallel. Mutual inductance is ignored, so the figures are estimates.
-    Metal4 and Metal5 are taken as one strap 2 um thick.
+    parallel. A bridge half shorter than it is wide is taken as square.
+    Metal4 and Metal5 are taken as one strap 2 um thick. Mutual inductance is
+    ignored, so the figures are estimates.
     """
     rows = strap_nh(geometry["row_half_length"], geometry["row_width"]) / 3 / 4
     bridge = strap_nh(max(geometry["bridge_half_length"], geometry["bridge_width"]), geometry["bridge_width"]) / 2

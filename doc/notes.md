@@ -39,9 +39,9 @@ Strap estimates, from the drawn geometry with the partial inductance of a flat s
 | strap | geometry | estimate |
 |---|---|---|
 | emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 14.75 x 12 um | 0.008 nH |
-| ground, VSS label to the VCAS bypass | 21.5 um of 2 um spine and 68 um of 2 um track | 0.075 nH |
+| ground, VSS label to the VCAS bypass | 21.9 um of 2 um spine and 50 um of 2 um track | 0.056 nH |
 
-Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.082 nH), which costs 0.5 dB at ss_hot (14.15 dB without, 13.65 dB with). B carries 730 um2 of drawn wiring, and the extraction gives 170 fF on B in all (31 fF of it to E and 11 fF to R1T), against the 20 fF estimated in jt_amp. About 42 fF of it is C1's bottom plate: with C1's top plate on B, as the architecture asks, B falls to about 135 fF (tried on a copy of the schematic with xc1's terminals swapped, LVS matched).
+Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.063 nH), which costs 0.4 dB at ss_hot (14.15 dB without, 13.76 dB with). B carries 730 um2 of drawn wiring, and the extraction gives 170 fF on B in all (31 fF of it to E and 11 fF to R1T), against the 20 fF estimated in jt_amp. About 42 fF of it is C1's bottom plate: with C1's top plate on B, as the architecture asks, B falls to about 135 fF (tried on a copy of the schematic with xc1's terminals swapped, LVS matched).
 
 - **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
 - **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
@@ -50,5 +50,5 @@ Mutual inductance is ignored. The core bench puts both in series with Le (lstrap
 - **ntap1 at the well edge.** ntap1 close to the pMOS row's NWell edge failed NW.e1, TGO.a and NBL.a, and a 46 um row with taps at its ends failed LU.a. Each pMOS row now gets one NWell and ThickGateOx 1.3 um beyond its taps, with a tap between device groups.
 - **Mirrored rows.** In mirrored rows the tap vias were placed unmirrored, so the lead's NWell floated (LVS: a well net with five pMOS bodies and no VDD), and the well boxes were drawn on the wrong side, over the next row. Both now follow the row's sign.
 - **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) are each drawn as two halves (MIM.g); LVS merges the parallel halves.
-- **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with the strap (13.64 dB without the resistor), because part of the gain had been regeneration. Not fixed in this drawing, since the resistor has to enter jt_amp first.
+- **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. Not fixed in this drawing, since the resistor has to enter jt_amp first.
 - **Extraction cost of the cascode.** The extracted netlist writes xmc as its 160 fingers, 160 sg13_hv_nmos instances where the schematic has one. A 20 ns one-tone transient of the core bench took about 8 s of CPU on the extracted core, 2.5 s on the schematic, and 3.3 s with the cascode drawn as 40 fingers of 40 um (8 devices with ng = 5, LVS matched, gain at ss_hot 13.80 against 13.72 dB at QA 7.5 mA). The drawing keeps the schematic's 10 um fingers.
