@@ -110,7 +110,7 @@ class Device:
         self.pcell = pcell
         self.params = params
         key = "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-        self.name = f"{pcell}_{key}".replace(".", "p")
+        self.name = f"{pcell}_{key}".replace(".", "p") if key else pcell
         layout = kdb.Layout()
         layout.dbu = 0.001
         variant = layout.create_cell(pcell, "SG13_dev", params)
