@@ -5,8 +5,8 @@ Joltra output compression, one tone stepped in power
 
 .param env=1 first=-24 count=19 dwell=150n
 
-* INTEGRATION: trap at a fixed 20 ps (step study in the design review table)
-.param step=20p trap=1
+* INTEGRATION: trap at a fixed 10 ps (step study in the design review table)
+.param step=10p trap=1
 .csparam step={step}
 .csparam trap={trap}
 .csparam span={count*dwell}
