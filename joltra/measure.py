@@ -66,11 +66,19 @@ def resample(time, values, start, length, step=GRID_STEP):
     return grid, np.interp(grid, time, values)
 
 
-def bin_amplitude(samples, index):
+def bin_phasor(samples, index):
     # Reduce k*n modulo N first so that the phase stays exact on long records.
     count = len(samples)
     phase = (index * np.arange(count)) % count
-    return 2 * abs(np.dot(samples, np.exp(-2j * np.pi * phase / count))) / count
+    return 2 * np.dot(samples, np.exp(-2j * np.pi * phase / count)) / count
+
+
+def bin_amplitude(samples, index):
+    return abs(bin_phasor(samples, index))
+
+
+def wrap_deg(angle):
+    return (np.degrees(angle) + 180) % 360 - 180
 
 
 def dbm(amplitude, load):
@@ -109,11 +117,17 @@ def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, bin_hz=2.5e6,
 
     # tone and IM3 bins
     _, samples = resample(time, vout, record_start, record, step)
-    lower3, lower, upper, upper3 = (bin_amplitude(samples, k * round(periods)) for k in bins)
+    phasors = [bin_phasor(samples, k * round(periods)) for k in bins]
+    lower3, lower, upper, upper3 = np.abs(phasors)
     if min(lower, upper) == 0:
         raise MeasureError("a tone bin is empty")
     im3l = 20 * np.log10(lower3 / lower)
     im3u = 20 * np.log10(upper3 / upper)
+
+    # IM3 phase against the tones' own third-order product, free of the time origin
+    tone_low, tone_high = np.angle(phasors[1]), np.angle(phasors[2])
+    im3l_phase = wrap_deg(np.angle(phasors[0]) - 2 * tone_low + tone_high)
+    im3u_phase = wrap_deg(np.angle(phasors[3]) - 2 * tone_high + tone_low)
 
     # mean of iqa
     edges = np.interp([record_start, record_start + record], time, running_charge(time, iqa))
@@ -127,6 +141,8 @@ def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, bin_hz=2.5e6,
         "pout_hi_dbm": dbm(upper, load),
         "im3l_dbc": im3l,
         "im3u_dbc": im3u,
+        "im3l_phase_deg": im3l_phase,
+        "im3u_phase_deg": im3u_phase,
         "imr3_dbc": -max(im3l, im3u),
         "im3_asym_db": abs(im3l - im3u),
         "iqa_ma": iqa_mean * 1e3,
@@ -194,4 +210,32 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
         "ip1db_dbm": ip1db,
         "vce_max_v": vce_max,
         "pout_max_dbm": pout.max(),
+    }
+
+
+# MODE CHANGES
+
+def toggle(time, iqa, first_edge, window=200e-9):
+    if window <= 0 or first_edge - window < time[0] - 1e-15:
+        raise MeasureError(f"no settled window of {window * 1e9:g} ns before the first edge "
+                           f"at {first_edge * 1e9:g} ns")
+    if time[-1] < first_edge + window - 1e-15:
+        raise MeasureError(f"data end at {time[-1] * 1e9:.3f} ns, less than one window "
+                           f"after the first edge at {first_edge * 1e9:g} ns")
+    check_points(time, first_edge - window, window, "settled window")
+
+    # Sliding mean over one window, which holds whole periods of the 5 MHz tone spacing
+    charge = running_charge(time, iqa)
+    ends = np.concatenate(([first_edge], time[time > first_edge]))
+    means = (np.interp(ends, time, charge) - np.interp(ends - window, time, charge)) / window
+    settled = means[0]
+    if settled <= 0:
+        raise MeasureError(f"settled mean of iqa is {settled * 1e3:g} mA, not positive")
+
+    excursion = means - settled
+    worst = np.argmax(np.abs(excursion))
+    return {
+        "iqa_settled_ma": settled * 1e3,
+        "iqa_excursion_pct": abs(excursion[worst]) / settled * 100,
+        "iqa_excursion_ns": ends[worst] * 1e9,
     }

@@ -30,7 +30,11 @@ def parse(argv):
     p1db.add_argument("--load-ohm", type=float, default=50)
     p1db.add_argument("--start-ns", type=float, default=0)
 
-    for bench in (twotone, p1db):
+    toggle = benches.add_parser("toggle")
+    toggle.add_argument("--first-edge-ns", type=float, required=True)
+    toggle.add_argument("--window-ns", type=float, default=200)
+
+    for bench in (twotone, p1db, toggle):
         bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     return parser.parse_args(argv)
 
@@ -50,6 +54,11 @@ def run(options):
             tone_bins=options.tone_bins,
             load=options.load_ohm,
             window=options.window_ns * 1e-9)
+
+    if options.bench == "toggle":
+        time, (iqa,) = measure.read_wrdata(path, ["iqa"])
+        return measure.toggle(time, iqa, first_edge=options.first_edge_ns * 1e-9,
+                              window=options.window_ns * 1e-9)
 
     time, (vout, vce) = measure.read_wrdata(path, ["vout", "vce"])
     return measure.p1db(

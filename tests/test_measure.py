@@ -26,13 +26,13 @@ def amplitude(power_dbm):
     return np.sqrt(2 * LOAD * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0)):
+def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0), phases=(0.3, 1.1, 2.0, -0.7)):
     low, high = amplitude(tone_dbm[0]), amplitude(tone_dbm[1])
     lines = [
-        (low, 779, 0.3),
-        (high, 781, 1.1),
-        (low * 10 ** (im3_dbc[0] / 20), 777, 2.0),
-        (high * 10 ** (im3_dbc[1] / 20), 783, -0.7),
+        (low, 779, phases[0]),
+        (high, 781, phases[1]),
+        (low * 10 ** (im3_dbc[0] / 20), 777, phases[2]),
+        (high * 10 ** (im3_dbc[1] / 20), 783, phases[3]),
         (0.01, 1560, 0.5),  # second harmonic
         (0.005, 2, 0.0),  # envelope at the tone spacing
     ]
@@ -92,6 +92,27 @@ def test_twotone_figures(record_time, im3_dbc):
     assert figures["settle_ns"] == pytest.approx(expected_settle() * 1e9, abs=0.01)
 
 
+@pytest.mark.parametrize("phases, expected_deg", [
+    ((0.3, 1.1, 2.0, -0.7), (143.24, -148.97)),
+    ((0.5, -0.4, 1.0, 0.2), (-22.92, 85.94)),
+])
+def test_twotone_im3_phasors(record_time, phases, expected_deg):
+    # Lower IM3 against 2 phi1 - phi2, upper against 2 phi2 - phi1, wrapped to +/-180
+    vout, iqa = two_tone(record_time, phases=phases)
+    figures = measure.twotone(record_time, vout, iqa)
+    assert figures["im3l_phase_deg"] == pytest.approx(expected_deg[0], abs=0.2)
+    assert figures["im3u_phase_deg"] == pytest.approx(expected_deg[1], abs=0.2)
+
+
+def test_twotone_phasors_free_of_time_origin(record_time):
+    vout, iqa = two_tone(record_time)
+    late, _ = two_tone(record_time + 0.1234e-9)
+    first = measure.twotone(record_time, vout, iqa)
+    shifted = measure.twotone(record_time, late, iqa)
+    for name in ("im3l_phase_deg", "im3u_phase_deg"):
+        assert shifted[name] == pytest.approx(first[name], abs=0.2)
+
+
 def test_twotone_grid_step_at_minus_60_dbc(record_time):
     vout, iqa = two_tone(record_time, im3_dbc=(-60.0, -60.0))
     fine = measure.twotone(record_time, vout, iqa, step=2e-12)
@@ -122,7 +143,7 @@ def test_level_check(record_time, tmp_path, capsys, tone_dbm, passes):
 
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines())
-    assert len(figures) == 9
+    assert len(figures) == 11
     assert float(figures["pout_dbm"]) == pytest.approx(tone_dbm, abs=0.01)
     assert ("target" in output.err) != passes
 
@@ -259,3 +280,54 @@ def test_p1db_sweep_range(first, count, reason):
     vout, vce = tanh_sweep(time, first)
     with pytest.raises(measure.MeasureError, match=reason):
         measure.p1db(time, vout, vce, first_dbm=first, count=count)
+
+
+# MODE CHANGES
+
+def toggled_current(time, pulses):
+    iqa = (8e-3 + 1e-3 * np.sin(2 * np.pi * 5e6 * time + 0.3)
+           + 2e-3 * np.cos(2 * np.pi * 1.95e9 * time))
+    for start, height in pulses:
+        iqa += height * ((time >= start) & (time < start + 50e-9))
+    return iqa
+
+
+@pytest.mark.parametrize("pulses, worst_start_ns", [
+    ([(400e-9, 0.4e-3), (700e-9, -0.6e-3)], 700),
+    ([(400e-9, -0.6e-3), (700e-9, 0.4e-3)], 400),
+])
+def test_toggle_excursion(pulses, worst_start_ns):
+    time = jittered_time(900e-9, step=16e-12)
+    figures = measure.toggle(time, toggled_current(time, pulses), first_edge=250e-9)
+
+    # A 50 ns pulse of 0.6 mA moves the 200 ns mean by 0.15 mA, 1.875 % of 8 mA
+    assert figures["iqa_settled_ma"] == pytest.approx(8.0, abs=2e-3)
+    assert figures["iqa_excursion_pct"] == pytest.approx(1.875, abs=0.03)
+
+    # Every window that holds the whole larger pulse is worst
+    assert worst_start_ns + 50 <= figures["iqa_excursion_ns"] <= worst_start_ns + 200
+
+
+def test_toggle_from_command_line(tmp_path, capsys):
+    time = jittered_time(900e-9, step=16e-12)
+    write_wrdata(tmp_path / "toggle.dat", ["time", "iqa"],
+                 [time, toggled_current(time, [(300e-9, 0.8e-3)])])
+    post.main(["toggle", "--dir", str(tmp_path), "--first-edge-ns", "250"])
+
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["iqa_excursion_pct"]) == pytest.approx(2.5, abs=0.03)
+
+
+@pytest.mark.parametrize("first_edge, end, header, reason", [
+    (150e-9, 900e-9, "time iqa", "no settled window"),
+    (250e-9, 400e-9, "time iqa", "less than one window"),
+    (250e-9, 900e-9, "time iq", "no column iqa"),
+])
+def test_toggle_bad_input(tmp_path, capsys, first_edge, end, header, reason):
+    time = jittered_time(end, step=16e-12)
+    np.savetxt(tmp_path / "toggle.dat", np.column_stack([time, toggled_current(time, [])]),
+               fmt="%.8e", header=header, comments="")
+    with pytest.raises(SystemExit) as error:
+        post.main(["toggle", "--dir", str(tmp_path), "--first-edge-ns", f"{first_edge * 1e9:g}"])
+    assert error.value.code == 1
+    assert reason in capsys.readouterr().err

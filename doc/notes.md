@@ -20,6 +20,9 @@ Failures met while building the first circuit, each with its cause and the fix w
 - **A branch current read as a constant.** `@r...[i]` of a resistor inside the coil subcircuit printed a constant in transient. QA's current is now taken from the voltage across the loss resistor of Le.
 - **Calibration value lost.** The one-tone level run stored its result in a vector, which `destroy all` removed before the two-tone run. The value is now copied into a shell variable first.
 
+- **ENV_EN dumped C1's charge into B.** The steering pair moved the lead mirror's whole output, 40 uA of it standing current, between R1 and its dummy. When ENV_EN fell, R1's DC went from 0.357 V to 0 and C1 pushed its charge through B. In the toggle bench (two tones near -10 dBm out, ENV_EN low from 250 to 400 ns, TEST high from 550 to 700 ns) QA's 200 ns mean moved by 16.9 % at tt, and its 5 ns mean from 7.7 mA to 4.75 mA and to 10.8 mA. We added a held copy of the output device, whose gate sees the mirror through a 200 kohm and 2 pF low-pass, and a second steering pair. R1 now always carries one output's DC, the signal copy with ENV_EN high and the held copy with it low, so only the 5 MHz signal moves. The held copy carries the envelope's DC rise too, so R1's mean stays within 1 mV across the toggle. The new branch loads the mirror's gate node at 5 MHz and costs 4.6 % of envelope amplitude at tt (envphase 0.682 to 0.651 mV/uA, phase 5.2 to 4.7 degrees). A 100 kohm and 4 pF first cut cost 9 %.
+- **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns, ENV_EN is low from 450 to 600 ns and TEST high from 750 to 900 ns. Toggle figures after the fix, schematic, CPU time of each run about 100 s: tt 0.38 %, ss_cold 0.72 %, ss_hot 0.42 %, ff_cold 0.67 %. What remains is mostly the static shift of QA's mean between injection on and off under two tones, about 0.5 %, not a charge dump.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
