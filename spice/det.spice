@@ -1,4 +1,4 @@
-.subckt jt_det B IBD IDET ICOPY VDD VSS
+.subckt jt_det B IBD IDET ICOPY ENV_H VDD VSS
 
 * BASE-VOLTAGE DEVICE
 * 16 x Nx=1 at 1.25 uA each, VBE 0.67 V and gm/IC 37.7 /V (npn13G2 table)
@@ -37,7 +37,7 @@ xqs13 CS DB VSS VSS npn13G2 Nx=1
 xqs14 CS DB VSS VSS npn13G2 Nx=1
 xqs15 CS DB VSS VSS npn13G2 Nx=1
 xqs16 CS DB VSS VSS npn13G2 Nx=1
-xrs IBD DB VSS rppd w=0.5u l=20u                            ; 20 kohm, RF off the diode
+xrs IBD DB VSS rppd w=0.5u l=20u                            ; 10 kohm, RF off the diode
 xcd B DB cap_cmim w=10u l=10u                              ; 150 fF from B, light drive keeps the rise near square law
 xc2 DB VSS cap_cmim w=15u l=15u                            ; 340 fF, swamps the 40 fF of QS so the ratio holds over corners
 
@@ -60,13 +60,54 @@ xqrc7 ICOPY NR VSS VSS npn13G2 Nx=1
 xqrc8 ICOPY NR VSS VSS npn13G2 Nx=1
 xrr IBD NR VSS rppd w=0.5u l=20u
 
+* DARK REPLICA
+* QS copied at its own density and current with no drive. CZ sits at CS's
+* dark DC and is stiff enough to take the held gate's filter current.
+xqz1 CZ NR VSS VSS npn13G2 Nx=1
+xqz2 CZ NR VSS VSS npn13G2 Nx=1
+xqz3 CZ NR VSS VSS npn13G2 Nx=1
+xqz4 CZ NR VSS VSS npn13G2 Nx=1
+xqz5 CZ NR VSS VSS npn13G2 Nx=1
+xqz6 CZ NR VSS VSS npn13G2 Nx=1
+xqz7 CZ NR VSS VSS npn13G2 Nx=1
+xqz8 CZ NR VSS VSS npn13G2 Nx=1
+xqz9 CZ NR VSS VSS npn13G2 Nx=1
+xqz10 CZ NR VSS VSS npn13G2 Nx=1
+xqz11 CZ NR VSS VSS npn13G2 Nx=1
+xqz12 CZ NR VSS VSS npn13G2 Nx=1
+xqz13 CZ NR VSS VSS npn13G2 Nx=1
+xqz14 CZ NR VSS VSS npn13G2 Nx=1
+xqz15 CZ NR VSS VSS npn13G2 Nx=1
+xqz16 CZ NR VSS VSS npn13G2 Nx=1
+xmpz CZ CZ VDD VDD sg13_hv_pmos w=10u l=1u ng=2             ; as xmpd
+
 * OUTPUT MIRROR
 * 2 uA/um at 20 uA, long channel for matching between IDET and ICOPY
 xmpd CS CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmpo IDET CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+xmpo IDET GO VDD VDD sg13_hv_pmos w=10u l=1u ng=2
 xmpc ICOPY CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+
+* HELD GATE
+* CS low-passed by two RC sections whose capacitors return to the dark
+* replica's gate, not to a rail. GF keeps CS's DC, envelope rise included, and
+* follows CS at power-up because CS and CZ move together.
+xrh1 CS GF1 VSS rppd w=0.5u l=255u                          ; 130 kohm
+xch1 GF1 CZ cap_cmim w=26u l=26u                            ; 1 pF, 130 ns
+xrh2 GF1 GF VSS rppd w=0.5u l=510u                          ; 260 kohm, twice xrh1 to limit loading of the first section
+xch2 GF CZ cap_cmim w=18.4u l=18.4u                         ; 0.5 pF, 130 ns; 5 MHz at GF 26 dB below CS
+
+* INJECTION SELECT
+* ENV_H low gives xmpo the held gate, so R1 keeps its DC in both states and
+* C1 never pushes charge into B. The test copy keeps the signal.
+xmpi ENV_L ENV_H VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+xmni ENV_L ENV_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsn CS ENV_H GO VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmsp CS ENV_L GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xmzn GF ENV_L GO VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmzp GF ENV_H GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
 * WIRE LOADS
 xwdb DB VSS cparasitic c=5f
 xwcs CS VSS cparasitic c=10f
+xwgo GO VSS cparasitic c=5f
 .ends jt_det
