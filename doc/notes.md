@@ -20,8 +20,11 @@ Failures met while building the first circuit, each with its cause and the fix w
 - **A branch current read as a constant.** `@r...[i]` of a resistor inside the coil subcircuit printed a constant in transient. QA's current is now taken from the voltage across the loss resistor of Le.
 - **Calibration value lost.** The one-tone level run stored its result in a vector, which `destroy all` removed before the two-tone run. The value is now copied into a shell variable first.
 
-- **ENV_EN dumped C1's charge into B.** The steering pair moved the lead mirror's whole output, 40 uA of it standing current, between R1 and its dummy. When ENV_EN fell, R1's DC went from 0.357 V to 0 and C1 pushed its charge through B. In the toggle bench (two tones near -10 dBm out, ENV_EN low from 250 to 400 ns, TEST high from 550 to 700 ns) QA's 200 ns mean moved by 16.9 % at tt, and its 5 ns mean from 7.7 mA to 4.75 mA and to 10.8 mA. We added a held copy of the output device, whose gate sees the mirror through a 200 kohm and 2 pF low-pass, and a second steering pair. R1 now always carries one output's DC, the signal copy with ENV_EN high and the held copy with it low, so only the 5 MHz signal moves. The held copy carries the envelope's DC rise too, so R1's mean stays within 1 mV across the toggle. The new branch loads the mirror's gate node at 5 MHz and costs 4.6 % of envelope amplitude at tt (envphase 0.682 to 0.651 mV/uA, phase 5.2 to 4.7 degrees). A 100 kohm and 4 pF first cut cost 9 %.
-- **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns, ENV_EN is low from 450 to 600 ns and TEST high from 750 to 900 ns. Toggle figures after the fix, schematic, CPU time of each run about 100 s: tt 0.38 %, ss_cold 0.72 %, ss_hot 0.42 %, ff_cold 0.67 %. What remains is mostly the static shift of QA's mean between injection on and off under two tones, about 0.5 %, not a charge dump.
+- **ENV_EN dumped C1's charge into B.** The steering pair in jt_lead moved the lead mirror's whole output, 40 uA of it standing current, between R1 and its dummy. When ENV_EN fell, R1's DC went from 0.357 V to 0 and C1 pushed its charge through B. In the toggle bench (two tones near -10 dBm out per tone, ENV_EN low for 150 ns, then TEST high for 150 ns) QA's 200 ns mean moved by 16.9 % at tt, and its 5 ns mean went from 7.7 mA to 4.75 mA and to 10.8 mA.
+- **First fix, a low-passed copy in jt_lead.** A copy of the output device with its gate behind 200 kohm and 2 pF took R1 over while ENV_EN was low. The toggle figure fell to 0.24 to 0.72 % over the corners, but the copy's gate started at VDD at power-up and took microseconds to settle, so every two-tone run at env 0 missed its output level by 0.14 to 0.15 dB and was void. Its gate branch also cost 4.6 % of envelope amplitude.
+- **Second fix, a dark replica.** IDET's mirror device took its gate from an undriven replica of QS while ENV_EN was low. Power-up was fast and the off state clean, but R1 lost the envelope's mean rise (6.6 mV at tt, 9.3 mV at ss_cold) at each change, and the toggle figure was 0.85 % at tt and 1.30 % at ss_cold.
+- **Fix kept, a held gate referred to the dark replica.** IDET's mirror device now takes its gate from CS with ENV_EN high and from a held gate with it low. The held gate is CS through two RC sections (130 ns each) whose capacitors return to the dark replica's diode node CZ, not to a rail. It keeps CS's DC with the mean rise, and since CS and CZ move together it follows CS at power-up. With a replica at a quarter of QS's current CZ was too soft and the filter current leaked 16 % of the envelope into the off state (envphase at env 0, tt); at QS's full current the leak is 2.6 % (0.0166 against 0.651 mV/uA). The lead mirror now feeds R1 in both states, and the test copy keeps the signal. Toggle figures (schematic, about 2 CPU minutes a run): tt 0.18 %, ss_cold 0.33 %, ss_hot 0.10 %, ff_cold 0.42 %, ff_hot 0.16 %.
+- **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns.
 
 ## Test mux
 
