@@ -51,10 +51,17 @@ print zb_ohm zb_phase_deg
 destroy all
 
 * DETECTOR DRIVE: QS's base over B at 1.95 GHz, from the RF port
+* 0.11247 V from 50 ohm is -15 dBm available, the test pin's tone, so the
+* swings below are the candidate sense nodes' peak voltages for that tone.
 alter ib acmag=0
-alter vp1 acmag=1
+alter vp1 acmag=0.11247
 ac lin 1 1.95e9 1.95e9
 let drive_ratio = abs(v(xdut.xcore.xdet.db)/v(xdut.b))
-print drive_ratio
+let b_mv = abs(v(xdut.b))*1e3
+let vbe_mv = abs(v(xdut.b) - v(xdut.e))*1e3
+let rfin_mv = abs(v(rfin))*1e3
+let db_mv = abs(v(xdut.xcore.xdet.db))*1e3
+let in1_mv = abs(v(xdut.in1))*1e3
+print drive_ratio b_mv vbe_mv rfin_mv in1_mv db_mv
 .endc
 .end

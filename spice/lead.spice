@@ -4,14 +4,15 @@
 xmn1 IDET IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1          ; about 5 uA/um with ILB, VGS 0.81 V (sg13_hv table)
 xrj ILB IDET VSS rppd w=2u l=2u                            ; ILB joins IDET, so the mirror keeps its speed at no RF
 xmn2 P1 IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1
-xmp1 P1 P1 VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmp2 R1T P1 VDD VDD sg13_hv_pmos w=20u l=1u ng=4           ; K = 2, about 0.7 of the deepest cancellation at tt
+xmp1 P1 P1 VDD VDD sg13_hv_pmos w=20u l=1u ng=4
+xmp2 R1T P1 VDD VDD sg13_hv_pmos w=35u l=1u ng=7           ; K = 1.75, about 0.6 of the cancelling amplitude at tt
 
 * LEAD NETWORK
-xr1 R1T VSS VSS rppd w=1u l=38u                            ; R1, 10 kohm, sets the envelope voltage
+xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
 xc1 R1T B cap_cmim w=78u l=78u                             ; C1, 9.1 pF, last so no DC reaches B
-*                                                            C1 (R1 + B) is 96 ns and leads 18 degrees at 5 MHz, which cancels the
-*                                                            lags of the detector, mirrors and B
+*                                                            C1 (R1 + B) is 133 ns and leads 13 degrees at 5 MHz. With R1 at
+*                                                            10 kohm the lead was 5 degrees past the optimum that the on-off
+*                                                            IM3 phasors give at tt.
 
 * WIRE LOADS
 xwr R1T VSS cparasitic c=10f

@@ -26,6 +26,27 @@ Failures met while building the first circuit, each with its cause and the fix w
 - **Fix kept, a held gate referred to the dark replica.** IDET's mirror device now takes its gate from CS with ENV_EN high and from a held gate with it low. The held gate is CS through two RC sections (130 ns each) whose capacitors return to the dark replica's diode node CZ, not to a rail. It keeps CS's DC with the mean rise, and since CS and CZ move together it follows CS at power-up. With a replica at a quarter of QS's current CZ was too soft and the filter current leaked 16 % of the envelope into the off state (envphase at env 0, tt); at QS's full current the leak is 2.6 % (0.0166 against 0.651 mV/uA). The lead mirror now feeds R1 in both states, and the test copy keeps the signal. Toggle figures (schematic, about 2 CPU minutes a run): tt 0.18 %, ss_cold 0.33 %, ss_hot 0.10 %, ff_cold 0.42 %, ff_hot 0.16 %.
 - **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns.
 
+## IM3 phasor diagnosis
+
+The two-tone post-processing prints each IM3 sideband's phase against the tones' own third-order product (2 phi1 - phi2 for the lower, 2 phi2 - phi1 for the upper), beside its level in dBc. One run with injection on and one with it off at a corner give the injected term, phasor(on) - phasor(off), and the cancelling term, -phasor(off). In the tables below the ratio is |injected| / |cancelling| for each sideband, and the error is the injected term's angle from the cancelling one. An envelope phase error theta turns the lower sideband's injected term by -theta and the upper's by +theta, so half the difference of the two errors is the envelope's phase error (theta), and their mean (gamma) is a turn of the fixed term against the injected one that no envelope phase can remove. Every figure is from twotone on schematic transistors, trap at 16 ps, about 3 CPU minutes a run.
+
+Before the change (injection select at the detector, K = 2, R1 10 kohm, C1 9.1 pF, detector bias a copy of IREF):
+
+| corner | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U | error U (deg) | ratio (dB) | theta (deg) | gamma (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 58.28 | 0.06 | 49.10 | 0.659 | -3.8 | 0.662 | 5.7 | -3.60 | 4.7 | 1.0 |
+| ss_cold | 60.36 | 0.10 | 46.89 | 0.788 | 1.1 | 0.794 | 2.4 | -2.04 | 0.7 | 1.7 |
+| ss_hot | 43.97 | 0.09 | 42.33 | 0.176 | -11.2 | 0.179 | -13.0 | -15.01 | -0.9 | -12.1 |
+| ff_cold | 52.04 | 3.43 | 51.74 | 1.422 | 24.0 | 1.553 | 42.1 | 3.44 | 9.1 | 33.0 |
+| ff_hot | 58.93 | 1.29 | 51.55 | 0.621 | -14.5 | 0.629 | 1.5 | -4.08 | 8.0 | -6.5 |
+
+The ss_hot pair mixes two netlists: the off run lacks the 200 kohm keeper on the injection-select gate, which moves the on state's amplitude by about 1.5 %.
+
+What the table shows:
+- The envelope leads the optimum by 4.7 degrees at tt and by 8 to 9 degrees at the fast corners. The spread (ss_hot -0.9 to ff_cold 9.1) follows the RC corner of C1 (R1 + B) and the speed of the mirrors, all faster at the fast corners.
+- The injected term follows temperature, about +4 dB at -40 C and -3.5 dB at 85 C against tt, which is the detector's 1/VT^2. The fixed term follows process and supply instead: IMR3 off is 46.9 and 42.3 dBc at the slow corners (1.4 V) and 51.7 and 51.6 dBc at the fast ones (1.6 V). The cancelling amplitude thus moves by about 9 dB between ss_hot and ff_hot, and the ratio spans 18 dB over the corners (ss_hot -11.4 dB, ff_cold +7 dB against tt).
+- At ff_cold the fixed term also turns by gamma = 33 degrees. There the injected term cannot cancel more than sin 33 degrees leaves (about 5 dB), and any theta splits the sidebands. Over-injection (ratio 1.5) with theta = 9 degrees gives the 3.4 dB split.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
