@@ -62,6 +62,8 @@ let vbe_mv = abs(v(xdut.b) - v(xdut.e))*1e3
 let rfin_mv = abs(v(rfin))*1e3
 let db_mv = abs(v(xdut.xcore.xdet.db))*1e3
 let in1_mv = abs(v(xdut.in1))*1e3
-print drive_ratio b_mv vbe_mv rfin_mv in1_mv db_mv
+let in1_b_deg = cph(v(xdut.in1)/v(xdut.b))*180/pi
+let rfin_b_deg = cph(v(rfin)/v(xdut.b))*180/pi
+print drive_ratio b_mv vbe_mv rfin_mv in1_mv db_mv in1_b_deg rfin_b_deg
 .endc
 .end

@@ -10,9 +10,9 @@ xmp2 R1T P1 VDD VDD sg13_hv_pmos w=35u l=1u ng=7           ; K = 1.75, about 0.6
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
 xc1 R1T B cap_cmim w=78u l=78u                             ; C1, 9.1 pF, last so no DC reaches B
-*                                                            C1 (R1 + B) is 133 ns and leads 13 degrees at 5 MHz. With R1 at
-*                                                            10 kohm the lead was 5 degrees past the optimum that the on-off
-*                                                            IM3 phasors give at tt.
+*                                                            C1 (R1 + B) is 141 ns and leads 13 degrees at 5 MHz, placed from
+*                                                            the on-off IM3 phasors so that the fast corners sit nearest the
+*                                                            optimum
 
 * WIRE LOADS
 xwr R1T VSS cparasitic c=10f

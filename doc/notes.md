@@ -47,6 +47,39 @@ What the table shows:
 - The injected term follows temperature, about +4 dB at -40 C and -3.5 dB at 85 C against tt, which is the detector's 1/VT^2. The fixed term follows process and supply instead: IMR3 off is 46.9 and 42.3 dBc at the slow corners (1.4 V) and 51.7 and 51.6 dBc at the fast ones (1.6 V). The cancelling amplitude thus moves by about 9 dB between ss_hot and ff_hot, and the ratio spans 18 dB over the corners (ss_hot -11.4 dB, ff_cold +7 dB against tt).
 - At ff_cold the fixed term also turns by gamma = 33 degrees. There the injected term cannot cancel more than sin 33 degrees leaves (about 5 dB), and any theta splits the sidebands. Over-injection (ratio 1.5) with theta = 9 degrees gives the 3.4 dB split.
 
+Changes made from this table, in two steps:
+- **First step.** The detector's bias became half a copy of IREF and half a delta-VBE peaking current (QT2, eight times QT1's area, over 5.4 kohm of rppd, driven from IREF so it needs no start-up). By operating point it gives Ic(QS) about 0.95 of its tt value at ff_cold and 1.03 at ss_hot, about -0.45 and +0.25 dB on the injected term. The lead mirror went to K = 1.75 and R1 to 13 kohm, which lowered the lead by 4.9 degrees at tt (envphase -0.64 degrees against 4.22). Result: tt ratio 0.575 with theta -0.4 degrees, but ff_cold still split by 1.83 dB (ratio 1.21 and 1.31, theta 3.9, gamma 33).
+- **Second step.** R1 went to 15 kohm, 1.9 degrees less lead (envphase tt -2.51 degrees). Table below.
+- The zero-supply operating point of the two-tone bench failed at ss_cold once the injection-select gate was added (both of its switches are off with every rail at 0 V, so the gate floated) and at ff_cold once the peaking cell was added. A 200 kohm keeper from the gate to CZ, and selft=0 on QT1 and QT2 (under 10 uW each), cured both.
+
+After the change (K = 1.75, R1 15 kohm, C1 9.1 pF, half of the detector's bias from the peaking cell; on runs of this netlist against the off runs of the first step, since the off state carries no lead-path signal):
+
+| corner | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U | error U (deg) | ratio (dB) | theta (deg) | gamma (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 56.57 | 0.08 | 49.07 | 0.580 | 3.1 | 0.583 | -1.5 | -4.71 | -2.3 | 0.8 |
+| ss_cold | 56.69 | 0.42 | 46.80 | 0.693 | 6.4 | 0.699 | -3.3 | -3.15 | -4.9 | 1.6 |
+| ss_hot | 43.92 | 0.02 | 42.26 | 0.176 | -3.4 | 0.180 | -20.9 | -14.99 | -8.7 | -12.2 |
+| ff_cold | 54.88 | 0.85 | 51.90 | 1.224 | 31.6 | 1.332 | 35.0 | 2.12 | 1.7 | 33.3 |
+| ff_hot | 59.10 | 0.23 | 51.59 | 0.590 | -7.0 | 0.596 | -6.3 | -4.54 | 0.4 | -6.7 |
+
+Injection gain at tt is 7.51 dB (49.07 to 56.57 dBc), the sidebands stay within 0.85 dB at every corner, and the worst IMR3 is 43.9 dBc at ss_hot. Two design goals stay unmet:
+- Phase. Theta spans -8.7 (ss_hot) to +1.7 degrees (ff_cold), 10.4 degrees, against the goal of 4 degrees either side of the optimum. We placed the spread so that the fast corners, where the ratio is near or above 1, sit closest to the optimum. At ss_hot the ratio is 0.18, so theta there hardly moves the split. The spread follows the RC corner of the lead (about 7 degrees of it) and the mirrors' speed.
+- Amplitude. The ratio against its tt value is +1.6 dB at ss_cold, -10.3 dB at ss_hot, +6.8 dB at ff_cold and +0.2 dB at ff_hot, against the goal of 1.5 dB. The peaking cell moves the cold and hot corners by under 1 dB and cannot do more while it supplies at most half of Ic(QS). The rest is the fixed term, which follows QA's process and supply (VCE headroom at 1.4 V), not temperature, so no temperature law of the detector can follow it. It has to be measured again once VCAS sits where the amplifier's headroom plan puts it.
+
+## Test-pin sense node
+
+Peak swing of candidate sense nodes for a -15 dBm tone at 1.95 GHz, from envphase at 27 C (schematic, a few CPU seconds a run), and the swing squared against tt:
+
+| node | tt (mV) | ss, 1.4 V (mV) | ff, 1.6 V (mV) | ss squared | ff squared |
+|---|---|---|---|---|---|
+| B | 74.39 | 68.09 | 79.02 | 0.838 | 1.128 |
+| QA's vbe | 41.18 | 38.67 | 42.77 | 0.882 | 1.079 |
+| RFIN pad | 44.70 | 42.99 | 48.31 | 0.925 | 1.168 |
+| IN1 (between Cin and Lb) | 55.95 | 59.93 | 53.25 | 1.147 | 0.906 |
+| DB (QS's base, tap on B) | 19.84 | 18.09 | 21.16 | 0.831 | 1.137 |
+
+IN1 moves against B, and leads it by 99.5 degrees at tt (107.7 at ss, 91.3 at ff). A tap that adds B and IN1 with weights 1 and k gives, from these phasors, 0.998 and 1.054 at k = 3, and 1.067 and 0.990 at k = 5, so a tap with about four times as much capacitance from IN1 as from B holds the swing squared within 5 %. A mix of RFIN and B does no better than 0.74 and 1.26. Not built yet: the tap needs IN1 as a port of jt_det and jt_core, its drive is about 40 % below today's for the same total capacitance, and the envelope amplitude must be set again after it.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
