@@ -28,20 +28,21 @@ vs s1 0 sin(0 {sqrt(8*50*1e-3*10^(-1.5))} 1.95e9 20n)
 rs s1 rfin 50
 rl rfout 0 50
 
-* TEST PIN
-vto tbias 0 0.6
+* TEST PIN: held at tout through 1 kohm
+.param tout=0.6
+vto tbias 0 {tout}
 rto tbias testout 1k
 
 xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 
 .control
 set num_threads=1
-save v(testout)
+save v(testout) v(tbias)
 if trap > 0
   option method=trap
 end
 tran $&step 420n 0 $&step
-let itest = (v(testout) - 0.6)/1k
+let itest = (v(testout) - v(tbias))/1k
 meas tran idark avg itest from=10n to=20n
 meas tran ilit avg itest from=320n to=420n
 let rise_ua = (ilit - idark)*1e6

@@ -62,7 +62,7 @@ After the change (K = 1.75, R1 15 kohm, C1 9.1 pF, half of the detector's bias f
 | ff_cold | 54.88 | 0.85 | 51.90 | 1.224 | 31.6 | 1.332 | 35.0 | 2.12 | 1.7 | 33.3 |
 | ff_hot | 59.10 | 0.23 | 51.59 | 0.590 | -7.0 | 0.596 | -6.3 | -4.54 | 0.4 | -6.7 |
 
-Injection gain at tt is 7.51 dB (49.07 to 56.57 dBc), the sidebands stay within 0.85 dB at every corner, and the worst IMR3 is 43.9 dBc at ss_hot. Two design goals stay unmet:
+Injection gain at tt is 7.51 dB (49.07 to 56.57 dBc), the sidebands stay within 0.85 dB at every corner, and the worst IMR3 is 43.9 dBc at ss_hot. Eight mismatch samples at tt split the sidebands by 0.03 to 0.45 dB at IMR3 55.5 to 56.8 dBc (about 3 CPU minutes a run). The toggle bench on this netlist gives tt 0.34 %, ss_cold 0.51 %, ss_hot 0.26 %, ff_cold 0.54 % and ff_hot 0.24 % (2 to 3.5 CPU minutes a run, on a loaded machine). Two design goals stay unmet:
 - Phase. Theta spans -8.7 (ss_hot) to +1.7 degrees (ff_cold), 10.4 degrees, against the goal of 4 degrees either side of the optimum. We placed the spread so that the fast corners, where the ratio is near or above 1, sit closest to the optimum. At ss_hot the ratio is 0.18, so theta there hardly moves the split. The spread follows the RC corner of the lead (about 7 degrees of it) and the mirrors' speed.
 - Amplitude. The ratio against its tt value is +1.6 dB at ss_cold, -10.3 dB at ss_hot, +6.8 dB at ff_cold and +0.2 dB at ff_hot, against the goal of 1.5 dB. The peaking cell moves the cold and hot corners by under 1 dB and cannot do more while it supplies at most half of Ic(QS). The rest is the fixed term, which follows QA's process and supply (VCE headroom at 1.4 V), not temperature, so no temperature law of the detector can follow it. It has to be measured again once VCAS sits where the amplifier's headroom plan puts it.
 
