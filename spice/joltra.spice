@@ -5,7 +5,7 @@ xcin RFIN IN1 cap_cmim w=45u l=45u                         ; 3 pF
 xlb IN1 B jt_coil l=6n                                     ; with Cin, tunes B's input to 50 ohm across 1.92 to 1.98 GHz
 
 * CORE
-xcore B IN1 C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
+xcore B C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
 xle E VSS jt_coil l=0.45n                                  ; degeneration sets the input's real part
 
 * OUTPUT MATCH
