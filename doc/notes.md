@@ -23,7 +23,7 @@ Failures met while building the first circuit, each with its cause and the fix w
 - **ENV_EN dumped C1's charge into B.** The steering pair in jt_lead moved the lead mirror's whole output, 40 uA of it standing current, between R1 and its dummy. When ENV_EN fell, R1's DC went from 0.357 V to 0 and C1 pushed its charge through B. In the toggle bench (two tones near -10 dBm out per tone, ENV_EN low for 150 ns, then TEST high for 150 ns) QA's 200 ns mean moved by 16.9 % at tt, and its 5 ns mean went from 7.7 mA to 4.75 mA and to 10.8 mA.
 - **First fix, a low-passed copy in jt_lead.** A copy of the output device with its gate behind 200 kohm and 2 pF took R1 over while ENV_EN was low. The toggle figure fell to 0.24 to 0.72 % over the corners, but the copy's gate started at VDD at power-up and took microseconds to settle, so every two-tone run at env 0 missed its output level by 0.14 to 0.15 dB and was void. Its gate branch also cost 4.6 % of envelope amplitude.
 - **Second fix, a dark replica.** IDET's mirror device took its gate from an undriven replica of QS while ENV_EN was low. Power-up was fast and the off state clean, but R1 lost the envelope's mean rise (6.6 mV at tt, 9.3 mV at ss_cold) at each change, and the toggle figure was 0.85 % at tt and 1.30 % at ss_cold.
-- **Fix kept, a held gate referred to the dark replica.** IDET's mirror device now takes its gate from CS with ENV_EN high and from a held gate with it low. The held gate is CS through two RC sections (130 ns each) whose capacitors return to the dark replica's diode node CZ, not to a rail. It keeps CS's DC with the mean rise, and since CS and CZ move together it follows CS at power-up. With a replica at a quarter of QS's current CZ was too soft and the filter current leaked 16 % of the envelope into the off state (envphase at env 0, tt); at QS's full current the leak is 2.6 % (0.0166 against 0.651 mV/uA). The lead mirror now feeds R1 in both states, and the test copy keeps the signal. Toggle figures (schematic, about 2 CPU minutes a run): tt 0.18 %, ss_cold 0.33 %, ss_hot 0.10 %, ff_cold 0.42 %, ff_hot 0.16 %.
+- **Fix kept, a held gate referred to the dark replica.** IDET's mirror device now takes its gate from CS with ENV_EN high and from a held gate with it low. The held gate is CS through two RC sections (130 ns each) whose capacitors return to the dark replica's diode node CZ, not to a rail. It keeps CS's DC with the mean rise, and since CS and CZ move together it follows CS at power-up. With a replica at a quarter of QS's current CZ was too soft and the filter current leaked 16 % of the envelope into the off state (envphase at env 0, tt); at QS's full current the leak is 2.6 % (0.0166 against 0.651 mV/uA). The lead mirror now feeds R1 in both states, and the test copy keeps the signal. Toggle figures with K = 2 and R1 10 kohm (schematic, about 2 CPU minutes a run): tt 0.18 %, ss_cold 0.33 %, ss_hot 0.10 %, ff_cold 0.42 %, ff_hot 0.16 %. The figures of the final netlist are with the diagnosis below.
 - **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns.
 
 ## IM3 phasor diagnosis
@@ -50,7 +50,7 @@ What the table shows:
 Changes made from this table, in two steps:
 - **First step.** The detector's bias became half a copy of IREF and half a delta-VBE peaking current (QT2, eight times QT1's area, over 5.4 kohm of rppd, driven from IREF so it needs no start-up). By operating point it gives Ic(QS) about 0.95 of its tt value at ff_cold and 1.03 at ss_hot, about -0.45 and +0.25 dB on the injected term. The lead mirror went to K = 1.75 and R1 to 13 kohm, which lowered the lead by 4.9 degrees at tt (envphase -0.64 degrees against 4.22). Result: tt ratio 0.575 with theta -0.4 degrees, but ff_cold still split by 1.83 dB (ratio 1.21 and 1.31, theta 3.9, gamma 33).
 - **Second step.** R1 went to 15 kohm, 1.9 degrees less lead (envphase tt -2.51 degrees). Table below.
-- The zero-supply operating point of the two-tone bench failed at ss_cold once the injection-select gate was added (both of its switches are off with every rail at 0 V, so the gate floated) and at ff_cold once the peaking cell was added. A 200 kohm keeper from the gate to CZ, and selft=0 on QT1 and QT2 (under 10 uW each), cured both.
+- The zero-supply operating point of the two-tone bench failed at ss_cold once the injection-select gate was added (both of its switches are off with every rail at 0 V, so the gate floated) and at ff_cold once the peaking cell was added. A 200 kohm keeper from the gate to CZ, and selft=0 on QT1 and QT2 (under 10 uW each), cured both. With selft=0 the peaking cell's emitter voltage moves by 0.1 % at tt (53.68 against 53.62 mV, operating point).
 
 After the change (K = 1.75, R1 15 kohm, C1 9.1 pF, half of the detector's bias from the peaking cell; on runs of this netlist against the off runs of the first step, since the off state carries no lead-path signal):
 
@@ -78,7 +78,12 @@ Peak swing of candidate sense nodes for a -15 dBm tone at 1.95 GHz, from envphas
 | IN1 (between Cin and Lb) | 55.95 | 59.93 | 53.25 | 1.147 | 0.906 |
 | DB (QS's base, tap on B) | 19.84 | 18.09 | 21.16 | 0.831 | 1.137 |
 
-IN1 moves against B, and leads it by 99.5 degrees at tt (107.7 at ss, 91.3 at ff). A tap that adds B and IN1 with weights 1 and k gives, from these phasors, 0.998 and 1.054 at k = 3, and 1.067 and 0.990 at k = 5, so a tap with about four times as much capacitance from IN1 as from B holds the swing squared within 5 %. A mix of RFIN and B does no better than 0.74 and 1.26. Not built yet: the tap needs IN1 as a port of jt_det and jt_core, its drive is about 40 % below today's for the same total capacitance, and the envelope amplitude must be set again after it.
+IN1 moves against B, and leads it by 99.5 degrees at tt (107.7 at ss, 91.3 at ff). A tap that adds B and IN1 with weights 1 and k gives, from these phasors, 0.998 and 1.054 at k = 3, and 1.067 and 0.990 at k = 5, so a tap with about four times as much capacitance from IN1 as from B holds the swing squared within 5 %. A mix of RFIN and B does no better than 0.74 and 1.26. On the netlist kept (B's tap, uncascoded copy, half of Ic(QS) from the peaking cell) the rise at 27 C with typical devices is 2.768 uA at tt, 2.086 uA at ss_cold (0.754) and 3.424 uA at ff_hot (1.237), about 1 CPU minute a run; no mismatch samples were run. The peaking cell adds the rppd corner to the spread of the first circuit, which the sense node and the copy must now win back.
+
+A first attempt built that tap and a cascoded copy; both were taken out again, because the two-tone runs failed with them:
+- **Tap.** 50 fF from B and 200 fF from IN1 into QS's base, with 240 fF to ground, so DB swings about 20 mV at tt as before, and IN1 as a new port of jt_det and jt_core. DB's swing came out at 20.46, 20.67 and 20.76 mV at tt, ss and ff (27 C, envphase), a swing squared of 1.021 and 1.029 against tt. S11 at ss_hot improved from -10.4 to -13.1 dB and gain from 13.75 to 14.00 dB (gain bench). The rise at 27 C (testpin, typical process, no mismatch, copy not yet cascoded) was 2.69 uA at tt, 0.938 of it at ss_cold and 1.121 at ff_hot, so half of Ic(QS) from the peaking cell (the rppd corner) and the copy's VDD dependence still left ff at +12 %.
+- **Cascoded copy.** A cascode under xmpc, biased by a long diode (1 um by 4 um) on one undriven QS-density device, leaves xmpc about 0.37 V. A first bias diode (1 um by 3 um on 10 um of cascode) left it 0.21 V and cut the copy by 30 %. With TESTOUT held at 0.3, 0.6 and 1.0 V the rise at tt read 2.5738, 2.5722 and 2.5639 uA (+0.06 and -0.32 %), and VDD at 1.4 and 1.6 V moved it by -2.0 and +1.8 % (testpin at 27 C, about 1 CPU minute a run).
+- **Why it was taken out.** With both in, the two-tone power-up operating point failed at tt and ff_cold (the cascode node between xmpc and its cascode floats with every rail at 0 V, as the injection-select gate did), and ss_cold split its sidebands by 2.44 dB at 60.6 dBc. The tap raises the envelope at the slow corners, so ss_cold moved towards full cancellation, where its theta of -4.9 degrees splits the sidebands. ff_hot gave 0.28 dB. The next attempt needs a keeper on the cascode node, the envelope amplitude and phase set again with the tap in, and the twotone and testpin corners run again.
 
 ## Test mux
 
