@@ -39,7 +39,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 
 .control
 set num_threads=1
-save v(xdut.xle.m) v(xdut.xcore.xlead.r1t)
+save v(xdut.xle.m)
 if trap > 0
   option method=trap
 end
@@ -48,7 +48,6 @@ tran $&step 1050n 0 $&step
 let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
 set wr_singlescale
 set wr_vecnames
-let vr1 = v(xdut.xcore.xlead.r1t)
-wrdata toggle.dat iqa vr1
+wrdata toggle.dat iqa
 .endc
 .end

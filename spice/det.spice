@@ -94,7 +94,7 @@ xmpc ICOPY CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
 xrh1 CS GF1 VSS rppd w=0.5u l=255u                          ; 130 kohm
 xch1 GF1 CZ cap_cmim w=26u l=26u                            ; 1 pF, 130 ns
 xrh2 GF1 GF VSS rppd w=0.5u l=510u                          ; 260 kohm, twice xrh1 to limit loading of the first section
-xch2 GF CZ cap_cmim w=18.4u l=18.4u                         ; 0.5 pF, 130 ns; 5 MHz at GF 26 dB below CS
+xch2 GF CZ cap_cmim w=18.4u l=18.4u                         ; 0.5 pF, 130 ns; 5 MHz at GF about 25 dB below CS
 
 * INJECTION SELECT
 * ENV_H low gives xmpo the held gate, so R1 keeps its DC in both states and
