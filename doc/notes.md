@@ -20,6 +20,71 @@ Failures met while building the first circuit, each with its cause and the fix w
 - **A branch current read as a constant.** `@r...[i]` of a resistor inside the coil subcircuit printed a constant in transient. QA's current is now taken from the voltage across the loss resistor of Le.
 - **Calibration value lost.** The one-tone level run stored its result in a vector, which `destroy all` removed before the two-tone run. The value is now copied into a shell variable first.
 
+- **ENV_EN dumped C1's charge into B.** The steering pair in jt_lead moved the lead mirror's whole output, 40 uA of it standing current, between R1 and its dummy. When ENV_EN fell, R1's DC went from 0.357 V to 0 and C1 pushed its charge through B. In the toggle bench (two tones near -10 dBm out per tone, ENV_EN low for 150 ns, then TEST high for 150 ns) QA's 200 ns mean moved by 16.9 % at tt, and its 5 ns mean went from 7.7 mA to 4.75 mA and to 10.8 mA.
+- **First fix, a low-passed copy in jt_lead.** A copy of the output device with its gate behind 200 kohm and 2 pF took R1 over while ENV_EN was low. The toggle figure fell to 0.24 to 0.72 % over the corners, but the copy's gate started at VDD at power-up and took microseconds to settle, so every two-tone run at env 0 missed its output level by 0.14 to 0.15 dB and was void. Its gate branch also cost 4.6 % of envelope amplitude.
+- **Second fix, a dark replica.** IDET's mirror device took its gate from an undriven replica of QS while ENV_EN was low. Power-up was fast and the off state clean, but R1 lost the envelope's mean rise (6.6 mV at tt, 9.3 mV at ss_cold) at each change, and the toggle figure was 0.85 % at tt and 1.30 % at ss_cold.
+- **Fix kept, a held gate referred to the dark replica.** IDET's mirror device now takes its gate from CS with ENV_EN high and from a held gate with it low. The held gate is CS through two RC sections (130 ns each) whose capacitors return to the dark replica's diode node CZ, not to a rail. It keeps CS's DC with the mean rise, and since CS and CZ move together it follows CS at power-up. With a replica at a quarter of QS's current CZ was too soft and the filter current leaked 16 % of the envelope into the off state (envphase at env 0, tt); at QS's full current the leak is 2.6 % (0.0166 against 0.651 mV/uA). The lead mirror now feeds R1 in both states, and the test copy keeps the signal. Toggle figures with K = 2 and R1 10 kohm (schematic, about 2 CPU minutes a run): tt 0.18 %, ss_cold 0.33 %, ss_hot 0.10 %, ff_cold 0.42 %, ff_hot 0.16 %. The figures of the final netlist are with the diagnosis below.
+- **Toggle bench read its reference too early.** With the first edge at 250 ns, QA's mean was still settling from the tones' start (the envelope's DC rise through C1), and a run with no edges at ss_cold moved by 0.57 % on its own. The first edge is now at 450 ns.
+
+## IM3 phasor diagnosis
+
+The two-tone post-processing prints each IM3 sideband's phase against the tones' own third-order product (2 phi1 - phi2 for the lower, 2 phi2 - phi1 for the upper), beside its level in dBc. One run with injection on and one with it off at a corner give the injected term, phasor(on) - phasor(off), and the cancelling term, -phasor(off). In the tables below the ratio is |injected| / |cancelling| for each sideband, and the error is the injected term's angle from the cancelling one. An envelope phase error theta turns the lower sideband's injected term by -theta and the upper's by +theta, so half the difference of the two errors is the envelope's phase error (theta), and their mean (gamma) is a turn of the fixed term against the injected one that no envelope phase can remove. Every figure is from twotone on schematic transistors, trap at 16 ps, about 3 CPU minutes a run.
+
+Before the change (injection select at the detector, K = 2, R1 10 kohm, C1 9.1 pF, detector bias a copy of IREF):
+
+| corner | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U | error U (deg) | ratio (dB) | theta (deg) | gamma (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 58.28 | 0.06 | 49.10 | 0.659 | -3.8 | 0.662 | 5.7 | -3.60 | 4.7 | 1.0 |
+| ss_cold | 60.36 | 0.10 | 46.89 | 0.788 | 1.1 | 0.794 | 2.4 | -2.04 | 0.7 | 1.7 |
+| ss_hot | 43.97 | 0.09 | 42.33 | 0.176 | -11.2 | 0.179 | -13.0 | -15.01 | -0.9 | -12.1 |
+| ff_cold | 52.04 | 3.43 | 51.74 | 1.422 | 24.0 | 1.553 | 42.1 | 3.44 | 9.1 | 33.0 |
+| ff_hot | 58.93 | 1.29 | 51.55 | 0.621 | -14.5 | 0.629 | 1.5 | -4.08 | 8.0 | -6.5 |
+
+The ss_hot pair mixes two netlists: the off run lacks the 200 kohm keeper on the injection-select gate, which moves the on state's amplitude by about 1.5 %.
+
+What the table shows:
+- The envelope leads the optimum by 4.7 degrees at tt and by 8 to 9 degrees at the fast corners. The spread (ss_hot -0.9 to ff_cold 9.1) follows the RC corner of C1 (R1 + B) and the speed of the mirrors, all faster at the fast corners.
+- The injected term follows temperature, about +4 dB at -40 C and -3.5 dB at 85 C against tt, which is the detector's 1/VT^2. The fixed term follows process and supply instead: IMR3 off is 46.9 and 42.3 dBc at the slow corners (1.4 V) and 51.7 and 51.6 dBc at the fast ones (1.6 V). The cancelling amplitude thus moves by about 9 dB between ss_hot and ff_hot, and the ratio spans 18 dB over the corners (ss_hot -11.4 dB, ff_cold +7 dB against tt).
+- At ff_cold the fixed term also turns by gamma = 33 degrees. There the injected term cannot cancel more than sin 33 degrees leaves (about 5 dB), and any theta splits the sidebands. Over-injection (ratio 1.5) with theta = 9 degrees gives the 3.4 dB split.
+
+Changes made from this table, in two steps:
+- **First step.** The detector's bias became half a copy of IREF and half a delta-VBE peaking current (QT2, eight times QT1's area, over 5.4 kohm of rppd, driven from IREF so it needs no start-up). By operating point it gives Ic(QS) about 0.95 of its tt value at ff_cold and 1.03 at ss_hot, about -0.45 and +0.25 dB on the injected term. The lead mirror went to K = 1.75 and R1 to 13 kohm, which lowered the lead by 4.9 degrees at tt (envphase -0.64 degrees against 4.22). Result: tt ratio 0.575 with theta -0.4 degrees, but ff_cold still split by 1.83 dB (ratio 1.21 and 1.31, theta 3.9, gamma 33).
+- **Second step.** R1 went to 15 kohm, 1.9 degrees less lead (envphase tt -2.51 degrees). Table below.
+- The zero-supply operating point of the two-tone bench failed at ss_cold once the injection-select gate was added (both of its switches are off with every rail at 0 V, so the gate floated) and at ff_cold once the peaking cell was added. A 200 kohm keeper from the gate to CZ, and selft=0 on QT1 and QT2 (under 10 uW each), cured both. With selft=0 the peaking cell's emitter voltage moves by 0.1 % at tt (53.68 against 53.62 mV, operating point).
+
+After the change (K = 1.75, R1 15 kohm, C1 9.1 pF, half of the detector's bias from the peaking cell; on runs of this netlist against the off runs of the first step, since the off state carries no lead-path signal):
+
+| corner | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U | error U (deg) | ratio (dB) | theta (deg) | gamma (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 56.57 | 0.08 | 49.07 | 0.580 | 3.1 | 0.583 | -1.5 | -4.71 | -2.3 | 0.8 |
+| ss_cold | 56.69 | 0.42 | 46.80 | 0.693 | 6.4 | 0.699 | -3.3 | -3.15 | -4.9 | 1.6 |
+| ss_hot | 43.92 | 0.02 | 42.26 | 0.176 | -3.4 | 0.180 | -20.9 | -14.99 | -8.7 | -12.2 |
+| ff_cold | 54.88 | 0.85 | 51.90 | 1.224 | 31.6 | 1.332 | 35.0 | 2.12 | 1.7 | 33.3 |
+| ff_hot | 59.10 | 0.23 | 51.59 | 0.590 | -7.0 | 0.596 | -6.3 | -4.54 | 0.4 | -6.7 |
+
+Injection gain at tt is 7.51 dB (49.07 to 56.57 dBc), the sidebands stay within 0.85 dB at every corner, and the worst IMR3 is 43.9 dBc at ss_hot. Eight mismatch samples at tt split the sidebands by 0.03 to 0.45 dB at IMR3 55.5 to 56.8 dBc (about 3 CPU minutes a run). The toggle bench on this netlist gives tt 0.34 %, ss_cold 0.51 %, ss_hot 0.26 %, ff_cold 0.54 % and ff_hot 0.24 % (2 to 3.5 CPU minutes a run, on a loaded machine). Two design goals stay unmet:
+- Phase. Theta spans -8.7 (ss_hot) to +1.7 degrees (ff_cold), 10.4 degrees, against the goal of 4 degrees either side of the optimum. We placed the spread so that the fast corners, where the ratio is near or above 1, sit closest to the optimum. At ss_hot the ratio is 0.18, so theta there hardly moves the split. The spread follows the RC corner of the lead (about 7 degrees of it) and the mirrors' speed.
+- Amplitude. The ratio against its tt value is +1.6 dB at ss_cold, -10.3 dB at ss_hot, +6.8 dB at ff_cold and +0.2 dB at ff_hot, against the goal of 1.5 dB. The peaking cell moves the cold and hot corners by under 1 dB and cannot do more while it supplies at most half of Ic(QS). The rest is the fixed term, which follows QA's process and supply (VCE headroom at 1.4 V), not temperature, so no temperature law of the detector can follow it. It has to be measured again once VCAS sits where the amplifier's headroom plan puts it.
+
+## Test-pin sense node
+
+Peak swing of candidate sense nodes for a -15 dBm tone at 1.95 GHz, from envphase at 27 C (schematic, a few CPU seconds a run), and the swing squared against tt:
+
+| node | tt (mV) | ss, 1.4 V (mV) | ff, 1.6 V (mV) | ss squared | ff squared |
+|---|---|---|---|---|---|
+| B | 74.39 | 68.09 | 79.02 | 0.838 | 1.128 |
+| QA's vbe | 41.18 | 38.67 | 42.77 | 0.882 | 1.079 |
+| RFIN pad | 44.70 | 42.99 | 48.31 | 0.925 | 1.168 |
+| IN1 (between Cin and Lb) | 55.95 | 59.93 | 53.25 | 1.147 | 0.906 |
+| DB (QS's base, tap on B) | 19.84 | 18.09 | 21.16 | 0.831 | 1.137 |
+
+IN1 moves against B, and leads it by 99.5 degrees at tt (107.7 at ss, 91.3 at ff). A tap that adds B and IN1 with weights 1 and k gives, from these phasors, 0.998 and 1.054 at k = 3, and 1.067 and 0.990 at k = 5, so a tap with about four times as much capacitance from IN1 as from B holds the swing squared within 5 %. A mix of RFIN and B does no better than 0.74 and 1.26. On the netlist kept (B's tap, uncascoded copy, half of Ic(QS) from the peaking cell) the rise at 27 C with typical devices is 2.768 uA at tt, 2.086 uA at ss_cold (0.754) and 3.424 uA at ff_hot (1.237), about 1 CPU minute a run; no mismatch samples were run. The peaking cell adds the rppd corner to the spread of the first circuit, which the sense node and the copy must now win back.
+
+A first attempt built that tap and a cascoded copy; both were taken out again, because the two-tone runs failed with them:
+- **Tap.** 50 fF from B and 200 fF from IN1 into QS's base, with 240 fF to ground, so DB swings about 20 mV at tt as before, and IN1 as a new port of jt_det and jt_core. DB's swing came out at 20.46, 20.67 and 20.76 mV at tt, ss and ff (27 C, envphase), a swing squared of 1.021 and 1.029 against tt. S11 at ss_hot improved from -10.4 to -13.1 dB and gain from 13.75 to 14.00 dB (gain bench). The rise at 27 C (testpin, typical process, no mismatch, copy not yet cascoded) was 2.69 uA at tt, 0.938 of it at ss_cold and 1.121 at ff_hot, so half of Ic(QS) from the peaking cell (the rppd corner) and the copy's VDD dependence still left ff at +12 %.
+- **Cascoded copy.** A cascode under xmpc, biased by a long diode (1 um by 4 um) on one undriven QS-density device, leaves xmpc about 0.37 V. A first bias diode (1 um by 3 um on 10 um of cascode) left it 0.21 V and cut the copy by 30 %. With TESTOUT held at 0.3, 0.6 and 1.0 V the rise at tt read 2.5738, 2.5722 and 2.5639 uA (+0.06 and -0.32 %), and VDD at 1.4 and 1.6 V moved it by -2.0 and +1.8 % (testpin at 27 C, about 1 CPU minute a run).
+- **Why it was taken out.** With both in, the two-tone power-up operating point failed at tt and ff_cold (the cascode node between xmpc and its cascode floats with every rail at 0 V, as the injection-select gate did), and ss_cold split its sidebands by 2.44 dB at 60.6 dBc. The tap raises the envelope at the slow corners, so ss_cold moved towards full cancellation, where its theta of -4.9 degrees splits the sidebands. ff_hot gave 0.28 dB. The next attempt needs a keeper on the cascode node, the envelope amplitude and phase set again with the tap in, and the twotone and testpin corners run again.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
