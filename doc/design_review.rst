@@ -150,3 +150,82 @@ Notes
 
 - The specification asks the lead network for a phase close to +90 degrees. The current fed into B leads the detector current by about 17 degrees in this design, because a larger lead raises both sidebands (SR1). This wording of the specification is not followed, and the row env_phase holds the phase that cancels.
 - The architecture allows no time constant above 100 ns. C1 (R1 + B) was 100.5 ns with C1 = 9.6 pF, and is 96 ns with the 9.1 pF now built.
+
+Step study of the long benches
+------------------------------
+
+Each long bench was run once at its candidate settings and once against a reference at a fixed 4 ps step with gear, on the first circuit as it landed (schematic, tt unless named, one run folder each). The tolerances are IM3 of each sideband 0.3 dB, asymmetry 0.2 dB, op1db 0.1 dB, vce_max 5 mV and the test-pin rise 2 %. CPU is the user time of the whole ``signoff sim`` run, measured with up to eight runs at once on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and case
+     - reference (gear 4 ps)
+     - candidate
+     - change
+     - CPU, reference and candidate
+   * - twotone tt, env 1
+     - IM3 -58.956 / -58.889 dBc, asymmetry 0.067 dB
+     - trap 16 ps: -59.064 / -58.954 dBc, 0.110 dB
+     - -0.108 / -0.065 dB, +0.043 dB
+     - 526 s, 130 s
+   * - twotone tt, env 0
+     - -49.005 / -48.982 dBc, 0.024 dB
+     - trap 16 ps: -48.999 / -48.981 dBc, 0.019 dB
+     - +0.006 / +0.001 dB, -0.005 dB
+     - 530 s, 129 s
+   * - twotone ff_cold, env 1
+     - -55.036 / -51.579 dBc, 3.458 dB
+     - trap 16 ps: -54.860 / -51.448 dBc, 3.413 dB
+     - +0.176 / +0.131 dB, -0.045 dB
+     - 524 s, 128 s
+   * - testpin tt at 27, -40 and 85 C
+     - rise 2.8616, 5.1879, 1.8436 uA
+     - trap 16 ps, tone from 20 ns, 420 ns: 2.8522, 5.1723, 1.8366 uA
+     - -0.33, -0.30, -0.38 %
+     - 160 s, 56 s a run
+   * - p1db tt
+     - op1db 4.580 dBm, vce_max 1.1182 V (200 ns dwell)
+     - trap 10 ps, 150 ns dwell: 4.669 dBm, 1.1226 V
+     - +0.090 dB, +4.4 mV
+     - 1622 s, 605 s
+
+Trap at a fixed 16 ps is kept for the two-tone and test-pin benches, and the test-pin tone starts at 20 ns with the dark state read from 10 to 20 ns and the lit state from 320 to 420 ns. The p1db bench took more tries, all against the same reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - p1db setting
+     - op1db (dBm)
+     - vce_max (V)
+     - CPU
+   * - gear 4 ps, 200 ns dwell (reference)
+     - 4.580
+     - 1.1182
+     - 1622 s
+   * - trap 20 ps, 150 ns
+     - 4.684 (+0.104)
+     - 1.1229
+     - 501 s
+   * - trap 16 ps, 150 ns
+     - 4.683 (+0.104)
+     - 1.1233
+     - 544 s
+   * - trap 14 ps, 150 ns
+     - 4.683 (+0.104)
+     - 1.1233
+     - 522 s
+   * - trap 20 ps, 200 ns
+     - 4.660 (+0.081)
+     - 1.1236 (+5.4 mV)
+     - 726 s
+   * - trap 10 ps, 150 ns (built)
+     - 4.669 (+0.090)
+     - 1.1226 (+4.4 mV)
+     - 605 s
+   * - trap 4 ps, 200 ns
+     - 4.521 (-0.059)
+     - 1.1157 (-2.5 mV)
+     - 1580 s
+
+Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it, so op1db is known to about 0.1 dB from this bench, and the p1db rows should be read with that in mind.
