@@ -10,7 +10,6 @@ xmpq1 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 5.5 x 100 uA into the
 *                                                          the DC loss of Le and Qa's base current in Rb
 xmpq2 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40
 xmpq3 N P VDD VDD sg13_hv_pmos w=40u l=1u ng=8
-xmpc VCAS P VDD VDD sg13_hv_pmos w=80u l=1u ng=16            ; 100 uA into the cascode replica
 xmpd IBD P VDD VDD sg13_hv_pmos w=16u l=1u ng=4            ; 20 uA for the detector
 xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead mirror
 
@@ -29,7 +28,13 @@ xrx N NB VSS rppd w=1u l=30u                               ; 16 x Rb, so both ba
 xrb N B VSS rppd w=2u l=3.6u                               ; Rb, 500 ohm puts B's 5 MHz pole above 60 MHz
 xcn N VSS cap_cmim w=40u l=40u                             ; 2.4 pF keeps RF from B off the reference
 
-* CASCODE GATE: VGS of a replica at 5 uA/um plus 0.75 V, clamped by VDD
-xrv VCAS VR VSS rppd w=1u l=28u                              ; 7.5 kohm at 100 uA
-xmrep VR VR VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2       ; 5 uA/um, xmc's density (sg13_hv table)
+* CASCODE GATE
+* The replica's source sits at the target VCE, so it carries xmc's body effect
+* and VCAS follows xmc's VGS at that VCE. Its own source runs near weak
+* inversion to stay saturated up to about VDD - 0.15 V.
+xmnv PV IREF VSS VSS sg13_hv_nmos w=16u l=1u ng=4         ; 50 uA
+xmpv PV PV VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 0.25 uA/um, VSD(sat) near 0.1 V
+xmpc VCAS PV VDD VDD sg13_hv_pmos w=200u l=1u ng=40
+xmrep VCAS VCAS VR VSS sg13_hv_nmos w=10u l=0.45u ng=1    ; 5 uA/um and one finger of xmc, body on VSS as xmc's
+xrv VR VSS VSS rppd w=1u l=24u                            ; target VCE
 .ends jt_bias
