@@ -36,8 +36,31 @@ let s12 = s_1_2
 let s22 = s_2_2
 let det = s11*s22 - s12*s21
 let mu = (1 - abs(s11)^2)/(abs(s22 - det*conj(s11)) + abs(s12*s21))
+let mup = (1 - abs(s22)^2)/(abs(s11 - det*conj(s22)) + abs(s12*s21))
 let mu_min = minimum(mu)
 print mu_min
+
+* AMPLIFIER BAND
+* Near 50 MHz and 20 GHz both ports see a nearly lossless coupling network, so
+* mu sits at 1 there whatever the amplifier does; 0.5 to 10 GHz is where it can
+* oscillate.
+meas sp mu_min_band min mu from=0.5e9 to=10e9
+meas sp mup_min_band min mup from=0.5e9 to=10e9
+set wr_singlescale
+set wr_vecnames
+wrdata gain_mu.dat mu mup
+destroy all
+
+* MU TABLE
+sp dec 4 50e6 20e9
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+let det = s11*s22 - s12*s21
+let mu_f = (1 - abs(s11)^2)/(abs(s22 - det*conj(s11)) + abs(s12*s21))
+let mup_f = (1 - abs(s22)^2)/(abs(s11 - det*conj(s22)) + abs(s12*s21))
+print mu_f mup_f
 destroy all
 sp lin 61 1.92e9 1.98e9
 let s11db = db(s_1_1)

@@ -32,9 +32,9 @@ xcn N VSS cap_cmim w=40u l=40u                             ; 2.4 pF keeps RF fro
 * The replica's source sits at the target VCE, so it carries xmc's body effect
 * and VCAS follows xmc's VGS at that VCE. Its own source runs near weak
 * inversion to stay saturated up to about VDD - 0.15 V.
-xmnv PV IREF VSS VSS sg13_hv_nmos w=16u l=1u ng=4         ; 50 uA
-xmpv PV PV VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 0.25 uA/um, VSD(sat) near 0.1 V
-xmpc VCAS PV VDD VDD sg13_hv_pmos w=200u l=1u ng=40
-xmrep VCAS VCAS VR VSS sg13_hv_nmos w=10u l=0.45u ng=1    ; 5 uA/um and one finger of xmc, body on VSS as xmc's
-xrv VR VSS VSS rppd w=1u l=24u                            ; target VCE
+xmnv PV IREF VSS VSS sg13_hv_nmos w=8u l=1u ng=2          ; 25 uA
+xmpv PV PV VDD VDD sg13_hv_pmos w=100u l=1u ng=20         ; 0.25 uA/um, VSD(sat) near 0.1 V
+xmpc VCAS PV VDD VDD sg13_hv_pmos w=400u l=1u ng=80       ; 100 uA slews xcvcas in 120 ns at power-up
+xmrep VCAS VCAS VR VSS sg13_hv_nmos w=20u l=0.45u ng=2    ; 5 uA/um and xmc's finger, body on VSS as xmc's
+xrv VR VSS VSS rppd w=1u l=15u                            ; 3.8 kohm, VCE 0.38 V at tt, VCAS 1.155 V at ff_cold
 .ends jt_bias

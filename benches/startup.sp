@@ -1,0 +1,76 @@
+Joltra start-up from power-up
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/joltra.spice
+
+.param env=1 test=0
+.csparam env={env}
+.csparam test={test}
+.csparam vdd_set={vdd}
+
+* SUPPLIES: VDD, VDDD and IREF rise together over 50 ns
+vdd vdd 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
+iref 0 iref pwl(0 0 50n 100u)
+rref iref 0 1meg
+
+* LOGIC INPUTS
+vtest testin 0 pwl(0 0 50n {test*vddd})
+rtest testin test 1k
+venv envin 0 pwl(0 0 50n {env*vddd})
+renv envin env_en 1k
+
+* PORTS
+rs rfin 0 50
+rl rfout 0 50
+vto tbias 0 0.6
+rto tbias testout 1k
+
+xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)
++ v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
+tran 1n 800n
+let iqa_ma = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)*1000
+let vcas = v(xdut.vcas)
+let vce = v(xdut.c) - v(xdut.e)
+let vn = v(xdut.xbias.n)
+let vnb = v(xdut.xbias.nb)
+let envh = v(xdut.env_h)/vdd_set
+let testh = v(xdut.xtmux.test_h)/vdd_set
+let testhb = v(xdut.xtmux.test_hb)/vdd_set
+
+* SETTLED STATE, last 50 ns
+meas tran startup_iqa_ma avg iqa_ma from=750n to=800n
+meas tran startup_vcas_v avg vcas from=750n to=800n
+meas tran startup_vce_v avg vce from=750n to=800n
+meas tran startup_vnb_v avg vnb from=750n to=800n
+meas tran vn_end avg vn from=750n to=800n
+meas tran envh_end avg envh from=750n to=800n
+meas tran testh_end avg testh from=750n to=800n
+meas tran testhb_end avg testhb from=750n to=800n
+
+* SETTLING: the last time each node is outside its band
+let out_iqa = time*(abs(iqa_ma - startup_iqa_ma) gt 0.01*startup_iqa_ma)
+let out_vcas = time*(abs(vcas - startup_vcas_v) gt 0.005)
+let out_vn = time*(abs(vn - vn_end) gt 0.005)
+let startup_settle_ns = maximum(out_iqa)*1e9
+let vcas_settle_ns = maximum(out_vcas)*1e9
+let n_settle_ns = maximum(out_vn)*1e9
+print startup_settle_ns vcas_settle_ns n_settle_ns
+
+* WORKING STATE: reference and amplifier on, VCAS holds QA out of saturation,
+* both level shifters resolved to their inputs
+let want_env = env
+let want_test = test
+let ok_bias = (startup_iqa_ma gt 4) * (startup_vnb_v gt 0.5)
+let ok_vcas = (startup_vce_v gt 0.15) * (startup_vcas_v lt (vdd_set - 0.1))
+let ok_env = want_env*(envh_end gt 0.9) + (1 - want_env)*(envh_end lt 0.1)
+let ok_test = want_test*(testh_end gt 0.9)*(testhb_end lt 0.1) + (1 - want_test)*(testh_end lt 0.1)*(testhb_end gt 0.9)
+let ok_time = (startup_settle_ns lt 1000)*(vcas_settle_ns lt 1000)*(n_settle_ns lt 1000)
+let startup_ok = ok_bias*ok_vcas*ok_env*ok_test*ok_time
+print startup_ok
+.endc
+.end

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# usage: review/dr19_floor.sh BENCH CORNER VCAS [VCAS ...]
+set -euo pipefail
+cd "$(dirname "$0")/.."
+export PYTHONPATH=$PWD
+bench=$1 corner=$2
+shift 2
+out=${OUT:-build/review/dr19}
+mkdir -p "$out"
+
+# FORCED VCAS
+# A stiff source on VCAS overrides the generator, whose source then feeds it.
+awk '/^\.control/ { print ".param vcas_force=1.2"; print "vforce xdut.vcas 0 {vcas_force}"; print "" } { print }' \
+  "benches/$bench.sp" > "$out/${bench}_forced.sp"
+grep -q '^vforce xdut.vcas' "$out/${bench}_forced.sp" || { echo "patch failed" >&2; exit 1; }
+
+config=$out/review.toml
+if [ ! -f "$config" ]; then
+  cp signoff/joltra.toml "$config"
+  for name in gain p1db twotone; do
+    post=$(awk -v name="$name" '/^\[\[bench\]\]/ { inside = 0 } $0 == "name = \"" name "\"" { inside = 1 } inside && /^post/ { print }' signoff/joltra.toml)
+    printf '\n[[bench]]\nname = "%s_forced"\ndeck = "%s/%s_forced.sp"\nminutes = 120\n%s\n' "$name" "$out" "$name" "$post" >> "$config"
+  done
+fi
+
+for vcas in "$@"; do
+  signoff sim "$config" "${bench}_forced" --corner "$corner" --samples 0 -j 1 \
+    --at vcas_force="$vcas" --out "$out/${bench}_${corner}_$vcas" | grep "^${bench}_forced"
+done
