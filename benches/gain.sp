@@ -77,5 +77,6 @@ sp lin 61 1.92e9 1.98e9
 meas sp gain_high_db find vdb(s_2_1) at=1.95e9
 let test_shift_db = abs(gain_high_db - $glow)
 print test_shift_db
+rusage time
 .endc
 .end

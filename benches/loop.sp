@@ -128,5 +128,6 @@ let tenv_deg = cph(tenv)*180/pi
 meas ac env_loop_max max tenv_mag from=1e5 to=1e9
 meas ac env_loop_5mhz find tenv_mag at=5e6
 wrdata loop_env.dat tenv_mag tenv_deg
+rusage time
 .endc
 .end

@@ -31,7 +31,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 .control
 set num_threads=1
 save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)
-+ v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
++ v(xdut.xbias.vr) v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
 tran 1n 800n
 let iqa_ma = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)*1000
 let vcas = v(xdut.vcas)
@@ -48,6 +48,7 @@ meas tran startup_vcas_v avg vcas from=750n to=800n
 meas tran startup_vce_v avg vce from=750n to=800n
 meas tran startup_vnb_v avg vnb from=750n to=800n
 meas tran vn_end avg vn from=750n to=800n
+meas tran vr_end avg v(xdut.xbias.vr) from=750n to=800n
 meas tran envh_end avg envh from=750n to=800n
 meas tran testh_end avg testh from=750n to=800n
 meas tran testhb_end avg testhb from=750n to=800n
@@ -56,21 +57,27 @@ meas tran testhb_end avg testhb from=750n to=800n
 let out_iqa = time*(abs(iqa_ma - startup_iqa_ma) gt 0.01*startup_iqa_ma)
 let out_vcas = time*(abs(vcas - startup_vcas_v) gt 0.005)
 let out_vn = time*(abs(vn - vn_end) gt 0.005)
-let startup_settle_ns = maximum(out_iqa)*1e9
+let iqa_settle_ns = maximum(out_iqa)*1e9
 let vcas_settle_ns = maximum(out_vcas)*1e9
 let n_settle_ns = maximum(out_vn)*1e9
-print startup_settle_ns vcas_settle_ns n_settle_ns
+let settle = vector(3)
+let settle[0] = iqa_settle_ns
+let settle[1] = vcas_settle_ns
+let settle[2] = n_settle_ns
+let startup_settle_ns = maximum(settle)
+print iqa_settle_ns vcas_settle_ns n_settle_ns startup_settle_ns
 
-* WORKING STATE: reference and amplifier on, VCAS holds QA out of saturation,
-* both level shifters resolved to their inputs
+* WORKING STATE: reference and amplifier on, the VCAS replica conducting and
+* QA out of saturation, both level shifters resolved to their inputs
 let want_env = env
 let want_test = test
 let ok_bias = (startup_iqa_ma gt 4) * (startup_vnb_v gt 0.5)
-let ok_vcas = (startup_vce_v gt 0.15) * (startup_vcas_v lt (vdd_set - 0.1))
+let ok_vcas = (startup_vce_v gt 0.15) * (vr_end gt 0.15)
 let ok_env = want_env*(envh_end gt 0.9) + (1 - want_env)*(envh_end lt 0.1)
 let ok_test = want_test*(testh_end gt 0.9)*(testhb_end lt 0.1) + (1 - want_test)*(testh_end lt 0.1)*(testhb_end gt 0.9)
-let ok_time = (startup_settle_ns lt 1000)*(vcas_settle_ns lt 1000)*(n_settle_ns lt 1000)
+let ok_time = startup_settle_ns lt 1000
 let startup_ok = ok_bias*ok_vcas*ok_env*ok_test*ok_time
 print startup_ok
+rusage time
 .endc
 .end
