@@ -24,6 +24,10 @@ rto tbias testout 1k
 
 xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 
+* SAMPLE OF THE REPLICA'S SOURCE RESISTOR, for its current
+vrs rsp 0 0.4
+xrs rsp 0 0 rppd w=1u l=17u
+
 * FORCED VCAS: a stiff source through 1 ohm overrides the generator when vcas_force is set
 vforce fsrc 0 {vcas_force}
 rforce fsrc xdut.vcas {vcas_force > 0 ? 1 : 1e12}
@@ -39,6 +43,7 @@ let vrep_s = v(xdut.xbias.vr)
 let iqa_ma = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)*1000
 let vb = v(xdut.b)
 let vp = v(vdd) - v(xdut.xbias.p)
-print vcas vce vgs_mc vsd_src vrep_s iqa_ma vb vp
+let irep_ua = v(xdut.xbias.vr)/(0.4/-i(vrs))*1e6
+print irep_ua vcas vce vgs_mc vsd_src vrep_s iqa_ma vb vp
 .endc
 .end

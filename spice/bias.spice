@@ -31,7 +31,8 @@ xcn N VSS cap_cmim w=40u l=40u                             ; 2.4 pF keeps RF fro
 * CASCODE GATE
 * The replica's source sits at the target VCE, so it carries xmc's body effect
 * and VCAS follows xmc's VGS at that VCE. Its own source runs near weak
-* inversion to stay saturated up to about VDD - 0.15 V.
+* inversion, so it stays saturated up to about VDD - 0.15 V. At 1.4 V and the
+* slow corners it falls to 80 uA and clamps VCAS 70 to 90 mV below VDD.
 xmnv PV IREF VSS VSS sg13_hv_nmos w=8u l=1u ng=2          ; 25 uA
 xmpv PV PV VDD VDD sg13_hv_pmos w=100u l=1u ng=20         ; 0.25 uA/um, VSD(sat) near 0.1 V
 xmpc VCAS PV VDD VDD sg13_hv_pmos w=400u l=1u ng=80       ; 100 uA slews xcvcas in 120 ns at power-up
