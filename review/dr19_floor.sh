@@ -9,10 +9,12 @@ out=${OUT:-build/review/dr19}
 mkdir -p "$out"
 
 # FORCED VCAS
-# A stiff source on VCAS overrides the generator, whose source then feeds it.
-awk '/^\.control/ { print ".param vcas_force=1.2"; print "vforce xdut.vcas 0 {vcas_force}"; print "" } { print }' \
+# A source through 1 uH and 200 ohm overrides the generator at DC and leaves
+# xcvcas to ground the gate at RF, as in the IP. The generator's spare current
+# (at most 100 uA) shifts VCAS by at most 20 mV, which vcas_op.sp reports.
+awk '/^\.control/ { print ".param vcas_force=1.2"; print "vforce force 0 {vcas_force}"; print "rforce force forcel 200"; print "lforce forcel xdut.vcas 1u"; print "" } { print }' \
   "benches/$bench.sp" > "$out/${bench}_forced.sp"
-grep -q '^vforce xdut.vcas' "$out/${bench}_forced.sp" || { echo "patch failed" >&2; exit 1; }
+grep -q '^lforce forcel xdut.vcas' "$out/${bench}_forced.sp" || { echo "patch failed" >&2; exit 1; }
 
 config=$out/review.toml
 if [ ! -f "$config" ]; then

@@ -28,9 +28,9 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 vrs rsp 0 0.4
 xrs rsp 0 0 rppd w=1u l=17u
 
-* FORCED VCAS: a stiff source through 1 ohm overrides the generator when vcas_force is set
+* FORCED VCAS: as in the forced runs of the floor study, when vcas_force is set
 vforce fsrc 0 {vcas_force}
-rforce fsrc xdut.vcas {vcas_force > 0 ? 1 : 1e12}
+rforce fsrc xdut.vcas {vcas_force > 0 ? 200 : 1e12}
 
 .control
 set num_threads=1
