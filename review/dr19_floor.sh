@@ -16,11 +16,20 @@ awk '/^\.control/ { print ".param vcas_force=1.2"; print "vforce force 0 {vcas_f
   "benches/$bench.sp" > "$out/${bench}_forced.sp"
 grep -q '^lforce forcel xdut.vcas' "$out/${bench}_forced.sp" || { echo "patch failed" >&2; exit 1; }
 
+# LOWER SWEEP START
+# A low VCAS compresses QA early, so the sweep starts 3 dB lower and keeps its
+# last step; the measurement needs 10 dB below compression.
+if [ "$bench" = p1db ]; then
+  sed -i 's/^\.param env=1 first=-24 count=19 /.param env=1 first=-27 count=22 /' "$out/p1db_forced.sp"
+  grep -q 'first=-27 count=22' "$out/p1db_forced.sp" || { echo "sweep patch failed" >&2; exit 1; }
+fi
+
 config=$out/review.toml
 if [ ! -f "$config" ]; then
   cp signoff/joltra.toml "$config"
   for name in gain p1db twotone; do
-    post=$(awk -v name="$name" '/^\[\[bench\]\]/ { inside = 0 } $0 == "name = \"" name "\"" { inside = 1 } inside && /^post/ { print }' signoff/joltra.toml)
+    post=$(awk -v name="$name" '/^\[\[bench\]\]/ { inside = 0 } $0 == "name = \"" name "\"" { inside = 1 } inside && /^post/ { print }' signoff/joltra.toml \
+      | sed 's/--first-dbm -24 --count 19/--first-dbm -27 --count 22/')
     printf '\n[[bench]]\nname = "%s_forced"\ndeck = "%s/%s_forced.sp"\nminutes = 120\n%s\n' "$name" "$out" "$name" "$post" >> "$config"
   done
 fi
