@@ -50,4 +50,36 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 
 ## Loops and start-up
 
-The loop bench (benches/loop.sp) cannot put a series source inside the IP, so it takes the 2x2 admittance of the two nodes at each cut from two shunt current injections, removes the cut element (xrx at NB for the bias loop, C1 at R1T for the envelope loop) and solves Middlebrook's voltage and current injections at the cut. The bias loop has a DC gain of 22 to 238 over the corners and crosses unity at 0.32 to 0.66 GHz with 69 to 80 degrees of margin, so no MIM across xrx is needed. Its phase does not reach -180 degrees below 20 GHz, so the bench reports the gain margin at 20 GHz.
+The loop bench (benches/loop.sp) cannot put a series source inside the IP. It takes the 2x2 admittance of the two nodes at each cut from two shunt current injections, removes the cut element (xrx at NB for the bias loop, C1 at R1T for the envelope loop) and solves Middlebrook's voltage and current injections at the cut. A check in Python on a transconductor with a resistor in its feedback path, and on a mirror with a capacitor, gave the open-loop answer exactly in both directions of the cut.
+
+- **Bias loop.** Its DC gain is 22 (ss_hot) to 238 (ff_cold). It crosses unity at 0.32 to 0.66 GHz with 68.7 to 79.5 degrees of phase margin, so the MIM across xrx is not needed. Its phase does not reach -180 degrees below 20 GHz, so the bench takes the gain margin at 20 GHz (52 dB or more).
+- **Envelope loop.** It is positive feedback and peaks near 28 MHz, where Cd and C1 both pass, at 0.054 (ss_hot) to 0.100 (ff_cold).
+- **Start-up.** VDD, VDDD and IREF ramp from 0 over 50 ns. The npn reference, the VCAS replica and both level shifters reach their working state at every corner, with TEST low and ENV_EN high and the other way round. The last node settles 316 to 586 ns after the ramp starts, and QA's current sets the time at the slow corners.
+
+Figures by corner with the circuit as built (schematic). CPU time is the analysis time that each log reports.
+
+| corner | mu_min_band | mup_min_band | gain (dB) | bias_pm_deg | bias_gm_db | env_loop_max | startup_settle_ns | vce_max (V) | op1db (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.079 | 1.073 | 15.33 | 72.9 | 57.7 | 0.077 | 448 | 1.043 | 3.66 |
+| ss_cold | 1.077 | 1.068 | 15.32 | 70.7 | 58.6 | 0.091 | 508 | 0.960 | 2.73 |
+| ss_hot | 1.076 | 1.066 | 13.54 | 79.5 | 62.4 | 0.054 | 425 | 0.859 | 0.78 |
+| ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 382 | 1.106 | 4.34 |
+| ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 396 | 1.004 | 2.75 |
+
+The gain, loop and start-up runs take 0.1 to 0.3, 0.5 to 1.5 and 1.8 to 2.6 CPU seconds, and each p1db run 8.3 to 10.4 CPU minutes.
+
+- **Lower VCE moves the IM3 balance.** With VCE at 0.43 V instead of 0.48 V at tt, the two-tone bench gives IMR3 56.01 dBc and 1.14 dB of asymmetry, against 58.89 dBc and 0.07 dB in the first circuit (4.7 CPU minutes). Injection off gives 48.18 dBc. The same netlist with VCAS forced back to 1.366 V gives 59.03 dBc and 0.02 dB, and forced to its own 1.311 V gives 56.26 dBc and 1.01 dB, so the DC VCE, not the VCAS generator's baseband impedance, moves the fixed IM3 term against the injected one. At the fast corners the split shrank (ff_cold 3.12 dB at 54.06 dBc, ff_hot 1.46 dB at 51.31 dBc), and ss_cold gives 0.42 dB at 63.18 dBc. The envelope's amplitude and phase must be set again for the new VCE.
+## Headroom floor at ss_cold
+
+At ss_cold and 1.4 V the clamp, not the replica, sets VCAS (1.333 V), and QA keeps 0.379 V of VCE at rest. We bounded that floor by forcing VCAS at ss_cold (review/dr19_floor.sh, which drives VCAS from a bench source through 200 ohm and 1 uH, so that xcvcas still grounds the gate at RF; VCAS read from review/vcas_op.sp). Every run is schematic at ss_cold. The gain column is from the gain bench, the others from p1db and twotone, whose forced sweep starts at -27 dBm because the lower VCAS compresses QA sooner.
+
+| VCAS (V) | VCE at rest (V) | gain (dB) | op1db (dBm) | vce_max (V) | IMR3 (dBc) | asymmetry (dB) |
+|---|---|---|---|---|---|---|
+| 1.333, not forced | 0.379 | 15.32 | 2.73 | 0.960 | 63.18 | 0.42 |
+| 1.330 | 0.376 | 15.32 | | | | |
+| 1.284 | 0.338 | 15.25 | | | | |
+| 1.235 | 0.298 | 15.17 | 0.46 | 0.821 | | |
+| 1.187 | 0.259 | 15.06 | -0.89 | 0.739 | 54.43 | 0.11 |
+| 1.138 | 0.219 | 14.95 | | | | |
+
+Gain falls by only 0.4 dB from 0.38 to 0.22 V of VCE, and IMR3 stays far above 35 dBc at 0.26 V. op1db is what the floor costs: about 0.9 dB for every 30 mV of VCE below the built point, so the stretch row's 2 dBm at ss_cold needs about 0.35 V of VCE there.
