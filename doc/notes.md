@@ -50,7 +50,7 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 
 ## Loops and start-up
 
-The loop bench (benches/loop.sp) cannot put a series source inside the IP. It takes the 2x2 admittance of the two nodes at each cut from two shunt current injections, removes the cut element (xrx at NB for the bias loop, C1 at R1T for the envelope loop) and solves Middlebrook's voltage and current injections at the cut. A check in Python on a transconductor with a resistor in its feedback path, and on a mirror with a capacitor, gave the open-loop answer exactly in both directions of the cut.
+The loop bench (benches/loop.sp) cannot put a series source inside the IP. It takes the 2x2 admittance of the two nodes at each cut from two shunt current injections, removes the cut element (xrx at NB for the bias loop, C1 at R1T for the envelope loop) and solves Middlebrook's voltage and current injections at the cut. The same equations, checked in a scratch Python script on a transconductor with a resistor in its feedback path and on a mirror with a capacitor, gave the directly computed loop gain exactly for both directions of the cut. The bench's own ngspice code has no test in the project yet.
 
 - **Bias loop.** Its DC gain is 22 (ss_hot) to 238 (ff_cold). It crosses unity at 0.32 to 0.66 GHz with 68.7 to 79.5 degrees of phase margin, so the MIM across xrx is not needed. Its phase does not reach -180 degrees below 20 GHz, so the bench takes the gain margin at 20 GHz (52 dB or more).
 - **Envelope loop.** It is positive feedback and peaks near 28 MHz, where Cd and C1 both pass, at 0.054 (ss_hot) to 0.100 (ff_cold).
