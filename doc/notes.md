@@ -83,3 +83,27 @@ At ss_cold and 1.4 V the clamp, not the replica, sets VCAS (1.333 V), and QA kee
 | 1.138 | 0.219 | 14.95 | | | | |
 
 Gain falls by only 0.4 dB from 0.38 to 0.22 V of VCE, and IMR3 stays far above 35 dBc at 0.26 V. op1db is what the floor costs: about 0.9 dB for every 30 mV of VCE below the built point, so the stretch row's 2 dBm at ss_cold needs about 0.35 V of VCE there.
+
+## Crossings
+
+Run once outside CI from a copy of the configuration with seven more corners, each bench at one corner at a time (schematic). The fast-MOS corners use fast MOS with worst-case-speed rppd, cap_cmim and npn13G2, and the slow-MOS corners the reverse. sf and fs keep typical passives and bipolars. Start-up is run with TEST low and ENV_EN high and the other way round, and the settle time is the longer of the two.
+
+| corner | MOS | passives, HBT | VDD (V) | VDDD (V) | temp (C) | VCAS (V) | VCE (V) | gain (dB) | mu_min_band | mup_min_band | bias_pm_deg | env_loop_max | startup_ok | settle (ns) | idd_ma |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fmos_spass_cold | ff | wcs | 1.6 | 1.32 | -40 | 1.310 | 0.483 | 15.85 | 1.077 | 1.068 | 70.4 | 0.112 | 1 | 581 | 8.23 |
+| fmos_spass_hot | ff | wcs | 1.6 | 1.32 | 85 | 1.304 | 0.498 | 14.25 | 1.076 | 1.067 | 79.1 | 0.068 | 1 | 526 | 8.58 |
+| smos_fpass_cold | ss | bcs | 1.4 | 1.08 | -40 | 1.302 | 0.354 | 16.18 | 1.082 | 1.080 | 69.2 | 0.081 | 1 | 435 | 7.70 |
+| smos_fpass_hot | ss | bcs | 1.4 | 1.08 | 85 | 1.282 | 0.358 | 14.68 | 1.081 | 1.079 | 75.3 | 0.052 | 1 | 398 | 8.25 |
+| ff_hot_low | ff | bcs | 1.4 | 1.08 | 85 | 1.186 | 0.398 | 15.06 | 1.081 | 1.079 | 75.0 | 0.061 | 1 | 394 | 8.46 |
+| sf_cold_vddd_low | sf | typical | 1.6 | 1.08 | -40 | 1.361 | 0.434 | 16.07 | 1.079 | 1.074 | 69.1 | 0.105 | 1 | 511 | 8.08 |
+| fs_hot_vddd_high | fs | typical | 1.4 | 1.32 | 85 | 1.251 | 0.422 | 14.48 | 1.078 | 1.072 | 76.3 | 0.058 | 1 | 467 | 8.33 |
+
+Every short bench holds its rows there. The bias loop's gain margin is 52.7 dB or more. VCAS is highest where the replica's rppd is slow and the supply is 1.6 V, which raises QA's peak VCE, so p1db was also run at two of these corners:
+
+| corner | vce_max (V) | op1db (dBm) | CPU minutes |
+|---|---|---|---|
+| fmos_spass_cold | 1.160 | 5.75 | 8.7 |
+| sf_cold_vddd_low | 1.110 | 4.87 | 9.2 |
+| ff_hot_low | 0.967 | 2.19 | 7.8 |
+
+- **Peak VCE follows the replica's rppd.** The replica's source voltage is its current from IREF times an rppd, so it carries the resistor corner. With fast MOS and slow rppd at 1.6 V and -40 C the peak VCE is 1.160 V, 54 mV above ff_cold, and the margin to 1.2 V is 40 mV. A source voltage made from a ratio of two rppd would remove that term. This crossing is not a row yet.
