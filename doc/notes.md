@@ -43,7 +43,7 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 | ff_hot | 1.202 | 0.414 | 0.784 | 100 |
 
 - **Replica source too low.** With the replica's source at 0.28 to 0.32 V (rppd l = 24 um at 50 uA), VCAS was 1.06 to 1.08 V at the fast corners and VCE 0.29 to 0.33 V everywhere. QA then compressed early: at ff_cold the p1db sweep started only 9.3 dB below compression and the measurement refused the run, and ss_cold gave op1db 1.17 dBm against 2.63 dBm before (p1db, schematic, about 13 CPU minutes each, read from ps). We raised the source to about 0.37 V (VCAS 1.16 V at ff_cold). That gave vce_max 1.027 V and op1db 3.09 dBm at ff_cold (10.1 CPU minutes), but ff_hot fell to op1db 1.56 dBm with a peak VCE of only 0.92 V (9.3 CPU minutes). The source now sits at 0.43 V at tt, which leaves VCAS 1.21 V at ff_cold and the peak VCE 94 mV under the limit.
-- **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 423 ns.
+- **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 448 ns at tt.
 - **Start-up check too strict.** The first start-up bench asked for VCAS below VDD - 0.1 V, which the clamp at ss_cold misses by design (1.333 V at 1.4 V). The bench now checks that the replica conducts (its source above 0.15 V) and that QA's VCE is above 0.15 V.
 - **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.5 kohm from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.5 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
 - **An rppd is never negligible at 10 GHz.** A 250 kohm rppd across Lb raised mu' from 1.030 to 1.093 at ff_cold through its own substrate capacitance, so the resistor values above were chosen with the real device in place.
@@ -66,9 +66,10 @@ Figures by corner with the circuit as built (schematic). CPU time is the analysi
 | ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 382 | 1.106 | 4.34 |
 | ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 396 | 1.004 | 2.75 |
 
-The gain, loop and start-up runs take 0.1 to 0.3, 0.5 to 1.5 and 1.8 to 2.6 CPU seconds, and each p1db run 8.3 to 10.4 CPU minutes.
+The loop and start-up runs take 0.5 to 1.5 and 1.8 to 2.6 CPU seconds by their logs, and a whole gain run under 2 seconds. Each p1db run took 8.3 to 10.4 CPU minutes and each two-tone run 4.6 to 5.0, by the shell's time.
 
 - **Lower VCE moves the IM3 balance.** With VCE at 0.43 V instead of 0.48 V at tt, the two-tone bench gives IMR3 56.01 dBc and 1.14 dB of asymmetry, against 58.89 dBc and 0.07 dB in the first circuit (4.7 CPU minutes). Injection off gives 48.18 dBc. The same netlist with VCAS forced back to 1.366 V gives 59.03 dBc and 0.02 dB, and forced to its own 1.311 V gives 56.26 dBc and 1.01 dB, so the DC VCE, not the VCAS generator's baseband impedance, moves the fixed IM3 term against the injected one. At the fast corners the split shrank (ff_cold 3.12 dB at 54.06 dBc, ff_hot 1.46 dB at 51.31 dBc), and ss_cold gives 0.42 dB at 63.18 dBc. The envelope's amplitude and phase must be set again for the new VCE.
+
 ## Headroom floor at ss_cold
 
 At ss_cold and 1.4 V the clamp, not the replica, sets VCAS (1.333 V), and QA keeps 0.379 V of VCE at rest. We bounded that floor by forcing VCAS at ss_cold (review/dr19_floor.sh, which drives VCAS from a bench source through 200 ohm and 1 uH, so that xcvcas still grounds the gate at RF; VCAS read from review/vcas_op.sp). Every run is schematic at ss_cold. The gain column is from the gain bench, the others from p1db and twotone, whose forced sweep starts at -27 dBm because the lower VCAS compresses QA sooner.
