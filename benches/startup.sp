@@ -32,7 +32,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 set num_threads=1
 save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)
 + v(xdut.xbias.vr) v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
-tran 1n 800n
+tran 1n 1.2u
 let iqa_ma = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)*1000
 let vcas = v(xdut.vcas)
 let vce = v(xdut.c) - v(xdut.e)
@@ -42,16 +42,16 @@ let envh = v(xdut.env_h)/vdd_set
 let testh = v(xdut.xtmux.test_h)/vdd_set
 let testhb = v(xdut.xtmux.test_hb)/vdd_set
 
-* SETTLED STATE, last 50 ns
-meas tran startup_iqa_ma avg iqa_ma from=750n to=800n
-meas tran startup_vcas_v avg vcas from=750n to=800n
-meas tran startup_vce_v avg vce from=750n to=800n
-meas tran startup_vnb_v avg vnb from=750n to=800n
-meas tran vn_end avg vn from=750n to=800n
-meas tran vr_end avg v(xdut.xbias.vr) from=750n to=800n
-meas tran envh_end avg envh from=750n to=800n
-meas tran testh_end avg testh from=750n to=800n
-meas tran testhb_end avg testhb from=750n to=800n
+* SETTLED STATE, last 100 ns
+meas tran startup_iqa_ma avg iqa_ma from=1.1u to=1.2u
+meas tran startup_vcas_v avg vcas from=1.1u to=1.2u
+meas tran startup_vce_v avg vce from=1.1u to=1.2u
+meas tran startup_vnb_v avg vnb from=1.1u to=1.2u
+meas tran vn_end avg vn from=1.1u to=1.2u
+meas tran vr_end avg v(xdut.xbias.vr) from=1.1u to=1.2u
+meas tran envh_end avg envh from=1.1u to=1.2u
+meas tran testh_end avg testh from=1.1u to=1.2u
+meas tran testhb_end avg testhb from=1.1u to=1.2u
 
 * SETTLING: the last time each node is outside its band
 let out_iqa = time*(abs(iqa_ma - startup_iqa_ma) gt 0.01*startup_iqa_ma)

@@ -54,19 +54,20 @@ The loop bench (benches/loop.sp) cannot put a series source inside the IP. It ta
 
 - **Bias loop.** Its DC gain is 22 (ss_hot) to 238 (ff_cold). It crosses unity at 0.32 to 0.66 GHz with 68.7 to 79.5 degrees of phase margin, so the MIM across xrx is not needed. Its phase does not reach -180 degrees below 20 GHz, so the bench takes the gain margin at 20 GHz (52 dB or more).
 - **Envelope loop.** It is positive feedback and peaks near 28 MHz, where Cd and C1 both pass, at 0.054 (ss_hot) to 0.100 (ff_cold).
-- **Start-up.** VDD, VDDD and IREF ramp from 0 over 50 ns. The npn reference, the VCAS replica and both level shifters reach their working state at every corner, with TEST low and ENV_EN high and the other way round. The last node settles 316 to 586 ns after the ramp starts, and QA's current sets the time at the slow corners.
+- **Start-up.** VDD, VDDD and IREF ramp from 0 over 50 ns, and the bench runs 1.2 us and takes the settled values from its last 100 ns. The npn reference, the VCAS replica and both level shifters reach their working state at every corner, with TEST low and ENV_EN high and the other way round. The last node settles 382 to 609 ns after the ramp starts, and QA's current sets the time at the slow corners.
+- **Settling read at the end of the run.** The first start-up bench ran 800 ns and took its settled values from the last 50 ns, so a settle time could never exceed 800 ns and the 1 us check could not fail. It now runs 1.2 us.
 
 Figures by corner with the circuit as built (schematic). CPU time is the analysis time that each log reports.
 
-| corner | mu_min_band | mup_min_band | gain (dB) | bias_pm_deg | bias_gm_db | env_loop_max | startup_settle_ns | vce_max (V) | op1db (dBm) |
+| corner | mu_min_band | mup_min_band | gain (dB) | bias_pm_deg | bias_gm_db | env_loop_max | startup_settle_ns (worse state) | vce_max (V) | op1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.079 | 1.073 | 15.33 | 72.9 | 57.7 | 0.077 | 448 | 1.043 | 3.66 |
-| ss_cold | 1.077 | 1.068 | 15.32 | 70.7 | 58.6 | 0.091 | 508 | 0.960 | 2.73 |
-| ss_hot | 1.076 | 1.066 | 13.54 | 79.5 | 62.4 | 0.054 | 425 | 0.859 | 0.78 |
-| ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 382 | 1.106 | 4.34 |
-| ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 396 | 1.004 | 2.75 |
+| tt | 1.079 | 1.073 | 15.33 | 72.9 | 57.7 | 0.077 | 489 | 1.043 | 3.66 |
+| ss_cold | 1.077 | 1.068 | 15.32 | 70.7 | 58.6 | 0.091 | 609 | 0.960 | 2.73 |
+| ss_hot | 1.076 | 1.066 | 13.54 | 79.5 | 62.4 | 0.054 | 545 | 0.859 | 0.78 |
+| ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 430 | 1.106 | 4.34 |
+| ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 398 | 1.004 | 2.75 |
 
-The loop and start-up runs take 0.5 to 1.5 and 1.8 to 2.6 CPU seconds by their logs, and a whole gain run under 2 seconds. Each p1db run took 8.3 to 10.4 CPU minutes and each two-tone run 4.6 to 5.0, by the shell's time.
+The loop and start-up runs take 0.5 to 1.5 and 1.8 to 3.5 CPU seconds by their logs, and a whole gain run under 2 seconds. Each p1db run took 8.3 to 10.4 CPU minutes and each two-tone run 4.6 to 5.0, by the shell's time.
 
 - **Lower VCE moves the IM3 balance.** With VCE at 0.43 V instead of 0.48 V at tt, the two-tone bench gives IMR3 56.01 dBc and 1.14 dB of asymmetry, against 58.89 dBc and 0.07 dB in the first circuit (4.7 CPU minutes). Injection off gives 48.18 dBc. The same netlist with VCAS forced back to 1.366 V gives 59.03 dBc and 0.02 dB, and forced to its own 1.311 V gives 56.26 dBc and 1.01 dB, so the DC VCE, not the VCAS generator's baseband impedance, moves the fixed IM3 term against the injected one. At the fast corners the split shrank (ff_cold 3.12 dB at 54.06 dBc, ff_hot 1.46 dB at 51.31 dBc), and ss_cold gives 0.42 dB at 63.18 dBc. The envelope's amplitude and phase must be set again for the new VCE.
 
@@ -87,7 +88,7 @@ Gain falls by only 0.4 dB from 0.38 to 0.22 V of VCE, and IMR3 stays far above 3
 
 ## Crossings
 
-Run once outside CI from a copy of the configuration with seven more corners, each bench at one corner at a time (schematic). The fast-MOS corners use fast MOS with worst-case-speed rppd, cap_cmim and npn13G2, and the slow-MOS corners the reverse. sf and fs keep typical passives and bipolars. Start-up is run with TEST low and ENV_EN high and the other way round, and the settle time is the longer of the two.
+Run once outside CI from a copy of the configuration with seven more corners, each bench at one corner at a time (schematic). The fast-MOS corners use fast MOS with worst-case-speed rppd, cap_cmim and npn13G2, and the slow-MOS corners the reverse. sf and fs keep typical passives and bipolars. Start-up is run with TEST low and ENV_EN high and the other way round, and the settle time is the longer of the two. These start-up runs used the first, 800 ns version of the bench.
 
 | corner | MOS | passives, HBT | VDD (V) | VDDD (V) | temp (C) | VCAS (V) | VCE (V) | gain (dB) | mu_min_band | mup_min_band | bias_pm_deg | env_loop_max | startup_ok | settle (ns) | idd_ma |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
