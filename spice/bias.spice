@@ -37,5 +37,5 @@ xmnv PV IREF VSS VSS sg13_hv_nmos w=8u l=1u ng=2          ; 25 uA
 xmpv PV PV VDD VDD sg13_hv_pmos w=100u l=1u ng=20         ; 0.25 uA/um, VSD(sat) near 0.1 V
 xmpc VCAS PV VDD VDD sg13_hv_pmos w=400u l=1u ng=80       ; 100 uA slews xcvcas in 120 ns at power-up
 xmrep VCAS VCAS VR VSS sg13_hv_nmos w=20u l=0.45u ng=2    ; 5 uA/um and xmc's finger, body on VSS as xmc's
-xrv VR VSS VSS rppd w=1u l=17u                            ; 4.3 kohm, VCE 0.43 V at tt, VCAS 1.21 V at ff_cold
+xrv VR VSS VSS rppd w=1u l=17u                            ; 4.4 kohm, VCE 0.43 V at tt, VCAS 1.21 V at ff_cold
 .ends jt_bias

@@ -3,7 +3,7 @@
 * INPUT MATCH
 xcin RFIN IN1 cap_cmim w=45u l=45u                         ; 3 pF
 xlb IN1 B jt_coil l=6n                                     ; with Cin, tunes B's input to 50 ohm across 1.92 to 1.98 GHz
-xrlb IN1 B VSS rppd w=1u l=10u                             ; 2.5 kohm across Lb keeps mu' above 1.05 up to 10 GHz, no DC or baseband load on B
+xrlb IN1 B VSS rppd w=1u l=10u                             ; 2.8 kohm across Lb keeps mu' above 1.05 up to 10 GHz, no DC or baseband load on B
 
 * CORE
 xcore B C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
@@ -12,7 +12,7 @@ xle E VSS jt_coil l=0.45n                                  ; degeneration sets t
 * OUTPUT MATCH
 xld VDD OUT jt_coil l=2.5n                                 ; with Cout, sets the load at the drain and so the gain
 xcout OUT RFOUT cap_cmim w=45u l=45u                       ; 3 pF
-xrout RFOUT VSS VSS rppd w=1u l=6u                         ; 1.5 kohm loads the output below the band, mu above 1.05 from 0.5 GHz
+xrout RFOUT VSS VSS rppd w=1u l=6u                         ; 1.8 kohm loads the output below the band, mu above 1.05 from 0.5 GHz
 
 * BIAS AND TEST
 xbias IREF B VCAS IBD ILB VDD VSS jt_bias

@@ -32,7 +32,7 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 ## Cascode bias and stability
 
-The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and finger) whose source sits on 4.3 kohm of rppd, so that its source carries the target VCE and its VGS carries xmc's body effect. A 100 uA pMOS source biased near weak inversion (0.25 uA/um) feeds it and stays saturated up to about VDD - 0.15 V. At 1.4 V and the slow corners it drops to 80 uA and clamps VCAS 70 to 90 mV below VDD. Operating points (review/vcas_op.sp, schematic):
+The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and finger) whose source sits on 4.4 kohm of rppd, so that its source carries the target VCE and its VGS carries xmc's body effect. A 100 uA pMOS source biased near weak inversion (0.25 uA/um) feeds it and stays saturated up to about VDD - 0.15 V. At 1.4 V and the slow corners it drops to 80 uA and clamps VCAS 70 to 90 mV below VDD. Operating points (review/vcas_op.sp, schematic):
 
 | corner | VCAS (V) | VCE of QA (V) | VGS of xmc (V) | replica current (uA) |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 - **Replica source too low.** With the replica's source at 0.28 to 0.32 V (rppd l = 24 um at 50 uA), VCAS was 1.06 to 1.08 V at the fast corners and VCE 0.29 to 0.33 V everywhere. QA then compressed early: at ff_cold the p1db sweep started only 9.3 dB below compression and the measurement refused the run, and ss_cold gave op1db 1.17 dBm against 2.63 dBm before (p1db, schematic, about 13 CPU minutes each, read from ps). We raised the source to about 0.37 V (VCAS 1.16 V at ff_cold). That gave vce_max 1.027 V and op1db 3.09 dBm at ff_cold (10.1 CPU minutes), but ff_hot fell to op1db 1.56 dBm with a peak VCE of only 0.92 V (9.3 CPU minutes). The source now sits at 0.43 V at tt, which leaves VCAS 1.21 V at ff_cold and the peak VCE 94 mV under the limit.
 - **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 448 ns at tt.
 - **Start-up check too strict.** The first start-up bench asked for VCAS below VDD - 0.1 V, which the clamp at ss_cold misses by design (1.333 V at 1.4 V). The bench now checks that the replica conducts (its source above 0.15 V) and that QA's VCE is above 0.15 V.
-- **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.5 kohm from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.5 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
+- **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.8 kohm of rppd from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.8 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
 - **An rppd is never negligible at 10 GHz.** A 250 kohm rppd across Lb raised mu' from 1.030 to 1.093 at ff_cold through its own substrate capacitance, so the resistor values above were chosen with the real device in place.
 
 ## Loops and start-up
