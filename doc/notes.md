@@ -121,7 +121,7 @@ Mutual inductance is ignored. The core bench puts both in series with Le (lstrap
 
 ## Cascode bias and stability
 
-The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and finger) whose source sits on 4.3 kohm of rppd, so that its source carries the target VCE and its VGS carries xmc's body effect. A 100 uA pMOS source biased near weak inversion (0.25 uA/um) feeds it and stays saturated up to about VDD - 0.15 V. At 1.4 V and the slow corners it drops to 80 uA and clamps VCAS 70 to 90 mV below VDD. Operating points (review/vcas_op.sp, schematic):
+The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and finger) whose source sits on 4.4 kohm of rppd, so that its source carries the target VCE and its VGS carries xmc's body effect. A 100 uA pMOS source biased near weak inversion (0.25 uA/um) feeds it and stays saturated up to about VDD - 0.15 V. At 1.4 V and the slow corners it drops to 80 uA and clamps VCAS 70 to 90 mV below VDD. Operating points (review/vcas_op.sp, schematic):
 
 | corner | VCAS (V) | VCE of QA (V) | VGS of xmc (V) | replica current (uA) |
 |---|---|---|---|---|
@@ -132,10 +132,10 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 | ff_hot | 1.202 | 0.414 | 0.784 | 100 |
 
 - **Replica source too low.** With the replica's source at 0.28 to 0.32 V (rppd l = 24 um at 50 uA), VCAS was 1.06 to 1.08 V at the fast corners and VCE 0.29 to 0.33 V everywhere. QA then compressed early: at ff_cold the p1db sweep started only 9.3 dB below compression and the measurement refused the run, and ss_cold gave op1db 1.17 dBm against 2.63 dBm before (p1db, schematic, about 13 CPU minutes each, read from ps). We raised the source to about 0.37 V (VCAS 1.16 V at ff_cold). That gave vce_max 1.027 V and op1db 3.09 dBm at ff_cold (10.1 CPU minutes), but ff_hot fell to op1db 1.56 dBm with a peak VCE of only 0.92 V (9.3 CPU minutes). The source now sits at 0.43 V at tt, which leaves VCAS 1.21 V at ff_cold and the peak VCE 94 mV under the limit.
-- **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 423 ns.
+- **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 448 ns at tt.
 - **Start-up check too strict.** The first start-up bench asked for VCAS below VDD - 0.1 V, which the clamp at ss_cold misses by design (1.333 V at 1.4 V). The bench now checks that the replica conducts (its source above 0.15 V) and that QA's VCE is above 0.15 V.
-- **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.5 kohm from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.5 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
-- **An rppd is never negligible at 10 GHz.** A 250 kohm rppd across Lb raised mu' from 1.030 to 1.093 at ff_cold through its own substrate capacitance, so the resistor values above were chosen with the real device in place.
+- **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.8 kohm of rppd from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.8 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
+- **An rppd is never negligible at 10 GHz.** A 1000 um rppd (about 235 kohm) across Lb raised mu' from 1.030 to 1.093 at ff_cold through its own substrate capacitance, so the resistor values above were chosen with the real device in place.
 
 ## Loops and start-up
 
@@ -143,21 +143,23 @@ The loop bench (benches/loop.sp) cannot put a series source inside the IP. It ta
 
 - **Bias loop.** Its DC gain is 22 (ss_hot) to 238 (ff_cold). It crosses unity at 0.32 to 0.66 GHz with 68.7 to 79.5 degrees of phase margin, so the MIM across xrx is not needed. Its phase does not reach -180 degrees below 20 GHz, so the bench takes the gain margin at 20 GHz (52 dB or more).
 - **Envelope loop.** It is positive feedback and peaks near 28 MHz, where Cd and C1 both pass, at 0.054 (ss_hot) to 0.100 (ff_cold).
-- **Start-up.** VDD, VDDD and IREF ramp from 0 over 50 ns. The npn reference, the VCAS replica and both level shifters reach their working state at every corner, with TEST low and ENV_EN high and the other way round. The last node settles 316 to 586 ns after the ramp starts, and QA's current sets the time at the slow corners.
+- **Start-up.** VDD, VDDD and IREF ramp from 0 over 50 ns, and the bench runs 1.2 us and takes the settled values from its last 100 ns. The npn reference, the VCAS replica and both level shifters reach their working state at every corner, with TEST low and ENV_EN high and the other way round. The last node settles 382 to 609 ns after the ramp starts, and QA's current sets the time at the slow corners.
+- **Settling read at the end of the run.** The first start-up bench ran 800 ns and took its settled values from the last 50 ns, so a settle time could never exceed 800 ns and the 1 us check could not fail. It now runs 1.2 us.
 
 Figures by corner with the circuit as built (schematic). CPU time is the analysis time that each log reports.
 
-| corner | mu_min_band | mup_min_band | gain (dB) | bias_pm_deg | bias_gm_db | env_loop_max | startup_settle_ns | vce_max (V) | op1db (dBm) |
+| corner | mu_min_band | mup_min_band | gain (dB) | bias_pm_deg | bias_gm_db | env_loop_max | startup_settle_ns (worse state) | vce_max (V) | op1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.079 | 1.073 | 15.33 | 72.9 | 57.7 | 0.077 | 448 | 1.043 | 3.66 |
-| ss_cold | 1.077 | 1.068 | 15.32 | 70.7 | 58.6 | 0.091 | 508 | 0.960 | 2.73 |
-| ss_hot | 1.076 | 1.066 | 13.54 | 79.5 | 62.4 | 0.054 | 425 | 0.859 | 0.78 |
-| ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 382 | 1.106 | 4.34 |
-| ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 396 | 1.004 | 2.75 |
+| tt | 1.079 | 1.073 | 15.33 | 72.9 | 57.7 | 0.077 | 489 | 1.043 | 3.66 |
+| ss_cold | 1.077 | 1.068 | 15.32 | 70.7 | 58.6 | 0.091 | 609 | 0.960 | 2.73 |
+| ss_hot | 1.076 | 1.066 | 13.54 | 79.5 | 62.4 | 0.054 | 545 | 0.859 | 0.78 |
+| ff_cold | 1.082 | 1.080 | 16.60 | 68.7 | 52.3 | 0.100 | 430 | 1.106 | 4.34 |
+| ff_hot | 1.081 | 1.079 | 15.21 | 74.7 | 56.0 | 0.066 | 398 | 1.004 | 2.75 |
 
-The gain, loop and start-up runs take 0.1 to 0.3, 0.5 to 1.5 and 1.8 to 2.6 CPU seconds, and each p1db run 8.3 to 10.4 CPU minutes.
+The loop and start-up runs take 0.5 to 1.5 and 1.8 to 3.5 CPU seconds by their logs, and a whole gain run under 2 seconds. Each p1db run took 8.3 to 10.4 CPU minutes and each two-tone run 4.6 to 5.0, by the shell's time.
 
 - **Lower VCE moves the IM3 balance.** With VCE at 0.43 V instead of 0.48 V at tt, the two-tone bench gives IMR3 56.01 dBc and 1.14 dB of asymmetry, against 58.89 dBc and 0.07 dB in the first circuit (4.7 CPU minutes). Injection off gives 48.18 dBc. The same netlist with VCAS forced back to 1.366 V gives 59.03 dBc and 0.02 dB, and forced to its own 1.311 V gives 56.26 dBc and 1.01 dB, so the DC VCE, not the VCAS generator's baseband impedance, moves the fixed IM3 term against the injected one. At the fast corners the split shrank (ff_cold 3.12 dB at 54.06 dBc, ff_hot 1.46 dB at 51.31 dBc), and ss_cold gives 0.42 dB at 63.18 dBc. The envelope's amplitude and phase must be set again for the new VCE.
+
 ## Headroom floor at ss_cold
 
 At ss_cold and 1.4 V the clamp, not the replica, sets VCAS (1.333 V), and QA keeps 0.379 V of VCE at rest. We bounded that floor by forcing VCAS at ss_cold (review/dr19_floor.sh, which drives VCAS from a bench source through 200 ohm and 1 uH, so that xcvcas still grounds the gate at RF; VCAS read from review/vcas_op.sp). Every run is schematic at ss_cold. The gain column is from the gain bench, the others from p1db and twotone, whose forced sweep starts at -27 dBm because the lower VCAS compresses QA sooner.
@@ -172,3 +174,27 @@ At ss_cold and 1.4 V the clamp, not the replica, sets VCAS (1.333 V), and QA kee
 | 1.138 | 0.219 | 14.95 | | | | |
 
 Gain falls by only 0.4 dB from 0.38 to 0.22 V of VCE, and IMR3 stays far above 35 dBc at 0.26 V. op1db is what the floor costs: about 0.9 dB for every 30 mV of VCE below the built point, so the stretch row's 2 dBm at ss_cold needs about 0.35 V of VCE there.
+
+## Crossings
+
+Run once outside CI from a copy of the configuration with seven more corners, each bench at one corner at a time (schematic). The fast-MOS corners use fast MOS with worst-case-speed rppd, cap_cmim and npn13G2, and the slow-MOS corners the reverse. sf and fs keep typical passives and bipolars. Start-up is run with TEST low and ENV_EN high and the other way round, and the settle time is the longer of the two. These start-up runs used the first, 800 ns version of the bench.
+
+| corner | MOS | passives, HBT | VDD (V) | VDDD (V) | temp (C) | VCAS (V) | VCE (V) | gain (dB) | mu_min_band | mup_min_band | bias_pm_deg | env_loop_max | startup_ok | settle (ns) | idd_ma |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fmos_spass_cold | ff | wcs | 1.6 | 1.32 | -40 | 1.310 | 0.483 | 15.85 | 1.077 | 1.068 | 70.4 | 0.112 | 1 | 581 | 8.23 |
+| fmos_spass_hot | ff | wcs | 1.6 | 1.32 | 85 | 1.304 | 0.498 | 14.25 | 1.076 | 1.067 | 79.1 | 0.068 | 1 | 526 | 8.58 |
+| smos_fpass_cold | ss | bcs | 1.4 | 1.08 | -40 | 1.302 | 0.354 | 16.18 | 1.082 | 1.080 | 69.2 | 0.081 | 1 | 435 | 7.70 |
+| smos_fpass_hot | ss | bcs | 1.4 | 1.08 | 85 | 1.282 | 0.358 | 14.68 | 1.081 | 1.079 | 75.3 | 0.052 | 1 | 398 | 8.25 |
+| ff_hot_low | ff | bcs | 1.4 | 1.08 | 85 | 1.186 | 0.398 | 15.06 | 1.081 | 1.079 | 75.0 | 0.061 | 1 | 394 | 8.46 |
+| sf_cold_vddd_low | sf | typical | 1.6 | 1.08 | -40 | 1.361 | 0.434 | 16.07 | 1.079 | 1.074 | 69.1 | 0.105 | 1 | 511 | 8.08 |
+| fs_hot_vddd_high | fs | typical | 1.4 | 1.32 | 85 | 1.251 | 0.422 | 14.48 | 1.078 | 1.072 | 76.3 | 0.058 | 1 | 467 | 8.33 |
+
+Every short bench holds its rows there. The bias loop's gain margin is 52.7 dB or more. VCAS is highest where the replica's rppd is slow and the supply is 1.6 V, which raises QA's peak VCE, so p1db was also run at two of these corners:
+
+| corner | vce_max (V) | op1db (dBm) | CPU minutes |
+|---|---|---|---|
+| fmos_spass_cold | 1.160 | 5.75 | 8.7 |
+| sf_cold_vddd_low | 1.110 | 4.87 | 9.2 |
+| ff_hot_low | 0.967 | 2.19 | 7.8 |
+
+- **Peak VCE follows the replica's rppd.** The replica's source voltage is its current from IREF times an rppd, so it carries the resistor corner. With fast MOS and slow rppd at 1.6 V and -40 C the peak VCE is 1.160 V, 54 mV above ff_cold, and the margin to 1.2 V is 40 mV. A source voltage made from a ratio of two rppd would remove that term. This crossing is not a row yet.
