@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN := build/run
 DEPS := build/.python-deps
 
-.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check plots clean
+.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check plots clean results
 
 all: test
 
@@ -83,3 +83,9 @@ layout-png: gds
 
 core-signoff: gds
 	$(SIGNOFF) run signoff/core.toml
+
+# RESULTS TABLES (README and datasheet, from one signoff run)
+RUN ?= build/signoff/joltra
+results:
+	$(PYTHON) doc/results_table.py $(RUN) --write README.md
+	$(PYTHON) doc/results_table.py $(RUN) --by-corner --tag by-corner --write doc/datasheet.md

@@ -74,7 +74,9 @@ reset
 if trap > 0
   option method=trap
 end
-tran $&step 1.4u 0 $&step
+* Every source is zero at t = 0, so the all-zero state is the operating
+* point; uic takes it directly, because the zero-supply solve fails at ff_cold.
+tran $&step 1.4u 0 $&step uic
 let vout = v(rfout)
 * QA current from the loss resistor of Le (0.45 nH, Q 10)
 let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)

@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 benches=${BENCHES:-"gain idle envphase loop startup toggle"}
-corners=$(sed -n 's/^name = "\(x[a-z_]*\)"/\1/p' review/crossings.toml)
+corners=$(sed -n 's/^name = "\([a-z_]*\)"$/\1/p' review/crossings.toml | grep -v crossings)
 out=build/review/crossings
 mkdir -p "$out"
 
