@@ -66,6 +66,20 @@ Injection gain at tt is 7.51 dB (49.07 to 56.57 dBc), the sidebands stay within 
 - Phase. Theta spans -8.7 (ss_hot) to +1.7 degrees (ff_cold), 10.4 degrees, against the goal of 4 degrees either side of the optimum. We placed the spread so that the fast corners, where the ratio is near or above 1, sit closest to the optimum. At ss_hot the ratio is 0.18, so theta there hardly moves the split. The spread follows the RC corner of the lead (about 7 degrees of it) and the mirrors' speed.
 - Amplitude. The ratio against its tt value is +1.6 dB at ss_cold, -10.3 dB at ss_hot, +6.8 dB at ff_cold and +0.2 dB at ff_hot, against the goal of 1.5 dB. The peaking cell moves the cold and hot corners by under 1 dB and cannot do more while it supplies at most half of Ic(QS). The rest is the fixed term, which follows QA's process and supply (VCE headroom at 1.4 V), not temperature, so no temperature law of the detector can follow it. It has to be measured again once VCAS sits where the amplifier's headroom plan puts it.
 
+With the cascode bias of the next section in place (QA's VCE 0.43 V at tt instead of 0.48 V), the same K, R1 and C1 give the table below (twotone at every corner with env 1 and env 0, schematic, trap at 16 ps, 2.5 to 3 CPU minutes a run with ten runs on the machine).
+
+| corner | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U | error U (deg) | ratio (dB) | theta (deg) | gamma (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 54.69 | 0.04 | 48.24 | 0.531 | -5.2 | 0.539 | -10.3 | -5.43 | -2.5 | -7.7 |
+| ss_cold | 56.63 | 0.30 | 46.65 | 0.695 | 6.5 | 0.697 | -3.2 | -3.14 | -4.8 | 1.7 |
+| ss_hot | 43.75 | 0.06 | 42.12 | 0.178 | -5.2 | 0.181 | -21.6 | -14.92 | -8.2 | -13.4 |
+| ff_cold | 59.25 | 1.30 | 51.93 | 1.241 | 14.5 | 1.317 | 16.3 | 2.14 | 0.9 | 15.4 |
+| ff_hot | 51.66 | 0.05 | 48.31 | 0.407 | -30.9 | 0.407 | -30.3 | -7.81 | 0.3 | -30.6 |
+
+Every corner now keeps its sidebands within 1.5 dB, and the injection gain at tt is 6.45 dB (48.24 to 54.69 dBc), close to the goal of 6 dB. The lower VCE turned the fixed term at ff_cold from 33 to 15 degrees, which is what closed that corner. The phase and amplitude goals are still missed: theta spans -8.2 to +0.9 degrees and the ratio -9.5 to +7.6 dB against tt.
+
+- **Zero-supply operating point at ff_cold.** The merged netlist's two-tone run at ff_cold failed its operating point with every supply at 0 V (timestep too small at QA, after gmin and source stepping). Every source of that run is zero at t = 0, so the all-zero state is the operating point, and the run now starts from it with uic. At tt the figures agree with the solved start to 0.0004 dB.
+
 ## Test-pin sense node
 
 Peak swing of candidate sense nodes for a -15 dBm tone at 1.95 GHz, from envphase at 27 C (schematic, a few CPU seconds a run), and the swing squared against tt:
