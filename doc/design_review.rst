@@ -86,6 +86,88 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - row env_phase (within 30 deg at every corner, envphase bench); twotone at env 1 and env 0
      - yes, see DR3 for the phases; twotone at tt gives 58.89 dBc with injection and 48.98 dBc without (schematic, CI run)
 
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+A reading of the first circuit's netlists and run records, with short runs of its own, and a hand review of the revised plan found the faults below. The fix column gives what is built now. Figures are from the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+     - passes now
+   * - DR12
+     - blocker
+     - vce_max 1.31 V at ff_cold: the peak VCE follows VCAS less a threshold, and the replica lacked Mc's body effect
+     - the replica xmrep sits with its source on 4.4 kohm of rppd at QA's target VCE, fed by a 100 uA pMOS source biased near weak inversion so that it stays saturated (jt_bias). VCAS is 1.311 V at tt and 1.20 to 1.21 V at the fast corners (operating point, review/vcas_op.sp)
+     - row vce_max at every corner (p1db, peak over every step); the crossings
+     - yes. vce_max 1.043 V at tt, 1.106 V at ff_cold, 1.004 V at ff_hot (p1db, schematic, before the core was drawn); 1.160 V at the crossing of fast MOS with slow rppd at 1.6 V and -40 C
+   * - DR13
+     - major
+     - ENV_EN toggled with no RF moved QA from 7.30 to 4.40 and 11.6 mA through C1's charge
+     - ENV_EN now selects the gate of IDET's mirror device between CS and a held, low-passed copy of CS referred to a dark replica, so R1 keeps its DC in both states (jt_det); jt_lead feeds R1 in both states
+     - row env_toggle at every corner (toggle bench, tones running, ENV_EN then TEST toggled through 1 kohm)
+     - yes. 0.34 % at tt and 0.24 to 0.54 % over the corners (toggle, schematic), against 16.9 % before
+   * - DR14
+     - blocker
+     - im3_asym 3.46 dB at ff_cold and 1.78 dB at ff_hot, one sample 1.96 dB
+     - phasor diagnosis from on and off runs at each corner (design notes); half of the detector's bias from a delta-VBE cell; K = 1.75, R1 15 kohm; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees
+     - rows im3_asym (every corner) and im3_asym_mm (8 samples), twotone; the phasor tables in the design notes
+     - the rows, yes on the schematic: 0.04 dB at tt, 1.30 dB at ff_cold, 0.05 to 0.30 dB elsewhere (twotone, schematic). The plan's goals are not met: theta spans -8.2 to +0.9 degrees (goal 4 either side) and the amplitude ratio -9.5 to +7.6 dB against tt (goal 1.5 dB), because the fixed term follows process and supply, which no temperature law of the detector follows
+   * - DR15
+     - major
+     - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD
+     - not built yet. An AC table of sense nodes found a tap weighting IN1 four times B that holds the swing squared within 3 %; with a cascoded copy it was built and taken out again, because the two-tone power-up and ss_cold's sidebands failed with it (design notes)
+     - goals test_rise_spread_low and test_rise_spread_high (testpin); the sense-node table in the design notes
+     - no. 0.754 at ss_cold and 1.237 at ff_hot on typical devices at 27 C (testpin, schematic); on the pending list
+   * - DR16
+     - major
+     - gain on the extracted core: the emitter strap's inductance is invisible to extraction, and B's 20 fF wire load was optimistic
+     - short, wide emitter strap; 0.063 nH of strap estimate (flat-strap partial inductance of the drawn emitter and ground straps) in series with Le in every bench; B's load comes with the extraction (170 fF)
+     - row core_gain (signoff/core.toml) and every row of signoff/joltra.toml on the extracted core
+     - see the results table of the README
+   * - DR17
+     - minor
+     - mu_min 1.0002 at 50 MHz shows nothing; the envelope and bias loops had no stability check
+     - 1.8 kohm from RFOUT to VSS and 2.8 kohm across Lb (no DC, no baseband load on B); a loop bench that removes the cut element and solves Middlebrook's injections from the nodes' admittances
+     - rows stability_band, stability_band_prime (0.5 to 10 GHz, at least 1.05), env_loop (at most 0.3), every corner
+     - yes. mu 1.076 to 1.082 and mu' 1.066 to 1.080; envelope loop 0.054 to 0.100 (gain and loop, schematic)
+   * - DR18
+     - major
+     - CI took 95 of its 120 minutes
+     - the step study above: trap at 16 ps for twotone and testpin, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell
+     - the step study; the CI run's CPU minutes in the README
+     - see the README's cost section
+   * - DR19
+     - major
+     - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE
+     - the clamp sets VCAS 70 mV below VDD there, which leaves QA 0.379 V of VCE at rest, more than the 0.25 V the plan expected; the floor is bounded by forced-VCAS runs (review/dr19_floor.sh, table in the design notes)
+     - gain, p1db and twotone at ss_cold with VCAS forced to 1.33, 1.28, 1.24, 1.19 and 1.14 V
+     - yes. From 0.379 to 0.219 V of VCE the gain falls by 0.4 dB, IMR3 stays at 54.4 dBc at 0.259 V, and op1db falls by about 0.9 dB per 30 mV (schematic)
+   * - DR20
+     - blocker
+     - a delta-VBE detector bias carries the rppd corner into the rise, and the plan's ports left the detector sensing B
+     - half of Ic(QS) is a copy of IREF and half the delta-VBE cell, the most the plan allows; the sense node and cascoded copy are not built (DR15)
+     - the test-pin goals; the sense-node table
+     - no, see DR15
+   * - DR21
+     - major
+     - the bias loop's gain near 60 makes a "below 0.3" check meaningless; start-up not shown
+     - the bias loop broken at NB is held by its margins; a start-up bench ramps VDD, VDDD and IREF from 0 over 50 ns with TEST and ENV_EN in both orders
+     - rows bias_pm, bias_gm, startup, startup_swapped, startup_settle at every corner; the crossings
+     - yes. Phase margin 68.7 to 79.5 degrees, gain margin 52 dB or more, every cell started, last node settled within 586 ns (loop and startup, schematic)
+   * - DR22
+     - major
+     - the revised plan's settings still gave about 300 CPU minutes
+     - as DR18
+     - as DR18
+     - see the README's cost section
+
 Envelope amplitude at tt
 ------------------------
 
