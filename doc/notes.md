@@ -212,3 +212,17 @@ Every short bench holds its rows there. The bias loop's gain margin is 52.7 dB o
 | ff_hot_low | 0.967 | 2.19 | 7.8 |
 
 - **Peak VCE follows the replica's rppd.** The replica's source voltage is its current from IREF times an rppd, so it carries the resistor corner. With fast MOS and slow rppd at 1.6 V and -40 C the peak VCE is 1.160 V, 54 mV above ff_cold, and the margin to 1.2 V is 40 mV. A source voltage made from a ratio of two rppd would remove that term. This crossing is not a row yet.
+
+The detector and lead benches at the same seven corners, on the merged netlist (envphase and toggle, schematic, `BENCHES="envphase toggle" review/crossings.sh`, about 2 CPU minutes a toggle run):
+
+| corner | vbe_phase_deg | vbe_mv_per_ua | zb_phase_deg | drive_ratio | iqa_excursion_pct |
+|---|---|---|---|---|---|
+| fmos_spass_cold | -4.50 | 0.603 | -2.84 | 0.2655 | 0.577 |
+| fmos_spass_hot | -6.19 | 0.561 | -3.12 | 0.2668 | 0.298 |
+| smos_fpass_cold | 1.69 | 0.511 | -2.78 | 0.2665 | 0.440 |
+| smos_fpass_hot | -0.20 | 0.506 | -3.14 | 0.2677 | 0.196 |
+| ff_hot_low | 0.41 | 0.540 | -3.02 | 0.2680 | 0.216 |
+| sf_cold_vddd_low | -1.94 | 0.571 | -2.81 | 0.2664 | 0.511 |
+| fs_hot_vddd_high | -3.51 | 0.551 | -3.21 | 0.2668 | 0.245 |
+
+Every corner holds env_phase, b_pole and env_toggle. The test-pin bench and the two-tone bench were not run at the crossings.
