@@ -32,28 +32,36 @@ DET = [
     ("qs", "npn13G2", {"Nx": 1}, 16, {"C": "CS", "B": "DB", "E": "VSS"}),
     ("qrd", "npn13G2", {"Nx": 1}, 8, {"C": "IDET", "B": "NR", "E": "VSS"}),
     ("qrc", "npn13G2", {"Nx": 1}, 8, {"C": "ICOPY", "B": "NR", "E": "VSS"}),
+    ("qz", "npn13G2", {"Nx": 1}, 16, {"C": "CZ", "B": "NR", "E": "VSS"}),
     ("qdummy", "npn13G2", {"Nx": 1}, 8, {"C": "VSS", "B": "VSS", "E": "VSS"}),  # one at each end of the four rows
     ("rs", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "DB"}),
     ("rr", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "NR"}),
+    ("rh1", "rppd", {"w": "0.5u", "l": "24.44u", "b": 9}, 1, {"1": "CS", "2": "GF1"}),  # 255 um with its nine bends
+    ("rh2", "rppd", {"w": "0.5u", "l": "24.38u", "b": 19}, 1, {"1": "GF1", "2": "GF"}),  # 510 um with its 19 bends
+    ("rk", "rppd", {"w": "0.5u", "l": "23.27u", "b": 15}, 1, {"1": "GO", "2": "CZ"}),  # 390 um with its 15 bends
     ("cd", "cmim", {"w": "10u", "l": "10u"}, 1, {"PLUS": "B", "MINUS": "DB"}),
     ("c2", "cmim", {"w": "15u", "l": "15u"}, 1, {"PLUS": "DB", "MINUS": "VSS"}),
+    ("ch1", "cmim", {"w": "26u", "l": "26u"}, 1, {"PLUS": "GF1", "MINUS": "CZ"}),
+    ("ch2", "cmim", {"w": "18.4u", "l": "18.4u"}, 1, {"PLUS": "GF", "MINUS": "CZ"}),
+    ("mpz", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CZ", "G": "CZ", "S": "VDD"}),
     ("mpd", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CS", "G": "CS", "S": "VDD"}),
-    ("mpo", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "IDET", "G": "CS", "S": "VDD"}),
+    ("mpo", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "IDET", "G": "GO", "S": "VDD"}),
     ("mpc", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "ICOPY", "G": "CS", "S": "VDD"}),
+    ("mpi", "pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VDD"}),
+    ("msp", "pmosHV", {"w": "2u", "l": "0.4u", "ng": 1}, 1, {"D": "CS", "G": "ENV_L", "S": "GO"}),
+    ("mzp", "pmosHV", {"w": "2u", "l": "0.4u", "ng": 1}, 1, {"D": "GF", "G": "ENV_H", "S": "GO"}),
+    ("mni", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VSS"}),
+    ("msn", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "CS", "G": "ENV_H", "S": "GO"}),
+    ("mzn", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "GF", "G": "ENV_L", "S": "GO"}),
 ]
 LEAD = [
     ("mn1", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "IDET", "G": "IDET", "S": "VSS"}),
     ("mn2", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "P1", "G": "IDET", "S": "VSS"}),
     ("rj", "rppd", {"w": "2u", "l": "2u", "b": 0}, 1, {"1": "ILB", "2": "IDET"}),
-    ("mp1", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "P1", "G": "P1", "S": "VDD"}),
-    ("mp2", "pmosHV", {"w": "20u", "l": "1u", "ng": 4}, 1, {"D": "P2", "G": "P1", "S": "VDD"}),
-    ("mpi", "pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VDD"}),
-    ("mni", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VSS"}),
-    ("mson", "pmosHV", {"w": "20u", "l": "0.45u", "ng": 2}, 1, {"D": "R1T", "G": "ENV_L", "S": "P2"}),
-    ("msoff", "pmosHV", {"w": "20u", "l": "0.45u", "ng": 2}, 1, {"D": "RDT", "G": "ENV_H", "S": "P2"}),
-    ("r1", "rppd", {"w": "1u", "l": "38u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
-    ("rd", "rppd", {"w": "1u", "l": "38u", "b": 0}, 1, {"1": "RDT", "2": "VSS"}),
-    ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "R1T", "MINUS": "B"}),  # two halves of 78 x 78 um (MIM.g)
+    ("mp1", "pmosHV", {"w": "20u", "l": "1u", "ng": 4}, 1, {"D": "P1", "G": "P1", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "35u", "l": "1u", "ng": 7}, 1, {"D": "R1T", "G": "P1", "S": "VDD"}),
+    ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
+    ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of 78 x 78 um (MIM.g)
 ]
 PORTS = ["B", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
 
@@ -77,11 +85,12 @@ def interleave(names, rows):
 
 # Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
 # A row mirrored in y ("flip") turns its pins the other way.
-DET_ROWS = interleave(["qd", "qs", "qrd", "qrc"], 4)
+DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc"], 4)
 QA_FIRST_ROW = count("qa") // 2
 ROWS = [
-    ("det_res", False, ["rs", "rr"]),
-    ("det_pmos", False, ["ntap", "mpd", "mpo", "mpc", "ntap"]),
+    ("det_res", False, ["rs", "rr", "rh1", "rh2", "rk"]),
+    ("det_nmos", False, ["ptap", "mni", "msn", "mzn", "ptap"]),
+    ("det_pmos", False, ["ntap", "mpz", "mpd", "mpo", "mpc", "ntap", "mpi", "msp", "mzp", "ntap"]),
     ("det1", True, DET_ROWS[0]),
     ("det2", False, DET_ROWS[1][::-1]),
     ("det3", True, DET_ROWS[2]),
@@ -89,13 +98,13 @@ ROWS = [
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
     ("mc", False, ["mc"] * count("mc")),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
-    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd"] + ["c1"] * count("c1")),
-    ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap", "mpi", "mson", "msoff", "ntap"]),
-    ("lead_nmos", False, ["ptap", "mn1", "mn2", "mni", "ptap"]),
-    ("lead_res", False, ["rj", "r1", "rd"]),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ch1", "ch2"] + ["c1"] * count("c1")),
+    ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap"]),
+    ("lead_nmos", False, ["ptap", "mn1", "mn2", "ptap"]),
+    ("lead_res", False, ["rj", "r1"]),
 ]
-ROW_FLIPPED_CAPS = {"cd"}  # top plate down, onto B's track
-ROW_ALIGN = {"lead_pmos": "c1", "lead_nmos": "c1", "lead_res": "c1"}  # lead mirror, R1 and RD start above C1
+ROW_FLIPPED_CAPS = {"cd", "c1"}  # top plate down, onto B's track
+ROW_ALIGN = {"lead_pmos": "c1", "lead_nmos": "c1", "lead_res": "c1"}  # lead mirror and R1 start above C1
 
 
 def snap(value):
@@ -110,7 +119,7 @@ class Device:
         self.pcell = pcell
         self.params = params
         key = "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-        self.name = f"{pcell}_{key}".replace(".", "p") if key else pcell
+        self.name = f"{pcell}_{key}".replace(".", "p") if key else f"{pcell}_cell"
         layout = kdb.Layout()
         layout.dbu = 0.001
         variant = layout.create_cell(pcell, "SG13_dev", params)
@@ -255,7 +264,8 @@ def mos_wiring(draw, dev, nets, x0, y0, sign, style):
 def rppd_wiring(draw, dev, nets, x0, y0, sign):
     pins = []
     ends = sorted(dev.boxes[(8, 2)], key=lambda b: b[1])
-    for terminal, box, direction in (("1", ends[0], -1), ("2", ends[1], 1)):
+    folded = abs(ends[0][1] - ends[1][1]) < 1.0  # an odd number of bends brings both ends to the bottom
+    for terminal, box, direction in (("1", ends[0], -1), ("2", ends[1], -1 if folded else 1)):
         x, yc = x0 + (box[0] + box[2]) / 2, y0 + sign * (box[1] + box[3]) / 2
         draw.via(M1, x, yc, nets[terminal])
         pins.append(Pin(nets[terminal], x, yc, M2, direction * sign))

@@ -9,7 +9,7 @@ xmp2 R1T P1 VDD VDD sg13_hv_pmos w=35u l=1u ng=7           ; K = 1.75, about 0.6
 
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
-xc1 R1T B cap_cmim w=78u l=78u                             ; C1, 9.1 pF, last so no DC reaches B
+xc1 B R1T cap_cmim w=78u l=78u                             ; C1, 9.1 pF, top plate on B, last so no DC reaches B
 *                                                            C1 (R1 + B) is 141 ns and leads 13 degrees at 5 MHz, placed from
 *                                                            the on-off IM3 phasors so that the fast corners sit nearest the
 *                                                            optimum
