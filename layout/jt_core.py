@@ -24,7 +24,8 @@ STUB_WIDTH = {M2: 0.4, M5: 2.0, TM1: 2.0}
 # name, PCell, parameters, count, nets by terminal
 AMP = [
     ("qa", "npn13G2", {"Nx": 8}, 16, {"C": "C", "B": "B", "E": "E"}),
-    ("mc", "nmosHV", {"w": "200u", "l": "0.45u", "ng": 20}, 8, {"D": "OUT", "G": "VCAS", "S": "C"}),  # 8 x 200 um = xmc's 1600 um
+    ("mc", "nmosHV", {"w": "200u", "l": "0.45u", "ng": 20}, 8, {"D": "OUT", "G": "CG", "S": "C"}),  # 8 x 200 um = xmc's 1600 um
+    ("rg", "rppd", {"w": "10u", "l": "1u", "b": 0}, 1, {"1": "VCAS", "2": "CG"}),
     ("cvcas", "cmim", {"w": "40u", "l": "80u"}, 2, {"PLUS": "VCAS", "MINUS": "VSS"}),  # two halves of 80 x 80 um (MIM.g)
 ]
 DET = [
@@ -96,7 +97,7 @@ ROWS = [
     ("det3", True, DET_ROWS[2]),
     ("det4", False, DET_ROWS[3][::-1]),
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
-    ("mc", False, ["mc"] * count("mc")),
+    ("mc", False, ["mc"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
     ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ch1", "ch2"] + ["c1"] * count("c1")),
     ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap"]),

@@ -21,12 +21,7 @@ xqa15 C B E VSS npn13G2 Nx=8
 xqa16 C B E VSS npn13G2 Nx=8
 
 * CASCODE
-xmc OUT VCAS C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um: gm/ID 9.8 /V, VGS 0.89 V at VSB 0.45 V (sg13_hv table)
+xmc OUT CG C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um: gm/ID 9.8 /V, VGS 0.89 V at VSB 0.45 V (sg13_hv table)
+xrg VCAS CG VSS rppd w=10u l=1u                            ; about 33 ohm damps the gate, so C to OUT coupling cannot make |S22| exceed 1 near 9 GHz
 xcvcas VCAS VSS cap_cmim w=80u l=80u                       ; 9.6 pF, three times Cgs of xmc
-
-* WIRE LOADS
-xwb B VSS cparasitic c=20f
-xwc C VSS cparasitic c=40f
-xwe E VSS cparasitic c=20f
-xwo OUT VSS cparasitic c=40f
 .ends jt_amp

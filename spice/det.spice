@@ -106,9 +106,4 @@ xmsp CS ENV_L GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xmzn GF ENV_L GO VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmzp GF ENV_H GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrk GO CZ VSS rppd w=0.5u l=390u                            ; 200 kohm keeps GO from floating with both gates off at power-up
-
-* WIRE LOADS
-xwdb DB VSS cparasitic c=5f
-xwcs CS VSS cparasitic c=10f
-xwgo GO VSS cparasitic c=5f
 .ends jt_det

@@ -13,7 +13,4 @@ xc1 B R1T cap_cmim w=78u l=78u                             ; C1, 9.1 pF, top pla
 *                                                            C1 (R1 + B) is 141 ns and leads 13 degrees at 5 MHz, placed from
 *                                                            the on-off IM3 phasors so that the fast corners sit nearest the
 *                                                            optimum
-
-* WIRE LOADS
-xwr R1T VSS cparasitic c=10f
 .ends jt_lead
