@@ -27,7 +27,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 
 * PROBES: a rise of Ic(QS) pulls current out of its collector node; the second
 * source feeds B alone, for B's own impedance
-ienv xdut.xcore.xdet.cs 0 dc 0 ac 1
+ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 ib 0 xdut.b dc 0 ac 0
 
 .control
@@ -56,11 +56,11 @@ destroy all
 alter ib acmag=0
 alter vp1 acmag=0.11247
 ac lin 1 1.95e9 1.95e9
-let drive_ratio = abs(v(xdut.xcore.xdet.db)/v(xdut.b))
+let drive_ratio = abs(v(xdut.xcore.xdet_db)/v(xdut.b))
 let b_mv = abs(v(xdut.b))*1e3
 let vbe_mv = abs(v(xdut.b) - v(xdut.e))*1e3
 let rfin_mv = abs(v(rfin))*1e3
-let db_mv = abs(v(xdut.xcore.xdet.db))*1e3
+let db_mv = abs(v(xdut.xcore.xdet_db))*1e3
 let in1_mv = abs(v(xdut.in1))*1e3
 let in1_b_deg = cph(v(xdut.in1)/v(xdut.b))*180/pi
 let rfin_b_deg = cph(v(rfin)/v(xdut.b))*180/pi

@@ -34,7 +34,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 * (Middlebrook's double injection). The probes carry no DC.
 iinb 0 xdut.xbias.nb dc 0 ac 0
 iin 0 xdut.xbias.n dc 0 ac 0
-iir1 0 xdut.xcore.xlead.r1t dc 0 ac 0
+iir1 0 xdut.xcore.xlead_r1t dc 0 ac 0
 iib 0 xdut.b dc 0 ac 0
 
 .control
@@ -94,12 +94,12 @@ wrdata loop_bias.dat tbias_mag tbias_deg
 * ENVELOPE LOOP: node 1 is R1T, node 2 is B
 alter iir1 acmag=1
 ac dec 20 1e5 20e9
-let z11 = v(xdut.xcore.xlead.r1t)
+let z11 = v(xdut.xcore.xlead_r1t)
 let z21 = v(xdut.b)
 alter iir1 acmag=0
 alter iib acmag=1
 ac dec 20 1e5 20e9
-let z12 = v(xdut.xcore.xlead.r1t)
+let z12 = v(xdut.xcore.xlead_r1t)
 let z22 = v(xdut.b)
 let z11 = ac3.z11
 let z21 = ac3.z21
