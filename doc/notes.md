@@ -97,16 +97,16 @@ A first attempt built that tap and a cascoded copy; both were taken out again, b
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd pair and pMOS mirror, four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um), QA again mirrored, the MIMs, and the lead network's pMOS, nMOS and rppd rows placed above C1. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, its base-voltage device and the replica are interleaved evenly across the four detector rows, with a dummy at each row end. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists without their estimated wire loads (build/gds/jt_core.spice, made by `make gds`), since signoff refuses the cparasitic instances.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd resistors (RS, RR and the bent held-gate and keeper resistors), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs, and the lead's pMOS, nMOS and rppd rows placed above C1. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device and the replicas are interleaved evenly across the four detector rows (16 devices a row), with a dummy at each row end. C1 and Cd are drawn with their top plates down onto B's track. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
 | strap | geometry | estimate |
 |---|---|---|
-| emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 14.75 x 12 um | 0.008 nH |
-| ground, VSS label to the VCAS bypass | 21.9 um of 2 um spine and 50 um of 2 um track | 0.056 nH |
+| emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 15.6 x 12 um | 0.008 nH |
+| ground, VSS label to the VCAS bypass | 22.7 um of 2 um spine and 49.7 um of 2 um track | 0.056 nH |
 
-Mutual inductance is ignored. The core bench puts both in series with Le (lstrap = 0.063 nH), which costs 0.4 dB at ss_hot (14.15 dB without, 13.76 dB with). B carries 730 um2 of drawn wiring, and the extraction gives 170 fF on B in all (31 fF of it to E and 11 fF to R1T), against the 20 fF estimated in jt_amp. About 42 fF of it is C1's bottom plate: with C1's top plate on B, as the architecture asks, B falls to about 135 fF (tried on a copy of the schematic with xc1's terminals swapped, LVS matched).
+Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.064 nH) in jt's top netlist and lstrap in the core bench. With C1's top plate on B, B carries 803 um2 of drawn wiring and the extraction gives 132 fF on B in all (78 fF to VSS, 31 fF to E and 10.5 fF to R1T), against 170 fF with the bottom plate on B. The wiring from the core's B pin to Lb and jt_bias lies outside the extraction, so the top netlist puts 15 fF (about 100 um of 1 um track) on B.
 
 - **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
 - **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
@@ -115,9 +115,34 @@ Mutual inductance is ignored. The core bench puts both in series with Le (lstrap
 - **ntap1 at the well edge.** ntap1 close to the pMOS row's NWell edge failed NW.e1, TGO.a and NBL.a, and a 46 um row with taps at its ends failed LU.a. Each pMOS row now gets one NWell and ThickGateOx 1.3 um beyond its taps, with a tap between device groups.
 - **Mirrored rows.** In mirrored rows the tap vias were placed unmirrored, so the lead's NWell floated (LVS: a well net with five pMOS bodies and no VDD), and the well boxes were drawn on the wrong side, over the next row. Both now follow the row's sign.
 - **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) are each drawn as two halves (MIM.g); LVS merges the parallel halves.
-- **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. Not fixed in this drawing, since the resistor has to enter jt_amp first.
+- **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. It is now in jt_amp (see below).
 - **Extraction cost of the cascode.** The extracted netlist writes xmc as its 160 fingers, 160 sg13_hv_nmos instances where the schematic has one. A 20 ns one-tone transient of the core bench took about 8 s of CPU on the extracted core, 2.5 s on the schematic, and 3.3 s with the cascode drawn as 40 fingers of 40 um (8 devices with ng = 5, LVS matched, gain at ss_hot 13.80 against 13.72 dB, QA at 7.5 mA and 0.082 nH of strap). The drawing keeps the schematic's 10 um fingers.
 - **Replica groups merged by the extraction.** The extracted netlist that signoff writes has QRD's eight instances as one npn13g2 with nx=8, and likewise QRC and the eight dummies, while QS, the base-voltage device and QA keep their separate instances (Magic's own netlist still has all 72). A mismatch run on the extracted core therefore draws one area for each replica group instead of eight.
+
+- **Bent resistors longer than drawn.** The rppd PCell takes l as the length of one stripe, and the extraction counts 1.18 um more for every bend, so xrh1 came out at 265.6 um against 255 um (LVS size mismatch). Each bent resistor now gets l = (L - 1.18 b) / (b + 1) with an odd b, which brings both ends to the bottom and avoids the PCell's fault for an even b: xrh1 24.44 um with 9 bends, xrh2 24.38 um with 19, xrk 23.27 um with 15. LVS matches.
+- **Tap cell name.** The ptap1 PCell variant and the script's own cell were both called ptap1, so the written cell came back as ptap1$1 and the build stopped. Cells without parameters are now named with a suffix.
+- **Output stability with the drawn core, again.** With the loss resistors across Lb and at RFOUT but no gate resistor, the IP's gain bench on the extracted core gave mu_min 0.9975 and mu' down to -0.76 from 7.6 to 10.3 GHz at tt (gain, about 7 s of CPU), since |S22| exceeds 1 there. The fix is xrg in jt_amp, an rppd of w 10 um and l 1 um (about 33 ohm) between VCAS and the cascode's gates, drawn at the end of the cascode row. With it the gain bench on the extracted core gives:
+
+| corner | gain (dB) | mu_min | mu_min 0.5 to 10 GHz | mu' min 0.5 to 10 GHz | S11 max (dB) |
+|---|---|---|---|---|---|
+| tt | 14.94 | 1.064 | 1.079 | 1.060 | -19.2 |
+| ss_cold | 14.96 | 1.059 | 1.077 | 1.056 | -16.8 |
+| ss_hot | 13.34 | 1.058 | 1.077 | 1.055 | -14.0 |
+| ff_cold | 16.12 | 1.072 | 1.083 | 1.067 | -17.2 |
+| ff_hot | 14.83 | 1.071 | 1.082 | 1.066 | -17.9 |
+
+  test_shift stays under 0.0001 dB. Each run took 6 to 9 s of CPU, the extraction included.
+- **Wider cascode fingers cost gain.** To cut the extracted netlist's 160 cascode fingers, Mc was drawn and written with fewer, wider fingers (gate resistor in place, strap 0.063 nH in both cases so that only the fingers differ). The gain bench on the extracted core:
+
+| fingers | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 160 of 10 um (kept) | 14.95 | 14.97 | 13.34 | 16.13 | 14.84 |
+| 80 of 20 um (8 x ng 10) | 14.86 | 14.83 | 13.26 | 16.01 | 14.78 |
+| 40 of 40 um (8 x ng 5) | 14.83 | 14.75 | 13.21 | 15.98 | 14.78 |
+
+  Both lose more than 0.1 dB at some corner (0.22 dB at ss_cold with 40 fingers, 0.15 dB with 80), and the taller cascode row lengthens the emitter bridge (strap estimate 0.082 nH with 40 fingers, 0.070 nH with 80). Stability was unchanged. The drawing keeps 160 fingers of 10 um, so transients on the extracted core stay about three times slower than on the schematic.
+- **Probes by hierarchical name.** envphase and loop named nodes inside jt_det and jt_lead (xcore.xdet.cs, xcore.xdet.db, xcore.xlead.r1t). The extracted core is flat, so those names became new, unconnected nodes and the runs gave no value. The probes now use the extracted names (xcore.xdet_cs, xcore.xdet_db, xcore.xlead_r1t).
+- **No zero-supply operating point at the cold corners.** On the extracted core, idle failed at ss_cold and ff_cold (singular matrix, gmin and source stepping failed) and so did startup at ss_cold, while tt, ss_hot and ff_hot converged. The netlist that signoff writes holds QRD, QRC and the dummies as one npn13g2 with nx=8 each, where the drawing and the schematic have eight devices of Nx=1. Written back as eight devices each, the same deck converges at ff_cold (expanding QRD or QRC alone does not). More gmin and source steps, or rshunt, did not help. layout/pex.py now writes the project's own extracted netlist, build/gds/jt_core.pex.spice, from signoff's extraction with each merged group split back into its drawn devices, and the IP takes it as jt_core's extracted netlist. With it idle converges at ss_cold (25.5 s CPU) and ff_cold (24 s) and startup at ss_cold (13.3 s), all rows met. A mismatch run on this netlist also draws one area per drawn device again.
 
 ## Cascode bias and stability
 
