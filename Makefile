@@ -19,7 +19,7 @@ twotone: $(DEPS)
 # TESTS: every configuration in signoff/, then the pending list whatever the verdicts
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest
+test: pytest gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=$$?; \
 	done; \

@@ -28,7 +28,10 @@ set num_threads=1
 save i(vdd) i(vddd) v(iref) v(xdut.xle.m)
 
 * AS THE ROW SETS ENV
-tran 1n 2u
+* Every node starts at 0 V (uic), as it does with the rails at 0 V, because a
+* zero-supply operating point fails at the cold corners on the extracted core.
+* Only the test-pin bias is up at t = 0, and it charges TESTOUT through 1 kohm.
+tran 1n 2u uic
 meas tran ivdd avg i(vdd) from=1.5u to=2u
 meas tran ivddd avg i(vddd) from=1.5u to=2u
 meas tran vref avg v(iref) from=1.5u to=2u
@@ -44,7 +47,7 @@ destroy all
 * INJECTION OFF
 alterparam env=0
 reset
-tran 1n 2u
+tran 1n 2u uic
 meas tran vle avg v(xdut.xle.m) from=1.5u to=2u
 let iqa_env0_ma = vle/(2*pi*1.95e9*0.45e-9/10)*1000
 * MAGNITUDE: the row bounds the size of the shift, either way

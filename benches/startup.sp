@@ -32,7 +32,9 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 set num_threads=1
 save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)
 + v(xdut.xbias.vr) v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
-tran 1n 1.2u
+* Every node starts at 0 V (uic), as it does with the rails at 0 V, because a
+* zero-supply operating point fails at the cold corners on the extracted core.
+tran 1n 1.2u uic
 let iqa_ma = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)*1000
 let vcas = v(xdut.vcas)
 let vce = v(xdut.c) - v(xdut.e)

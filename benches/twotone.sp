@@ -74,8 +74,8 @@ reset
 if trap > 0
   option method=trap
 end
-* Every source is zero at t = 0, so the all-zero state is the operating
-* point; uic takes it directly, because the zero-supply solve fails at ff_cold.
+* Every node starts at 0 V (uic), as it does with the rails at 0 V, because a
+* zero-supply operating point fails at ff_cold.
 tran $&step 1.4u 0 $&step uic
 let vout = v(rfout)
 * QA current from the loss resistor of Le (0.45 nH, Q 10)
