@@ -131,7 +131,7 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.06
 - **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) are each drawn as two halves (MIM.g); LVS merges the parallel halves.
 - **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. It is now in jt_amp (see below).
 - **Extraction cost of the cascode.** The extracted netlist writes xmc as its 160 fingers, 160 sg13_hv_nmos instances where the schematic has one. A 20 ns one-tone transient of the core bench took about 8 s of CPU on the extracted core, 2.5 s on the schematic, and 3.3 s with the cascode drawn as 40 fingers of 40 um (8 devices with ng = 5, LVS matched, gain at ss_hot 13.80 against 13.72 dB, QA at 7.5 mA and 0.082 nH of strap). The drawing keeps the schematic's 10 um fingers.
-- **Replica groups merged by the extraction.** The extracted netlist that signoff writes has QRD's eight instances as one npn13g2 with nx=8, and likewise QRC and the eight dummies, while QS, the base-voltage device and QA keep their separate instances (Magic's own netlist still has all 72). A mismatch run on the extracted core therefore draws one area for each replica group instead of eight. The project's own extracted netlist (layout/pex.py, below) splits them again.
+- **Replica groups merged by the extraction.** The extracted netlist that signoff writes has QRD's eight instances as one npn13g2 with nx=8, and likewise QRC and the eight dummies, while QS, the base-voltage device and QA keep their separate instances (Magic's own netlist still has all 72). A mismatch run on the extracted core therefore draws one area for each replica group instead of eight. We sign off on that netlist as signoff writes it, so the mismatch rows on the drawn core (imr3_mm, im3_asym_mm and the test-pin 3 sigma rows) see the replica groups with one draw each. QS, its base-voltage device and QA, which set the test-pin rise and the envelope, keep their own draws.
 
 - **Bent resistors longer than drawn.** The rppd PCell takes l as the length of one stripe, and the extraction counts 1.18 um more for every bend, so xrh1 came out at 265.6 um against 255 um (LVS size mismatch). Each bent resistor now gets l = (L - 1.18 b) / (b + 1) with an odd b, which brings both ends to the bottom and avoids the PCell's fault for an even b: xrh1 24.44 um with 9 bends, xrh2 24.38 um with 19, xrk 23.27 um with 15. LVS matches.
 - **Tap cell name.** The ptap1 PCell variant and the script's own cell were both called ptap1, so the written cell came back as ptap1$1 and the build stopped. Cells without parameters are now named with a suffix.
@@ -156,7 +156,7 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.06
 
   Both lose more than 0.1 dB at some corner (0.22 dB at ss_cold with 40 fingers, 0.15 dB with 80), and the taller cascode row lengthens the emitter bridge (strap estimate 0.082 nH with 40 fingers, 0.070 nH with 80). Stability was unchanged. The drawing keeps 160 fingers of 10 um, so transients on the extracted core stay about three times slower than on the schematic.
 - **Probes by hierarchical name.** envphase and loop named nodes inside jt_det and jt_lead (xcore.xdet.cs, xcore.xdet.db, xcore.xlead.r1t). The extracted core is flat, so those names became new, unconnected nodes and the runs gave no value. The probes now use the extracted names (xcore.xdet_cs, xcore.xdet_db, xcore.xlead_r1t).
-- **No zero-supply operating point at the cold corners.** On the extracted core, idle failed at ss_cold and ff_cold (singular matrix, gmin and source stepping failed) and so did startup at ss_cold, while tt, ss_hot and ff_hot converged. The netlist that signoff writes holds QRD, QRC and the dummies as one npn13g2 with nx=8 each, where the drawing and the schematic have eight devices of Nx=1. Written back as eight devices each, the same deck converges at ff_cold (expanding QRD or QRC alone does not). More gmin and source steps, or rshunt, did not help. layout/pex.py now writes the project's own extracted netlist, build/gds/jt_core.pex.spice, from signoff's extraction with each merged group split back into its drawn devices, and the IP takes it as jt_core's extracted netlist. With it idle converges at ss_cold (25.5 s CPU) and ff_cold (24 s) and startup at ss_cold (13.3 s), all rows met. A mismatch run on this netlist also draws one area per drawn device again.
+- **No zero-supply operating point at the cold corners.** On the extracted core, idle failed at ss_cold and ff_cold (singular matrix, gmin and source stepping failed) and so did startup at ss_cold, while tt, ss_hot and ff_hot converged. The netlist that signoff writes holds QRD, QRC and the dummies as one npn13g2 with nx=8 each; written back as eight devices each, the same deck converged, and more gmin and source steps or rshunt did not help. Every bench that powers up from 0 V (twotone, idle, startup) now starts its transient from all nodes at 0 V with uic, which is the state the rails start from, so no zero-supply operating point is solved. With it idle converges at ss_cold and ff_cold (7.68 and 8.00 mA) and startup at ss_cold (settled in 607 ns) on signoff's own netlist.
 
 - **Two tones on the extracted core.** twotone at tt on the extracted core (jt_bias and jt_tmux schematic, gate resistor in, strap 0.064 nH) gives IMR3 55.50 dBc with 0.23 dB of asymmetry and 504 ns of settling, and 50.13 dBc with injection off (0.02 dB). The schematic gave 56.01 and 48.18 dBc. The fixed term is about 2 dB lower on the extracted core, so the injection gain falls from 7.8 to 5.4 dB, below the 6 dB goal, and the envelope's amplitude and phase must be set again on this netlist. The two runs took 408 and 424 s of ngspice analysis time (883 s of CPU in all), against about 3 minutes a run on the schematic. This run used the netlist as signoff writes it, before the replica groups were split; both converge at tt.
 
