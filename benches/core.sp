@@ -3,7 +3,7 @@ Joltra core gain between 50 ohm ports
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param lstrap=0.064n iqa=7.3m
+.param lstrap=0.082n iqa=7.3m
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -24,7 +24,7 @@ STUB_WIDTH = {M2: 0.4, M5: 2.0, TM1: 2.0}
 # name, PCell, parameters, count, nets by terminal
 AMP = [
     ("qa", "npn13G2", {"Nx": 8}, 16, {"C": "C", "B": "B", "E": "E"}),
-    ("mc", "nmosHV", {"w": "200u", "l": "0.45u", "ng": 20}, 8, {"D": "OUT", "G": "CG", "S": "C"}),  # 8 x 200 um = xmc's 1600 um
+    ("mc", "nmosHV", {"w": "200u", "l": "0.45u", "ng": 5}, 8, {"D": "OUT", "G": "CG", "S": "C"}),  # 8 x 200 um = xmc's 1600 um
     ("rg", "rppd", {"w": "10u", "l": "1u", "b": 0}, 1, {"1": "VCAS", "2": "CG"}),
     ("cvcas", "cmim", {"w": "40u", "l": "80u"}, 2, {"PLUS": "VCAS", "MINUS": "VSS"}),  # two halves of 80 x 80 um (MIM.g)
 ]

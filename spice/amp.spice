@@ -21,7 +21,8 @@ xqa15 C B E VSS npn13G2 Nx=8
 xqa16 C B E VSS npn13G2 Nx=8
 
 * CASCODE
-xmc OUT CG C VSS sg13_hv_nmos w=1600u l=0.45u ng=160   ; 5 uA/um: gm/ID 9.8 /V, VGS 0.89 V at VSB 0.45 V (sg13_hv table)
+xmc OUT CG C VSS sg13_hv_nmos w=1600u l=0.45u ng=40    ; 5 uA/um: gm/ID 9.8 /V, VGS 0.89 V at VSB 0.45 V (sg13_hv table); 40 um fingers, since
+*                                                          each extracted finger is a device of its own in every run
 xrg VCAS CG VSS rppd w=10u l=1u                            ; about 33 ohm damps the gate, so C to OUT coupling cannot make |S22| exceed 1 near 9 GHz
 xcvcas VCAS VSS cap_cmim w=80u l=80u                       ; 9.6 pF, three times Cgs of xmc
 .ends jt_amp
