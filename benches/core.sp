@@ -58,5 +58,8 @@ meas sp gain_db find vdb(s_2_1) at=1.95e9
 let s11db = db(s_1_1)
 let s11_max_db = maximum(s11db)
 print s11_max_db
+
+* COST: CPU seconds of the last analysis
+rusage time
 .endc
 .end

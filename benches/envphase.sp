@@ -65,5 +65,8 @@ let in1_mv = abs(v(xdut.in1))*1e3
 let in1_b_deg = cph(v(xdut.in1)/v(xdut.b))*180/pi
 let rfin_b_deg = cph(v(rfin)/v(xdut.b))*180/pi
 print drive_ratio b_mv vbe_mv rfin_mv in1_mv db_mv in1_b_deg rfin_b_deg
+
+* COST: CPU seconds of the last analysis
+rusage time
 .endc
 .end

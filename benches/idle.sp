@@ -53,5 +53,8 @@ let iqa_env0_ma = vle/(2*pi*1.95e9*0.45e-9/10)*1000
 * MAGNITUDE: the row bounds the size of the shift, either way
 let iqa_env_shift_pct = abs($iqa_as_set/iqa_env0_ma - 1)*100
 print iqa_env0_ma iqa_env_shift_pct
+
+* COST: CPU seconds of the last analysis
+rusage time
 .endc
 .end

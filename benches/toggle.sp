@@ -49,5 +49,8 @@ let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
 set wr_singlescale
 set wr_vecnames
 wrdata toggle.dat iqa
+
+* COST: CPU seconds of the last analysis
+rusage time
 .endc
 .end
