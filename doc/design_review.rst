@@ -18,7 +18,7 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - ff_hot, 3 dB past compression: with Mc's gate at VDD, Mc's VGS collapses in each trough and VCE of QA exceeds 1.2 V
      - Mc's gate on VCAS from an sg13_hv replica at Mc's density plus 0.75 V across a 7.5 kohm rppd, clamped by VDD, with 9.6 pF to VSS (jt_bias, jt_amp)
      - rows vce_max and op1db at every corner (p1db bench)
-     - no. vce_max is 1.118 V at tt, 0.958 at ss_cold, 0.848 at ss_hot, 1.196 at ff_hot and 1.309 at ff_cold; op1db is 4.65 dBm at tt and 0.66 to 7.16 dBm over the corners (p1db, schematic, CI run). vce_max is on the pending list. An operating point at each corner shows why: VCAS sits at 1.32 to 1.37 V, 0.13 to 0.24 V below VDD, because the 100 uA source that feeds the replica leaves saturation before the replica's VGS plus 0.75 V (about 1.56 V at tt) is reached. VCE of QA is then 0.48 V at tt, 0.38 V at ss_cold and 0.53 V at ff_cold, and the replica does not set it
+     - in the first circuit, no: vce_max 1.309 V at ff_cold, because the replica's source ran in triode and VCAS sat at 1.32 to 1.37 V. The generator was rebuilt under DR12, and vce_max now holds at every corner (see DR12)
    * - DR2
      - blocker
      - ENV_EN toggled, and mismatch: a standing mirror current into B moves QA's current by several percent
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
      - vce_max after extraction: QA's collector was internal to jt_amp
      - port C on jt_amp and jt_core; p1db probes v(xdut.c) - v(xdut.e)
      - p1db on the extracted core
-     - not yet, the core is not drawn
+     - yes. C is labelled on metal in the drawn core, LVS matches, and p1db reads v(xdut.c) on the extracted core in every CI run (results table of the README)
    * - DR9
      - major
      - a whole CI run at about 210 CPU minutes
      - one-tone level run before the two-tone run, testpin at a 16 ps step, stepped p1db
      - each bench's real time in the full run (README)
-     - no. The full CI run took 95 minutes on 8 cores (606 CPU minutes): twotone 24.2 minutes per run (14 runs), p1db 34.6 (5), testpin 3.4 (39), the rest seconds. The time is in device evaluation (about 1 ms per Newton iteration), not in step control
+     - superseded by DR18 and DR22: the first full CI run took 95 minutes on 8 cores (606 CPU minutes), and the step study below set the long benches again
    * - DR10
      - minor
      - 8 mA from a 100 uA reference needs a ratio the planned counts cannot give

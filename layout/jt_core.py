@@ -60,7 +60,7 @@ LEAD = [
     ("mn2", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "P1", "G": "IDET", "S": "VSS"}),
     ("rj", "rppd", {"w": "2u", "l": "2u", "b": 0}, 1, {"1": "ILB", "2": "IDET"}),
     ("mp1", "pmosHV", {"w": "20u", "l": "1u", "ng": 4}, 1, {"D": "P1", "G": "P1", "S": "VDD"}),
-    ("mp2", "pmosHV", {"w": "40u", "l": "1u", "ng": 8}, 1, {"D": "R1T", "G": "P1", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "45u", "l": "1u", "ng": 9}, 1, {"D": "R1T", "G": "P1", "S": "VDD"}),
     ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
     ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of 78 x 78 um (MIM.g)
 ]

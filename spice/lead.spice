@@ -5,7 +5,7 @@ xmn1 IDET IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1          ; about 5 uA/um with
 xrj ILB IDET VSS rppd w=2u l=2u                            ; ILB joins IDET, so the mirror keeps its speed at no RF
 xmn2 P1 IDET VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 xmp1 P1 P1 VDD VDD sg13_hv_pmos w=20u l=1u ng=4
-xmp2 R1T P1 VDD VDD sg13_hv_pmos w=40u l=1u ng=8           ; K = 2, about 0.55 of the cancelling amplitude at tt on the drawn core
+xmp2 R1T P1 VDD VDD sg13_hv_pmos w=45u l=1u ng=9           ; K = 2.25, about 0.6 of the cancelling amplitude at tt on the drawn core
 
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm

@@ -1,0 +1,51 @@
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def bench_times(run):
+    """CPU seconds of each run of each bench, from the analysis time its log prints last."""
+    times = defaultdict(list)
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"{spec} is not a signoff run folder")
+    for log in sorted(spec.glob("*/*/run.log")):
+        found = TIME.findall(log.read_text(errors="replace"))
+        times[log.parent.parent.name].append(float(found[-1]) if found else None)
+    if not times:
+        raise SystemExit(f"no run.log under {spec}")
+    return times
+
+
+def table(runs):
+    lines = ["| bench | runs | CPU minutes a run, mean | most | total CPU minutes |", "|---|---|---|---|---|"]
+    total = 0.0
+    for run in runs:
+        for bench, values in sorted(bench_times(run).items()):
+            known = [value for value in values if value is not None]
+            missing = len(values) - len(known)
+            if not known:
+                lines.append(f"| {bench} | {len(values)} | not printed | | |")
+                continue
+            minutes = sum(known) / 60
+            total += minutes
+            note = f" ({missing} runs printed no time)" if missing else ""
+            lines.append(f"| {bench} | {len(values)}{note} | {minutes / len(known):.2f} | "
+                         f"{max(known) / 60:.2f} | {minutes:.1f} |")
+    lines.append(f"| all | | | | {total:.1f} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CPU minutes per bench from the logs of signoff runs")
+    parser.add_argument("runs", nargs="+", help="signoff run folders, such as build/signoff/joltra")
+    options = parser.parse_args()
+    print("\n".join(table(options.runs)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
