@@ -158,7 +158,17 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.06
 - **Probes by hierarchical name.** envphase and loop named nodes inside jt_det and jt_lead (xcore.xdet.cs, xcore.xdet.db, xcore.xlead.r1t). The extracted core is flat, so those names became new, unconnected nodes and the runs gave no value. The probes now use the extracted names (xcore.xdet_cs, xcore.xdet_db, xcore.xlead_r1t).
 - **No zero-supply operating point at the cold corners.** On the extracted core, idle failed at ss_cold and ff_cold (singular matrix, gmin and source stepping failed) and so did startup at ss_cold, while tt, ss_hot and ff_hot converged. The netlist that signoff writes holds QRD, QRC and the dummies as one npn13g2 with nx=8 each; written back as eight devices each, the same deck converged, and more gmin and source steps or rshunt did not help. Every bench that powers up from 0 V (twotone, idle, startup) now starts its transient from all nodes at 0 V with uic, which is the state the rails start from, so no zero-supply operating point is solved. With it idle converges at ss_cold and ff_cold (7.68 and 8.00 mA) and startup at ss_cold (settled in 607 ns) on signoff's own netlist.
 
-- **Two tones on the extracted core.** twotone at tt on the extracted core (jt_bias and jt_tmux schematic, gate resistor in, strap 0.064 nH) gives IMR3 55.50 dBc with 0.23 dB of asymmetry and 504 ns of settling, and 50.13 dBc with injection off (0.02 dB). The schematic gave 56.01 and 48.18 dBc. The fixed term is about 2 dB lower on the extracted core, so the injection gain falls from 7.8 to 5.4 dB, below the 6 dB goal, and the envelope's amplitude and phase must be set again on this netlist. The two runs took 408 and 424 s of ngspice analysis time (883 s of CPU in all), against about 3 minutes a run on the schematic. This run used the netlist as signoff writes it, before the replica groups were split; both converge at tt.
+- **Two tones on the extracted core.** twotone at tt on the extracted core (jt_bias and jt_tmux schematic, gate resistor in, strap 0.064 nH) gives IMR3 55.50 dBc with 0.23 dB of asymmetry and 504 ns of settling, and 50.13 dBc with injection off (0.02 dB). The schematic gave 56.01 and 48.18 dBc. The fixed term is about 2 dB lower on the extracted core, so the injection gain falls from 7.8 to 5.4 dB, below the 6 dB goal, and the envelope's amplitude and phase must be set again on this netlist. The two runs took 408 and 424 s of ngspice analysis time (883 s of CPU in all), against about 3 minutes a run on the schematic.
+- **Cascode fingers.** The extracted core wrote Mc as 160 separate 10 um fingers, which made every transient on it about three times slower than on the schematic. Mc is now 40 fingers of 40 um in both the schematic and the drawing, which costs 0.2 dB of gain at ss_cold (gain bench on the extracted core: 14.59 dB at ss_cold and 13.08 dB at ss_hot, mu_min_band 1.077 and mup_min_band 1.055 at ss_hot). A two-tone run on the extracted core then takes about 4.3 CPU minutes with four runs on the machine.
+- **Envelope set again on the drawn core.** With the 40 um fingers and K = 2, twotone on the extracted core gave 55.63 dBc on and 49.57 dBc off at tt, an injection gain of only 6.06 dB, and 1.62 dB of asymmetry at ff_cold. The on-off phasors at tt gave a ratio of 0.52 with theta -7.1 degrees. Two changes were tried, each on tt and ff_cold with injection on (extracted core):
+
+| change | tt IMR3 (dBc) | tt asym (dB) | injection gain (dB) | ff_cold IMR3 (dBc) | ff_cold asym (dB) |
+|---|---|---|---|---|---|
+| K = 2, C1 9.1 pF | 55.63 | 0.27 | 6.06 | 58.64 | 1.62 |
+| K = 2, C1 5.8 pF (more lead) | 55.63 | 0.09 | 6.06 | 57.84 | 4.00 |
+| K = 2.25, C1 9.1 pF (built) | 56.76 | 0.37 | 7.19 | 57.49 | 1.21 |
+
+The smaller C1 centres tt but turns ff_cold past its optimum, so we kept C1 and raised K to 2.25.
 
 ## Cascode bias and stability
 
