@@ -4,6 +4,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from results_table import replace_between
+
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
@@ -43,8 +45,13 @@ def table(runs):
 def main():
     parser = argparse.ArgumentParser(description="CPU minutes per bench from the logs of signoff runs")
     parser.add_argument("runs", nargs="+", help="signoff run folders, such as build/signoff/joltra")
+    parser.add_argument("--write", help="a file with a marked cost block to replace; stdout if none")
     options = parser.parse_args()
-    print("\n".join(table(options.runs)))
+    lines = table(options.runs)
+    if options.write:
+        replace_between(options.write, "cost", lines)
+    else:
+        print("\n".join(lines))
 
 
 if __name__ == "__main__":

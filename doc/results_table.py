@@ -126,18 +126,13 @@ def by_corner(config, values):
 
 
 def goals(report):
-    lines = ["| goal | value | bound | status |", "|---|---|---|---|"]
     data = json.loads(Path(report).read_text())
-    found = False
-    for check in data.get("checks", []):
-        if check.get("name") != "goals":
-            continue
-        for item in check.get("items", []):
-            found = True
-            lines.append(f"| {item.get('name', '')} | {item.get('value', '')} | {item.get('limit', item.get('bound', ''))} | "
-                         f"{item.get('status', '')} |")
-    if not found:
+    check = data.get("checks", {}).get("goals")
+    if not check or not check.get("items"):
         raise SystemExit(f"{report} has no goals check")
+    lines = ["| goal | status | result |", "|---|---|---|"]
+    for item in check["items"]:
+        lines.append(f"| {item['name']} | {item['status']} | {item.get('text', '')} |")
     return lines
 
 
@@ -160,12 +155,15 @@ def main():
     parser.add_argument("--tag", default="results", help="the marked block to replace in --write files")
     parser.add_argument("--write", nargs="*", default=[], help="README.md or doc/datasheet.md; stdout if none")
     parser.add_argument("--by-corner", action="store_true", help="every row's figure at each corner")
+    parser.add_argument("--goals", action="store_true", help="the goals of the run's report.json")
     options = parser.parse_args()
 
-    values = read_values(Path(options.run) / "spec" / "values.csv")
-    if options.by_corner:
-        lines = by_corner(options.config, values)
+    if options.goals:
+        lines = goals(Path(options.run) / "report.json")
+    elif options.by_corner:
+        lines = by_corner(options.config, read_values(Path(options.run) / "spec" / "values.csv"))
     else:
+        values = read_values(Path(options.run) / "spec" / "values.csv")
         lines = results(options.config, values, pending_keys(options.pending), options.prefix)
     if not options.write:
         print("\n".join(lines))

@@ -47,6 +47,16 @@ Figures from `signoff run` in the clean-clone CI run named above the table, made
 <!-- results begin -->
 <!-- results end -->
 
+Goals of the same run:
+
+<!-- goals begin -->
+<!-- goals end -->
+
+The drawn core alone (`signoff run signoff/core.toml`, extracted):
+
+<!-- core-results begin -->
+<!-- core-results end -->
+
 ## Simulation cost
 
 <!-- cost begin -->
