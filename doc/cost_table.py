@@ -49,7 +49,7 @@ def main():
     options = parser.parse_args()
     lines = table(options.runs)
     if options.write:
-        replace_between(options.write, "cost", lines)
+        replace_between(options.write, "cost", lines, "doc/cost_table.py")
     else:
         print("\n".join(lines))
 

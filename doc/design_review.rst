@@ -106,19 +106,19 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - vce_max 1.31 V at ff_cold: the peak VCE follows VCAS less a threshold, and the replica lacked Mc's body effect
      - the replica xmrep sits with its source on 4.4 kohm of rppd at QA's target VCE, fed by a 100 uA pMOS source biased near weak inversion so that it stays saturated (jt_bias). VCAS is 1.311 V at tt and 1.20 to 1.21 V at the fast corners (operating point, review/vcas_op.sp)
      - row vce_max at every corner (p1db, peak over every step); the crossings
-     - yes. vce_max 1.043 V at tt, 1.106 V at ff_cold, 1.004 V at ff_hot (p1db, schematic, before the core was drawn); 1.160 V at the crossing of fast MOS with slow rppd at 1.6 V and -40 C
+     - yes. vce_max 0.718 to 0.888 V over the corners on the extracted core (p1db, CI run); 1.043 V at tt and 1.106 V at ff_cold on the schematic before the core was drawn, and 1.160 V at the crossing of fast MOS with slow rppd at 1.6 V and -40 C (schematic)
    * - DR13
      - major
      - ENV_EN toggled with no RF moved QA from 7.30 to 4.40 and 11.6 mA through C1's charge
      - ENV_EN now selects the gate of IDET's mirror device between CS and a held, low-passed copy of CS referred to a dark replica, so R1 keeps its DC in both states (jt_det); jt_lead feeds R1 in both states
      - row env_toggle at every corner (toggle bench, tones running, ENV_EN then TEST toggled through 1 kohm)
-     - yes. 0.34 % at tt and 0.24 to 0.54 % over the corners (toggle, schematic), against 16.9 % before
+     - yes. 0.20 to 0.47 % over the corners on the extracted core (toggle, CI run), against 16.9 % before (schematic)
    * - DR14
      - blocker
      - im3_asym 3.46 dB at ff_cold and 1.78 dB at ff_hot, one sample 1.96 dB
-     - phasor diagnosis from on and off runs at each corner (design notes); half of the detector's bias from a delta-VBE cell; K = 1.75, R1 15 kohm; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees
+     - phasor diagnosis from on and off runs at each corner (design notes); half of the detector's bias from a delta-VBE cell; R1 15 kohm; K = 1.75 on the schematic, raised to 2.25 on the drawn core to keep the injection gain; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees
      - rows im3_asym (every corner) and im3_asym_mm (8 samples), twotone; the phasor tables in the design notes
-     - the rows, yes on the schematic: 0.04 dB at tt, 1.30 dB at ff_cold, 0.05 to 0.30 dB elsewhere (twotone, schematic). The plan's goals are not met: theta spans -8.2 to +0.9 degrees (goal 4 either side) and the amplitude ratio -9.5 to +7.6 dB against tt (goal 1.5 dB), because the fixed term follows process and supply, which no temperature law of the detector follows
+     - no. With K = 1.75 the schematic kept every corner within 1.30 dB, but on the extracted core that envelope gave only 5.37 dB of injection gain, and with K = 2.25 (7.18 dB) ss_cold splits by 2.91 dB and one of eight samples by 1.97 dB (twotone, extracted core, CI run); both rows are on the pending list. The plan's goals are not met either: theta spans -8.2 to +0.9 degrees (goal 4 either side) and the amplitude ratio -9.5 to +7.6 dB against tt (goal 1.5 dB) on the schematic, because the fixed term follows process and supply, which no temperature law of the detector follows
    * - DR15
      - major
      - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD
@@ -128,21 +128,21 @@ A reading of the first circuit's netlists and run records, with short runs of it
    * - DR16
      - major
      - gain on the extracted core: the emitter strap's inductance is invisible to extraction, and B's 20 fF wire load was optimistic
-     - short, wide emitter strap; 0.063 nH of strap estimate (flat-strap partial inductance of the drawn emitter and ground straps) in series with Le in every bench; B's load comes with the extraction (170 fF)
+     - short, wide emitter strap; 0.082 nH of strap estimate (flat-strap partial inductance of the drawn emitter and ground straps, printed by the layout script) in series with Le in every bench of the IP and the core; B's load comes with the extraction, plus 15 fF in the IP for the wiring from the core's B pin to Lb and jt_bias
      - row core_gain (signoff/core.toml) and every row of signoff/joltra.toml on the extracted core
-     - see the results table of the README
+     - yes. core_gain 13.04 dB at ss_hot on the core alone, and gain 13.07 dB at ss_hot in the IP (extracted core, CI run)
    * - DR17
      - minor
      - mu_min 1.0002 at 50 MHz shows nothing; the envelope and bias loops had no stability check
      - 1.8 kohm from RFOUT to VSS and 2.8 kohm across Lb (no DC, no baseband load on B); a loop bench that removes the cut element and solves Middlebrook's injections from the nodes' admittances
      - rows stability_band, stability_band_prime (0.5 to 10 GHz, at least 1.05), env_loop (at most 0.3), every corner
-     - yes. mu 1.076 to 1.082 and mu' 1.066 to 1.080; envelope loop 0.054 to 0.100 (gain and loop, schematic)
+     - yes. mu 1.077 to 1.083 and mu' 1.055 to 1.067 from 0.5 to 10 GHz; envelope loop 0.051 to 0.080 (gain and loop, extracted core, CI run). The drawn cascode needed 33 ohm in series with its gates, without which mu' fell below 1 near 9 GHz
    * - DR18
      - major
      - CI took 95 of its 120 minutes
      - the step study above: trap at 16 ps for twotone and testpin, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell
      - the step study; the CI run's CPU minutes in the README
-     - see the README's cost section
+     - partly. The whole CI run took 33.5 minutes on 8 cores and 228.5 CPU minutes with up to eight runs at once (README), over the 200 CPU minutes aimed at; the p1db runs on the extracted core (17 CPU minutes each) are the largest share
    * - DR19
      - major
      - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE
@@ -160,13 +160,13 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - the bias loop's gain near 60 makes a "below 0.3" check meaningless; start-up not shown
      - the bias loop broken at NB is held by its margins; a start-up bench ramps VDD, VDDD and IREF from 0 over 50 ns with TEST and ENV_EN in both orders
      - rows bias_pm, bias_gm, startup, startup_swapped, startup_settle at every corner; the crossings
-     - yes. Phase margin 68.7 to 79.5 degrees, gain margin 52 dB or more, every cell started, last node settled within 586 ns (loop and startup, schematic)
+     - yes. Phase margin 68.7 to 79.5 degrees, gain margin 52.3 dB or more, every cell started in both orders of TEST and ENV_EN, last node settled within 451 ns (loop and startup, extracted core, CI run)
    * - DR22
      - major
      - the revised plan's settings still gave about 300 CPU minutes
      - as DR18
      - as DR18
-     - see the README's cost section
+     - as DR18
 
 Envelope amplitude at tt
 ------------------------
