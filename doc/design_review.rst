@@ -309,5 +309,9 @@ Trap at a fixed 16 ps is kept for the two-tone and test-pin benches, and the tes
      - 4.521 (-0.059)
      - 1.1157 (-2.5 mV)
      - 1580 s
+   * - gear 2 ps, 200 ns
+     - 4.420 (-0.160)
+     - 1.1103 (-7.9 mV)
+     - 2887 s
 
-Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it, so op1db is known to about 0.1 dB from this bench, and the p1db rows should be read with that in mind.
+Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it and gear at 2 ps 0.16 dB below it, so op1db has not converged at 4 ps. Against the 2 ps run the built setting reads op1db 0.25 dB high and vce_max 12 mV high. The p1db rows should be read with that in mind, and the stretch row op1db in particular, whose worst corner (ss_hot) has 0.14 dB of margin on the extracted core.
