@@ -142,7 +142,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - CI took 95 of its 120 minutes
      - the step study above: trap at 16 ps for twotone and testpin, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell
      - the step study; the CI run's CPU minutes in the README
-     - partly. The whole CI run took 33.5 minutes on 8 cores and 228.5 CPU minutes with up to eight runs at once (README), over the 200 CPU minutes aimed at; the p1db runs on the extracted core (17 CPU minutes each) are the largest share
+     - partly. The whole CI run took 34.1 minutes on 8 cores and 232.4 CPU minutes with up to eight runs at once (README), over the 200 CPU minutes aimed at; the p1db runs on the extracted core (17 CPU minutes each) are the largest share
    * - DR19
      - major
      - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE
