@@ -87,9 +87,10 @@ core-signoff: gds
 # RESULTS TABLES (README and datasheet, from one signoff run)
 RUN ?= build/signoff/joltra
 CORE_RUN ?= build/signoff/core
+CI_TIME ?=
 results:
 	$(PYTHON) doc/results_table.py $(RUN) --write README.md
 	$(PYTHON) doc/results_table.py $(RUN) --goals --tag goals --write README.md
 	$(PYTHON) doc/results_table.py $(CORE_RUN) --config signoff/core.toml --prefix core --tag core-results --write README.md
 	$(PYTHON) doc/results_table.py $(RUN) --by-corner --tag by-corner --write doc/datasheet.md
-	$(PYTHON) doc/cost_table.py $(RUN) $(CORE_RUN) --write README.md
+	$(PYTHON) doc/cost_table.py $(RUN) $(CORE_RUN) $(if $(CI_TIME),--time $(CI_TIME)) --write README.md

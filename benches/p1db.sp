@@ -3,13 +3,13 @@ Joltra output compression, one tone stepped in power
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param env=1 first=-24 count=19 dwell=150n
+.param env=1 reference=-24 first=-14 count=9 dwell=150n
 
 * INTEGRATION: trap at a fixed 10 ps (step study in the design review table)
 .param step=10p trap=1
 .csparam step={step}
 .csparam trap={trap}
-.csparam span={count*dwell}
+.csparam span={(count + 1)*dwell}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -22,9 +22,13 @@ vtest test 0 0
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
-* RF: 1 dB steps of available power from 50 ohm, each held one dwell;
-* the transient length is count times dwell
-bsrc s1 0 v = sqrt(8*50*1e-3)*pow(10, (first + min(floor(time/dwell), count - 1))/20)*sin(2*pi*1.95e9*time)
+* RF: available power from 50 ohm, each level held one dwell: first the
+* small-signal reference, 10 dB and more below compression at every corner,
+* then count 1 dB steps from first, which start 4 dB or more below compression
+* and end 3 dB past it to half a step (ip1db -9.9 to -8.6 dBm over the corners),
+* so the low steps that only showed the flat gain are not run; the transient
+* length is count + 1 dwells
+bsrc s1 0 v = sqrt(8*50*1e-3)*pow(10, (time < dwell ? reference : first + min(floor(time/dwell) - 1, count - 1))/20)*sin(2*pi*1.95e9*time)
 rs s1 rfin 50
 rl rfout 0 50
 

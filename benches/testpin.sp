@@ -5,8 +5,8 @@ Joltra test-pin detector copy under one -15 dBm tone
 
 .param env=1
 
-* INTEGRATION: trap at a fixed 16 ps (step study in the design review table)
-.param step=16p trap=1
+* INTEGRATION: trap at a fixed 32 ps (step study in the design review table)
+.param step=32p trap=1
 .csparam step={step}
 .csparam trap={trap}
 

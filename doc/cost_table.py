@@ -42,12 +42,26 @@ def table(runs):
     return lines
 
 
+def whole_run(path):
+    """One line from GNU time's "%e %U %S" (real, user and system seconds) around the CI run."""
+    fields = Path(path).read_text().split()
+    try:
+        real, user, system = (float(field) for field in fields[-3:])
+    except ValueError:
+        raise SystemExit(f"{path} does not end in the real, user and system seconds of GNU time")
+    return [f"The whole CI run took {real / 60:.1f} minutes of real time and "
+            f"{(user + system) / 60:.1f} CPU minutes (user and system time of `.ci/run` under GNU time, "
+            "every run of both configurations, the faults and the tests); "
+            f"a 2-core machine needs at least {(user + system) / 120:.0f} minutes of real time for it.", ""]
+
+
 def main():
     parser = argparse.ArgumentParser(description="CPU minutes per bench from the logs of signoff runs")
     parser.add_argument("runs", nargs="+", help="signoff run folders, such as build/signoff/joltra")
     parser.add_argument("--write", help="a file with a marked cost block to replace; stdout if none")
+    parser.add_argument("--time", help="GNU time's real, user and system seconds of the whole CI run")
     options = parser.parse_args()
-    lines = table(options.runs)
+    lines = (whole_run(options.time) if options.time else []) + table(options.runs)
     if options.write:
         replace_between(options.write, "cost", lines, "doc/cost_table.py")
     else:

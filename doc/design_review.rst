@@ -52,9 +52,9 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - DR7
      - major
      - p1db with a slow power ramp: the lead network differentiates the rising detector current into B
-     - stepped powers 1 dB apart, each held 200 ns and read over its last 50 ns (p1db bench); the measurement fails a sweep that does not span 10 dB below to 3 dB past compression
+     - stepped powers, each held and read over its last 50 ns (p1db bench; 150 ns since the step study); the measurement fails a sweep that does not span 10 dB below to 3 dB past compression
      - p1db at tt with the dwell doubled
-     - yes. At tt with the dwell doubled to 400 ns (``make dwell-check``), op1db is 4.624 dBm against 4.648 dBm and vce_max 1.1172 V against 1.1181 V with 200 ns, a change of 0.024 dB and 0.9 mV (p1db, schematic)
+     - yes. On the sweep as built (a -24 dBm reference step, then 1 dB steps from -14 dBm) at tt with the dwell doubled to 300 ns (``make dwell-check``), op1db is 4.979 dBm against 5.043 dBm and vce_max 0.8616 V against 0.8610 V with 150 ns, a change of 0.064 dB and 0.6 mV, within the step study's 0.1 dB and 5 mV (p1db, extracted core, 1181 s alone). On the first circuit, 400 ns against 200 ns moved them by 0.024 dB and 0.9 mV (p1db, schematic)
    * - DR8
      - major
      - vce_max after extraction: QA's collector was internal to jt_amp
@@ -140,7 +140,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
    * - DR18
      - major
      - CI took 95 of its 120 minutes
-     - the step study above: trap at 16 ps for twotone and testpin, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell
+     - the step study above: trap at 16 ps for twotone, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell; on the drawn core, testpin at trap 32 ps and p1db with one small-signal reference step and nine 1 dB steps in place of 19
      - the step study; the CI run's CPU minutes in the README
      - partly. The whole CI run took 34.1 minutes on 8 cores and 232.4 CPU minutes with up to eight runs at once (README), over the 200 CPU minutes aimed at; the p1db runs on the extracted core (17 CPU minutes each) are the largest share
    * - DR19
@@ -222,7 +222,7 @@ The two-tone bench at tt was run with the lead mirror's gain K changed by the fi
      - 57.87
      - 0.01
 
-Both sidebands fall and rise together, which shows that the injected term and the fixed term are aligned in phase. K = 3 cancels deepest but leaves the sidebands 1.84 dB apart, because the residual there is small in both. K = 2.5 was built first. Its corner and mismatch runs split the sidebands by up to 3.9 dB, so K = 2 is now built, about 0.7 of the deepest point (the design notes give the runs).
+Both sidebands fall and rise together, which shows that the injected term and the fixed term are aligned in phase. K = 3 cancels deepest but leaves the sidebands 1.84 dB apart, because the residual there is small in both. K = 2.5 was built first. Its corner and mismatch runs split the sidebands by up to 3.9 dB, so K = 2 was built next, about 0.7 of the deepest point. The drawn core carries K = 2.25 (the design notes give the runs).
 
 .. image:: amplitude_tt.png
 
@@ -231,7 +231,7 @@ Notes
 -----
 
 - The specification asks the lead network for a phase close to +90 degrees. The current fed into B leads the detector current by about 17 degrees in this design, because a larger lead raises both sidebands (SR1). This wording of the specification is not followed, and the row env_phase holds the phase that cancels.
-- The architecture allows no time constant above 100 ns. C1 (R1 + B) was 100.5 ns with C1 = 9.6 pF, and is 96 ns with the 9.1 pF now built.
+- The first plan allowed no time constant above 100 ns: C1 (R1 + B) was 100.5 ns with C1 = 9.6 pF and 96 ns with 9.1 pF. The revised architecture bounds settling by the row settle instead. With R1 at 15 kohm C1 is now about 141 ns, and settle is met at every corner (the results table gives the figure and its run).
 
 Step study of the long benches
 ------------------------------
@@ -315,3 +315,26 @@ Trap at a fixed 16 ps is kept for the two-tone and test-pin benches, and the tes
      - 2887 s
 
 Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it and gear at 2 ps 0.16 dB below it, so op1db has not converged at 4 ps. Against the 2 ps run the built setting reads op1db 0.25 dB high and vce_max 12 mV high. The p1db rows should be read with that in mind, and the stretch row op1db in particular, whose worst corner (ss_hot) has 0.14 dB of margin on the extracted core.
+
+The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 aimed at; the five p1db runs (about 17 CPU minutes each) and the 39 test-pin runs (about 1.6 each) made most of it. Two more settings were then run at tt on the extracted core, one run folder each, with up to four runs at once on an 8-core machine. CPU is the analysis time that each run's log prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and case
+     - reference
+     - candidate
+     - change
+     - CPU, reference and candidate
+   * - testpin tt at 27, -40 and 85 C
+     - gear 4 ps: rise 1.7345, 2.8666, 1.1922 uA
+     - trap 32 ps: 1.7148, 2.8339, 1.1774 uA (trap 16 ps in the CI run: 1.7286, 2.8579, 1.1876 uA, -0.34, -0.30, -0.39 %)
+     - -1.14, -1.14, -1.24 %
+     - 287, 294, 289 s; 75, 90, 71 s with 19017, 20982 and 18076 time points (at 16 ps the CI run's 39 runs took 1.65 CPU minutes each on average, with up to eight at once)
+   * - p1db tt, trap 10 ps, 150 ns dwell
+     - 19 steps of 1 dB from -24 dBm (the CI run): op1db 5.0428 dBm, vce_max 0.8618 V
+     - a small-signal reference step at -24 dBm, then nine 1 dB steps from -14 to -6 dBm: 5.0430 dBm, 0.8610 V
+     - +0.0002 dB, -0.8 mV
+     - 917 to 1035 s a run in the CI run; 611 s with 183,722 time points
+
+Trap at a fixed 32 ps is now kept for the test-pin bench. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).

@@ -166,21 +166,29 @@ def fundamental(time, values, frequency):
 
 
 def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-9,
-         frequency=1.95e9, load=50.0, start=0.0, step=GRID_STEP):
+         frequency=1.95e9, load=50.0, start=0.0, step=GRID_STEP, reference_dbm=None):
     if count < 2 or step_db <= 0 or not 0 < read <= dwell:
         raise MeasureError("the sweep needs at least two rising steps and a read window inside each dwell")
-    check_span(time, start, count * dwell, "sweep")
+    if reference_dbm is not None and reference_dbm >= first_dbm:
+        raise MeasureError(f"the reference step at {reference_dbm:g} dBm does not lie below "
+                           f"the first step at {first_dbm:g} dBm")
 
+    # An optional small-signal reference step comes first, then count rising steps
     pin = first_dbm + step_db * np.arange(count)
-    pout = np.empty(count)
-    for k in range(count):
+    if reference_dbm is not None:
+        pin = np.concatenate(([reference_dbm], pin))
+    steps = pin.size
+    check_span(time, start, steps * dwell, "sweep")
+
+    pout = np.empty(steps)
+    for k in range(steps):
         begin = start + (k + 1) * dwell - read
         check_points(time, begin, read, f"read window of step {k}")
         grid, samples = resample(time, vout, begin, read, step)
         pout[k] = dbm(fundamental(grid, samples, frequency), load)
 
     # VCE peaks at each step's edge as well as in its read window
-    sweep = (time >= start) & (time <= start + count * dwell)
+    sweep = (time >= start) & (time <= start + steps * dwell)
     vce_max = vce[sweep].max()
     if not np.isfinite(pout).all():
         raise MeasureError("no output at the fundamental in some step")
@@ -192,9 +200,13 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
         raise MeasureError(f"the sweep never compresses by 1 dB (at most {compression.max():.3f} dB "
                            f"up to {pin[-1]:g} dBm in)")
 
+    # Interpolate between two rising steps only, never across the reference's gap
     k = crossed[0]
+    if reference_dbm is not None and k == 1:
+        raise MeasureError(f"the first rising step at {first_dbm:g} dBm is already 1 dB "
+                           "compressed, so the crossing lies in the gap after the reference step")
     fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
-    ip1db = pin[k - 1] + fraction * step_db
+    ip1db = pin[k - 1] + fraction * (pin[k] - pin[k - 1])
 
     # The sweep spans 10 dB below compression to 3 dB past it, to half a step
     if pin[0] > ip1db - 10 + step_db / 2:

@@ -21,6 +21,7 @@ def parse(argv):
     twotone.add_argument("--window-ns", type=float, default=200)
 
     p1db = benches.add_parser("p1db")
+    p1db.add_argument("--reference-dbm", type=float, default=None)
     p1db.add_argument("--first-dbm", type=float, required=True)
     p1db.add_argument("--step-db", type=float, default=1)
     p1db.add_argument("--count", type=int, required=True)
@@ -70,7 +71,8 @@ def run(options):
         read=options.read_ns * 1e-9,
         frequency=options.freq_hz,
         load=options.load_ohm,
-        start=options.start_ns * 1e-9)
+        start=options.start_ns * 1e-9,
+        reference_dbm=options.reference_dbm)
 
 
 def fail(message):

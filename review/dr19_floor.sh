@@ -17,11 +17,12 @@ awk '/^\.control/ { print ".param vcas_force=1.2"; print "vforce force 0 {vcas_f
 grep -q '^lforce forcel xdut.vcas' "$out/${bench}_forced.sp" || { echo "patch failed" >&2; exit 1; }
 
 # LOWER SWEEP START
-# A low VCAS compresses QA early, so the sweep starts 3 dB lower and keeps its
-# last step; the measurement needs 10 dB below compression.
+# A low VCAS compresses QA early, so the reference step sits 3 dB lower and the
+# 1 dB steps start at -20 dBm and keep their last step; the measurement needs
+# the reference 10 dB below compression.
 if [ "$bench" = p1db ]; then
-  sed -i 's/^\.param env=1 first=-24 count=19 /.param env=1 first=-27 count=22 /' "$out/p1db_forced.sp"
-  grep -q 'first=-27 count=22' "$out/p1db_forced.sp" || { echo "sweep patch failed" >&2; exit 1; }
+  sed -i 's/^\.param env=1 reference=-24 first=-14 count=9 /.param env=1 reference=-27 first=-20 count=15 /' "$out/p1db_forced.sp"
+  grep -q 'reference=-27 first=-20 count=15' "$out/p1db_forced.sp" || { echo "sweep patch failed" >&2; exit 1; }
 fi
 
 config=$out/review.toml
@@ -29,7 +30,8 @@ if [ ! -f "$config" ]; then
   cp signoff/joltra.toml "$config"
   for name in gain p1db twotone; do
     post=$(awk -v name="$name" '/^\[\[bench\]\]/ { inside = 0 } $0 == "name = \"" name "\"" { inside = 1 } inside && /^post/ { print }' signoff/joltra.toml \
-      | sed 's/--first-dbm -24 --count 19/--first-dbm -27 --count 22/')
+      | sed 's/--reference-dbm -24 --first-dbm -14 --count 9/--reference-dbm -27 --first-dbm -20 --count 15/')
+    [ "$name" != p1db ] || grep -q -- '--reference-dbm -27 --first-dbm -20 --count 15' <<< "$post" || { echo "post patch failed" >&2; exit 1; }
     printf '\n[[bench]]\nname = "%s_forced"\ndeck = "%s/%s_forced.sp"\nminutes = 120\n%s\n' "$name" "$out" "$name" "$post" >> "$config"
   done
 fi

@@ -224,9 +224,12 @@ def tanh_pout(pin_dbm, saturation=SATURATION):
     return 10 * np.log10((saturation * first) ** 2 / (2 * LOAD) / 1e-3)
 
 
-def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9):
+def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9, reference_dbm=None):
     step = np.floor(time / dwell).astype(int)
-    drive = VOLTAGE_GAIN * amplitude(first_dbm + step) / saturation
+    level = first_dbm + step
+    if reference_dbm is not None:
+        level = np.where(step == 0, reference_dbm, first_dbm + step - 1)
+    drive = VOLTAGE_GAIN * amplitude(level) / saturation
     phase = 2 * np.pi * 1.95e9 * time
     swing = saturation * np.tanh(drive * np.cos(phase))
     vout = 0.05 + swing + 0.01 * np.cos(2 * phase + 0.4)
@@ -236,26 +239,35 @@ def tanh_sweep(time, first_dbm, saturation=SATURATION, dwell=200e-9):
     return vout, vce
 
 
-def test_p1db_on_tanh_amplifier():
-    first, count = -24.0, 15
-    time = jittered_time(count * 200e-9)
-    vout, vce = tanh_sweep(time, first)
-    figures = measure.p1db(time, vout, vce, first_dbm=first, count=count)
-
-    gain_ss = tanh_pout(first) - first
-    low, high = first, first + count
+def tanh_ip1db(reference):
+    gain_ss = tanh_pout(reference) - reference
+    low, high = reference, reference + 30
     for _ in range(50):
         middle = (low + high) / 2
         if gain_ss - (tanh_pout(middle) - middle) < 1:
             low = middle
         else:
             high = middle
+    return gain_ss, low
+
+
+@pytest.mark.parametrize("reference, first, count", [
+    (None, -24.0, 15),
+    (-24.0, -17.0, 8),
+])
+def test_p1db_on_tanh_amplifier(reference, first, count):
+    steps = count + (reference is not None)
+    time = jittered_time(steps * 200e-9)
+    vout, vce = tanh_sweep(time, first, reference_dbm=reference)
+    figures = measure.p1db(time, vout, vce, first_dbm=first, count=count, reference_dbm=reference)
+
+    gain_ss, ip1db = tanh_ip1db(first if reference is None else reference)
     last = first + count - 1
     vce_max = 0.75 + 0.9 * SATURATION * np.tanh(VOLTAGE_GAIN * amplitude(last) / SATURATION) + 0.3
 
     assert figures["gain_ss_db"] == pytest.approx(gain_ss, abs=0.02)
-    assert figures["ip1db_dbm"] == pytest.approx(low, abs=0.1)
-    assert figures["op1db_dbm"] == pytest.approx(tanh_pout(low), abs=0.1)
+    assert figures["ip1db_dbm"] == pytest.approx(ip1db, abs=0.1)
+    assert figures["op1db_dbm"] == pytest.approx(tanh_pout(ip1db), abs=0.1)
     assert figures["pout_max_dbm"] == pytest.approx(tanh_pout(last), abs=0.02)
     assert figures["vce_max_v"] == pytest.approx(vce_max, abs=1e-3)
 
@@ -271,15 +283,34 @@ def test_p1db_never_compresses(tmp_path, capsys):
     assert "never compresses" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("first, count, reason", [
-    (-24.0, 12, "less than 3 dB"),
-    (-20.0, 10, "less than 10 dB"),
+def test_p1db_reference_from_command_line(tmp_path, capsys):
+    reference, first, count = -24.0, -17.0, 8
+    time = jittered_time((count + 1) * 150e-9)
+    vout, vce = tanh_sweep(time, first, dwell=150e-9, reference_dbm=reference)
+    write_wrdata(tmp_path / "p1db.dat", ["time", "vout", "vce"], [time, vout, vce])
+
+    post.main(["p1db", "--dir", str(tmp_path), "--reference-dbm", "-24", "--first-dbm", "-17",
+               "--count", "8", "--dwell-ns", "150"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    gain_ss, ip1db = tanh_ip1db(reference)
+    assert float(printed["gain_ss_db"]) == pytest.approx(gain_ss, abs=0.02)
+    assert float(printed["ip1db_dbm"]) == pytest.approx(ip1db, abs=0.1)
+
+
+@pytest.mark.parametrize("reference, first, count, reason", [
+    (None, -24.0, 12, "less than 3 dB"),
+    (None, -20.0, 10, "less than 10 dB"),
+    (-24.0, -17.0, 5, "less than 3 dB"),
+    (-21.0, -17.0, 8, "less than 10 dB"),
+    (-24.0, -13.0, 4, "in the gap after the reference"),
+    (-17.0, -17.0, 8, "does not lie below"),
 ])
-def test_p1db_sweep_range(first, count, reason):
-    time = jittered_time(count * 200e-9)
-    vout, vce = tanh_sweep(time, first)
+def test_p1db_sweep_range(reference, first, count, reason):
+    steps = count + (reference is not None)
+    time = jittered_time(steps * 200e-9)
+    vout, vce = tanh_sweep(time, first, reference_dbm=reference)
     with pytest.raises(measure.MeasureError, match=reason):
-        measure.p1db(time, vout, vce, first_dbm=first, count=count)
+        measure.p1db(time, vout, vce, first_dbm=first, count=count, reference_dbm=reference)
 
 
 # MODE CHANGES

@@ -14,7 +14,7 @@ Failures met while building the first circuit, each with its cause and the fix w
 
 - **Quadrature injection raises both sidebands.** The plan placed the injected envelope at QA's vbe about 84 degrees ahead of the detected envelope. With an ideal 5 MHz current fed into B (QA alone at tt, 50 ohm source), injection off gave IMR3 48.9 dBc. Injection at 90 degrees lowered it to 39.5 dBc and at 180 degrees to 37.7 dBc. In phase, 0.9 uA gave 61.3 dBc. So the term that cancels the fixed IM3 is a vbe in phase with the envelope, and since B's 5 MHz impedance is nearly real (under 4 degrees of lag), the current into B must be close to in phase as well. We kept the lead network to cancel the lags of the detector, mirror and B, and set the mirror polarity so that the injected vbe follows the envelope. The row env_phase now holds that phase within 30 degrees at every corner.
 - **Sidebands split where the cancellation is deepest.** With K = 2.5 the two-tone bench gave IMR3 65.06 dBc and 0.32 dB of asymmetry at tt, but ss_cold gave 1.58 dB (at 69.8 dBc), ff_cold 2.13 dB (at 49.3 dBc), and three mismatch samples at tt 3.88, 0.70 and 3.06 dB (twotone, schematic). Near full cancellation the residual is small, so a few degrees between the fixed term and the injected term split the sidebands by more than the specification's 1.5 dB. The detector's rise also grows 1.8 times from 27 C to -40 C (testpin at tt), which pushes the cold corners towards full cancellation. We lowered K to 2, about 0.7 of the deepest point of the amplitude sweep at tt, so that the residual stays mostly the symmetric fixed term. With K = 2 (and C1 9.1 pF) tt gives 58.93 dBc and 0.06 dB, ss_cold 0.03 dB, ss_hot 0.10 dB and seven of the eight mismatch samples 0.03 to 0.84 dB. The fast corners got no better: ff_cold 3.45 dB (at 51.5 dBc) and ff_hot 1.78 dB (at 59.2 dBc), and sample 5 gives 1.94 dB. At ff_cold both sidebands improved as K fell, so the fast corners need less envelope than tt, while ss_hot (44.4 dBc) needs more. A fixed K cannot follow that spread, and the rows im3_asym and im3_asym_mm stay on the pending list after these two attempts.
-- **C1 time constant at the limit.** C1 of 9.6 pF with R1 and B gave 100.5 ns, over the 100 ns that the settling budget allows. C1 is now 9.1 pF (96 ns), which moves the lead by less than 1 degree.
+- **C1 time constant at the limit.** C1 of 9.6 pF with R1 and B gave 100.5 ns, over the 100 ns that the settling budget allows. C1 became 9.1 pF (96 ns), which moved the lead by less than 1 degree. R1 later went to 15 kohm with the delta-VBE half of the detector's bias, which makes C1 about 141 ns; by then the revised architecture bounded settling by the row settle (1 us), not by a 100 ns time constant.
 - **Two-tone level off by 0.16 dB at ss_hot.** The one-tone run that sets the input level assumed that two tones compress like one. At ss_hot, where the gain is lowest, the two-tone output landed at -10.16 dBm and the bench voided the run. Two tones compress each tone three times as much as one tone of the same amplitude, so the one-tone run now drives sqrt(3) times the amplitude per tone and aims at sqrt(3) times 0.1 V, in two passes.
 - **VCAS held by the current source, not by the replica.** The replica's VGS at 5 uA/um plus 0.75 V across its rppd asks for about 1.56 V at tt, which the 100 uA pMOS source cannot reach from 1.5 V. It runs in triode, and VCAS sits 0.13 to 0.24 V below VDD at every corner (1.366 V at tt, 1.324 V at ss_cold, 1.361 V at ff_cold; operating point, schematic). QA's VCE is then 0.38 V at ss_cold, below the 0.45 V of the tables, and past compression it reaches 1.31 V at ff_cold against the specification's 1.2 V (p1db). The replica's source at VSS also missed xmc's 0.1 V of body effect. The generator was rebuilt (see Cascode bias and stability below).
 - **A branch current read as a constant.** `@r...[i]` of a resistor inside the coil subcircuit printed a constant in transient. QA's current is now taken from the voltage across the loss resistor of Le.
