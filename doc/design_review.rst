@@ -142,7 +142,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - CI took 95 of its 120 minutes
      - the step study above: trap at 16 ps for twotone, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell; on the drawn core, testpin at trap 32 ps and p1db with one small-signal reference step and nine 1 dB steps in place of 19
      - the step study; the CI run's CPU minutes in the README
-     - partly. The whole CI run took 34.1 minutes on 8 cores and 232.4 CPU minutes with up to eight runs at once (README), over the 200 CPU minutes aimed at; the p1db runs on the extracted core (17 CPU minutes each) are the largest share
+     - yes. The clean-clone CI run named in the README took 27.2 minutes on 8 cores and 194.5 CPU minutes with up to eight runs at once, within the 200 CPU minutes and 45 minutes aimed at (the README's cost block gives each bench). The run before the second step study took 34.1 minutes and 232.4 CPU minutes
    * - DR19
      - major
      - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE
@@ -314,7 +314,7 @@ Trap at a fixed 16 ps is kept for the two-tone and test-pin benches, and the tes
      - 1.1103 (-7.9 mV)
      - 2887 s
 
-Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it and gear at 2 ps 0.16 dB below it, so op1db has not converged at 4 ps. Against the 2 ps run the built setting reads op1db 0.25 dB high and vce_max 12 mV high. The p1db rows should be read with that in mind, and the stretch row op1db in particular, whose worst corner (ss_hot) has 0.14 dB of margin on the extracted core.
+Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it and gear at 2 ps 0.16 dB below it, so op1db has not converged at 4 ps. Against the 2 ps run the built setting reads op1db 0.25 dB high and vce_max 12 mV high. The p1db rows should be read with that in mind, and the stretch row op1db in particular, whose worst corner (ss_hot) has 0.15 dB of margin on the extracted core (p1db, CI run named in the README).
 
 The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 aimed at; the five p1db runs (about 17 CPU minutes each) and the 39 test-pin runs (about 1.6 each) made most of it. Two more settings were then run at tt on the extracted core, one run folder each, with up to four runs at once on an 8-core machine. CPU is the analysis time that each run's log prints.
 
@@ -337,4 +337,4 @@ The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 ai
      - +0.0002 dB, -0.8 mV
      - 917 to 1035 s a run in the CI run; 611 s with 183,722 time points
 
-Trap at a fixed 32 ps is now kept for the test-pin bench. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).
+Trap at a fixed 32 ps is now kept for the test-pin bench. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. In the CI run with both settings the five p1db corners moved against the CI run before it by at most 0.003 dB in op1db and 2.4 mV in vce_max (ss_cold, 0.7842 to 0.7866 V), and the test-pin spread goals by 0.002 and 0.003. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).

@@ -34,13 +34,13 @@ Every row's figure at each corner, from the same CI run as the README's results 
 | stability | at least 1 |  | 1.058 | 1.0642 | 1.0716 | 1.0642 | 1.0589 | 1.058 | 1.0716 | 1.0706 |  | extracted core |
 | s11 | at most -9, stretch | dB | -18.75 | -18.75 | -13.495 | -18.75 | -15.996 | -13.495 | -17.957 | -18.003 |  | extracted core |
 | idle | at most 12 | mA | 8.1761 | 8.1761 | 8.1761 | 8.1761 |  |  |  |  |  | extracted core |
-| test_rise_typ | stretch | uA | 1.7286 | 1.7286 | 1.7286 | 1.7286 |  |  |  |  |  | extracted core |
-| test_rise_low | at least 0 | uA | 1.1736 |  | 2.3825 |  |  |  |  |  | 1.1736 to 2.3825 (6 runs) | extracted core |
-| test_rise_high | at most 100 | uA | 1.1736 |  | 2.3825 |  |  |  |  |  | 1.1736 to 2.3825 (6 runs) | extracted core |
-| test_rise_cold | stretch | uA | 2.8579 |  | 2.8579 |  |  |  |  |  | 2.8579 (tt temp=-40) | extracted core |
-| test_rise_hot | stretch | uA | 1.1876 |  | 1.1876 |  |  |  |  |  | 1.1876 (tt temp=85) | extracted core |
-| vce_max | at most 1.2 | V | 0.7181 | 0.8618 | 0.888 | 0.8618 | 0.7842 | 0.7181 | 0.888 | 0.8222 |  | extracted core |
-| op1db | at least 2, stretch | dBm | 2.1444 | 5.0428 | 5.7642 | 5.0428 | 3.665 | 2.1444 | 5.7642 | 4.6352 |  | extracted core |
+| test_rise_typ | stretch | uA | 1.7148 | 1.7148 | 1.7148 | 1.7148 |  |  |  |  |  | extracted core |
+| test_rise_low | at least 0 | uA | 1.1614 |  | 2.3685 |  |  |  |  |  | 1.1614 to 2.3685 (6 runs) | extracted core |
+| test_rise_high | at most 100 | uA | 1.1614 |  | 2.3685 |  |  |  |  |  | 1.1614 to 2.3685 (6 runs) | extracted core |
+| test_rise_cold | stretch | uA | 2.8339 |  | 2.8339 |  |  |  |  |  | 2.8339 (tt temp=-40) | extracted core |
+| test_rise_hot | stretch | uA | 1.1774 |  | 1.1774 |  |  |  |  |  | 1.1774 (tt temp=85) | extracted core |
+| vce_max | at most 1.2 | V | 0.7194 | 0.861 | 0.8879 | 0.861 | 0.7866 | 0.7194 | 0.8879 | 0.8223 |  | extracted core |
+| op1db | at least 2, stretch | dBm | 2.1463 | 5.043 | 5.7649 | 5.043 | 3.6677 | 2.1463 | 5.7649 | 4.6357 |  | extracted core |
 | env_phase | at least -30, at most 30 | deg | -12.443 | -7.2382 | -1.6352 | -7.2382 | -9.7747 | -12.443 | -1.6352 | -4.3869 |  | extracted core |
 | b_pole | at least -4.76 | deg | -3.3759 | -2.9636 | -2.4815 | -2.9636 | -2.9846 | -3.3759 | -2.4815 | -2.9275 |  | extracted core |
 | env_dc_shift | at most 1 | % | 0.00035479 | 0.00065606 | 0.0035187 | 0.00065606 | 0.0035187 | 0.0019008 | 0.00045627 | 0.00035479 |  | extracted core |
