@@ -52,7 +52,7 @@ def whole_run(path):
     return [f"The whole CI run took {real / 60:.1f} minutes of real time and "
             f"{(user + system) / 60:.1f} CPU minutes (user and system time of `.ci/run` under GNU time, "
             "every run of both configurations, the faults and the tests); "
-            f"a 2-core machine needs at least {(user + system) / 120:.0f} minutes of real time for it.", ""]
+            f"spread over 2 cores, that CPU time is {(user + system) / 120:.0f} minutes of real time.", ""]
 
 
 def main():
