@@ -263,3 +263,11 @@ The detector and lead benches at the same seven corners, on the merged netlist (
 | fs_hot_vddd_high | -3.51 | 0.551 | -3.21 | 0.2668 | 0.245 |
 
 Every corner holds env_phase, b_pole and env_toggle. The test-pin bench and the two-tone bench were not run at the crossings.
+
+## IMD model
+
+Every figure is from the model command bench at tt on the extracted core (about 10 s a run), against the two-tone runs of the CI run of the built netlist (IMR3 56.76 dBc on, 49.58 dBc off).
+
+- **Collector delay read as C-mu.** The first cut took Cpi as the base's input capacitance less the capacitance read at the collector. That collector term (411 fF at tt) is mostly a 1.65 ps delay of Ic and grows with it, so K2C came out at -1.6 pF/V and the model gave 62.03 dBc on and 54.24 dBc off (5.3 and 4.7 dB off). C is at AC ground behind the cascode, so the base's whole input charge follows vbe. The base charge is now the whole input capacitance (K2C +1.10 pF/V), and the collector's charge rides with the collector current. The model then gives 59.83 and 53.47 dBc (3.1 and 3.9 dB off).
+- **Cascode as a one-dimensional nonlinearity.** We added Mc's drain current as a series in C's voltage with gate and drain held, and its source charge at C. The model gave 15 to 26 dBc, which is no answer. Mc's source admittance lags by about 47 ps (its imaginary part is negative at 100 MHz), so a charge fit at 100 MHz cannot be used at 1.95 GHz, and at 5 MHz VCAS is no AC ground, so C's voltage alone does not control Mc. We took the cascode out again.
+- **Fixed term low.** The on-off phasors give an injected-over-cancelling ratio of 0.590 and 0.586 in the model against 0.580 and 0.586 on the transistors, and theta -8.8 against -7.3 degrees. The fixed term is 3.9 dB too small and turned by about 36 degrees. Two terms are still missing. QA's VCE is held in the fixture, while C swings about 55 mV per tone at 0.42 V of VCE. The cascode's own distortion is also left out. A two-dimensional series of QA in vbe and vce, and a cascode with its gate, source and drain as controls, are the next step. Until then the rows model_error_on_db and model_error_off_db are not met (3.07 and 3.89 dB).
