@@ -35,9 +35,10 @@ def load(path):
     except (OSError, ValueError) as error:
         raise ParameterError(f"cannot read {path}: {error}")
     try:
-        params = {"corner": raw["corner"], "qa": {}, "qs": {}, "network": {}}
+        params = {"corner": raw["corner"], "qa": {}, "cascode": {}, "qs": {}, "network": {}}
         for state in STATES.values():
             params["qa"][state] = {key: float(value) for key, value in raw["qa"][state].items()}
+            params["cascode"][state] = {key: np.asarray(raw["cascode"][state][key], float) for key in ("k2", "k3")}
             params["qs"][state] = {"vbe": float(raw["qs"][state]["vbe"]),
                                    "curve": detector.table_curve(raw["qs"]["table"]["vbe"], raw["qs"]["table"]["ic"])}
             network = raw["network"][state]
@@ -63,9 +64,10 @@ def detected(params, state, emf):
     return beat
 
 
-def evaluate(params, state, emf, injected):
+def evaluate(params, state, emf, injected, cascode):
     network = params["network"][state]
-    phasors, terms = imd.three_tone(imd.elements(params["qa"][state]), network, emf, injected)
+    parts = imd.elements(params["qa"][state], params["cascode"][state] if cascode else None)
+    phasors, terms = imd.three_tone(parts, network, emf, injected)
     lower, tone1, tone2, upper = phasors
     im3l, im3u = imd.relative(*phasors)
     im3l_dbc, im3u_dbc = 20 * np.log10(abs(im3l)), 20 * np.log10(abs(im3u))
@@ -84,11 +86,12 @@ def evaluate(params, state, emf, injected):
     }
 
 
-def predict(params, pout_dbm=-10.0, pin_dbm=None, env_scale=1.0, env_phase_deg=0.0, env=1):
+def predict(params, pout_dbm=-10.0, pin_dbm=None, env_scale=1.0, env_phase_deg=0.0, env=1, cascode=True):
     """Both IM3 sidebands at a per-tone output (or available input) power.
 
     env selects the netlist state (1 injection on, 0 off). env_scale and env_phase_deg scale and
-    turn the detector's injected envelope at f2 - f1 before it mixes in QA. The IM3 phasors (im3l,
+    turn the detector's injected envelope at f2 - f1 before it mixes. cascode=False leaves out
+    the cascode's own nonlinearity, as the paper's network does. The IM3 phasors (im3l,
     im3u) are relative to the tones' own third-order products, as the two-tone bench prints them.
     """
     state = STATES[env]
@@ -96,10 +99,10 @@ def predict(params, pout_dbm=-10.0, pin_dbm=None, env_scale=1.0, env_phase_deg=0
     emf = imd.source_amplitude(network, None if pin_dbm is not None else pout_dbm, pin_dbm)
     envelope = network["envelope"] * detected(params, state, emf)
     injected = env_scale * np.exp(1j * np.radians(env_phase_deg)) * envelope
-    return evaluate(params, state, emf, injected)
+    return evaluate(params, state, emf, injected, cascode)
 
 
-def predict_b_current(params, pout_dbm=-10.0, amp_ua=1.0, phase_deg=0.0, pin_dbm=None):
+def predict_b_current(params, pout_dbm=-10.0, amp_ua=1.0, phase_deg=0.0, pin_dbm=None, cascode=True):
     """IM3 with injection off and an ideal current of amp_ua at f2 - f1 into B.
 
     The current is amp_ua cos((w2 - w1) t + phase_deg + phi2 - phi1), where phi1 and phi2 are
@@ -110,13 +113,13 @@ def predict_b_current(params, pout_dbm=-10.0, amp_ua=1.0, phase_deg=0.0, pin_dbm
     leak = network["envelope"] * detected(params, "off", emf)
     current = amp_ua * 1e-6 * np.exp(1j * np.radians(phase_deg))
     injected = leak + network["z"]["fd"] @ imd.injection(b=1) * current
-    return evaluate(params, "off", emf, injected)
+    return evaluate(params, "off", emf, injected, cascode)
 
 
-def diagnose(params, pout_dbm=-10.0, env_scale=1.0, env_phase_deg=0.0):
+def diagnose(params, pout_dbm=-10.0, env_scale=1.0, env_phase_deg=0.0, cascode=True):
     """Injected against cancelling IM3 term per sideband, as the on-off phasor diagnosis reads them."""
-    full = predict(params, pout_dbm, env_scale=env_scale, env_phase_deg=env_phase_deg)
-    fixed = predict(params, pout_dbm, env_scale=0.0)
+    full = predict(params, pout_dbm, env_scale=env_scale, env_phase_deg=env_phase_deg, cascode=cascode)
+    fixed = predict(params, pout_dbm, env_scale=0.0, cascode=cascode)
     figures = {}
     errors = []
     for side in ("im3l", "im3u"):
@@ -129,10 +132,10 @@ def diagnose(params, pout_dbm=-10.0, env_scale=1.0, env_phase_deg=0.0):
     return figures
 
 
-def optimum_phase(params, pout_dbm=-10.0, env_scale=1.0, step_deg=0.5):
+def optimum_phase(params, pout_dbm=-10.0, env_scale=1.0, step_deg=0.5, cascode=True):
     """Added envelope phase that gives the best worse-sideband IMR3, and that IMR3."""
     phases = np.arange(-180, 180, step_deg)
-    imr3 = [predict(params, pout_dbm, env_scale=env_scale, env_phase_deg=p)["imr3_dbc"]
+    imr3 = [predict(params, pout_dbm, env_scale=env_scale, env_phase_deg=p, cascode=cascode)["imr3_dbc"]
             for p in phases]
     best = int(np.argmax(imr3))
     return float(phases[best]), float(imr3[best])

@@ -13,6 +13,7 @@ from model import decks, device, tables
 from model.tables import TableError
 
 CAP_FREQUENCY = 100e6
+CASCODE_GRID = ((0.06, 7), (0.12, 9), (0.3, 9))   # half span (V) and points of gate, source and drain
 
 
 class BenchError(Exception):
@@ -28,6 +29,24 @@ def instance_count(netlist, pattern, unit):
     if total == 0 or total % unit:
         raise BenchError(f"found {total} unit emitters where a multiple of {unit} was expected")
     return total // unit
+
+
+def cascode_devices(netlist_path):
+    """Mc's fingers as the netlist writes them, with their nodes left as {d}, {g} and {s}, and the gate net's name."""
+    pattern = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_nmos\b.*)$", re.IGNORECASE)
+    devices, gates = [], set()
+    for line in Path(netlist_path).read_text().splitlines():
+        match = pattern.match(line)
+        if not match or {match.group(2).lower(), match.group(4).lower()} != {"out", "c"}:
+            continue
+        name, drain, gate, source, _, rest = match.groups()
+        role = {"out": "{d}", "c": "{s}"}
+        devices.append(f"{name}_{{d}} {role[drain.lower()]} {{g}} {role[source.lower()]} 0 {rest}")
+        gates.add(gate.lower())
+    if not devices or len(gates) != 1:
+        raise BenchError(f"found {len(devices)} cascode devices on {len(gates)} gate nets between OUT and C")
+    gate = gates.pop()
+    return devices, ("xdut.xcore." + gate if gate.startswith("xamp_") else "xdut.xcore.xamp." + gate)
 
 
 def counts(netlist_path):
@@ -64,8 +83,8 @@ def band_table(folder, stem, band, names):
             for k, name in enumerate(decks.BANDS[band])}
 
 
-def network_state(folder, env):
-    probes = list(decks.PROBES)
+def network_state(folder, env, gate):
+    probes = list(decks.probes(gate))
     z = {}
     responses = {node: {} for node in decks.NODES}
     for node in decks.NODES:
@@ -79,20 +98,21 @@ def network_state(folder, env):
     return {"z": z, "source": {name: source[name] for name in ("f1", "f2")}, "envelope": envelope}
 
 
-def operating_point(folder, env):
-    names = ["v(xdut.b)", "v(xdut.c)", "v(xdut.e)", "v(xdut.xcore.xdet_db)", "v(xdut.xcore.xdet_cs)"]
-    _, (b, c, e, db, cs) = tables.read_table(folder / f"op_env{env}.dat", names, rows=1)
-    return {"qa": (b[0] - e[0], c[0] - e[0]), "qs": (db[0], cs[0])}
+def operating_point(folder, env, gate):
+    names = ["v(xdut.b)", "v(xdut.c)", "v(xdut.e)", "v(xdut.xcore.xdet_db)", "v(xdut.xcore.xdet_cs)",
+             "v(xdut.out)", f"v({gate})"]
+    _, (b, c, e, db, cs, out, g) = tables.read_table(folder / f"op_env{env}.dat", names, rows=1)
+    return {"qa": (b[0] - e[0], c[0] - e[0]), "qs": (db[0], cs[0]), "cascode": (c[0], out[0], g[0])}
 
 
 def device_admittance(folder, state, count):
     probes = [f"i(vb{state})", f"i(vc{state})", f"i(ve{state})"]
     columns = {node: {} for node in decks.NODES}
-    for node in decks.NODES:
+    for node in decks.NODES[:3]:
         for band in decks.BANDS:
             columns[node].update(band_table(folder, f"y{node}_{band}_{state}", band, probes))
     # A source's current flows out of the device terminal, so the terminal current is its negative
-    return {name: -count * np.column_stack([columns[node][name] for node in decks.NODES])
+    return {name: -count * np.column_stack([columns[node][name] for node in decks.NODES[:3]])
             for name in columns["b"]}
 
 
@@ -100,7 +120,7 @@ def impedances(network, admittance):
     """Source, load and emitter impedances that the network alone presents to QA's B, C and E."""
     result = {}
     for name, full in network["z"].items():
-        z = full[:3]
+        z = full[:3, :3]
         external = np.linalg.inv(np.linalg.inv(z) - admittance[name])
         result[name] = {"zs": external[0, 0], "zl": external[1, 1], "ze": external[2, 2],
                         "coupling": float(np.max(np.abs(external - np.diag(np.diag(external))))
@@ -127,13 +147,33 @@ def coefficients(folder, state, vbe0, count):
             "cpi": cpi, "k2c": k2c, "k3c": k3c, "cmu": -ccc, "k2cc": k2cc, "k3cc": k3cc}
 
 
+def cascode_coefficients(folder, state, point):
+    (gate_span, gate_count), (source_span, source_count), (drain_span, drain_count) = CASCODE_GRID
+    source0, drain0, gate0 = point
+    samples, currents = [], []
+    for k in range(gate_count):
+        gate = -gate_span + 2 * gate_span * k / (gate_count - 1)
+        drain, (current,) = tables.read_table(folder / f"mc_dc_{state}_{k}.dat", [f"i(vd{state})"],
+                                              rows=source_count * drain_count, monotonic=False)
+        source = np.repeat(np.linspace(-source_span, source_span, source_count), drain_count)
+        if not np.allclose(drain - drain0, np.tile(np.linspace(-drain_span, drain_span, drain_count), source_count),
+                           atol=1e-6):
+            raise TableError(f"mc_dc_{state}_{k}.dat does not hold the drain sweep that the deck asked for")
+        samples.append(np.column_stack([np.full(source.size, gate), source, drain - drain0]))
+        currents.append(-current)
+    first, second, third = device.taylor_tensors(np.vstack(samples), np.concatenate(currents))
+    return {"gate": gate0, "source": source0, "drain": drain0,
+            "g": first.tolist(), "k2": second.tolist(), "k3": third.tolist()}
+
+
 # BENCH
 
 def build(folder, header, netlist):
     qa_count, qs_count = counts(netlist)
-    seconds = simulate(folder, "ip", decks.ip_deck(header, netlist))
-    networks = {state: network_state(folder, env) for env, state in model.STATES.items()}
-    points = {state: operating_point(folder, env) for env, state in model.STATES.items()}
+    devices, gate = cascode_devices(netlist)
+    seconds = simulate(folder, "ip", decks.ip_deck(header, netlist, gate))
+    networks = {state: network_state(folder, env, gate) for env, state in model.STATES.items()}
+    points = {state: operating_point(folder, env, gate) for env, state in model.STATES.items()}
 
     seconds += simulate(folder, "heated", decks.heated_deck(
         header, {state: points[state]["qa"] for state in networks}, points["on"]["qs"]))
@@ -145,13 +185,15 @@ def build(folder, header, netlist):
 
     seconds += simulate(folder, "isothermal", decks.isothermal_deck(
         header, {state: (*points[state]["qa"], rise[state]) for state in networks},
-        (*points["on"]["qs"], heated[-3])))
+        (*points["on"]["qs"], heated[-3]),
+        {"devices": devices, "grid": CASCODE_GRID, "points": {state: points[state]["cascode"] for state in networks}}))
 
     qa = {}
     for state in networks:
         vbe, vce = points[state]["qa"]
         qa[state] = {"vbe": vbe, "vce": vce, "dtemp_k": rise[state], "ic_ma": ic_heated[state] * 1e3,
                      "count": qa_count, **coefficients(folder, state, vbe, qa_count)}
+    cascode = {state: cascode_coefficients(folder, state, points[state]["cascode"]) for state in networks}
     vbe_qs, (ic_qs,) = tables.read_table(folder / "qs_dc.dat", ["i(vcs)"])
     admittance = {state: device_admittance(folder, state, qa_count) for state in networks}
 
@@ -168,6 +210,7 @@ def build(folder, header, netlist):
         "netlist": str(netlist),
         "analysis_seconds": seconds,
         "qa": qa,
+        "cascode": cascode,
         "qs": {**{state: {"vbe": points[state]["qs"][0], "vce": points[state]["qs"][1]} for state in networks},
                "count": qs_count, "dtemp_k": heated[-3],
                "table": {"vbe": vbe_qs.tolist(), "ic": (-ic_qs * qs_count).tolist()}},
@@ -193,6 +236,9 @@ def report(path):
             figures[f"{side}_{state}_dbc"] = result[f"{side}_dbc"]
             figures[f"{side}_{state}_phase_deg"] = result[f"{side}_phase_deg"]
 
+    for env, state in model.STATES.items():
+        figures[f"imr3_{state}_qa_only_dbc"] = model.predict(params, -10.0, env=env, cascode=False)["imr3_dbc"]
+
     diagnosis = model.diagnose(params, -10.0)
     optimum, best = model.optimum_phase(params, -10.0)
     figures["env_depth"] = (diagnosis["ratio_l"] + diagnosis["ratio_u"]) / 2
@@ -209,6 +255,8 @@ def report(path):
         "cpi_ff": qa["cpi"] * 1e15, "k2c_ff_per_v": qa["k2c"] * 1e15, "k3c_ff_per_v2": qa["k3c"] * 1e15,
         "cmu_ff": qa["cmu"] * 1e15,
     })
+    gate, source, drain = raw["cascode"]["on"]["g"]
+    figures.update({"mc_gate_ms": gate * 1e3, "mc_source_ms": source * 1e3, "mc_drain_ms": drain * 1e3})
     return figures
 
 

@@ -13,8 +13,12 @@ BANDS = {
 }
 
 # Injected nodes, in the order of the impedance matrix
-NODES = ("b", "c", "e")
-PROBES = ("v(xdut.b)", "v(xdut.c)", "v(xdut.e)", "v(rfout)", "v(xdut.xcore.xdet_db)")
+NODES = ("b", "c", "e", "out")
+
+
+def probes(gate):
+    return ("v(xdut.b)", "v(xdut.c)", "v(xdut.e)", "v(xdut.out)", f"v({gate})", "v(rfout)",
+            "v(xdut.xcore.xdet_db)")
 
 
 def band_frequencies(band):
@@ -34,7 +38,7 @@ def includes(header, netlist):
             f".include {ROOT / 'spice' / 'coil.spice'}\n.include {ROOT / 'spice' / 'joltra.spice'}\n")
 
 
-def ip_deck(header, netlist):
+def ip_deck(header, netlist, gate):
     """IP around QA: operating point and AC transfers, injection on and off."""
     lines = ["Joltra IMD model, AC transfers of the IP around QA", includes(header, netlist), """\
 .param env=1
@@ -57,10 +61,11 @@ rto tbias testout 1k
 
 xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 
-* INJECTIONS: into B, C and E, and a rise of Ic(QS) out of its collector node
+* INJECTIONS: into B, C, E and OUT, and a rise of Ic(QS) out of its collector node
 ib 0 xdut.b dc 0 ac 0
 ic 0 xdut.c dc 0 ac 0
 ie 0 xdut.e dc 0 ac 0
+iout 0 xdut.out dc 0 ac 0
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 0
 
 .control
@@ -68,19 +73,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """]
-    probes = " ".join(PROBES)
+    probe_list = " ".join(probes(gate))
     for env in (1, 0):
         lines.append(f"\n* ENV {env}\nalterparam env={env}\nreset\nop\n"
                      f"wrdata op_env{env}.dat v(xdut.b) v(xdut.c) v(xdut.e) "
-                     "v(xdut.xcore.xdet_db) v(xdut.xcore.xdet_cs)\ndestroy all\n")
+                     f"v(xdut.xcore.xdet_db) v(xdut.xcore.xdet_cs) v(xdut.out) v({gate})\ndestroy all\n")
         for node in NODES:
             lines.append(f"alter i{node} acmag=1")
             for band in BANDS:
-                lines.append(f"{ac_line(band)}\nwrdata i{node}_{band}_env{env}.dat {probes}\ndestroy all")
+                lines.append(f"{ac_line(band)}\nwrdata i{node}_{band}_env{env}.dat {probe_list}\ndestroy all")
             lines.append(f"alter i{node} acmag=0")
-        lines.append(f"alter vp1 acmag=1\n{ac_line('rf')}\nwrdata source_rf_env{env}.dat {probes}\n"
+        lines.append(f"alter vp1 acmag=1\n{ac_line('rf')}\nwrdata source_rf_env{env}.dat {probe_list}\n"
                      "destroy all\nalter vp1 acmag=0")
-        lines.append(f"alter ienv acmag=1\n{ac_line('envelope')}\nwrdata ienv_envelope_env{env}.dat {probes}\n"
+        lines.append(f"alter ienv acmag=1\n{ac_line('envelope')}\nwrdata ienv_envelope_env{env}.dat {probe_list}\n"
                      "destroy all\nalter ienv acmag=0")
     lines.append("\nrusage time\n.endc\n.end\n")
     return "\n".join(lines)
@@ -100,17 +105,17 @@ def heated_deck(header, qa, qs):
     currents = " ".join(f"v(xqa{state}.t) i(vc{state}) i(vb{state})" for state in qa)
     text.append(f"wrdata heated_op.dat {currents} v(xqs.t) i(vcs) i(vbs)\ndestroy all\n")
     for state in qa:
-        probes = f"i(vb{state}) i(vc{state}) i(ve{state})"
-        for node in NODES:
+        terminals = f"i(vb{state}) i(vc{state}) i(ve{state})"
+        for node in NODES[:3]:
             text.append(f"alter v{node}{state} acmag=1")
             for band in BANDS:
-                text.append(f"{ac_line(band)}\nwrdata y{node}_{band}_{state}.dat {probes}\ndestroy all")
+                text.append(f"{ac_line(band)}\nwrdata y{node}_{band}_{state}.dat {terminals}\ndestroy all")
             text.append(f"alter v{node}{state} acmag=0")
     text.append("rusage time\n.endc\n.end\n")
     return "\n".join(text)
 
 
-def isothermal_deck(header, qa, qs, qa_span=0.04, qa_step=0.5e-3, cap_span=0.03, cap_step=5e-3,
+def isothermal_deck(header, qa, qs, cascode, qa_span=0.04, qa_step=0.5e-3, cap_span=0.03, cap_step=5e-3,
                     qs_low=0.15, qs_high=0.12, qs_step=0.5e-3, cap_frequency=100e6):
     """QA and QS without self-heating at their own operating temperature: DC sweeps and C(vbe)."""
     text = [f"Joltra IMD model, isothermal sweeps\n.include {header}\n"]
@@ -120,7 +125,22 @@ def isothermal_deck(header, qa, qs, qa_span=0.04, qa_step=0.5e-3, cap_span=0.03,
     vbe, vce, rise = qs
     text.append(f"* QS\nvbs bs 0 dc {vbe:.6f}\nvcs cs 0 dc {vce:.6f}\n"
                 f"xqs cs bs 0 0 npn13G2 Nx=1 selft=0 dtemp={rise:.6g}\n")
+    devices, grid = cascode["devices"], cascode["grid"]
+    for state, (source, drain, gate) in cascode["points"].items():
+        text.append(f"* MC, {state}\nvs{state} s{state} 0 dc {source:.6f}\nvd{state} d{state} 0 dc {drain:.6f}\n"
+                    f"vg{state} g{state} 0 dc {gate:.6f}")
+        text += [line.format(d=f"d{state}", g=f"g{state}", s=f"s{state}") for line in devices]
     text.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
+    for state, (source, drain, gate) in cascode["points"].items():
+        (gate_span, gate_count), (source_span, source_count), (drain_span, drain_count) = grid
+        for k in range(gate_count):
+            point = gate - gate_span + 2 * gate_span * k / (gate_count - 1)
+            text.append(f"alter vg{state} dc={point:.6f}\n"
+                        f"dc vd{state} {drain - drain_span:.6f} {drain + drain_span:.6f} "
+                        f"{2 * drain_span / (drain_count - 1):.6g} vs{state} {source - source_span:.6f} "
+                        f"{source + source_span:.6f} {2 * source_span / (source_count - 1):.6g}\n"
+                        f"wrdata mc_dc_{state}_{k}.dat i(vd{state})\ndestroy all")
+        text.append(f"alter vg{state} dc={gate:.6f}")
     for state, (vbe, vce, rise) in qa.items():
         text.append(f"dc vb{state} {vbe - qa_span:.6f} {vbe + qa_span:.6f} {qa_step:g}\n"
                     f"wrdata qa_dc_{state}.dat i(vc{state}) i(vb{state})\ndestroy all")

@@ -1,3 +1,5 @@
+from itertools import combinations_with_replacement, permutations
+
 import numpy as np
 
 
@@ -33,3 +35,38 @@ def pi_capacitances(y_base, y_collector, frequency):
     omega = 2 * np.pi * frequency
     c_mu = -np.imag(y_collector) / omega
     return np.imag(y_base) / omega - c_mu, c_mu
+
+
+def taylor_tensors(points, values, degree=4):
+    """First, second and third Taylor tensors of values(points) about the origin, in several variables.
+
+    The tensors are symmetric and hold the series' own coefficients, so that
+    i = g x + x K2 x + K3 x x x.
+    """
+    points = np.asarray(points, float)
+    values = np.asarray(values, float)
+    count, dimension = points.shape
+    spans = np.abs(points).max(axis=0)
+    if np.any(spans == 0):
+        raise ValueError("a control is not swept")
+    scaled = points / spans
+    monomials = [combo for order in range(degree + 1)
+                 for combo in combinations_with_replacement(range(dimension), order)]
+    if count < 2 * len(monomials):
+        raise ValueError(f"a fit of {len(monomials)} terms needs more than {count} points")
+    basis = np.column_stack([np.prod(scaled[:, list(combo)], axis=1) for combo in monomials])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+
+    first = np.zeros(dimension)
+    second = np.zeros((dimension,) * 2)
+    third = np.zeros((dimension,) * 3)
+    for combo, coefficient in zip(monomials, coefficients):
+        if not 1 <= len(combo) <= 3:
+            continue
+        value = coefficient / np.prod(spans[list(combo)])
+        orders = set(permutations(combo))
+        for order in orders:
+            target = (first, second, third)[len(combo) - 1]
+            target[order] = value / len(orders)
+    return first, second, third
+

@@ -5,8 +5,8 @@ from model.decks import TONES
 LOAD = 50.0
 
 # Rows of the network's voltage vectors and columns of its injections
-B, C, E, RFOUT, DET = range(5)
-INJECTED = ("b", "c", "e")
+B, C, E, OUT, GATE, RFOUT, DET = range(7)
+INJECTED = ("b", "c", "e", "out")
 
 
 def omega(frequency):
@@ -18,33 +18,47 @@ def injection(**currents):
     return np.array([currents.get(node, 0) for node in INJECTED], complex)
 
 
+def selector(*rows):
+    matrix = np.zeros((len(rows), 7))
+    for k, row in enumerate(rows):
+        matrix[k, row] = 1
+    return matrix
+
+
 # NONLINEAR ELEMENTS
 
-def elements(qa):
-    """QA's nonlinear currents, each with its control voltage and its path.
+def elements(qa, cascode=None):
+    """QA's nonlinear currents, and the cascode's, each with its control voltages and its path.
 
-    The collector current leaves C and enters E, the base current and charge leave B and enter
-    E, and all of them follow vbe. The collector's own charge (the transit delay seen at C)
-    rides with the collector current.
+    QA's collector current leaves C and enters E, its base current and charge leave B and enter
+    E, and all of them follow vbe alone. The collector's own charge (a transit delay seen at C)
+    rides with the collector current. The cascode's drain current leaves OUT and enters C and
+    follows its gate, source and drain voltages.
     """
-    vbe = np.zeros(5)
-    vbe[B], vbe[E] = 1, -1
-    return [
+    vbe = np.zeros((1, 7))
+    vbe[0, B], vbe[0, E] = 1, -1
+    parts = [
         {"name": "collector", "control": vbe, "inject": injection(c=-1, e=1),
-         "k2": qa["k2gm"], "k3": qa["k3gm"], "k2c": qa["k2cc"], "k3c": qa["k3cc"]},
+         "k2": [[qa["k2gm"]]], "k3": [[[qa["k3gm"]]]], "q2": [[qa["k2cc"]]], "q3": [[[qa["k3cc"]]]]},
         {"name": "base", "control": vbe, "inject": injection(b=-1, e=1),
-         "k2": qa["k2gpi"], "k3": qa["k3gpi"], "k2c": qa["k2c"], "k3c": qa["k3c"]},
+         "k2": [[qa["k2gpi"]]], "k3": [[[qa["k3gpi"]]]], "q2": [[qa["k2c"]]], "q3": [[[qa["k3c"]]]]},
     ]
+    if cascode is not None:
+        parts.append({"name": "cascode", "control": selector(GATE, C, OUT), "inject": injection(out=-1, c=1),
+                      "k2": cascode["k2"], "k3": cascode["k3"],
+                      "q2": np.zeros((3, 3)), "q3": np.zeros((3, 3, 3))})
+    return parts
 
 
-def current(part, frequency, second, third=0):
-    """Nonlinear current of one element from its second- and third-degree products.
+def second(part, frequency, a, b):
+    """Second-degree current K2(a, b), plus j w Q2(a, b) for the charge, as in (2) and (3)."""
+    tensor = np.asarray(part["k2"]) + 1j * omega(frequency) * np.asarray(part["q2"])
+    return a @ tensor @ b
 
-    The callers give the products with the factors of (7), (8) and (10) already applied, so the
-    static part is K2 second + K3 third and the charge adds j w (K2C second + K3C third) as in (2).
-    """
-    w = omega(frequency)
-    return (part["k2"] + 1j * w * part["k2c"]) * second + (part["k3"] + 1j * w * part["k3c"]) * third
+
+def third(part, frequency, a, b, c):
+    tensor = np.asarray(part["k3"]) + 1j * omega(frequency) * np.asarray(part["q3"])
+    return np.einsum("ijk,i,j,k", tensor, a, b, c)
 
 
 def responses(network, name, parts, currents):
@@ -76,23 +90,26 @@ def three_tone(parts, network, emf, injected):
     x2 = [part["control"] @ first2 for part in parts]
 
     # Second order: (7) at 2w, (8) at the difference, phasor of v(w2 - w1)
-    second1 = responses(network, "2f1", parts, [current(p, 2 * f1, a * a / 2) for p, a in zip(parts, x1)])
-    second2 = responses(network, "2f2", parts, [current(p, 2 * f2, b * b / 2) for p, b in zip(parts, x2)])
-    own = responses(network, "fd", parts, [current(p, fd, b * np.conj(a)) for p, a, b in zip(parts, x1, x2)])
+    second1 = responses(network, "2f1", parts, [second(p, 2 * f1, a, a) / 2 for p, a in zip(parts, x1)])
+    second2 = responses(network, "2f2", parts, [second(p, 2 * f2, b, b) / 2 for p, b in zip(parts, x2)])
+    own = responses(network, "fd", parts, [second(p, fd, b, np.conj(a)) for p, a, b in zip(parts, x1, x2)])
     difference = own + injected
 
     # Third order: (10) with the products of (11) and (12); the envelope's own square is dropped
     lower, upper = [], []
+    low, high = 2 * f1 - f2, 2 * f2 - f1
     for part, a, b in zip(parts, x1, x2):
         twice1, twice2, beat = (part["control"] @ v for v in (second1, second2, difference))
-        lower.append(current(part, 2 * f1 - f2, twice1 * np.conj(b) + a * np.conj(beat), 0.75 * a * a * np.conj(b)))
-        upper.append(current(part, 2 * f2 - f1, twice2 * np.conj(a) + b * beat, 0.75 * b * b * np.conj(a)))
+        lower.append(second(part, low, twice1, np.conj(b)) + second(part, low, a, np.conj(beat))
+                     + 0.75 * third(part, low, a, a, np.conj(b)))
+        upper.append(second(part, high, twice2, np.conj(a)) + second(part, high, b, beat)
+                     + 0.75 * third(part, high, b, b, np.conj(a)))
     lower = responses(network, "im3l", parts, lower)[RFOUT]
     upper = responses(network, "im3u", parts, upper)[RFOUT]
 
     tone1, tone2 = first1[RFOUT], first2[RFOUT]
-    vbe = parts[0]["control"]
-    terms = {"vbe_f1": x1[0], "vbe_f2": x2[0], "vbe_2f1": vbe @ second1, "vbe_2f2": vbe @ second2,
+    vbe = parts[0]["control"][0]
+    terms = {"vbe_f1": vbe @ first1, "vbe_f2": vbe @ first2, "vbe_2f1": vbe @ second1, "vbe_2f2": vbe @ second2,
              "vbe_fd_own": vbe @ own, "vbe_fd_injected": vbe @ injected}
     return (lower, tone1, tone2, upper), terms
 

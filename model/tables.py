@@ -7,7 +7,7 @@ class TableError(Exception):
     pass
 
 
-def read_table(path, names, complex_values=False, rows=None):
+def read_table(path, names, complex_values=False, rows=None, monotonic=True):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
     path = Path(path)
     try:
@@ -34,7 +34,7 @@ def read_table(path, names, complex_values=False, rows=None):
         raise TableError(f"{path} holds a NaN or infinity in data row {row + 1}")
 
     scale = data[:, 0]
-    if data.shape[0] > 1 and np.any(np.diff(scale) <= 0):
+    if monotonic and data.shape[0] > 1 and np.any(np.diff(scale) <= 0):
         raise TableError(f"the scale of {path} does not increase at every row")
     if complex_values:
         columns = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(names))]

@@ -57,6 +57,23 @@ def test_taylor_coefficients_of_an_exponential():
     assert k3 == pytest.approx(16e-3 / (6 * VT**3), rel=1e-2)
 
 
+def test_taylor_tensors_of_a_polynomial_in_three_controls():
+    rng = np.random.default_rng(3)
+    points = rng.uniform(-0.1, 0.1, (600, 3))
+    x, y, z = points.T
+    values = 0.07 * x - 0.09 * y + 0.2 * x**2 - 0.5 * x * y + 0.3 * y * z - 0.2 * x * y * z + 0.4 * z**3
+    first, second, third = device.taylor_tensors(points, values)
+    assert first == pytest.approx([0.07, -0.09, 0], abs=1e-9)
+    assert second[0, 0] == pytest.approx(0.2) and second[0, 1] == pytest.approx(-0.25)
+    assert second[1, 0] == pytest.approx(-0.25) and second[1, 2] == pytest.approx(0.15)
+    assert third[0, 1, 2] == pytest.approx(-0.2 / 6) and third[2, 1, 0] == pytest.approx(-0.2 / 6)
+    assert third[2, 2, 2] == pytest.approx(0.4)
+    probe = np.array([0.01, -0.02, 0.03])
+    series = first @ probe + probe @ second @ probe + np.einsum("ijk,i,j,k", third, probe, probe, probe)
+    exact = (0.07 * 0.01 + 0.09 * 0.02 + 0.2e-4 + 0.5 * 2e-4 - 0.3 * 6e-4 + 0.2 * 6e-6 + 0.4 * 27e-6)
+    assert series == pytest.approx(exact, rel=1e-9)
+
+
 def test_capacitance_coefficients_follow_equation_2():
     vbe = np.linspace(-0.03, 0.03, 13)
     cpi, k2c, k3c = device.capacitance(vbe, 600e-15 + 2 * 1e-12 * vbe + 3 * 8e-12 * vbe**2, 0.0)
@@ -79,8 +96,8 @@ def polynomial_network():
     for row, sign in ((1, 1), (2, -1)):
         admittance[row, 0] += sign * GM
         admittance[row, 2] -= sign * GM
-    nodes = np.linalg.inv(admittance)
-    z = np.vstack([nodes, nodes[1], nodes[0]])   # rows B, C, E, RFOUT (on C), DET (on B)
+    nodes = np.column_stack([np.linalg.inv(admittance), np.zeros(3)])   # nothing is injected at OUT
+    z = np.vstack([nodes, nodes[1], np.zeros(4), nodes[1], nodes[0]])  # OUT and RFOUT on C, DET on B
     source = z[:, 0] / RS
     names = ("im3l", "f1", "f2", "im3u", "2f1", "f1+f2", "2f2", "fd")
     network = {"z": {name: z for name in names}, "source": {"f1": source, "f2": source}}
@@ -114,11 +131,12 @@ def brute_force(emf, envelope=0.0, envelope_phase=0.0, points=512):
 def test_im3_of_a_memoryless_cubic_matches_the_closed_form():
     amplitude = 2e-3
     qa = {"k2gm": 0.0, "k3gm": K3GM, "k2cc": 0.0, "k3cc": 0.0, "k2gpi": 0.0, "k3gpi": 0.0, "k2c": 0.0, "k3c": 0.0}
-    vbe_only = np.array([1, 0, 0, -GM * RL, 1], complex)
-    network = {"z": {name: np.zeros((5, 3)) for name in ("im3l", "im3u", "2f1", "2f2", "fd")},
+    vbe_only = np.zeros(7, complex)
+    vbe_only[[imd.B, imd.RFOUT]] = 1, -GM * RL
+    network = {"z": {name: np.zeros((7, 4)) for name in ("im3l", "im3u", "2f1", "2f2", "fd")},
                "source": {"f1": vbe_only, "f2": vbe_only * np.exp(0.7j)}}
-    network["z"]["im3l"][3] = network["z"]["im3u"][3] = [0, RL, 0]
-    (lower, tone1, tone2, upper), _ = imd.three_tone(imd.elements(qa), network, amplitude, np.zeros(5))
+    network["z"]["im3l"][imd.RFOUT] = network["z"]["im3u"][imd.RFOUT] = [0, RL, 0, 0]
+    (lower, tone1, tone2, upper), _ = imd.three_tone(imd.elements(qa), network, amplitude, np.zeros(7))
     assert abs(lower) / abs(tone1) == pytest.approx(0.75 * K3GM * amplitude**2 / GM, rel=1e-12)
     im3l, im3u = imd.relative(lower, tone1, tone2, upper)
     # A positive K3 adds to the tones' own third-order product, so the phase is zero on both sides
@@ -167,3 +185,86 @@ def test_parameters_refuse_a_missing_file_and_a_partial_one():
         model.load(CASES / "absent.json")
     with pytest.raises(model.ParameterError, match="lacks or garbles"):
         model.load(CASES / "partial.json")
+
+
+# CASCODE IN THE SAME NETWORK
+
+RC = 30.0
+CASCODE = {"g1": 0.09, "gd": 0.002, "a": 0.3, "b": -0.007, "c": 4e-5, "d": -0.2, "e": 0.05}
+
+
+def cascode_current(vc, vd):
+    k = CASCODE
+    return (-k["g1"] * vc + k["gd"] * vd + k["a"] * vc**2 + k["b"] * vc * vd + k["c"] * vd**2
+            + k["d"] * vc**3 + k["e"] * vc**2 * vd)
+
+
+def cascode_network():
+    """QA with a cascode from OUT to C, whose current follows C and OUT with cross terms."""
+    k = CASCODE
+    admittance = np.zeros((4, 4))
+    admittance[0, 0] = 1 / RS
+    admittance[1, 1], admittance[2, 2], admittance[3, 3] = 1 / RC, 1 / RE, 1 / RL
+    for row, sign in ((0, 1), (2, -1)):
+        admittance[row, 0] += sign * GPI
+        admittance[row, 2] -= sign * GPI
+    for row, sign in ((1, 1), (2, -1)):
+        admittance[row, 0] += sign * GM
+        admittance[row, 2] -= sign * GM
+    for row, sign in ((1, 1), (3, -1)):   # the cascode current leaves OUT and enters C
+        admittance[row, 1] -= sign * -k["g1"]
+        admittance[row, 3] -= sign * k["gd"]
+    nodes = np.linalg.inv(admittance)
+    z = np.vstack([nodes, np.zeros(4), nodes[3], nodes[0]])
+    names = ("im3l", "f1", "f2", "im3u", "2f1", "f1+f2", "2f2", "fd")
+    network = {"z": {name: z for name in names}, "source": {"f1": z[:, 0] / RS, "f2": z[:, 0] / RS}}
+    qa = {"k2gm": K2GM, "k3gm": K3GM, "k2cc": 0.0, "k3cc": 0.0,
+          "k2gpi": K2GPI, "k3gpi": K3GPI, "k2c": 0.0, "k3c": 0.0}
+    second = np.zeros((3, 3))
+    second[1, 1], second[1, 2], second[2, 1], second[2, 2] = k["a"], k["b"] / 2, k["b"] / 2, k["c"]
+    third = np.zeros((3, 3, 3))
+    third[1, 1, 1] = k["d"]
+    for index in ((1, 1, 2), (1, 2, 1), (2, 1, 1)):
+        third[index] = k["e"] / 3
+    return imd.elements(qa, {"k2": second, "k3": third}), network
+
+
+def cascode_brute_force(emf, points=256):
+    t = np.arange(points) / points
+    vs = emf * (np.cos(2 * np.pi * 9 * t) + np.cos(2 * np.pi * 10 * t))
+    k = CASCODE
+
+    def residual(v):
+        vb, vc, ve, vo = v
+        vbe = vb - ve
+        ic = GM * vbe + K2GM * vbe**2 + K3GM * vbe**3
+        ib = GPI * vbe + K2GPI * vbe**2 + K3GPI * vbe**3
+        im = cascode_current(vc, vo)
+        return np.array([(vs - vb) / RS - ib, -ic + im - vc / RC, ib + ic - ve / RE, -im - vo / RL])
+
+    voltages = np.zeros((4, points))
+    for _ in range(40):
+        base = residual(voltages)
+        jacobian = np.empty((points, 4, 4))
+        for column in range(4):
+            step = np.zeros((4, 1))
+            step[column] = 1e-7
+            jacobian[:, :, column] = ((residual(voltages + step) - base) / 1e-7).T
+        voltages = voltages - np.linalg.solve(jacobian, -(-base.T)[..., None])[..., 0].T
+    spectrum = 2 * np.fft.fft(voltages[3]) / points
+    return imd.relative(spectrum[8], spectrum[9], spectrum[10], spectrum[11])
+
+
+def test_im3_with_a_cascode_of_two_controls_matches_a_time_domain_solution():
+    parts, network = cascode_network()
+    emf = 0.3e-3 * (1 + RE * GM + RS * GPI)
+    (lower, tone1, tone2, upper), _ = imd.three_tone(parts, network, emf, np.zeros(7))
+    model_lower, model_upper = imd.relative(lower, tone1, tone2, upper)
+    exact_lower, exact_upper = cascode_brute_force(emf)
+    for predicted, exact in ((model_lower, exact_lower), (model_upper, exact_upper)):
+        assert 20 * np.log10(abs(predicted) / abs(exact)) == pytest.approx(0, abs=0.05)
+        assert np.degrees(np.angle(predicted / exact)) == pytest.approx(0, abs=0.5)
+
+    # The cascode's own share is large enough that leaving it out fails
+    (alone, tone1, tone2, _), _ = imd.three_tone(parts[:2], network, emf, np.zeros(7))
+    assert abs(20 * np.log10(abs(imd.relative(alone, tone1, tone2, alone)[0]) / abs(exact_lower))) > 1
