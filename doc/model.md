@@ -1,6 +1,6 @@
 # IMD model
 
-The model predicts both IM3 sidebands of Joltra by the method of nonlinear currents, as section II of "Analysis of Envelope Signal Injection for Improvement of RF Amplifier Intermodulation Distortion" applies it (the paper takes the method from Wambacq and Sansen, "Distortion Analysis of Analog Integrated Circuits"). QA is the nonlinear device and everything else, the cascode's input included, is its linear network. Every parameter comes from ngspice runs of the IP netlist and of device fixtures at the corner, made by the command bench `model` (`python3 -m model.bench`), which writes them to model.json in its run folder.
+The model predicts both IM3 sidebands of Joltra by the method of nonlinear currents, as section II of "Analysis of Envelope Signal Injection for Improvement of RF Amplifier Intermodulation Distortion" applies it (the paper takes the method from Wambacq and Sansen, "Distortion Analysis of Analog Integrated Circuits"). QA is the paper's nonlinear device, and the cascode's input is its load. Unlike the paper's network, the cascode Mc is a second nonlinear element, because at -10 dBm output its source swings about 58 mV per tone and its distortion is as large as QA's (see Figures at tt). Every parameter comes from ngspice runs of the IP netlist and of device fixtures at the corner, made by the command bench `model` (`python3 -m model.bench`), which writes them to model.json in its run folder.
 
 ## Equations as implemented
 
@@ -8,18 +8,19 @@ QA's collector current, base current and base charge are each written as a power
 
 - collector, C to E: i = gm v + K2gm v^2 + K3gm v^3, plus the collector's own charge (below)
 - base, B to E: i = gpi v + K2gpi v^2 + K3gpi v^3 + d/dt (Cpi v + K2C v^2 + K3C v^3), which is (2) of the paper with the base current added
+- cascode drain current, OUT to C: i = g x + x K2 x + K3 x x x, with x = (v(G), v(C), v(OUT)) the gate, source and drain voltages, and K2 and K3 symmetric tensors that hold the cross terms
 
-Phasors are peak phasors. A product va vb gives (1/2) Va Vb at the sum frequency and (1/2) Va Vb* at the difference, so the second-order currents are (7) and (8) and the third-order currents at 2w1-w2 are (10), K2 times the sum of products (1) to (4) of (11) plus (3/4) K3 V1^2 V2*. The same holds at 2w2-w1 with (12). Products (2) and (6), which hold the envelope squared, are dropped. The difference-frequency vbe is the sum of QA's own second-order term and the injected envelope, so products (3) and (4) are computed together.
+Phasors are peak phasors. A product va vb gives (1/2) Va Vb at the sum frequency and (1/2) Va Vb* at the difference, so the second-order currents are (7) and (8) and the third-order currents at 2w1-w2 are (10), K2 times the sum of products (1) to (4) of (11) plus (3/4) K3 V1^2 V2*. The same holds at 2w2-w1 with (12). For the cascode each product becomes a contraction of its tensor, for example X(2w1) K2 X2* and (3/4) K3 X1 X1 X2*. Products (2) and (6), which hold the envelope squared, are dropped. The difference-frequency vbe is the sum of QA's own second-order term and the injected envelope, so products (3) and (4) are computed together.
 
 The linear part is not the closed form of (4) to (6), (9) and (13). It is taken from AC runs of the IP itself with QA in place (ngspice linearizes it):
 
 | run | injected | read |
 |---|---|---|
-| node impedances | 1 A into B, C and E in turn | v(B), v(C), v(E), v(RFOUT) at 2f1-f2, f1, f2, 2f2-f1, 2f1, f1+f2, 2f2 and 5 MHz |
+| node impedances | 1 A into B, C, E and OUT in turn | v(B), v(C), v(E), v(OUT), Mc's gate and v(RFOUT) at 2f1-f2, f1, f2, 2f2-f1, 2f1, f1+f2, 2f2 and 5 MHz |
 | source | 1 V EMF behind 50 ohm at RFIN | the same nodes and QS's base (xdet_db) at the four RF lines |
 | envelope | 1 A out of QS's collector node (a rise of Ic(QS)) | the same nodes at 5 MHz |
 
-A nonlinear current from C to E is the injection vector (0, -1, +1) on (B, C, E), and one from B to E is (-1, 0, +1), so vbe and v(RFOUT) follow from the node impedances by superposition. Every run is repeated with injection on and off.
+A nonlinear current from C to E is the injection vector (0, -1, +1, 0) on (B, C, E, OUT), one from B to E is (-1, 0, +1, 0) and the cascode's is (0, +1, 0, -1), so every control voltage and v(RFOUT) follow from the node impedances by superposition. Every run is repeated with injection on and off.
 
 The detector is QS's isothermal Ic(VBE) table (16 instances) averaged over the two-tone cycle, driven by the source's transfer to QS's base at f1 and f2. For a pure exponential this is the Bessel form, 2 Ic0 I1(x1) I1(x2) at the difference frequency and a DC rise of Ic0 (I0(x1) I0(x2) - 1). The 5 MHz current then goes through the envelope run's transfer to every node.
 
@@ -32,8 +33,11 @@ The detector is QS's isothermal Ic(VBE) table (16 instances) averaged over the t
 | gm, K2gm, K3gm, gpi, K2gpi, K3gpi | DC sweep of one Nx=8 fixture with selft=0 at its operating temperature, VBE +/- 40 mV in 0.5 mV steps, degree-6 fit, times 16 |
 | Cpi, K2C, K3C | Im(Y) of the base at 100 MHz of the same fixture, 13 points over +/- 30 mV, C(v) = Cpi + 2 K2C v + 3 K3C v^2 |
 | collector charge | Im(Y) of the collector at 100 MHz, fitted in the same way |
+| cascode series | DC sweeps of Mc's 40 extracted fingers, copied from the netlist, over gate +/- 60 mV, source +/- 120 mV and drain +/- 300 mV about the IP's operating point (7 x 9 x 9 points), total degree-4 fit |
 | detector curve | DC sweep of one Nx=1 QS fixture with selft=0, from 150 mV below to 120 mV above its VBE |
 | transfers | AC runs of the IP above |
+
+The cascode's spans are about the two-tone peak swings at -10 dBm output (gate 74 mV, source 117 mV, drain 229 mV). Halving them or making them 1.5 times wider moves IMR3 by at most 0.16 dB.
 
 Cpi is the whole input capacitance with C held, not the base-emitter part alone. C sits at AC ground behind the cascode, so QA's base charge follows vbe whichever junction holds it. The charge read at the collector is mostly a transit delay of the collector current (about 1.65 ps at tt), which grows with Ic, so subtracting it from the input capacitance gives a wrong K2C (see the design notes).
 
@@ -59,29 +63,34 @@ model.diagnose(params, pout_dbm=-10)
 model.optimum_phase(params, pout_dbm=-10)
 ```
 
-`predict` returns im3l_dbc, im3u_dbc, imr3_dbc, im3_asym_db, pout_dbm, pin_dbm and the complex phasors im3l and im3u, whose phase is taken against the tones' own third-order products as the two-tone bench prints it. Power is per tone, output at RFOUT into 50 ohm or available at the source. env_scale and env_phase_deg scale and turn the detector's injected envelope. `predict_b_current` uses the netlist with injection off and adds an ideal current amp_ua cos((w2 - w1) t + phase_deg + phi2 - phi1) into B, where phi1 and phi2 are the tones' phases written as cosines. With the two-tone bench's SIN sources, which start at zero phase, that is a SIN source at 5 MHz with phase phase_deg + 90. `diagnose` splits the on state into the fixed and injected terms as the on-off phasor diagnosis does (ratio, error per sideband, theta and gamma).
+Every function takes cascode=False to leave out the cascode's nonlinearity, as the paper's network does. `predict` returns im3l_dbc, im3u_dbc, imr3_dbc, im3_asym_db, pout_dbm, pin_dbm and the complex phasors im3l and im3u, whose phase is taken against the tones' own third-order products as the two-tone bench prints it. Power is per tone, output at RFOUT into 50 ohm or available at the source. env_scale and env_phase_deg scale and turn the detector's injected envelope. `predict_b_current` uses the netlist with injection off and adds an ideal current amp_ua cos((w2 - w1) t + phase_deg + phi2 - phi1) into B, where phi1 and phi2 are the tones' phases written as cosines. With the two-tone bench's SIN sources, which start at zero phase, that is a SIN source at 5 MHz with phase phase_deg + 90. `diagnose` splits the on state into the fixed and injected terms as the on-off phasor diagnosis does (ratio, error per sideband, theta and gamma).
 
 ## What the model leaves out
 
-- QA's collector-emitter voltage. The fixture holds VCE, but C swings about 55 mV per tone at -10 dBm output, and QA sits at VCE 0.42 V.
-- The cascode's own nonlinearity and every other device but QA and QS.
+- QA's collector-emitter voltage. The fixture holds VCE. A scan of VCE from 0.30 to 0.54 V at tt moved Ic by 0.03 % and the input capacitance by 5 %, so the terms it would add are small.
+- The cascode's charges. Mc's source admittance lags by about 47 ps at 100 MHz, so a quasi-static charge series fitted there does not hold at 1.95 GHz. Its linear part is in the AC runs, and only its drain current is nonlinear in the model.
+- Every device but QA, Mc and QS.
 - Thermal memory. QA's thermal time constant (about 5 ns) lets its temperature follow the 5 MHz dissipation, but the collector dissipation at 5 MHz is about 23 uW, which moves Ic by about 1 uA, against about 68 uA of envelope.
 - Orders above three, so the model holds well below compression. The transistors' QA current rises from 7.15 mA idle to 7.54 mA under two tones at -10 dBm.
 - The envelope's own square (products (2) and (6)).
 
 ## Figures at tt
 
-Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run on 2026-12-22. ngspice took 7.2 s of CPU for the three runs, and the bench about 10 s in all.
+Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run on 2026-12-22. ngspice took 5.1 s of analysis time (10.5 s of CPU for the three runs), and the bench about 13 s in all.
 
-| figure | model | two-tone bench (extracted core) |
-|---|---|---|
-| IMR3, injection on (dBc) | 59.83 | 56.76 |
-| IM3 lower / upper, on (dBc) | -60.98 / -59.83 | -56.76 / -57.13 |
-| IM3 phase lower / upper, on (deg) | 130.4 / 156.1 | 155.9 / 176.4 |
-| IMR3, injection off (dBc) | 53.47 | 49.58 |
-| IM3 phase lower / upper, off (deg) | 132.1 / 135.4 | 168.4 / 169.1 |
-| injected over cancelling amplitude, lower / upper | 0.590 / 0.586 | 0.580 / 0.586 |
-| theta, gamma (deg) | -8.8, -7.8 | -7.3, +2.1 |
-| QA current (mA) | 7.14 (operating point) | 7.54 (under two tones) |
+| figure | model | model, QA alone | two-tone bench (extracted core) |
+|---|---|---|---|
+| IMR3, injection on (dBc) | 58.06 | 59.83 | 56.76 |
+| IM3 lower / upper, on (dBc) | -58.06 / -59.80 | -60.98 / -59.83 | -56.76 / -57.13 |
+| IM3 phase lower / upper, on (deg) | 146.2 / 164.6 | 130.4 / 156.1 | 155.9 / 176.4 |
+| IMR3, injection off (dBc) | 50.52 | 53.47 | 49.58 |
+| IM3 phase lower / upper, off (deg) | 175.6 / 174.3 | 132.1 / 135.4 | 168.4 / 169.1 |
+| injected over cancelling amplitude, lower / upper | 0.676 / 0.675 | 0.590 / 0.586 | 0.580 / 0.586 |
+| theta, gamma (deg) | -6.3, +11.2 | -8.8, -7.8 | -7.3, +2.1 |
+| QA current (mA) | 7.14 (operating point) | | 7.54 (under two tones) |
 
-The coefficients at tt: gm 249.2 mS, K2gm 4.02 A/V^2, K3gm 36.4 A/V^3, gpi 0.307 mS, K2gpi 4.94 mA/V^2, K3gpi 47.2 mA/V^3, Cpi 671 fF, K2C 1.10 pF/V, K3C 8.6 pF/V^2, QA 0.33 K above ambient. The model misses the specification's 2 dB agreement by 3.07 dB with injection on and 3.89 dB with it off. The envelope's ratio and theta agree with the transistors, so the detector, the envelope path and product (4) hold, and the miss is in the fixed term (3.9 dB low and 36 degrees off), which points at the two omissions listed first above.
+The model agrees with the transistors within 1.30 dB with injection on and 0.94 dB with it off, inside the specification's 2 dB. The model's best envelope phase is 6 degrees behind the circuit's (env_phase_error_deg), where it gives 59.09 dBc.
+
+The coefficients at tt: gm 249.2 mS, K2gm 4.02 A/V^2, K3gm 36.4 A/V^3, gpi 0.307 mS, K2gpi 4.94 mA/V^2, K3gpi 47.2 mA/V^3, Cpi 671 fF, K2C 1.10 pF/V, K3C 8.6 pF/V^2, QA 0.33 K above ambient. Mc's drain current moves by 71.4 mS per volt at its gate, -86.8 mS at its source and 1.8 mS at its drain.
+
+The model still puts the sidebands 1.74 dB apart with injection on, where the transistors give 0.37 dB, and its gamma is 9 degrees from theirs. The off-state phases agree within 7 degrees.
