@@ -3,8 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import detector, imd
-from model.decks import TONES
+from model import decks, detector, imd
 
 STATES = {1: "on", 0: "off"}
 
@@ -47,10 +46,27 @@ def load(path):
                 "source": {name: to_complex(value) for name, value in network["source"].items()},
                 "envelope": to_complex(network["envelope"]),
             }
+        check_network(path, params["network"])
     except (KeyError, TypeError, ValueError) as error:
         raise ParameterError(f"{path} lacks or garbles an entry: {error!r}")
     params["raw"] = raw
     return params
+
+
+def check_network(path, networks):
+    lines = [name for band in decks.BANDS.values() for name in band]
+    rows, columns = len(decks.probes("gate")), len(decks.NODES)
+    for state, network in networks.items():
+        missing = [name for name in lines if name not in network["z"]]
+        if missing:
+            raise ParameterError(f"{path} has no {state} transfers at {', '.join(missing)}")
+        shapes = {np.shape(value) for value in network["z"].values()}
+        vectors = {np.shape(value) for value in (network["source"]["f1"], network["source"]["f2"], network["envelope"])}
+        if shapes != {(rows, columns)} or vectors != {(rows,)}:
+            raise ParameterError(f"{path} holds {state} transfers of shape {shapes} and {vectors}, "
+                                 f"expected ({rows}, {columns}) and ({rows},)")
+        if not all(np.isfinite(value).all() for value in network["z"].values()):
+            raise ParameterError(f"{path} holds a transfer that is not finite")
 
 
 # PREDICTION

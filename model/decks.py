@@ -3,7 +3,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 TONES = (1947.5e6, 1952.5e6)
-SPACING = TONES[1] - TONES[0]
 
 # Frequency bands of one AC run each, in the order the run lists them
 BANDS = {

@@ -30,13 +30,6 @@ def capacitance(vbe, capacitance_values, vbe0, count=1):
     return coefficients[0], coefficients[1] / 2, coefficients[2] / 3
 
 
-def pi_capacitances(y_base, y_collector, frequency):
-    """C-pi and C-mu from the base and collector admittances of a device driven at its base."""
-    omega = 2 * np.pi * frequency
-    c_mu = -np.imag(y_collector) / omega
-    return np.imag(y_base) / omega - c_mu, c_mu
-
-
 def taylor_tensors(points, values, degree=4):
     """First, second and third Taylor tensors of values(points) about the origin, in several variables.
 

@@ -180,6 +180,30 @@ def test_table_refuses_missing_or_garbled_data(name, message):
         tables.read_table(CASES / name, ["i(vcs)"], rows=3)
 
 
+def minimal_parameters(rows=7):
+    pair = [[0.0, 0.0]] * rows
+    network = {"z": {name: [[[1.0, 0.0]] * 4] * rows
+                     for name in ("im3l", "f1", "f2", "im3u", "2f1", "f1+f2", "2f2", "fd")},
+               "source": {"f1": pair, "f2": pair}, "envelope": pair}
+    qa = {key: 1.0 for key in ("k2gm", "k3gm", "k2cc", "k3cc", "k2gpi", "k3gpi", "k2c", "k3c")}
+    cascode = {"k2": np.zeros((3, 3)).tolist(), "k3": np.zeros((3, 3, 3)).tolist()}
+    return {"corner": "tt", "qa": {"on": qa, "off": qa}, "cascode": {"on": cascode, "off": cascode},
+            "qs": {"on": {"vbe": 0.67}, "off": {"vbe": 0.67},
+                   "table": {"vbe": [0.5, 0.67, 0.8], "ic": [1e-8, 2e-5, 3e-3]}},
+            "network": {"on": network, "off": network}}
+
+
+def test_parameters_refuse_transfers_of_the_wrong_shape(tmp_path):
+    import json
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(minimal_parameters()))
+    assert model.load(good)["corner"] == "tt"
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(minimal_parameters(rows=5)))
+    with pytest.raises(model.ParameterError, match="shape"):
+        model.load(short)
+
+
 def test_parameters_refuse_a_missing_file_and_a_partial_one():
     with pytest.raises(model.ParameterError, match="cannot read"):
         model.load(CASES / "absent.json")
