@@ -45,11 +45,11 @@ ZS, ZE and ZL are reported for reading against the paper's network. The node imp
 
 | frequency | ZS (ohm) | ZL (ohm) | ZE (ohm) |
 |---|---|---|---|
-| 5 MHz | 545 - j37 | 12.9 + j0.7 | 0.65 + j0.02 |
+| 5 MHz | 552 - j20 | 12.9 + j0.7 | 0.65 + j0.02 |
 | f1 | 73.8 + j20.5 | 18.6 + j6.5 | 0.67 + j6.6 |
 | 2f1 | 144 - j86 | 27.2 - j6.3 | 0.73 + j13.6 |
 
-The off-diagonal terms are 3 % of the diagonal at f1 and 13 % at 2f1 (extracted coupling between B, C and E).
+The off-diagonal terms are 6 % of the diagonal at 5 MHz, 3 % at f1 and 13 % at 2f1 (extracted coupling between B, C and E).
 
 ## Interface
 
@@ -78,7 +78,7 @@ Every function takes cascode=False to leave out the cascode's nonlinearity, as t
 
 Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run on 2026-12-22. ngspice took 5.1 s of analysis time (10.5 s of CPU for the three runs), and the bench about 13 s in all.
 
-| figure | model | model, QA alone | two-tone bench (extracted core) |
+| figure | model | model, QA alone | two-tone bench (extracted core, CI run of commit 863b513) |
 |---|---|---|---|
 | IMR3, injection on (dBc) | 58.06 | 59.83 | 56.76 |
 | IM3 lower / upper, on (dBc) | -58.06 / -59.80 | -60.98 / -59.83 | -56.76 / -57.13 |
@@ -89,7 +89,7 @@ Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run o
 | theta, gamma (deg) | -6.3, +11.2 | -8.8, -7.8 | -7.3, +2.1 |
 | QA current (mA) | 7.14 (operating point) | | 7.54 (under two tones) |
 
-The model agrees with the transistors within 1.30 dB with injection on and 0.94 dB with it off, inside the specification's 2 dB. The model's best envelope phase is 6 degrees behind the circuit's (env_phase_error_deg), where it gives 59.09 dBc.
+The model agrees with the transistors within 1.30 dB with injection on and 0.94 dB with it off, inside the specification's 2 dB. The circuit's envelope lags the model's best phase by 6 degrees (env_phase_error_deg = -6, the circuit's phase less the optimum), and at the optimum the model gives 59.09 dBc.
 
 The coefficients at tt: gm 249.2 mS, K2gm 4.02 A/V^2, K3gm 36.4 A/V^3, gpi 0.307 mS, K2gpi 4.94 mA/V^2, K3gpi 47.2 mA/V^3, Cpi 671 fF, K2C 1.10 pF/V, K3C 8.6 pF/V^2, QA 0.33 K above ambient. Mc's drain current moves by 71.4 mS per volt at its gate, -86.8 mS at its source and 1.8 mS at its drain.
 
