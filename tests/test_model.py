@@ -292,3 +292,21 @@ def test_im3_with_a_cascode_of_two_controls_matches_a_time_domain_solution():
     # The cascode's own share is large enough that leaving it out fails
     (alone, tone1, tone2, _), _ = imd.three_tone(parts[:2], network, emf, np.zeros(7))
     assert abs(20 * np.log10(abs(imd.relative(alone, tone1, tone2, alone)[0]) / abs(exact_lower))) > 1
+
+
+# NETLIST
+
+def test_netlist_counts_and_cascode_fingers():
+    from model import bench
+    assert bench.counts(CASES / "core.spice") == (16, 16)
+    devices, gate = bench.cascode_devices(CASES / "core.spice")
+    assert gate == "xdut.xcore.xamp_cg"
+    assert len(devices) == 4
+    assert devices[0].startswith("X0_{d} {d} {g} {s} 0 sg13_hv_nmos ad=7.6p")
+    assert devices[3].split()[1:4] == ["{s}", "{g}", "{d}"]   # a finger written source first keeps its roles
+
+
+def test_netlist_without_a_cascode_fails():
+    from model import bench
+    with pytest.raises(bench.BenchError, match="cascode"):
+        bench.cascode_devices(CASES / "no_cascode.spice")
