@@ -70,7 +70,7 @@ Every function takes cascode=False to leave out the cascode's nonlinearity, as t
 - QA's collector-emitter voltage. The fixture holds VCE. A scan of VCE from 0.30 to 0.54 V at tt moved Ic by 0.03 % and the input capacitance by 5 %, so the terms it would add are small.
 - The cascode's charges. Mc's source admittance lags by about 47 ps at 100 MHz, so a quasi-static charge series fitted there does not hold at 1.95 GHz. Its linear part is in the AC runs, and only its drain current is nonlinear in the model.
 - Every device but QA, Mc and QS.
-- Thermal memory. QA's thermal time constant (about 5 ns) lets its temperature follow the 5 MHz dissipation, but the collector dissipation at 5 MHz is about 23 uW, which moves Ic by about 1 uA, against about 68 uA of envelope.
+- Electrothermal terms at 5 MHz. QA's thermal time constant is about 5 ns (the kit's rth and cth for Nx=8), so its temperature follows the 5 MHz dissipation. The AC runs hold the linear part of that, but the nonlinear currents are injected beside QA and do not heat it, and the product of the RF collector current and VCE is not modelled. A hand estimate gives 0.1 to 0.4 mW at 5 MHz, 10 to 40 mK and 3 to 13 uA of collector current, against QA's own difference term of about 130 uA (0.51 mV of vbe times gm).
 - Orders above three, so the model holds well below compression. The transistors' QA current rises from 7.15 mA idle to 7.54 mA under two tones at -10 dBm.
 - The envelope's own square (products (2) and (6)).
 
