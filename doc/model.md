@@ -94,3 +94,15 @@ The model agrees with the transistors within 1.30 dB with injection on and 0.94 
 The coefficients at tt: gm 249.2 mS, K2gm 4.02 A/V^2, K3gm 36.4 A/V^3, gpi 0.307 mS, K2gpi 4.94 mA/V^2, K3gpi 47.2 mA/V^3, Cpi 671 fF, K2C 1.10 pF/V, K3C 8.6 pF/V^2, QA 0.33 K above ambient. Mc's drain current moves by 71.4 mS per volt at its gate, -86.8 mS at its source and 1.8 mS at its drain.
 
 The model still puts the sidebands 1.74 dB apart with injection on, where the transistors give 0.37 dB, and its gamma is 9 degrees from theirs. The off-state phases agree within 7 degrees.
+
+## Check with an ideal current into B
+
+To check `predict_b_current` and its phase convention, we ran two copies of the two-tone deck outside the project's benches, at tt on the extracted core with injection off, each with a 0.5 uA SIN current source into B at 5 MHz (phase 95 and 185 degrees in the SIN source, so phase_deg 5 and 95). They took 224 and 221 s of analysis time. The injected term is the run's IM3 phasor less the off run of the CI.
+
+| phase_deg | IM3 lower / upper, transistors (dBc) | model (dBc) | injected term, transistors (dBc, deg) | model (dBc, deg) |
+|---|---|---|---|---|
+| 5 | -54.71 / -54.79 | -56.72 / -56.47 | -56.59 at -9.6, -56.52 at -8.4 | -56.19 at 5.7, -56.15 at 7.3 |
+| 95 | -48.91 / -48.66 | -50.20 / -48.73 | -56.51 at -99.4, -56.44 at 81.3 | -56.19 at -84.3, -56.15 at 97.3 |
+
+The injected term agrees within 0.4 dB, and it turns with phase_deg in the same sense on both sidebands, so the convention holds. The model's injected term leads the transistors' by about 15 degrees on both sidebands alike, which no envelope phase can undo, and its fixed term is 0.94 dB small, as above.
+

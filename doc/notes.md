@@ -272,3 +272,4 @@ Every figure is from the model command bench at tt on the extracted core (about 
 - **Cascode as a one-dimensional nonlinearity.** We added Mc's drain current as a series in C's voltage with gate and drain held, and its source charge at C. The model gave 15 to 26 dBc, which is no answer. Mc's source admittance lags by about 47 ps (its imaginary part is negative at 100 MHz), so a charge fit at 100 MHz cannot be used at 1.95 GHz, and at 5 MHz VCAS is no AC ground, so C's voltage alone does not control Mc. We took the cascode out again.
 - **Fixed term low with QA alone.** With QA as the only nonlinear device, the on-off phasors gave an injected-over-cancelling ratio of 0.590 and 0.586 against 0.580 and 0.586 on the transistors, and theta -8.8 against -7.3 degrees, so the detector and the envelope path were right in proportion. The fixed term was 3.9 dB too small and turned by about 36 degrees (132 and 135 against 168 and 169 degrees). A VCE scan of QA's fixture (0.30 to 0.54 V at tt) moved Ic by 0.03 % and the input capacitance by 5 %, so QA's VCE could not explain it. The cascode could, since its source swings about 58 mV per tone, its gate 37 mV (through the 33 ohm gate resistor) and its drain 114 mV.
 - **Cascode with three controls, kept.** Mc's drain current is now a series in its gate, source and drain voltages, fitted to DC sweeps of its 40 extracted fingers over the two-tone peak swings, and Mc's gate and OUT are probed and OUT is injected in the AC runs. The model gives 58.06 dBc on and 50.52 dBc off (1.30 and 0.94 dB from the transistors), and the off-state IM3 phases 175.6 and 174.3 degrees, within 7 degrees of the transistors. Halved or 1.5 times wider sweep spans move IMR3 by at most 0.16 dB. The rows model_error_on_db and model_error_off_db are met at tt. The on state still splits the sidebands by 1.74 dB against 0.37 dB on the transistors.
+- **Ideal current into B.** Two two-tone runs at tt on the extracted core with injection off and 0.5 uA at 5 MHz into B (copies of the two-tone deck with a SIN source added, about 3.7 CPU minutes each) gave an injected term within 0.4 dB of the model's at both phases tried, turned about 15 degrees behind it on both sidebands (Check with an ideal current into B, in the IMD model note).
