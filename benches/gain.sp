@@ -49,6 +49,9 @@ meas sp mup_min_band min mup from=0.5e9 to=10e9
 set wr_singlescale
 set wr_vecnames
 wrdata gain_mu.dat mu mup
+let s21_db = db(s21)
+let s11_db = db(s11)
+wrdata gain_sweep.dat s21_db s11_db
 destroy all
 
 * MU TABLE
