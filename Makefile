@@ -1,10 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/joltra.toml
 PYTHON ?= python3
-RUN := build/run
+TABLE_RUN := build/run
 DEPS := build/.python-deps
 
-.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check plots clean results
+.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check amplitude-plot plots clean results
 
 all: test
 
@@ -37,11 +37,11 @@ pending:
 
 # DEVICE TABLES (generated into tables/)
 tables: $(DEPS)
-	mkdir -p $(RUN)/tables
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/tables/
-	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/npn_tables.sp > npn_tables.log 2>&1
-	cd $(RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/mos_tables.sp > mos_tables.log 2>&1
-	$(PYTHON) tables/plot_tables.py $(RUN)/tables
+	mkdir -p $(TABLE_RUN)/tables
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(TABLE_RUN)/tables/
+	cd $(TABLE_RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/npn_tables.sp > npn_tables.log 2>&1
+	cd $(TABLE_RUN)/tables && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tables/mos_tables.sp > mos_tables.log 2>&1
+	$(PYTHON) tables/plot_tables.py $(TABLE_RUN)/tables
 
 # REVIEW RUNS (outside CI, recorded in doc/design_review.rst)
 amplitude-sweep: $(DEPS)
@@ -50,11 +50,9 @@ amplitude-sweep: $(DEPS)
 dwell-check: $(DEPS)
 	review/dr7_dwell.sh
 
-# PLOTS FOR THE DATASHEET (from the tt runs above)
-TWOTONE_RUNS := build/signoff/joltra.sim.twotone/spec/twotone
-plots: $(DEPS)
-	PYTHONPATH=. $(PYTHON) doc/plot_results.py --on $(TWOTONE_RUNS)/tt --off $(TWOTONE_RUNS)/tt_env_0 \
-	  --sweep build/review/dr4 --built 2 59.11 --off-imr3 49.10 --out doc
+# AMPLITUDE SWEEP PLOT (first circuit, kept in the design review)
+amplitude-plot: $(DEPS)
+	PYTHONPATH=. $(PYTHON) doc/plot_results.py --sweep build/review/dr4 --built 2 59.11 --off-imr3 49.10 --out doc
 
 clean:
 	rm -rf build
@@ -84,13 +82,20 @@ layout-png: gds
 core-signoff: gds
 	$(SIGNOFF) run signoff/core.toml
 
-# RESULTS TABLES (README and datasheet, from one signoff run)
+# RESULTS TABLES AND PLOTS (README and datasheet, from one signoff run)
+# STRICT=1 fails where a run folder's commit cannot be read
 RUN ?= build/signoff/joltra
 CORE_RUN ?= build/signoff/core
+GAIN_RUN ?= $(RUN)
 CI_TIME ?=
+STRICT ?=
 results:
+	$(PYTHON) doc/results_table.py $(RUN) --run-note --core-run $(CORE_RUN) --tag run --write README.md $(if $(STRICT),--strict)
 	$(PYTHON) doc/results_table.py $(RUN) --write README.md
 	$(PYTHON) doc/results_table.py $(RUN) --goals --tag goals --write README.md
 	$(PYTHON) doc/results_table.py $(CORE_RUN) --config signoff/core.toml --prefix core --tag core-results --write README.md
-	$(PYTHON) doc/results_table.py $(RUN) --by-corner --tag by-corner --write doc/datasheet.md
+	$(PYTHON) doc/results_table.py $(RUN) --datasheet --core-run $(CORE_RUN) --write doc/datasheet.md $(if $(STRICT),--strict)
 	$(PYTHON) doc/cost_table.py $(RUN) $(CORE_RUN) $(if $(CI_TIME),--time $(CI_TIME)) --write README.md
+
+plots: $(DEPS)
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py $(RUN) --gain-run $(GAIN_RUN) --out doc $(if $(STRICT),--strict)

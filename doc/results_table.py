@@ -1,22 +1,38 @@
 import argparse
 import csv
 import json
+import math
 import re
+import statistics
+import subprocess
 import tomllib
 from collections import defaultdict
+from datetime import datetime, timezone
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SOURCES = {"layout": "extracted layout"}
 
 
 # CONFIGURATION AND PENDING LIST
 
-def rows_of(config):
+def tables_of(config, key):
     with open(config, "rb") as handle:
         own = tomllib.load(handle)
     with open(own["include"], "rb") as handle:
         locked = tomllib.load(handle)
-    return locked.get("spec", []) + own.get("spec", [])
+    return locked.get(key, []) + own.get(key, [])
+
+
+def rows_of(config):
+    return tables_of(config, "spec")
+
+
+def goals_of(config):
+    return tables_of(config, "goal")
+
+
+def corners_of(config):
+    return [corner["name"] for corner in tables_of(config, "corner")]
 
 
 def pending_keys(path):
@@ -37,12 +53,30 @@ def netlist_label(run):
     return None
 
 
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
 def read_values(path, label=None):
     values = defaultdict(list)
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}")
+    with handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise SystemExit(f"{path} has columns {reader.fieldnames}, not {COLUMNS}")
+        for number, record in enumerate(reader, start=2):
+            if None in record or None in record.values() or not record["row"] or not record["where"]:
+                raise SystemExit(f"{path} line {number} is garbled")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SystemExit(f"{path} line {number} has no finite number in its value column")
             netlist = label if label and record["netlist"] == "schematic" else record["netlist"]
-            values[record["row"]].append((float(record["value"]), record["where"], netlist, record["unit"]))
+            values[record["row"]].append((value, record["where"], netlist, record["unit"]))
     if not values:
         raise SystemExit(f"{path} holds no figures")
     return values
@@ -112,26 +146,27 @@ def results(config, values, pending, prefix):
 
 
 def by_corner(config, values):
-    lines = ["| row | limit | unit | min | typ | max | " + " | ".join(CORNERS) + " | other runs | netlist |",
-             "|---|---|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    corners = corners_of(config)
+    lines = ["| row | unit | " + " | ".join(corners) + " | other runs |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows_of(config):
         found = values.get(row["name"])
         if not found:
             continue
         places = {where: value for value, where, *_ in found}
-        cells = [f"{places[corner]:.5g}" if corner in places else "" for corner in CORNERS]
-        others = [(value, where) for value, where, *_ in found if where not in CORNERS]
-        if len(others) == 1:
+        cells = [f"{places[corner]:.5g}" if corner in places else "" for corner in corners]
+        others = [(value, where) for value, where, *_ in found if where not in corners]
+        spreads = spread(row, found)
+        if spreads:
+            other = "; ".join(f"{place}: {mean:.5g} +/- {three:.3g}" for place, (mean, three) in spreads.items())
+        elif len(others) == 1:
             other = f"{others[0][0]:.5g} ({others[0][1]})"
         elif others:
             numbers = [value for value, _ in others]
             other = f"{min(numbers):.5g} to {max(numbers):.5g} ({len(others)} runs)"
         else:
             other = ""
-        numbers = [value for value, *_ in found]
-        typical = f"{places['tt']:.5g}" if "tt" in places else ""
-        lines.append(f"| {row['name']} | {limit_text(row)} | {found[0][3]} | {min(numbers):.5g} | {typical} | "
-                     f"{max(numbers):.5g} | " + " | ".join(cells) + f" | {other} | {found[0][2]} |")
+        lines.append(f"| {row['name']} | {found[0][3]} | " + " | ".join(cells) + f" | {other} |")
     return lines
 
 
@@ -147,6 +182,200 @@ def goals(report):
         if "pending" in item:
             status = {"fail": "missed, pending", "error": "no figure, pending"}.get(status, status)
         lines.append(f"| {item['name']} | {text} | {status} |")
+    return lines
+
+
+# RUN AND SOURCE
+
+def git(folder, *arguments):
+    try:
+        done = subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True)
+    except OSError:
+        return None
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def run_commit(run, strict=False):
+    """The commit of the checkout that holds a run folder, or "unknown"."""
+    commit = git(run, "rev-parse", "--short", "HEAD")
+    if commit is None:
+        if strict:
+            raise SystemExit(f"{run} is not inside a git checkout, so the commit of its run is unknown")
+        return "unknown"
+    return commit
+
+
+# Files whose change can move a figure, against the working tree of this checkout
+WATCHED = ["benches", "spice", "layout", "joltra", "signoff", "tests/faults", ":(exclude)signoff/pending"]
+
+
+def changed_since(commit):
+    if commit == "unknown" or git(".", "cat-file", "-e", f"{commit}^{{commit}}") is None:
+        return None
+    found = git(".", "diff", "--name-only", commit, "--", *WATCHED)
+    return None if found is None else found.split()
+
+
+def run_note(run, core_run=None, strict=False):
+    parts = []
+    for folder in [run] + ([core_run] if core_run else []):
+        report = Path(folder) / "report.json"
+        try:
+            data = json.loads(report.read_text())
+        except (OSError, ValueError):
+            raise SystemExit(f"{report} is missing or garbled")
+        place = git(folder, "rev-parse", "--show-prefix")
+        place = place.rstrip("/") if place else Path(folder).name
+        date = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).date()
+        commit = run_commit(folder, strict)
+        parts.append((place, commit, data.get("verdict", "unknown"), date))
+    runs = " and ".join(f"{place} (commit {commit}, SIGNOFF {verdict}, {date})"
+                        for place, commit, verdict, date in parts)
+    lines = [f"These figures come from the signoff run folders {runs}."]
+    commit = parts[0][1]
+    changed = changed_since(commit)
+    if changed is None:
+        lines.append(f"Commit {commit} is not in this checkout's history, so the files that changed since "
+                     "cannot be listed.")
+    elif changed:
+        lines.append(f"Since commit {commit}, these files that can move a figure have changed: "
+                     + ", ".join(f"`{name}`" for name in changed) + ".")
+    else:
+        lines.append(f"No bench, circuit, layout, measurement or configuration has changed since commit {commit}.")
+    return lines
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def source_of(row, found):
+    if bench_of(row) == "model":
+        return "model"
+    return ", ".join(sorted({SOURCES.get(netlist, netlist) for _, _, netlist, _ in found}))
+
+
+# SAMPLED ROWS
+
+def spread(row, found):
+    """Mean and 3 sigma at each place that a sampled row draws its samples."""
+    if not row.get("samples") or not found:
+        return None
+    groups = defaultdict(list)
+    statistic = row.get("statistic")
+    for value, where, *_ in found:
+        groups[where.split(",")[0] if statistic else where.split(" sample ")[0]].append(value)
+    spreads = {}
+    for place, numbers in groups.items():
+        if statistic == "3sigma":
+            # signoff prints mean - 3 sigma and mean + 3 sigma as two figures of one place
+            if len(numbers) != 2:
+                raise SystemExit(f"row {row['name']} has {len(numbers)} figures at {place}, "
+                                 "not mean - 3 sigma and mean + 3 sigma")
+            low, high = sorted(numbers)
+            spreads[place] = ((low + high) / 2, (high - low) / 2)
+        elif statistic:
+            raise SystemExit(f"row {row['name']}: the statistic {statistic} has no datasheet form")
+        else:
+            if len(numbers) < 2:
+                raise SystemExit(f"row {row['name']} has {len(numbers)} sample at {place}, too few for a sigma")
+            spreads[place] = (statistics.mean(numbers), 3 * statistics.stdev(numbers))
+    return spreads
+
+
+# DATASHEET
+
+def conditions(row, corners):
+    places = row.get("corners") or (["tt"] if row.get("samples") else corners)
+    text = "every corner" if places == corners else ", ".join(places)
+    for name, value in row.get("at", {}).items():
+        text += f", {value:g} C" if name == "temp" else f", {name} = {value}"
+    if row.get("samples"):
+        text += f", {row['samples']} samples" + (" each" if len(places) > 1 else "")
+    return text
+
+
+def figure_line(row, found, corners, commit, status):
+    run = f"{bench_of(row)}, {commit}"
+    head = f"| {row['name']} | {row.get('about', '')} | {conditions(row, corners)} | {limit_text(row)} |"
+    unit = row.get("unit", "")
+    if not found:
+        source = "model" if bench_of(row) == "model" else ""
+        return f"{head} | not run | | | | {unit} | {source} | {bench_of(row)}, not run | not run |"
+
+    numbers = [value for value, *_ in found]
+    spreads = spread(row, found)
+    places = {where: value for value, where, *_ in found}
+    if "tt" in places:
+        typical = f"{places['tt']:.5g}"
+    elif len(found) == 1:
+        typical = f"{numbers[0]:.5g}"
+    elif spreads and "tt" in [place.split()[0] for place in spreads] and len(spreads) > 1:
+        typical = next(f"{mean:.5g}" for place, (mean, _) in spreads.items() if place.split()[0] == "tt")
+    else:
+        typical = ""
+    low, high = (f"{min(numbers):.5g}", f"{max(numbers):.5g}") if len(found) > 1 else ("", "")
+
+    mean = three = ""
+    if spreads:
+        place = worst(row, found)[1]
+        place = place.split(",")[0] if row.get("statistic") else place.split(" sample ")[0]
+        mean, three = spreads[place]
+        where = f" ({place.split()[0]})" if len(spreads) > 1 else ""
+        mean, three = f"{mean:.5g}{where}", f"{three:.3g}"
+    return (f"{head} {low} | {typical} | {high} | {mean} | {three} | {unit} | "
+            f"{source_of(row, found)} | {run} | {status} |")
+
+
+def figures(configs, pending_path, strict=False):
+    """configs: (configuration, run folder, prefix) for each run, the IP's first."""
+    lines = ["| row | parameter | conditions | limit | min | typ | max | mean | 3 sigma | unit | source | run "
+             "| status |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    pending = pending_keys(pending_path)
+    for config, run, prefix in configs:
+        values = read_values(Path(run) / "spec" / "values.csv", netlist_label(run))
+        commit = run_commit(run, strict)
+        corners = corners_of(config)
+        for row in rows_of(config):
+            found = values.get(row["name"])
+            key = f"{prefix}:spec:{row['name']}"
+            if found:
+                status = status_of(row, worst(row, found)[0], key, pending)
+            else:
+                status = "not run"
+            lines.append(figure_line(row, found, corners, commit, status))
+    return lines
+
+
+def goal_figures(config, run, strict=False):
+    report = Path(run) / "report.json"
+    try:
+        data = json.loads(report.read_text())
+    except (OSError, ValueError):
+        raise SystemExit(f"{report} is missing or garbled")
+    items = {item["name"]: item for item in data.get("checks", {}).get("goals", {}).get("items", [])}
+    measured = data.get("figures", {})
+    values = read_values(Path(run) / "spec" / "values.csv", netlist_label(run))
+    rows = {row["name"]: row for row in rows_of(config)}
+    commit = run_commit(run, strict)
+
+    lines = ["| goal | from | limit | figure | source | run | status |", "|---|---|---|---|---|---|---|"]
+    for goal in goals_of(config):
+        name = goal["figure"]
+        used = [rows[row] for row in dict.fromkeys(re.findall(r"spec\.(\w+)", goal["value"]))]
+        sources = ", ".join(dict.fromkeys(source_of(row, values.get(row["name"], [])) or "not run" for row in used))
+        benches = " and ".join(dict.fromkeys(bench_of(row) for row in used))
+        value = measured.get(name)
+        item = items.get(name)
+        if item:
+            status = {"pass": "met", "fail": "missed", "error": "not run"}.get(item["status"], item["status"])
+            if "pending" in item:
+                status += ", pending"
+        else:
+            status = "printed" if value is not None else "not run"
+        figure = f"{value:.5g}" if value is not None else "not run"
+        lines.append(f"| {name} | {goal['value'].replace('spec.', '')} | {limit_text(goal)} | {figure} | "
+                     f"{sources} | {benches}, {commit} | {status} |")
     return lines
 
 
@@ -170,20 +399,41 @@ def main():
     parser.add_argument("--write", nargs="*", default=[], help="README.md or doc/datasheet.md; stdout if none")
     parser.add_argument("--by-corner", action="store_true", help="every row's figure at each corner")
     parser.add_argument("--goals", action="store_true", help="the goals of the run's report.json")
+    parser.add_argument("--run-note", action="store_true", help="the runs' commits and what changed since")
+    parser.add_argument("--datasheet", action="store_true",
+                        help="the datasheet's run, figures, goals and by-corner blocks")
+    parser.add_argument("--core-run", help="the drawn core's signoff run folder, such as build/signoff/core")
+    parser.add_argument("--core-config", default="signoff/core.toml")
+    parser.add_argument("--strict", action="store_true", help="fail where a run's commit is unknown")
     options = parser.parse_args()
 
-    if options.goals:
-        lines = goals(Path(options.run) / "report.json")
+    if options.datasheet:
+        configs = [(options.config, options.run, options.prefix)]
+        if options.core_run:
+            configs.append((options.core_config, options.core_run, "core"))
+        values = read_values(Path(options.run) / "spec" / "values.csv", netlist_label(options.run))
+        blocks = {
+            "run": run_note(options.run, options.core_run, options.strict),
+            "figures": figures(configs, options.pending, options.strict),
+            "goal-figures": goal_figures(options.config, options.run, options.strict),
+            "by-corner": by_corner(options.config, values),
+        }
+    elif options.run_note:
+        blocks = {options.tag: run_note(options.run, options.core_run, options.strict)}
+    elif options.goals:
+        blocks = {options.tag: goals(Path(options.run) / "report.json")}
     elif options.by_corner:
-        lines = by_corner(options.config, read_values(Path(options.run) / "spec" / "values.csv",
-                                                      netlist_label(options.run)))
+        blocks = {options.tag: by_corner(options.config, read_values(Path(options.run) / "spec" / "values.csv",
+                                                                     netlist_label(options.run)))}
     else:
         values = read_values(Path(options.run) / "spec" / "values.csv", netlist_label(options.run))
-        lines = results(options.config, values, pending_keys(options.pending), options.prefix)
+        blocks = {options.tag: results(options.config, values, pending_keys(options.pending), options.prefix)}
+
     if not options.write:
-        print("\n".join(lines))
+        print("\n\n".join("\n".join(lines) for lines in blocks.values()))
     for path in options.write:
-        replace_between(path, options.tag, lines)
+        for tag, lines in blocks.items():
+            replace_between(path, tag, lines)
 
 
 if __name__ == "__main__":

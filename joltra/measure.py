@@ -12,7 +12,7 @@ class MeasureError(ValueError):
 
 # READING
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -29,17 +29,17 @@ def read_wrdata(path, names):
     if rows.shape[1] != len(header):
         raise MeasureError(f"{path} has {rows.shape[1]} columns under {len(header)} names")
 
-    missing = [name for name in ["time"] + names if name not in header]
+    missing = [name for name in [scale] + names if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     if not np.isfinite(rows).all():
         row = np.nonzero(~np.isfinite(rows).all(axis=1))[0][0]
         raise MeasureError(f"{path} holds a NaN or infinity in data row {row + 1}")
-    time = rows[:, header.index("time")]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"time in {path} does not increase at every row")
+    axis = rows[:, header.index(scale)]
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{scale} in {path} does not increase at every row")
 
-    return time, [rows[:, header.index(name)] for name in names]
+    return axis, [rows[:, header.index(name)] for name in names]
 
 
 # HELPERS

@@ -1,71 +1,196 @@
 # Joltra datasheet
 
-Joltra amplifies a 1.95 GHz transmit signal by about 15 dB between 50 ohm ports and cancels most of its own third-order intermodulation by envelope injection. Every figure below is from the extracted core (jt_amp, jt_det and jt_lead drawn and extracted with capacitance, the strap estimate beside Le) with jt_bias and jt_tmux as schematic transistors and lumped coils with Q = 10. None is from the IMD model, which does not exist yet.
+Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 handset radio. It gives about 15 dB of gain between 50 ohm ports and lowers its own third-order intermodulation by envelope injection. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode carry the RF. A detector on the amplifier's base turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed its 5 MHz envelope back into the base, at the phase where the envelope-driven products cancel the fixed products at 2f1-f2 and 2f2-f1 alike. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the drawn core.
+
+```
+ RFIN -|Cin|- Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
+                  |  |           | E                    | gate on VCAS
+                  |  |           Le to VSS              |
+                  |  +-- Rb ---- BIAS <-- IREF ---------+   (also detector and lead-mirror bias)
+                  |
+                  +-|Cd|- DET (QS sense, QR replica) -- rise --> LEAD (mirror K, R1, C1 last) -- i_env --> B
+                                   +-- copy --> TMUX (sg13_hv TG) --> TESTOUT
+ TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)
+```
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| RFIN | input | VDD | RF input, 50 ohm, AC-coupled, matched from 1.92 to 1.98 GHz |
+| RFOUT | output | VDD | RF output into a 50 ohm load, AC-coupled |
+| TESTOUT | output | VDD | detector copy as a current when TEST is high, 0.3 V to VDD - 0.5 V, 100 uA full scale |
+| IREF | input | VDD | bias reference, 100 uA sunk by the IP at about 0.86 V |
+| TEST | input | VDDD | CMOS logic, high routes the detector copy to TESTOUT |
+| ENV_EN | input | VDDD | CMOS logic, high turns envelope injection on; it may toggle while the amplifier runs |
+| VDD | supply | VDD | amplifier, bias, detector and level-shifter supply |
+| VDDD | supply | VDDD | the digital core's rail, used for the two logic inputs only |
+| VSS | ground | | one ground, tied to the substrate once |
 
 ## Operating conditions
 
-| quantity | range |
-|---|---|
-| VDD | 1.4 to 1.6 V |
-| VDDD | 1.08 to 1.32 V |
-| temperature | -40 to 85 C |
-| IREF | 100 uA from the system, sunk by the IP |
-| source and load | 50 ohm |
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.4 | 1.5 | 1.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| IREF, from the system | | 100 | | uA |
+| source and load impedance | | 50 | | ohm |
+| carrier frequency | 1.92 | 1.95 | 1.98 | GHz |
 
-The five corners are tt (1.5 V, 27 C), ss_cold (1.4 V, -40 C), ss_hot (1.4 V, 85 C), ff_cold (1.6 V, -40 C) and ff_hot (1.6 V, 85 C). Slow corners pair slow MOS with worst-case-speed rppd, cap_cmim and npn13G2, fast corners the reverse.
+Every figure is judged at five corners.
+
+| corner | MOS | rppd, cap_cmim, npn13G2 | VDD (V) | VDDD (V) | temperature (C) |
+|---|---|---|---|---|---|
+| tt | typical | typical | 1.5 | 1.2 | 27 |
+| ss_cold | slow | worst-case speed | 1.4 | 1.08 | -40 |
+| ss_hot | slow | worst-case speed | 1.4 | 1.08 | 85 |
+| ff_cold | fast | best-case speed | 1.6 | 1.32 | -40 |
+| ff_hot | fast | best-case speed | 1.6 | 1.32 | 85 |
+
+The two-tone rows drive tones at 1947.5 and 1952.5 MHz from 50 ohm and hold the output at -10 dBm per tone. Injection is on unless a row sets env = 0.
+
+## Electrical characteristics
+
+The table holds every row of the specification, the project's own rows and the drawn core's row, with the limit that signoff judges. Min and max span every run of the row, and typ is the run at tt. For a row judged on mean and 3 sigma, min and max are the lowest mean less 3 sigma and the highest mean plus 3 sigma, and the mean and 3 sigma columns give the corner that sets the row's figure. The 3 sigma of a mismatch row is taken from its samples with the sample standard deviation.
+
+The source column says where each figure comes from:
+- "extracted core" is jt_core (amplifier, cascode, detector and lead network) from its extracted layout, with capacitance only and the strap estimate beside Le, and jt_bias and jt_tmux as schematic transistors. These runs are labelled "schematic" in signoff's own tables.
+- "extracted layout" is the drawn core alone, simulated from its extraction.
+- "model" is the IMD model by the method of nonlinear currents.
+
+A row whose figure is missing is printed as not run. The run column names the bench and the commit of the checkout that holds the run folder.
+
+<!-- run begin -->
+<!-- generated by doc/results_table.py; do not edit -->
+These figures come from the signoff run folders build/signoff/joltra (commit 863b513, SIGNOFF OPEN, 2026-12-22) and build/signoff/core (commit 863b513, SIGNOFF PASS, 2026-12-22).
+Since commit 863b513, these files that can move a figure have changed: `benches/gain.sp`, `joltra/measure.py`.
+<!-- run end -->
+
+<!-- figures begin -->
+<!-- generated by doc/results_table.py; do not edit -->
+| row | parameter | conditions | limit | min | typ | max | mean | 3 sigma | unit | source | run | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| imr3_typ | IMR3, worse sideband, -10 dBm out per tone, typical | tt | at least 35 |  | 56.758 |  |  |  | dBc | extracted core | twotone, 863b513 | met |
+| imr3 | IMR3, worse sideband, -10 dBm out per tone | every corner | at least 35 | 46.317 | 56.758 | 57.492 |  |  | dBc | extracted core | twotone, 863b513 | met |
+| im3_asym | Upper against lower IM3 at -10 dBm out per tone | every corner | at most 1.5 | 0.0937 | 0.3737 | 2.9125 |  |  | dB | extracted core | twotone, 863b513 | missed, pending |
+| imr3_mm | IMR3, worse sideband, under mismatch at the typical corner | tt, 8 samples | at least 35 | 56.092 |  | 57.746 | 56.931 | 1.66 | dBc | extracted core | twotone, 863b513 | met |
+| im3_asym_mm | Upper against lower IM3 under mismatch at the typical corner | tt, 8 samples | at most 1.5 | 0.0488 |  | 1.9711 | 0.6491 | 1.86 | dB | extracted core | twotone, 863b513 | missed, pending |
+| settle | Bias and envelope paths settled after power-up with tones applied | every corner | at most 1000 | 299.52 | 334.14 | 466.59 |  |  | ns | extracted core | twotone, 863b513 | met |
+| imr3_off_typ | IMR3, worse sideband, injection off, typical | tt, env = 0 | stretch |  | 49.582 |  |  |  | dBc | extracted core | twotone, 863b513 | printed |
+| gain | Transducer gain at 1.95 GHz, 50 ohm to 50 ohm | every corner | at least 12 | 13.072 | 14.663 | 15.78 |  |  | dB | extracted core | gain, 863b513 | met |
+| test_shift | Gain change between TEST low and TEST high | every corner | at most 0.3 | 2e-05 | 3e-05 | 5e-05 |  |  | dB | extracted core | gain, 863b513 | met |
+| stability | Least Edwards-Sinsky mu from 50 MHz to 20 GHz | every corner | at least 1 | 1.058 | 1.0642 | 1.0716 |  |  |  | extracted core | gain, 863b513 | met |
+| s11 | Worst S11 from 1.92 to 1.98 GHz | every corner | at most -9, stretch | -18.75 | -18.75 | -13.495 |  |  | dB | extracted core | gain, 863b513 | met |
+| idle | Quiescent current from VDD and the reference, no RF | tt | at most 12 |  | 8.1761 |  |  |  | mA | extracted core | idle, 863b513 | met |
+| test_rise_typ | Test-pin DC rise at -15 dBm in, typical | tt | stretch |  | 1.7148 |  |  |  | uA | extracted core | testpin, 863b513 | printed |
+| test_rise_low | Test-pin DC rise, lowest mean - 3 sigma at 27 C | tt, ss_cold, ff_hot, 27 C, 12 samples each | at least 0 | 1.1614 | 1.747 | 2.3685 | 1.3865 (ss_cold) | 0.225 | uA | extracted core | testpin, 863b513 | met |
+| test_rise_high | Test-pin DC rise, highest mean + 3 sigma at 27 C | tt, ss_cold, ff_hot, 27 C, 12 samples each | at most 100 | 1.1614 | 1.747 | 2.3685 | 2.0558 (ff_hot) | 0.313 | uA | extracted core | testpin, 863b513 | met |
+| test_rise_cold | Test-pin DC rise at -40 C, typical process | tt, -40 C | stretch |  | 2.8339 |  |  |  | uA | extracted core | testpin, 863b513 | printed |
+| test_rise_hot | Test-pin DC rise at 85 C, typical process | tt, 85 C | stretch |  | 1.1774 |  |  |  | uA | extracted core | testpin, 863b513 | printed |
+| vce_max | Peak collector-emitter voltage of the amplifier npn over the sweep | every corner | at most 1.2 | 0.7194 | 0.861 | 0.8879 |  |  | V | extracted core | p1db, 863b513 | met |
+| op1db | Output 1 dB compression point | every corner | at least 2, stretch | 2.1463 | 5.043 | 5.7649 |  |  | dBm | extracted core | p1db, 863b513 | met |
+| model_imr3_on | Model IMR3, worse sideband, -10 dBm out per tone, injection on | tt | stretch | | not run | | | | dBc | model | model, not run | not run |
+| model_imr3_off | Model IMR3, worse sideband, -10 dBm out per tone, injection off | tt | stretch | | not run | | | | dBc | model | model, not run | not run |
+| env_phase | Phase at QA's vbe of a 5 MHz rise of Ic(QS), injection on | every corner | at least -30, at most 30 | -12.443 | -7.2382 | -1.6352 |  |  | deg | extracted core | envphase, 863b513 | met |
+| b_pole | Phase of B's impedance at 5 MHz, a pole at 60 MHz or above | every corner | at least -4.76 | -3.3759 | -2.9636 | -2.4815 |  |  | deg | extracted core | envphase, 863b513 | met |
+| env_dc_shift | Change of QA's quiescent current between ENV_EN high and low | every corner | at most 1 | 0.00035479 | 0.00065606 | 0.0035187 |  |  | % | extracted core | idle, 863b513 | met |
+| env_dc_shift_mm | Change of QA's quiescent current between ENV_EN high and low, under mismatch | tt, 8 samples | at most 1 | 0.00055696 |  | 0.00074992 | 0.0006334 | 0.000199 | % | extracted core | idle, 863b513 | met |
+| env_toggle | Largest move of QA's current, 200 ns mean, while ENV_EN and TEST toggle under two tones | every corner | at most 1 | 0.2033 | 0.2986 | 0.4681 |  |  | % | extracted core | toggle, 863b513 | met |
+| stability_band | Least mu from 0.5 to 10 GHz | every corner | at least 1.05 | 1.0767 | 1.0789 | 1.0826 |  |  |  | extracted core | gain, 863b513 | met |
+| stability_band_prime | Least mu' from 0.5 to 10 GHz | every corner | at least 1.05 | 1.0545 | 1.06 | 1.0665 |  |  |  | extracted core | gain, 863b513 | met |
+| bias_pm | Phase margin of the bias loop (N through xrx into NB), broken at NB | every corner | at least 45 | 68.732 | 72.949 | 79.548 |  |  | deg | extracted core | loop, 863b513 | met |
+| bias_gm | Gain margin of the bias loop, broken at NB | every corner | at least 10 | 52.296 | 57.716 | 62.377 |  |  | dB | extracted core | loop, 863b513 | met |
+| env_loop | Peak envelope loop gain from 100 kHz to 1 GHz, broken at C1 on R1's side | every corner | at most 0.3 | 0.050936 | 0.066193 | 0.079533 |  |  |  | extracted core | loop, 863b513 | met |
+| startup | Reference, VCAS replica and both level shifters in their working state after power-up | every corner | at least 1 | 1 | 1 | 1 |  |  |  | extracted core | startup, 863b513 | met |
+| startup_swapped | As startup, with TEST high and ENV_EN low, so each level shifter resolves the other way | every corner, test = 1, env = 0 | at least 1 | 1 |  | 1 |  |  |  | extracted core | startup, 863b513 | met |
+| startup_settle | Last time QA's current (1 %), VCAS or N (5 mV) leaves its settled value after power-up | every corner | at most 1000 | 363.75 | 450.52 | 450.52 |  |  | ns | extracted core | startup, 863b513 | met |
+| core_gain | Gain of the extracted core at 1.95 GHz, 50 ohm to 50 ohm | every corner | at least 12 | 13.044 | 14.879 | 16.298 |  |  | dB | extracted layout | core, 863b513 | met |
+<!-- figures end -->
+
+## Goals
+
+Goals are figures computed from the rows above. The source and run columns are those of the rows that each goal uses.
+
+<!-- goal-figures begin -->
+<!-- generated by doc/results_table.py; do not edit -->
+| goal | from | limit | figure | source | run | status |
+|---|---|---|---|---|---|---|
+| injection_gain_db | imr3_typ - imr3_off_typ | at least 6 | 7.1758 | extracted core | twotone, 863b513 | met |
+| test_rise_spread_low | test_rise_low / test_rise_typ | at least 0.8 | 0.67728 | extracted core | testpin, 863b513 | missed, pending |
+| test_rise_spread_high | test_rise_high / test_rise_typ | at most 1.2 | 1.3812 | extracted core | testpin, 863b513 | missed, pending |
+| test_rise_drift_pct | (test_rise_hot - test_rise_cold) / test_rise_typ * 100 | printed | -96.603 | extracted core | testpin, 863b513 | printed |
+| model_error_on_db | abs(model_imr3_on - imr3_typ) | at most 2 | not run | model, extracted core | model and twotone, 863b513 | not run, pending |
+| model_error_off_db | abs(model_imr3_off - imr3_off_typ) | at most 2 | not run | model, extracted core | model and twotone, 863b513 | not run, pending |
+<!-- goal-figures end -->
 
 ## Figures by corner
 
-Every row's figure at each corner, from the same CI run as the README's results (extracted core). The min, typ and max columns span every run of the row, mismatch and temperature runs included. Mismatch and temperature runs are under other runs. The table was generated by `doc/results_table.py --by-corner` from the run's spec/values.csv. Each 3 sigma row holds the mean less and plus 3 sigma of each of its corners.
+Each row's figure at every corner of the same run. Runs at other conditions, mismatch samples and the mean and 3 sigma of sampled rows are under other runs.
 
 <!-- by-corner begin -->
 <!-- generated by doc/results_table.py; do not edit -->
-| row | limit | unit | min | typ | max | tt | ss_cold | ss_hot | ff_cold | ff_hot | other runs | netlist |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| imr3_typ | at least 35 | dBc | 56.758 | 56.758 | 56.758 | 56.758 |  |  |  |  |  | extracted core |
-| imr3 | at least 35 | dBc | 46.317 | 56.758 | 57.492 | 56.758 | 56.485 | 46.317 | 57.492 | 56.298 |  | extracted core |
-| im3_asym | at most 1.5 | dB | 0.0937 | 0.3737 | 2.9125 | 0.3737 | 2.9125 | 0.0937 | 1.2102 | 0.4843 |  | extracted core |
-| imr3_mm | at least 35 | dBc | 56.092 |  | 57.746 |  |  |  |  |  | 56.092 to 57.746 (8 runs) | extracted core |
-| im3_asym_mm | at most 1.5 | dB | 0.0488 |  | 1.9711 |  |  |  |  |  | 0.0488 to 1.9711 (8 runs) | extracted core |
-| settle | at most 1000 | ns | 299.52 | 334.14 | 466.59 | 334.14 | 394.56 | 466.59 | 387.87 | 299.52 |  | extracted core |
-| imr3_off_typ | stretch | dBc | 49.582 |  | 49.582 |  |  |  |  |  | 49.582 (tt env=0) | extracted core |
-| gain | at least 12 | dB | 13.072 | 14.663 | 15.78 | 14.663 | 14.586 | 13.072 | 15.78 | 14.611 |  | extracted core |
-| test_shift | at most 0.3 | dB | 2e-05 | 3e-05 | 5e-05 | 3e-05 | 5e-05 | 2e-05 | 5e-05 | 3e-05 |  | extracted core |
-| stability | at least 1 |  | 1.058 | 1.0642 | 1.0716 | 1.0642 | 1.0589 | 1.058 | 1.0716 | 1.0706 |  | extracted core |
-| s11 | at most -9, stretch | dB | -18.75 | -18.75 | -13.495 | -18.75 | -15.996 | -13.495 | -17.957 | -18.003 |  | extracted core |
-| idle | at most 12 | mA | 8.1761 | 8.1761 | 8.1761 | 8.1761 |  |  |  |  |  | extracted core |
-| test_rise_typ | stretch | uA | 1.7148 | 1.7148 | 1.7148 | 1.7148 |  |  |  |  |  | extracted core |
-| test_rise_low | at least 0 | uA | 1.1614 |  | 2.3685 |  |  |  |  |  | 1.1614 to 2.3685 (6 runs) | extracted core |
-| test_rise_high | at most 100 | uA | 1.1614 |  | 2.3685 |  |  |  |  |  | 1.1614 to 2.3685 (6 runs) | extracted core |
-| test_rise_cold | stretch | uA | 2.8339 |  | 2.8339 |  |  |  |  |  | 2.8339 (tt temp=-40) | extracted core |
-| test_rise_hot | stretch | uA | 1.1774 |  | 1.1774 |  |  |  |  |  | 1.1774 (tt temp=85) | extracted core |
-| vce_max | at most 1.2 | V | 0.7194 | 0.861 | 0.8879 | 0.861 | 0.7866 | 0.7194 | 0.8879 | 0.8223 |  | extracted core |
-| op1db | at least 2, stretch | dBm | 2.1463 | 5.043 | 5.7649 | 5.043 | 3.6677 | 2.1463 | 5.7649 | 4.6357 |  | extracted core |
-| env_phase | at least -30, at most 30 | deg | -12.443 | -7.2382 | -1.6352 | -7.2382 | -9.7747 | -12.443 | -1.6352 | -4.3869 |  | extracted core |
-| b_pole | at least -4.76 | deg | -3.3759 | -2.9636 | -2.4815 | -2.9636 | -2.9846 | -3.3759 | -2.4815 | -2.9275 |  | extracted core |
-| env_dc_shift | at most 1 | % | 0.00035479 | 0.00065606 | 0.0035187 | 0.00065606 | 0.0035187 | 0.0019008 | 0.00045627 | 0.00035479 |  | extracted core |
-| env_dc_shift_mm | at most 1 | % | 0.00055696 |  | 0.00074992 |  |  |  |  |  | 0.00055696 to 0.00074992 (8 runs) | extracted core |
-| env_toggle | at most 1 | % | 0.2033 | 0.2986 | 0.4681 | 0.2986 | 0.4681 | 0.2638 | 0.4246 | 0.2033 |  | extracted core |
-| stability_band | at least 1.05 |  | 1.0767 | 1.0789 | 1.0826 | 1.0789 | 1.0774 | 1.0767 | 1.0826 | 1.0818 |  | extracted core |
-| stability_band_prime | at least 1.05 |  | 1.0545 | 1.06 | 1.0665 | 1.06 | 1.0551 | 1.0545 | 1.0665 | 1.0657 |  | extracted core |
-| bias_pm | at least 45 | deg | 68.732 | 72.949 | 79.548 | 72.949 | 70.728 | 79.548 | 68.732 | 74.742 |  | extracted core |
-| bias_gm | at least 10 | dB | 52.296 | 57.716 | 62.377 | 57.716 | 58.621 | 62.377 | 52.296 | 56.025 |  | extracted core |
-| env_loop | at most 0.3 |  | 0.050936 | 0.066193 | 0.079533 | 0.066193 | 0.079191 | 0.050936 | 0.079533 | 0.056824 |  | extracted core |
-| startup | at least 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |  | extracted core |
-| startup_swapped | at least 1 |  | 1 |  | 1 |  |  |  |  |  | 1 to 1 (5 runs) | extracted core |
-| startup_settle | at most 1000 | ns | 363.75 | 450.52 | 450.52 | 450.52 | 407.94 | 363.75 | 384.46 | 397.6 |  | extracted core |
+| row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | other runs |
+|---|---|---|---|---|---|---|---|
+| imr3_typ | dBc | 56.758 |  |  |  |  |  |
+| imr3 | dBc | 56.758 | 56.485 | 46.317 | 57.492 | 56.298 |  |
+| im3_asym | dB | 0.3737 | 2.9125 | 0.0937 | 1.2102 | 0.4843 |  |
+| imr3_mm | dBc |  |  |  |  |  | tt: 56.931 +/- 1.66 |
+| im3_asym_mm | dB |  |  |  |  |  | tt: 0.6491 +/- 1.86 |
+| settle | ns | 334.14 | 394.56 | 466.59 | 387.87 | 299.52 |  |
+| imr3_off_typ | dBc |  |  |  |  |  | 49.582 (tt env=0) |
+| gain | dB | 14.663 | 14.586 | 13.072 | 15.78 | 14.611 |  |
+| test_shift | dB | 3e-05 | 5e-05 | 2e-05 | 5e-05 | 3e-05 |  |
+| stability |  | 1.0642 | 1.0589 | 1.058 | 1.0716 | 1.0706 |  |
+| s11 | dB | -18.75 | -15.996 | -13.495 | -17.957 | -18.003 |  |
+| idle | mA | 8.1761 |  |  |  |  |  |
+| test_rise_typ | uA | 1.7148 |  |  |  |  |  |
+| test_rise_low | uA |  |  |  |  |  | tt temp=27: 1.747 +/- 0.274; ss_cold temp=27: 1.3865 +/- 0.225; ff_hot temp=27: 2.0558 +/- 0.313 |
+| test_rise_high | uA |  |  |  |  |  | tt temp=27: 1.747 +/- 0.274; ss_cold temp=27: 1.3865 +/- 0.225; ff_hot temp=27: 2.0558 +/- 0.313 |
+| test_rise_cold | uA |  |  |  |  |  | 2.8339 (tt temp=-40) |
+| test_rise_hot | uA |  |  |  |  |  | 1.1774 (tt temp=85) |
+| vce_max | V | 0.861 | 0.7866 | 0.7194 | 0.8879 | 0.8223 |  |
+| op1db | dBm | 5.043 | 3.6677 | 2.1463 | 5.7649 | 4.6357 |  |
+| env_phase | deg | -7.2382 | -9.7747 | -12.443 | -1.6352 | -4.3869 |  |
+| b_pole | deg | -2.9636 | -2.9846 | -3.3759 | -2.4815 | -2.9275 |  |
+| env_dc_shift | % | 0.00065606 | 0.0035187 | 0.0019008 | 0.00045627 | 0.00035479 |  |
+| env_dc_shift_mm | % |  |  |  |  |  | tt: 0.0006334 +/- 0.000199 |
+| env_toggle | % | 0.2986 | 0.4681 | 0.2638 | 0.4246 | 0.2033 |  |
+| stability_band |  | 1.0789 | 1.0774 | 1.0767 | 1.0826 | 1.0818 |  |
+| stability_band_prime |  | 1.06 | 1.0551 | 1.0545 | 1.0665 | 1.0657 |  |
+| bias_pm | deg | 72.949 | 70.728 | 79.548 | 68.732 | 74.742 |  |
+| bias_gm | dB | 57.716 | 58.621 | 62.377 | 52.296 | 56.025 |  |
+| env_loop |  | 0.066193 | 0.079191 | 0.050936 | 0.079533 | 0.056824 |  |
+| startup |  | 1 | 1 | 1 | 1 | 1 |  |
+| startup_swapped |  |  |  |  |  |  | 1 to 1 (5 runs) |
+| startup_settle | ns | 450.52 | 407.94 | 363.75 | 384.46 | 397.6 |  |
 <!-- by-corner end -->
 
-## Two-tone behaviour
+## Curves
 
-With injection on, the lower and upper IM3 products at 1942.5 and 1957.5 MHz fall together at tt. The envelope is set to about 0.6 of the one that cancels the fixed term, because deeper cancellation splits the two sidebands (the design notes give the on-off phasor tables).
+The foot of each plot names its run: bench, corner, netlist, commit and date. `make plots` draws them from a run folder (`doc/plot_datasheet.py`).
 
-![two-tone spectrum at tt](twotone_tt.png)
+With injection on, the lower and upper IM3 products at 1942.5 and 1957.5 MHz fall together at tt. The envelope is set to about 0.6 of the one that cancels the fixed term, because deeper cancellation splits the two sidebands.
 
-The spectrum plot is from the first circuit (schematic, K = 2) and was not made again for this revision. The amplitude sweep of the first circuit is kept in the design review.
+![two-tone spectrum at tt, injection on and off](twotone_tt.png)
+
+Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 to 1.98 GHz band shaded and the gain and S11 limits dashed. This plot is from a run of the gain bench alone at the five corners, because the CI run above predates the bench's sweep output. Its figures at 1.95 GHz equal those of the CI run.
+
+![gain and S11 against frequency at five corners](gain_corners.png)
+
+IMD against output power, swept up to compression on the transistors, goes here as `imd_sweep.png`. It has not been made for this revision.
+
+IM3 against envelope phase, from the IMD model, goes here as `phase_sweep.png`. It has not been made for this revision.
+
+## Layout
+
+jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make layout-png`) from the drawing of the run's commit.
+
+![layout of jt_core](layout.png)
 
 ## Known limits of this revision
 
-- The test-pin rise moves by about -25 % and +24 % over process at 27 C on typical devices, against 20 % allowed.
-- The IMD model, its sweeps and the envelope-phase trim are not built.
+- The sideband asymmetry misses its limit at ss_cold and in one mismatch sample (rows im3_asym and im3_asym_mm), both on the pending list.
+- The test-pin rise spreads more over process and supply at 27 C than the goals allow (test_rise_spread_low and test_rise_spread_high).
+- The IMD model, its phase and IMD sweeps and the envelope-phase trim are not built, so the model rows and the model's goals are not run.
 - Mismatch samples on the extracted core draw one area for each merged replica group (QR and the dummies), because the extracted netlist writes each group as one device.
