@@ -234,7 +234,9 @@ def run_note(run, core_run=None, strict=False):
     lines = [f"These figures come from the signoff run folders {runs}."]
     commit = parts[0][1]
     changed = changed_since(commit)
-    if changed is None:
+    if commit == "unknown":
+        lines.append("The run's commit is unknown, so the files that changed since cannot be listed.")
+    elif changed is None:
         lines.append(f"Commit {commit} is not in this checkout's history, so the files that changed since "
                      "cannot be listed.")
     elif changed:
@@ -296,22 +298,23 @@ def conditions(row, corners):
 
 
 def figure_line(row, found, corners, commit, status):
-    run = f"{bench_of(row)}, {commit}"
-    head = f"| {row['name']} | {row.get('about', '')} | {conditions(row, corners)} | {limit_text(row)} |"
     unit = row.get("unit", "")
+    cells = [row["name"], row.get("about", ""), conditions(row, corners), limit_text(row)]
     if not found:
         source = "model" if bench_of(row) == "model" else ""
-        return f"{head} | not run | | | | {unit} | {source} | {bench_of(row)}, not run | not run |"
+        cells += ["", "not run", "", "", "", unit, source, f"{bench_of(row)}, not run", "not run"]
+        return "| " + " | ".join(cells) + " |"
 
     numbers = [value for value, *_ in found]
     spreads = spread(row, found)
     places = {where: value for value, where, *_ in found}
+    sampled_tt = [mean for place, (mean, _) in (spreads or {}).items() if place.split()[0] == "tt"]
     if "tt" in places:
         typical = f"{places['tt']:.5g}"
     elif len(found) == 1:
         typical = f"{numbers[0]:.5g}"
-    elif spreads and "tt" in [place.split()[0] for place in spreads] and len(spreads) > 1:
-        typical = next(f"{mean:.5g}" for place, (mean, _) in spreads.items() if place.split()[0] == "tt")
+    elif sampled_tt and len(spreads) > 1:
+        typical = f"{sampled_tt[0]:.5g}"
     else:
         typical = ""
     low, high = (f"{min(numbers):.5g}", f"{max(numbers):.5g}") if len(found) > 1 else ("", "")
@@ -323,8 +326,8 @@ def figure_line(row, found, corners, commit, status):
         mean, three = spreads[place]
         where = f" ({place.split()[0]})" if len(spreads) > 1 else ""
         mean, three = f"{mean:.5g}{where}", f"{three:.3g}"
-    return (f"{head} {low} | {typical} | {high} | {mean} | {three} | {unit} | "
-            f"{source_of(row, found)} | {run} | {status} |")
+    cells += [low, typical, high, mean, three, unit, source_of(row, found), f"{bench_of(row)}, {commit}", status]
+    return "| " + " | ".join(cells) + " |"
 
 
 def figures(configs, pending_path, strict=False):

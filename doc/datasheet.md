@@ -90,8 +90,8 @@ Since commit 863b513, these files that can move a figure have changed: `benches/
 | test_rise_hot | Test-pin DC rise at 85 C, typical process | tt, 85 C | stretch |  | 1.1774 |  |  |  | uA | extracted core | testpin, 863b513 | printed |
 | vce_max | Peak collector-emitter voltage of the amplifier npn over the sweep | every corner | at most 1.2 | 0.7194 | 0.861 | 0.8879 |  |  | V | extracted core | p1db, 863b513 | met |
 | op1db | Output 1 dB compression point | every corner | at least 2, stretch | 2.1463 | 5.043 | 5.7649 |  |  | dBm | extracted core | p1db, 863b513 | met |
-| model_imr3_on | Model IMR3, worse sideband, -10 dBm out per tone, injection on | tt | stretch | | not run | | | | dBc | model | model, not run | not run |
-| model_imr3_off | Model IMR3, worse sideband, -10 dBm out per tone, injection off | tt | stretch | | not run | | | | dBc | model | model, not run | not run |
+| model_imr3_on | Model IMR3, worse sideband, -10 dBm out per tone, injection on | tt | stretch |  | not run |  |  |  | dBc | model | model, not run | not run |
+| model_imr3_off | Model IMR3, worse sideband, -10 dBm out per tone, injection off | tt | stretch |  | not run |  |  |  | dBc | model | model, not run | not run |
 | env_phase | Phase at QA's vbe of a 5 MHz rise of Ic(QS), injection on | every corner | at least -30, at most 30 | -12.443 | -7.2382 | -1.6352 |  |  | deg | extracted core | envphase, 863b513 | met |
 | b_pole | Phase of B's impedance at 5 MHz, a pole at 60 MHz or above | every corner | at least -4.76 | -3.3759 | -2.9636 | -2.4815 |  |  | deg | extracted core | envphase, 863b513 | met |
 | env_dc_shift | Change of QA's quiescent current between ENV_EN high and low | every corner | at most 1 | 0.00035479 | 0.00065606 | 0.0035187 |  |  | % | extracted core | idle, 863b513 | met |
