@@ -187,6 +187,11 @@ def goals(report):
 
 # RUN AND SOURCE
 
+# Files whose change can move a figure, against the working tree of this checkout
+WATCHED = [f":(top){path}" for path in ("benches", "spice", "layout", "joltra", "signoff", "tests/faults")]
+WATCHED.append(":(top,exclude)signoff/pending")
+
+
 def git(folder, *arguments):
     try:
         done = subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True)
@@ -198,15 +203,21 @@ def git(folder, *arguments):
 def run_commit(run, strict=False):
     """The commit of the checkout that holds a run folder, or "unknown"."""
     commit = git(run, "rev-parse", "--short", "HEAD")
+    reason = None
     if commit is None:
+        reason = f"{run} is not inside a git checkout"
+    else:
+        # A checkout that moved on after the run no longer tells which commit was run
+        committed = int(git(run, "log", "-1", "--format=%ct"))
+        values = Path(run) / "spec" / "values.csv"
+        if values.is_file() and committed > values.stat().st_mtime:
+            reason = f"the checkout of {run} is at commit {commit}, made after the run"
+    if reason:
         if strict:
-            raise SystemExit(f"{run} is not inside a git checkout, so the commit of its run is unknown")
+            raise SystemExit(f"{reason}, so the commit of its run is unknown")
         return "unknown"
-    return commit
-
-
-# Files whose change can move a figure, against the working tree of this checkout
-WATCHED = ["benches", "spice", "layout", "joltra", "signoff", "tests/faults", ":(exclude)signoff/pending"]
+    changed = git(run, "status", "--porcelain", "--untracked-files=no", "--", *WATCHED)
+    return f"{commit} with local changes" if changed else commit
 
 
 def changed_since(commit):
@@ -232,7 +243,7 @@ def run_note(run, core_run=None, strict=False):
     runs = " and ".join(f"{place} (commit {commit}, SIGNOFF {verdict}, {date})"
                         for place, commit, verdict, date in parts)
     lines = [f"These figures come from the signoff run folders {runs}."]
-    commit = parts[0][1]
+    commit = parts[0][1].split()[0]
     changed = changed_since(commit)
     if commit == "unknown":
         lines.append("The run's commit is unknown, so the files that changed since cannot be listed.")

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -87,16 +88,36 @@ def test_source_from_netlist(tmp_path):
     assert results_table.source_of(rows()["model_on"], []) == "model"
 
 
-def test_commit_of_run(tmp_path):
-    found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    expected = found.stdout.strip() if found.returncode == 0 else "unknown"
-    assert table()["gain"][11] == f"gain, {expected}"
+def commit_all(folder, date):
+    subprocess.run(["git", "-C", str(folder), "add", "-A"], check=True)
+    subprocess.run(["git", "-C", str(folder), "-c", "user.name=case", "-c", "user.email=case@example.invalid",
+                    "commit", "-q", "-m", "case", "--date", date], check=True,
+                   env={"GIT_COMMITTER_DATE": date, "PATH": os.environ["PATH"]})
+    return subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
 
+
+def test_commit_of_run(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASE / "run", run)
     assert table(run)["gain"][11] == "gain, unknown"
     with pytest.raises(SystemExit, match="not inside a git checkout"):
         results_table.figures([(CASE / "case.toml", run, "case")], CASE / "pending", strict=True)
+
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "gain.sp").write_text("Gain\n.end\n")
+    commit = commit_all(tmp_path, "2020-01-01T00:00:00Z")
+    assert table(run)["gain"][11] == f"gain, {commit}"
+
+    (tmp_path / "benches" / "gain.sp").write_text("Gain, changed\n.end\n")
+    assert table(run)["gain"][11] == f"gain, {commit} with local changes"
+
+    # a commit made after the run's figures were written
+    commit_all(tmp_path, "2099-01-01T00:00:00Z")
+    assert table(run)["gain"][11] == "gain, unknown"
+    with pytest.raises(SystemExit, match="made after the run"):
+        results_table.run_commit(run, strict=True)
 
 
 def test_run_note(tmp_path):
