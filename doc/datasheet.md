@@ -174,7 +174,7 @@ With injection on, the lower and upper IM3 products at 1942.5 and 1957.5 MHz fal
 
 ![two-tone spectrum at tt, injection on and off](twotone_tt.png)
 
-Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 to 1.98 GHz band shaded and the gain and S11 limits dashed. This plot is from a run of the gain bench alone at the five corners, because the CI run above predates the bench's sweep output. Its figures at 1.95 GHz equal those of the CI run.
+Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 to 1.98 GHz band shaded and the gain and S11 limits dashed. This plot is from a run of the gain bench alone at the five corners, because the CI run named above predates the bench's sweep output. Its figures at 1.95 GHz equal those of the CI run.
 
 ![gain and S11 against frequency at five corners](gain_corners.png)
 
