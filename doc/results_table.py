@@ -242,7 +242,7 @@ def run_note(run, core_run=None, strict=False):
         parts.append((place, commit, data.get("verdict", "unknown"), date))
     runs = " and ".join(f"{place} (commit {commit}, SIGNOFF {verdict}, {date})"
                         for place, commit, verdict, date in parts)
-    lines = [f"These figures come from the signoff run folders {runs}."]
+    lines = [f"These figures come from the signoff run folder{'s' if len(parts) > 1 else ''} {runs}."]
     commit = parts[0][1].split()[0]
     changed = changed_since(commit)
     if commit == "unknown":
