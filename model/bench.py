@@ -236,6 +236,8 @@ def report(path):
             figures[f"{side}_{state}_dbc"] = result[f"{side}_dbc"]
             figures[f"{side}_{state}_phase_deg"] = result[f"{side}_phase_deg"]
 
+    figures["injection_gain_db"] = figures["imr3_on_dbc"] - figures["imr3_off_dbc"]
+
     for env, state in model.STATES.items():
         figures[f"imr3_{state}_qa_only_dbc"] = model.predict(params, -10.0, env=env, cascode=False)["imr3_dbc"]
 
