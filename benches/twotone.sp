@@ -6,6 +6,13 @@ Joltra two-tone intermodulation at -10 dBm per tone
 .param env=1
 .param amp=0.03 flat=0 tone2=1
 
+* SWEEP STIMULI, off by default
+* drive is the source amplitude per tone in V, and 0 keeps the calibration.
+* inj_ua and inj_deg set a 5 MHz current into B, cos(2 pi 5 MHz t + inj_deg),
+* whose zero phase is the peak of the tones' detected envelope at t = 0.
+.param drive=0 inj_ua=0 inj_deg=0
+.csparam source_drive={drive}
+
 * INTEGRATION: trap at a fixed 16 ps (step study in the design review table)
 .param step=16p trap=1
 .csparam step={step}
@@ -29,6 +36,9 @@ vs2 s2 s1 sin(0 {tone2*amp} 1952.5e6)
 rs s2 rfin 50
 rl rfout 0 50
 
+* BENCH CURRENT INTO B, two-tone run only
+iinj 0 xdut.b sin(0 {tone2*inj_ua*1u} 5e6 0 0 {inj_deg + 90})
+
 * TEST PIN
 vto tbias 0 0.6
 rto tbias testout 1k
@@ -46,25 +56,29 @@ save v(rfout) v(xdut.xle.m)
 * per tone and its output at sqrt(3) times 0.1 V. Two passes take up the
 * compression at the first guess.
 set level = 0.03
-repeat 2
-  let drive = sqrt(3)*$level
-  set drive = $&drive
-  alterparam amp=$drive
-  alterparam flat=1
-  alterparam tone2=0
-  reset
-  if trap > 0
-    option method=trap
+if source_drive > 0
+  set level = $&source_drive
+else
+  repeat 2
+    let drive = sqrt(3)*$level
+    set drive = $&drive
+    alterparam amp=$drive
+    alterparam flat=1
+    alterparam tone2=0
+    reset
+    if trap > 0
+      option method=trap
+    end
+    tran $&step 40n 20n $&step
+    linearize v(rfout)
+    let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
+    let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
+    let next = $level*sqrt(3)*0.1/sqrt(vc^2 + vq^2)
+    set level = $&next
+    destroy all
   end
-  tran $&step 40n 20n $&step
-  linearize v(rfout)
-  let vc = 2*mean(v(rfout)*cos(2*pi*1.95e9*time))
-  let vq = 2*mean(v(rfout)*sin(2*pi*1.95e9*time))
-  let next = $level*sqrt(3)*0.1/sqrt(vc^2 + vq^2)
-  set level = $&next
-  destroy all
 end
-echo "calibration: input amplitude per tone $level V"
+echo "input amplitude per tone $level V"
 
 * TWO TONES FROM POWER-UP
 alterparam amp=$level

@@ -148,6 +148,38 @@ def test_level_check(record_time, tmp_path, capsys, tone_dbm, passes):
     assert ("target" in output.err) != passes
 
 
+@pytest.mark.parametrize("drive, passes", [("0.0", False), ("0.00374", True)])
+def test_level_check_left_out_at_a_set_drive(record_time, tmp_path, capsys, monkeypatch, drive, passes):
+    vout, iqa = two_tone(record_time, tone_dbm=(-30.0, -30.0))
+    write_wrdata(tmp_path / "twotone.dat", ["time", "vout", "iqa"], [record_time, vout, iqa])
+    monkeypatch.setenv("SIGNOFF_DRIVE", drive)
+
+    if passes:
+        post.main(["twotone", "--dir", str(tmp_path)])
+    else:
+        with pytest.raises(SystemExit) as error:
+            post.main(["twotone", "--dir", str(tmp_path)])
+        assert error.value.code == 1
+
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(figures["pout_dbm"]) == pytest.approx(-30.0, abs=0.01)
+    assert float(figures["im3l_dbc"]) == pytest.approx(-45.0, abs=0.01)
+    assert ("target" in output.err) != passes
+
+
+@pytest.mark.parametrize("drive", ["0.02V", "-0.01", "nan", ""])
+def test_bad_drive_fails(record_time, tmp_path, capsys, monkeypatch, drive):
+    vout, iqa = two_tone(record_time)
+    write_wrdata(tmp_path / "twotone.dat", ["time", "vout", "iqa"], [record_time, vout, iqa])
+    monkeypatch.setenv("SIGNOFF_DRIVE", drive)
+    with pytest.raises(SystemExit) as error:
+        post.main(["twotone", "--dir", str(tmp_path)])
+    assert error.value.code == 1
+    output = capsys.readouterr()
+    assert "drive" in output.err and not output.out
+
+
 # BAD INPUT
 
 def small_record(path, end=1400e-9, step=1e-9, header="time vout iqa"):

@@ -1,0 +1,243 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sweeps import runs as sweep
+from sweeps.model_link import Model, ModelMissing
+
+SCALES = (0.5, 1.0, 1.5)
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m sweeps.phase")
+    steps = parser.add_subparsers(dest="step", required=True)
+    plan = steps.add_parser("plan", help="print the amplitude and phases of the transistor points")
+    report = steps.add_parser("report", help="write the note and the plot")
+    for step in (plan, report):
+        step.add_argument("--reference", required=True, help="two-tone runs at tt with env 1 and env 0, calibrated")
+        step.add_argument("--probe", required=True, help="two-tone run at tt with env 0 and a current into B")
+        step.add_argument("--model", help="run folder of the model bench at tt")
+    plan.add_argument("--count", type=int, default=6)
+    report.add_argument("--points", required=True, help="two-tone runs with env 0 at the planned currents")
+    report.add_argument("--write", required=True)
+    report.add_argument("--plot", required=True)
+    return parser.parse_args(argv)
+
+
+def calibrated(run):
+    return not run.param("drive") and not run.param("inj_ua")
+
+
+def reference_runs(folder):
+    runs = [run for run in sweep.find_runs(folder) if calibrated(run)]
+    chosen = {}
+    for env in (1, 0):
+        found = [run for run in runs if int(run.param("env", 1)) == env]
+        if not found:
+            raise sweep.SweepError(f"{folder} holds no calibrated run with env {env}")
+        if not found[0].ok:
+            raise sweep.SweepError(f"the calibrated run with env {env} failed: {found[0].failure}")
+        chosen[env] = found[0]
+    return chosen
+
+
+def probe_run(folder):
+    runs = [run for run in sweep.find_runs(folder) if run.param("inj_ua") and not run.param("drive")]
+    if not runs:
+        raise sweep.SweepError(f"{folder} holds no calibrated run with a current into B")
+    if not runs[0].ok:
+        raise sweep.SweepError(f"the probe run failed: {runs[0].failure}")
+    if int(runs[0].param("env", 1)) != 0:
+        raise sweep.SweepError("the probe run has injection on, so its B current is not alone")
+    return runs[0]
+
+
+def pair(run):
+    return run.phasor("l"), run.phasor("u")
+
+
+def own_injection(reference, probe, model):
+    """The circuit's injected current at B: the model's if it gives one, else the transistors' referral."""
+    referral = sweep.equivalent_injection(pair(reference[1]), pair(reference[0]), pair(probe),
+                                          probe.param("inj_ua"), probe.param("inj_deg"))
+    if model is not None:
+        try:
+            amp, phase = model.own_b_current()
+            return amp, phase, "the model", referral
+        except ModelMissing as error:
+            print(f"phase sweep: {error}, so the transistor referral sets the amplitude", file=sys.stderr)
+    return referral["amp_ua"], referral["phase_deg"], "the transistor referral (probe run)", referral
+
+
+def load_model(folder):
+    try:
+        if not folder:
+            raise ModelMissing("no model run was given")
+        return Model(folder), ""
+    except ModelMissing as error:
+        print(f"phase sweep: no model curves, {error}", file=sys.stderr)
+        return None, str(error)
+
+
+def plan(options):
+    reference, probe = reference_runs(options.reference), probe_run(options.probe)
+    model, _ = load_model(options.model)
+    amp, phase, source, _ = own_injection(reference, probe, model)
+    print(f"phase sweep: {amp:.1f} uA at {phase:.0f} deg from {source}", file=sys.stderr)
+    for step in range(options.count):
+        offset = (step + 1) // 2 * 360 / options.count * (1 if step % 2 else -1)
+        print(f"{amp:.1f} {round(phase + offset) % 360}")
+
+
+def optimum(phases, lower, upper):
+    worst = np.maximum(lower, upper)
+    best = int(np.argmin(worst))
+    return phases[best], -worst[best]
+
+
+def angle_between(first, second):
+    return (first - second + 180) % 360 - 180
+
+
+def report(options):
+    reference, probe = reference_runs(options.reference), probe_run(options.probe)
+    model, model_problem = load_model(options.model)
+    amp, phase, source, referral = own_injection(reference, probe, model)
+    points = sorted((run for run in sweep.find_runs(options.points) if run.param("inj_ua")),
+                    key=lambda run: run.param("inj_deg"))
+    sweep.warn_failures(points, sys.stderr)
+    usable = [run for run in points if run.ok]
+    if not usable:
+        sys.exit(f"phase sweep: none of the {len(points)} transistor points in {options.points} gave figures")
+    everything = [reference[1], reference[0], probe, *points]
+    date = sweep.run_date(everything)
+    phases = np.arange(0, 361, 2.0)
+
+    # CURVES
+    curves = {}
+    if model is not None:
+        try:
+            for scale in SCALES:
+                lower, upper = zip(*(model.with_b_current(scale * amp, angle) for angle in phases))
+                curves[scale] = (np.array(lower), np.array(upper))
+        except ModelMissing as error:
+            curves, model_problem = {}, str(error)
+    off, step = pair(reference[0]), pair(probe)
+    linear = np.array([sweep.superposed(off, step, probe.param("inj_ua"), probe.param("inj_deg"), amp, angle)
+                       for angle in phases])
+
+    # OPTIMUM
+    if 1.0 in curves:
+        best_phase, best_imr3 = optimum(phases, *curves[1.0])
+        best_from = "the model at the circuit's amplitude"
+    else:
+        best_phase, best_imr3 = optimum(phases, linear[:, 0], linear[:, 1])
+        best_from = "the probe's superposition at the circuit's amplitude"
+    measured = max(usable, key=lambda run: run.figures["imr3_dbc"])
+
+    plot(phases, curves, linear, usable, reference, amp, phase, options.plot,
+         f"twotone, tt, extracted core, env 0 with a 5 MHz current into B, {date}")
+
+    # NOTE
+    rows = ["| current into B (uA) | phase (deg) | pout per tone (dBm) | IM3L (dBc) | IM3U (dBc) | IMR3 (dBc) "
+            "| CPU (s) | run |", "|---|---|---|---|---|---|---|---|"]
+    for run in [reference[1], reference[0], probe, *points]:
+        label = {id(reference[1]): "circuit, env 1", id(reference[0]): "none, env 0"}.get(id(run))
+        current = label or f"{run.param('inj_ua'):g}"
+        angle = "" if label else f"{run.param('inj_deg'):g}"
+        figures = [f"{run.figures[name]:.2f}" if name in run.figures else ""
+                   for name in ("pout_dbm", "im3l_dbc", "im3u_dbc", "imr3_dbc")]
+        if not run.ok:
+            figures[-1] = f"failed: {run.failure}".replace("|", "/")
+        cpu = f"{run.cpu_s:.0f}" if run.cpu_s else ""
+        rows.append(f"| {current} | {angle} | " + " | ".join(figures) + f" | {cpu} | {run.folder.name} |")
+
+    lower_ua, lower_deg = referral["lower"]
+    upper_ua, upper_deg = referral["upper"]
+    model_text = (f"The lines are the model's IM3 with the current into B at {', '.join(f'{s:g}' for s in SCALES)} "
+                  f"times the circuit's amplitude, from {model.source}."
+                  if curves else f"The plot has no model lines, because {model_problem}.")
+    text = [
+        "# IM3 against the envelope phase",
+        "",
+        f"Generated by sweeps/phase.py (make phase-sweep) from the runs in {options.reference}, "
+        f"{options.probe} and {options.points}. Do not edit.",
+        "",
+        "The envelope reaches Qa as a 5 MHz current into B. We replace the circuit's own injection (env 0) by a "
+        "bench current into B, i cos(2 pi 5 MHz t + phase), whose zero phase is the peak of the detected "
+        "envelope of the two tones, and sweep its phase around the circle at -10 dBm out per tone, tt (1.5 V, "
+        f"27 C), on the extracted core. The runs were made on {date}.",
+        "",
+        "## Result",
+        "",
+        f"- The circuit's own injection is equivalent to {amp:.1f} uA at {phase:.0f} degrees into B, from {source}. "
+        f"The probe run gives {lower_ua:.1f} uA at {lower_deg:.0f} degrees from the lower sideband and "
+        f"{upper_ua:.1f} uA at {upper_deg:.0f} degrees from the upper one.",
+        f"- At that amplitude the best IMR3 is {best_imr3:.1f} dBc at {best_phase:.0f} degrees "
+        f"({angle_between(best_phase, phase):+.0f} degrees from the circuit's phase), from {best_from}.",
+        f"- The best transistor point is {measured.figures['imr3_dbc']:.2f} dBc at "
+        f"{measured.param('inj_deg'):g} degrees. The circuit itself gives {reference[1].figures['imr3_dbc']:.2f} dBc "
+        f"with injection on and {reference[0].figures['imr3_dbc']:.2f} dBc with it off.",
+        "",
+        "## Runs",
+        "",
+        f"{len(usable)} of {len(points)} transistor points gave figures. CPU time is ngspice's total analysis time.",
+        "",
+        *rows,
+        "",
+        "## Plot",
+        "",
+        f"![IM3 against envelope phase]({Path(options.plot).name})",
+        "",
+        f"{model_text} The grey lines are the probe run's superposition, the off run plus the probe's IM3 step "
+        "scaled and turned to each current, at the circuit's amplitude. The vertical line marks the circuit's "
+        "own phase.",
+        "",
+    ]
+    Path(options.write).write_text("\n".join(text))
+    print(f"phase sweep: {len(usable)} of {len(points)} points usable, wrote {options.write} and {options.plot}")
+
+
+def plot(phases, curves, linear, points, reference, amp, phase, path, caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    shades = {0.5: "tab:green", 1.0: "tab:blue", 1.5: "tab:purple"}
+    for scale, (lower, upper) in curves.items():
+        axes.plot(phases, lower, "-", color=shades[scale], lw=1, label=f"model IM3L, {scale:g} x {amp:.0f} uA")
+        axes.plot(phases, upper, "--", color=shades[scale], lw=1, label=f"model IM3U, {scale:g} x {amp:.0f} uA")
+    axes.plot(phases, linear[:, 0], "-", color="0.6", lw=1, label="probe superposition IM3L")
+    axes.plot(phases, linear[:, 1], "--", color="0.6", lw=1, label="probe superposition IM3U")
+    angles = [run.param("inj_deg") for run in points]
+    axes.plot(angles, [run.figures["im3l_dbc"] for run in points], "v", color="k", label="transistors IM3L")
+    axes.plot(angles, [run.figures["im3u_dbc"] for run in points], "^", mfc="none", color="k", label="transistors IM3U")
+    axes.axvline(phase, color="tab:orange", lw=1)
+    axes.plot([phase], [reference[1].figures["im3l_dbc"]], "v", color="tab:orange", label="circuit, env 1")
+    axes.plot([phase], [reference[1].figures["im3u_dbc"]], "^", mfc="none", color="tab:orange")
+    axes.axhline(reference[0].figures["im3l_dbc"], color="tab:red", lw=0.8, ls=":", label="env 0, no current")
+    axes.set_xlim(0, 360)
+    axes.set_xticks(range(0, 361, 60))
+    axes.set_xlabel("phase of the 5 MHz current into B against the detected envelope (deg)")
+    axes.set_ylabel("IM3 at -10 dBm per tone (dBc)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=6, loc="upper right", ncol=2)
+    axes.set_title(caption, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        (plan if options.step == "plan" else report)(options)
+    except sweep.SweepError as error:
+        sys.exit(f"phase sweep: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,172 @@
+import cmath
+import math
+
+import pytest
+
+from sweeps import imd, phase
+from sweeps import runs as sweep
+from sweeps.model_link import Model, ModelMissing
+
+FIGURES = ("pout_dbm", "im3l_dbc", "im3u_dbc", "im3l_phase_deg", "im3u_phase_deg", "imr3_dbc")
+
+
+def write_run(folder, params, figures=None, cpu_s=240.5, drive_v=0.0374, post=True, log_tail=""):
+    folder.mkdir(parents=True)
+    deck = [".param env=1", ".param drive=0 inj_ua=0 inj_deg=0"] + [f".param {k}={v}" for k, v in params.items()]
+    (folder / "run.sp").write_text("\n".join(["Joltra two-tone", *deck, ".end"]) + "\n")
+    log = [f"input amplitude per tone {drive_v} V"]
+    if cpu_s is not None:
+        log.append(f"Total analysis time (seconds) = {cpu_s}")
+    (folder / "run.log").write_text("\n".join(log + [log_tail]) + "\n")
+    if post:
+        figures = figures or {}
+        (folder / "post.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
+    return folder
+
+
+def figures_from(lower, upper, pout=-10.0):
+    im3l, im3u = 20 * math.log10(abs(lower)), 20 * math.log10(abs(upper))
+    return {"pout_dbm": pout, "im3l_dbc": im3l, "im3u_dbc": im3u,
+            "im3l_phase_deg": math.degrees(cmath.phase(lower)), "im3u_phase_deg": math.degrees(cmath.phase(upper)),
+            "imr3_dbc": -max(im3l, im3u)}
+
+
+# READING RUNS
+
+def test_read_run_takes_last_param_and_cpu(tmp_path):
+    figures = figures_from(1e-3, 2e-3)
+    run = sweep.read_run(write_run(tmp_path / "tt_env_0.0", {"env": 0.0, "drive": 0.05}, figures))
+    assert run.ok, run.failure
+    assert run.param("env") == 0 and run.param("drive") == 0.05
+    assert run.cpu_s == pytest.approx(240.5) and run.drive_v == pytest.approx(0.0374)
+    assert run.figures["im3u_dbc"] == pytest.approx(-53.98, abs=1e-3)
+
+
+@pytest.mark.parametrize("post, cpu_s, figures, reason", [
+    (False, 240.5, None, "no post.log"),
+    (True, None, figures_from(1e-3, 1e-3), "no total analysis time"),
+    (True, 240.5, {"pout_dbm": -10.0, "im3l_dbc": -50.0}, "post.log has no im3u_dbc"),
+])
+def test_read_run_records_failure(tmp_path, post, cpu_s, figures, reason):
+    run = sweep.read_run(write_run(tmp_path / "case", {}, figures, cpu_s=cpu_s, post=post,
+                                   log_tail="Error: timestep too small"))
+    assert not run.ok
+    assert reason in run.failure
+    assert "timestep too small" in run.failure
+
+
+def test_find_runs_needs_runs(tmp_path):
+    with pytest.raises(sweep.SweepError, match="no run folder"):
+        sweep.find_runs(tmp_path / "absent")
+    with pytest.raises(sweep.SweepError, match="no two-tone run"):
+        sweep.find_runs(tmp_path)
+
+
+# MEASUREMENTS
+
+def test_available_power():
+    assert sweep.available_dbm(1.0) == pytest.approx(3.979, abs=1e-3)
+    assert sweep.available_dbm(0.0374) == pytest.approx(-24.56, abs=0.01)
+    with pytest.raises(sweep.SweepError):
+        sweep.available_dbm(0)
+
+
+def test_compression_known_answer():
+    # 15 dB of gain that falls by half a dB per dB above -20 dBm in: 1 dB down at -18 dBm in
+    pin = [-30, -24, -20, -19, -17, -15]
+    pout = [p + 15 - 0.5 * max(0, p + 20) for p in pin]
+    found = sweep.compression(pin, pout)
+    assert found["pin_dbm"] == pytest.approx(-18)
+    assert found["pout_dbm"] == pytest.approx(-4)
+    with pytest.raises(sweep.SweepError, match="never falls"):
+        sweep.compression(pin[:3], pout[:3])
+
+
+@pytest.mark.parametrize("amp_ua, phase_deg", [(35.0, 40.0), (12.0, 250.0)])
+def test_equivalent_injection_known_answer(amp_ua, phase_deg):
+    off = (cmath.rect(2e-3, 0.4), cmath.rect(1.5e-3, -1.2))
+    transfer = (cmath.rect(3e-5, 2.0), cmath.rect(4e-5, -0.5))
+
+    def with_current(ua, deg):
+        current = ua * cmath.exp(1j * math.radians(deg))
+        return off[0] + transfer[0] * current.conjugate(), off[1] + transfer[1] * current
+
+    on, probe = with_current(amp_ua, phase_deg), with_current(20, 0)
+    found = sweep.equivalent_injection(on, off, probe, 20, 0)
+    assert found["amp_ua"] == pytest.approx(amp_ua)
+    assert found["phase_deg"] == pytest.approx(phase_deg)
+    assert found["lower"] == pytest.approx((amp_ua, phase_deg))
+
+    # the superposition of the probe gives the on run back
+    lower, upper = sweep.superposed(off, probe, 20, 0, amp_ua, phase_deg)
+    assert lower == pytest.approx(20 * math.log10(abs(on[0])))
+    assert upper == pytest.approx(20 * math.log10(abs(on[1])))
+
+
+def test_equivalent_injection_needs_a_step():
+    same = (1e-3 + 0j, 1e-3 + 0j)
+    with pytest.raises(sweep.SweepError, match="moved an IM3 sideband by nothing"):
+        sweep.equivalent_injection(same, same, same, 20, 0)
+
+
+def test_model_missing(tmp_path):
+    with pytest.raises(ModelMissing, match="no model.json"):
+        Model(tmp_path)
+
+
+# IMD SWEEP
+
+def test_imd_writes_table_and_plot(tmp_path, capsys):
+    runs = tmp_path / "imd" / "spec" / "twotone"
+    for drive, pout in ((0.01, -21.4), (0.02, -15.4), (0.04, -9.6)):
+        for env in (1.0, 0.0):
+            im3 = 10 ** ((-60 + 2 * (pout + 10) + 8 * (env - 1)) / 20)
+            write_run(runs / f"tt_drive_{drive}_env_{env}", {"drive": drive, "env": env},
+                      figures_from(im3, im3 * 1.1, pout), drive_v=drive)
+    write_run(runs / "tt_drive_0.08_env_1.0", {"drive": 0.08, "env": 1.0}, post=False, drive_v=0.08)
+
+    document, picture = tmp_path / "imd.md", tmp_path / "imd.png"
+    imd.main([str(tmp_path / "imd"), "--write", str(document), "--plot", str(picture)])
+    text = document.read_text()
+    assert "6 of 7 runs gave figures, and 1 failed." in text
+    assert "failed: no post.log" in text
+    assert "| 0.0100 | -36.02 | 1 | -21.40 |" in text
+    assert picture.stat().st_size > 1000
+    assert "FAILED" in capsys.readouterr().err
+
+
+def test_imd_fails_when_nothing_usable(tmp_path):
+    write_run(tmp_path / "imd" / "spec" / "twotone" / "tt_env_1.0", {"env": 1.0}, post=False)
+    with pytest.raises(SystemExit) as error:
+        imd.main([str(tmp_path / "imd"), "--write", str(tmp_path / "a.md"), "--plot", str(tmp_path / "a.png")])
+    assert "none of the 1 runs" in str(error.value)
+    assert not (tmp_path / "a.md").exists()
+
+
+# PHASE SWEEP
+
+def test_phase_plan_from_probe(tmp_path, capsys):
+    off = (cmath.rect(3e-3, 2.8), cmath.rect(3e-3, 3.0))
+    transfer = (cmath.rect(4e-5, 0.3), cmath.rect(4e-5, 2.9))
+    current = 30 * cmath.exp(1j * math.radians(100))
+    on = (off[0] + transfer[0] * current.conjugate(), off[1] + transfer[1] * current)
+    probe = (off[0] + transfer[0] * 20, off[1] + transfer[1] * 20)
+    runs = tmp_path / "reference" / "spec" / "twotone"
+    write_run(runs / "tt_env_1.0", {"env": 1.0}, figures_from(*on))
+    write_run(runs / "tt_env_0.0", {"env": 0.0}, figures_from(*off))
+    write_run(tmp_path / "probe" / "spec" / "twotone" / "tt_probe", {"env": 0.0, "inj_ua": 20.0, "inj_deg": 0.0},
+              figures_from(*probe))
+
+    phase.main(["plan", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe"),
+                "--count", "4"])
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[:4] == ["30.0 100", "30.0 190", "30.0 10", "30.0 280"]
+
+
+def test_phase_plan_needs_reference(tmp_path):
+    write_run(tmp_path / "reference" / "spec" / "twotone" / "tt_env_1.0", {"env": 1.0}, figures_from(1e-3, 1e-3))
+    write_run(tmp_path / "probe" / "spec" / "twotone" / "tt_probe", {"env": 0.0, "inj_ua": 20.0},
+              figures_from(1e-3, 1e-3))
+    with pytest.raises(SystemExit) as error:
+        phase.main(["plan", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe")])
+    assert "no calibrated run with env 0" in str(error.value)
