@@ -51,38 +51,52 @@ dwell-check: $(DEPS)
 	review/dr7_dwell.sh
 
 # LEVEL AND PHASE SWEEPS (outside CI, generated into doc/)
-# A failed run leaves the others going: the scripts list it as failed and stop
-# only when nothing usable came out.
+# A failed run leaves the others going: the reports list it as failed and stop
+# only when nothing usable came out. MODEL_RUN, PHASE_REFERENCE and PHASE_PROBE
+# may name earlier runs of the same benches, which are then not run again.
 SWEEP_OUT ?= build/sweeps
 SWEEP_JOBS ?= 4
 IMD_DRIVES ?= 0.00374,0.00746,0.0149,0.0236,0,0.0593,0.0939,0.118,0.149,0.187
-PROBE_UA ?= 20
+PROBE_UA ?= 2
+MODEL_RUN ?=
+MODEL_PATH ?=
 PHASE_REFERENCE ?=
 PHASE_PROBE ?=
 TWOTONE_TT := $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
-MODEL_PATH ?=
 SWEEPS := PYTHONPATH=.$(if $(MODEL_PATH),:$(MODEL_PATH)) $(PYTHON) -m
+MODEL_DIR = $(or $(MODEL_RUN),$(SWEEP_OUT)/model)
+REFERENCE_DIR = $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference)
+PROBE_DIR = $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe)
+
+.PHONY: model-run imd-runs imd-report phase-runs phase-report
 
 model-run: $(DEPS)
-	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(SWEEP_OUT)/model
+	$(if $(MODEL_RUN),,-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(SWEEP_OUT)/model)
 
-imd-sweep: $(DEPS) gds model-run
+imd-sweep: imd-runs
+	$(MAKE) --no-print-directory imd-report
+
+imd-runs: $(DEPS) gds
 	-$(TWOTONE_TT) --at drive=$(IMD_DRIVES) --at env=1,0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/imd
-	$(SWEEPS) sweeps.imd $(SWEEP_OUT)/imd --model $(SWEEP_OUT)/model --write doc/imd_sweep.md --plot doc/imd_sweep.png
 
-# The calibrated on and off runs and the probe may come from earlier runs of
-# the same bench (PHASE_REFERENCE, PHASE_PROBE), such as the level sweep's.
-phase-sweep: $(DEPS) gds model-run
+imd-report: $(DEPS) model-run
+	$(SWEEPS) sweeps.imd $(SWEEP_OUT)/imd --model $(MODEL_DIR) --write doc/imd_sweep.md --plot doc/imd_sweep.png
+
+phase-sweep: phase-runs
+	$(MAKE) --no-print-directory phase-report
+
+phase-runs: $(DEPS) gds model-run
 	mkdir -p $(SWEEP_OUT)/phase
-	$(if $(PHASE_REFERENCE),,$(TWOTONE_TT) --at env=1,0 -j 2 --out $(SWEEP_OUT)/phase/reference &) \
-	$(if $(PHASE_PROBE),,$(TWOTONE_TT) --at env=0 --at inj_ua=$(PROBE_UA) --out $(SWEEP_OUT)/phase/probe &) wait
-	$(SWEEPS) sweeps.phase plan --reference $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference) \
-	  --probe $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe) --model $(SWEEP_OUT)/model > $(SWEEP_OUT)/phase/plan
+	$(if $(PHASE_REFERENCE),,$(TWOTONE_TT) --at env=1,0 -j 2 --out $(REFERENCE_DIR) &) \
+	$(if $(PHASE_PROBE),,$(TWOTONE_TT) --at env=0 --at inj_ua=$(PROBE_UA) --out $(PROBE_DIR) &) wait
+	$(SWEEPS) sweeps.phase plan --reference $(REFERENCE_DIR) --probe $(PROBE_DIR) --model $(MODEL_DIR) \
+	  > $(SWEEP_OUT)/phase/plan
 	rm -rf $(SWEEP_OUT)/phase/points && mkdir -p $(SWEEP_OUT)/phase/points
 	-xargs -P $(SWEEP_JOBS) -L 1 sh -c '$(TWOTONE_TT) --at env=0 --at inj_ua=$$0 --at inj_deg=$$1 \
 	  --out $(SWEEP_OUT)/phase/points/deg_$$1 > $(SWEEP_OUT)/phase/points/deg_$$1.log 2>&1' < $(SWEEP_OUT)/phase/plan
-	$(SWEEPS) sweeps.phase report --reference $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference) \
-	  --probe $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe) --model $(SWEEP_OUT)/model \
+
+phase-report: $(DEPS) model-run
+	$(SWEEPS) sweeps.phase report --reference $(REFERENCE_DIR) --probe $(PROBE_DIR) --model $(MODEL_DIR) \
 	  --points $(SWEEP_OUT)/phase/points --write doc/phase_sweep.md --plot doc/phase_sweep.png
 
 # PLOTS FOR THE DATASHEET (from the tt runs above)

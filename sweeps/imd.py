@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from sweeps import runs as sweep
-from sweeps.model_link import Model, ModelMissing
+from sweeps.model_link import Model, ModelMissing, ModelRefused
 
 
 def parse(argv):
@@ -29,10 +29,10 @@ def number(value, digits=2):
     return "" if value is None or not math.isfinite(value) else f"{value:.{digits}f}"
 
 
-def table(levels):
+def table(levels, predicted):
     lines = ["| drive per tone (V) | available per tone (dBm) | env | pout per tone (dBm) | IM3L (dBc) | IM3U (dBc) "
-             "| IMR3 (dBc) | CPU (s) | run |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| IMR3 (dBc) | model IM3L, IM3U (dBc) | CPU (s) | run |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for run in levels:
         calibrated = not (isinstance(run.param("drive"), float) and run.param("drive") > 0)
         drive = f"{run.drive_v:.4f}" if run.drive_v else ""
@@ -42,8 +42,9 @@ def table(levels):
         if not run.ok:
             figures[-1] = f"failed: {run.failure}".replace("|", "/")
         cpu = number(run.cpu_s, 0)
+        model = ", ".join(number(value) for value in predicted.get(id(run), ()))
         lines.append(f"| {drive} | {pin} | {int(run.param('env', 1))} | " + " | ".join(figures)
-                     + f" | {cpu} | {run.folder.name} |")
+                     + f" | {model} | {cpu} | {run.folder.name} |")
     return lines
 
 
@@ -103,17 +104,33 @@ def main(argv=None):
     date = sweep.run_date(runs)
 
     # MODEL CURVES
-    curves, model_line = {}, ""
+    curves, predicted, model_line = {}, {}, ""
     try:
         if not options.model:
             raise ModelMissing("no model run was given")
         model = Model(options.model)
         pouts = [run.figures["pout_dbm"] for run in usable]
-        grid = np.linspace(min(pouts), max(pouts), 60)
+        grid = np.arange(math.floor(min(pouts)), max(pouts) + 0.25, 0.25)
+        refusals = []
         for env in (1, 0):
-            lower, upper = zip(*(model.imd(pout, env) for pout in grid))
-            curves[env] = (grid, lower, upper)
+            values = []
+            for pout in grid:
+                try:
+                    values.append(model.imd(pout, env))
+                except ModelRefused as error:
+                    refusals.append(str(error))
+                    break
+            if values:
+                lower, upper = zip(*values)
+                curves[env] = (grid[:len(values)], lower, upper)
+        for run in usable:
+            try:
+                predicted[id(run)] = model.imd(run.figures["pout_dbm"], int(run.param("env", 1)))
+            except ModelRefused:
+                pass
         model_line = f"The lines are the model's predict at tt, with the coefficients of {model.source}."
+        if refusals:
+            model_line += f" They end where the model does ({refusals[0]})."
     except ModelMissing as error:
         print(f"imd sweep: no model lines, {error}", file=sys.stderr)
         model_line = f"The plot has no model lines, because {error}."
@@ -129,14 +146,15 @@ def main(argv=None):
         "",
         f"These are the two-tone bench's own runs at tt (1.5 V, 27 C) on the extracted core, made on {date}. "
         "The bench drives 1947.5 and 1952.5 MHz from 50 ohm into a 50 ohm load, and each run sets one source "
-        "amplitude per tone with injection on (env 1) or off (env 0). The calibrated rows are the CI runs, held "
-        "at -10 dBm out per tone. Every IM3 figure near compression comes from these transistor runs, not from "
+        "amplitude per tone with injection on (env 1) or off (env 0). The calibrated rows are the bench at its CI "
+        "defaults, held at -10 dBm out per tone. Every IM3 figure near compression comes from these transistor runs, not from "
         "the model.",
         "",
         f"{len(usable)} of {len(runs)} runs gave figures" + (f", and {failed} failed." if failed else "."),
-        "CPU time is ngspice's total analysis time of each run, with up to four runs at once.",
+        "CPU time is ngspice's total analysis time of each run, with up to four runs at once. The model "
+        "column is the model's predict at the run's own output power.",
         "",
-        *table(ordered),
+        *table(ordered, predicted),
         "",
         "## Compression",
         "",

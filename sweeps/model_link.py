@@ -1,9 +1,14 @@
 import importlib
-import json
 from pathlib import Path
+
+from sweeps.runs import SweepError, equivalent_injection
 
 
 class ModelMissing(Exception):
+    pass
+
+
+class ModelRefused(Exception):
     pass
 
 
@@ -21,23 +26,42 @@ class Model:
         except ImportError as error:
             raise ModelMissing(f"cannot import the model package: {error}")
         try:
-            self.params = json.loads(found[0].read_text())
-        except (OSError, ValueError) as error:
-            raise ModelMissing(f"cannot read {found[0]}: {error}")
+            self.params = self.module.load(found[0])
+        except Exception as error:
+            raise ModelMissing(f"the model cannot read {found[0]}: {error}")
         self.source = found[0]
 
     def imd(self, pout_dbm, env):
-        return sidebands(self.module.predict(self.params, pout_dbm=pout_dbm, env=env))
+        try:
+            result = self.module.predict(self.params, pout_dbm=pout_dbm, env=env)
+        except (ValueError, ArithmeticError) as error:
+            raise ModelRefused(f"at {pout_dbm:.1f} dBm out the model stops: {error}")
+        return sidebands(result)
 
     def with_b_current(self, amp_ua, phase_deg, pout_dbm=-10):
         return sidebands(self.module.predict_b_current(self.params, pout_dbm, amp_ua, phase_deg))
 
     def own_b_current(self, pout_dbm=-10):
-        """The circuit's own injected envelope current referred to B, as (amplitude in uA, phase in degrees)."""
-        if not hasattr(self.module, "own_b_current"):
-            raise ModelMissing("the model gives no own_b_current")
-        amp_ua, phase_deg = self.module.own_b_current(self.params, pout_dbm)
-        return float(amp_ua), float(phase_deg) % 360
+        """The circuit's injected envelope referred to B, as (uA, degrees).
+
+        Referred exactly as the transistor runs are: the model's on-off IM3
+        step against its step for a 1 uA current into B.
+        """
+        on = self.module.predict(self.params, pout_dbm=pout_dbm, env=1)
+        off = self.module.predict_b_current(self.params, pout_dbm, 0.0, 0.0)
+        probe = self.module.predict_b_current(self.params, pout_dbm, 1.0, 0.0)
+        try:
+            found = equivalent_injection(phasors(on), phasors(off), phasors(probe), 1.0, 0.0)
+        except SweepError as error:
+            raise ModelMissing(f"the model's B current does not move IM3: {error}")
+        return found["amp_ua"], found["phase_deg"]
+
+
+def phasors(result):
+    try:
+        return complex(result["im3l"]), complex(result["im3u"])
+    except (KeyError, TypeError) as error:
+        raise ModelMissing(f"the model's prediction has no IM3 phasor: {error!r}")
 
 
 def sidebands(result):

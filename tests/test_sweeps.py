@@ -1,5 +1,6 @@
 import cmath
 import math
+import sys
 
 import pytest
 
@@ -170,3 +171,79 @@ def test_phase_plan_needs_reference(tmp_path):
     with pytest.raises(SystemExit) as error:
         phase.main(["plan", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe")])
     assert "no calibrated run with env 0" in str(error.value)
+
+
+# MODEL LINK
+
+class LinearModel:
+    """IM3 of a fixed term plus a B current's term, with the circuit's own current at 0.8 uA, 350 degrees."""
+
+    OFF = (cmath.rect(3e-3, 2.9), cmath.rect(3e-3, 3.0))
+    TRANSFER = (cmath.rect(2e-3, 0.2), cmath.rect(2e-3, 2.7))
+    OWN = 0.8 * cmath.exp(1j * math.radians(350))
+
+    @staticmethod
+    def load(path):
+        return {"path": str(path)}
+
+    @classmethod
+    def result(cls, current):
+        lower = cls.OFF[0] + cls.TRANSFER[0] * current.conjugate()
+        upper = cls.OFF[1] + cls.TRANSFER[1] * current
+        return {"im3l": lower, "im3u": upper,
+                "im3l_dbc": 20 * math.log10(abs(lower)), "im3u_dbc": 20 * math.log10(abs(upper))}
+
+    @classmethod
+    def predict(cls, params, pout_dbm=-10, env=1):
+        return cls.result(cls.OWN if env else 0j)
+
+    @classmethod
+    def predict_b_current(cls, params, pout_dbm, amp_ua, phase_deg):
+        return cls.result(amp_ua * cmath.exp(1j * math.radians(phase_deg)))
+
+
+def test_model_link_refers_own_current(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "model", LinearModel)
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "tt" / "model.json").write_text("{}")
+    model = Model(tmp_path)
+    amp, phase_deg = model.own_b_current()
+    assert amp == pytest.approx(0.8) and phase_deg == pytest.approx(350)
+    lower, upper = model.with_b_current(0.8, 350)
+    assert (lower, upper) == pytest.approx(model.imd(-10, 1))
+
+
+def test_model_link_refuses_a_prediction_without_sidebands(tmp_path, monkeypatch):
+    class Broken(LinearModel):
+        @classmethod
+        def predict(cls, params, pout_dbm=-10, env=1):
+            return {"imr3_dbc": 50.0}
+
+    monkeypatch.setitem(sys.modules, "model", Broken)
+    (tmp_path / "model.json").write_text("{}")
+    model = Model(tmp_path)
+    with pytest.raises(ModelMissing, match="im3l_dbc"):
+        model.imd(-10, 1)
+    with pytest.raises(ModelMissing, match="no IM3 phasor"):
+        model.own_b_current()
+
+
+def test_imd_model_lines_end_where_the_model_does(tmp_path, monkeypatch):
+    class Shallow(LinearModel):
+        @classmethod
+        def predict(cls, params, pout_dbm=-10, env=1):
+            if pout_dbm > -12:
+                raise ValueError("the detector's drive leaves its current table")
+            return {"im3l_dbc": -60 + 2 * (pout_dbm + 10), "im3u_dbc": -61 + 2 * (pout_dbm + 10)}
+
+    monkeypatch.setitem(sys.modules, "model", Shallow)
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "model.json").write_text("{}")
+    runs = tmp_path / "imd" / "spec" / "twotone"
+    for drive, pout in ((0.01, -21.4), (0.04, -9.6)):
+        write_run(runs / f"tt_drive_{drive}_env_1.0", {"drive": drive, "env": 1.0},
+                  figures_from(1e-4, 1e-4, pout), drive_v=drive)
+    document = tmp_path / "imd.md"
+    imd.main([str(tmp_path / "imd"), "--model", str(tmp_path / "model"), "--write", str(document),
+              "--plot", str(tmp_path / "imd.png")])
+    assert "They end where the model does (at -11.8 dBm out the model stops" in document.read_text()
