@@ -53,15 +53,17 @@ dwell-check: $(DEPS)
 # LEVEL AND PHASE SWEEPS (outside CI, generated into doc/)
 # A failed run leaves the others going: the reports list it as failed and stop
 # only when nothing usable came out. MODEL_RUN, PHASE_REFERENCE and PHASE_PROBE
-# may name earlier runs of the same benches, which are then not run again.
+# may name earlier runs of the same benches, which are then not run again, and
+# IMD_RUNS may list more than one folder of level runs.
 SWEEP_OUT ?= build/sweeps
 SWEEP_JOBS ?= 4
-IMD_DRIVES ?= 0.00374,0.00746,0.0149,0.0236,0,0.0593,0.0939,0.118,0.149,0.187
+IMD_DRIVES ?= 0.00374,0.00746,0.0149,0.0236,0,0.0593,0.0939,0.118,0.149,0.187,0.236
 PROBE_UA ?= 2
 MODEL_RUN ?=
 MODEL_PATH ?=
 PHASE_REFERENCE ?=
 PHASE_PROBE ?=
+IMD_RUNS ?= $(SWEEP_OUT)/imd
 TWOTONE_TT := $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 SWEEPS := PYTHONPATH=.$(if $(MODEL_PATH),:$(MODEL_PATH)) $(PYTHON) -m
 MODEL_DIR = $(or $(MODEL_RUN),$(SWEEP_OUT)/model)
@@ -80,7 +82,7 @@ imd-runs: $(DEPS) gds
 	-$(TWOTONE_TT) --at drive=$(IMD_DRIVES) --at env=1,0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/imd
 
 imd-report: $(DEPS) model-run
-	$(SWEEPS) sweeps.imd $(SWEEP_OUT)/imd --model $(MODEL_DIR) --write doc/imd_sweep.md --plot doc/imd_sweep.png
+	$(SWEEPS) sweeps.imd $(IMD_RUNS) --model $(MODEL_DIR) --write doc/imd_sweep.md --plot doc/imd_sweep.png
 
 phase-sweep: phase-runs
 	$(MAKE) --no-print-directory phase-report

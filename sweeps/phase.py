@@ -89,13 +89,7 @@ def plan(options):
     print(f"phase sweep: {amp:.1f} uA at {phase:.0f} deg from {source}", file=sys.stderr)
     for step in range(options.count):
         offset = (step + 1) // 2 * 360 / options.count * (1 if step % 2 else -1)
-        print(f"{amp:.1f} {round(phase + offset) % 360}")
-
-
-def optimum(phases, lower, upper):
-    worst = np.maximum(lower, upper)
-    best = int(np.argmin(worst))
-    return phases[best], -worst[best]
+        print(f"{amp:.2f} {round(phase + offset) % 360}")
 
 
 def angle_between(first, second):
@@ -114,9 +108,16 @@ def report(options):
         sys.exit(f"phase sweep: none of the {len(points)} transistor points in {options.points} gave figures")
     everything = [reference[1], reference[0], probe, *points]
     date = sweep.run_date(everything)
-    phases = np.arange(0, 361, 2.0)
+    phases = np.arange(0, 360, 1.0)
 
     # CURVES
+    off, step = pair(reference[0]), pair(probe)
+
+    def superposition(scale):
+        values = [sweep.superposed(off, step, probe.param("inj_ua"), probe.param("inj_deg"), scale * amp, angle)
+                  for angle in phases]
+        return np.array([value[0] for value in values]), np.array([value[1] for value in values])
+
     curves = {}
     if model is not None:
         try:
@@ -125,18 +126,19 @@ def report(options):
                 curves[scale] = (np.array(lower), np.array(upper))
         except ModelMissing as error:
             curves, model_problem = {}, str(error)
-    off, step = pair(reference[0]), pair(probe)
-    linear = np.array([sweep.superposed(off, step, probe.param("inj_ua"), probe.param("inj_deg"), amp, angle)
-                       for angle in phases])
+    linear = superposition(1.0)
+    linear = np.column_stack(linear)
 
-    # OPTIMUM
-    if 1.0 in curves:
-        best_phase, best_imr3 = optimum(phases, *curves[1.0])
-        best_from = "the model at the circuit's amplitude"
-    else:
-        best_phase, best_imr3 = optimum(phases, linear[:, 0], linear[:, 1])
-        best_from = "the probe's superposition at the circuit's amplitude"
+    # OPTIMUM AT EACH AMPLITUDE
+    best_from = "model" if curves else "probe superposition"
+    windows = {scale: sweep.phase_window(phases, *(curves[scale] if curves else superposition(scale)))
+               for scale in SCALES}
+    circuit = windows[1.0]
+    own_index = int(round(phase)) % 360
+    own_lower, own_upper = curves[1.0] if curves else superposition(1.0)
+    own_imr3 = -max(own_lower[own_index], own_upper[own_index])
     measured = max(usable, key=lambda run: run.figures["imr3_dbc"])
+    offset = angle_between(phase, circuit["phase_deg"])
 
     plot(phases, curves, linear, usable, reference, amp, phase, options.plot,
          f"twotone, tt, extracted core, env 0 with a 5 MHz current into B, {date}")
@@ -176,11 +178,41 @@ def report(options):
         f"- The circuit's own injection is equivalent to {amp:.1f} uA at {phase:.0f} degrees into B, from {source}. "
         f"The probe run gives {lower_ua:.1f} uA at {lower_deg:.0f} degrees from the lower sideband and "
         f"{upper_ua:.1f} uA at {upper_deg:.0f} degrees from the upper one.",
-        f"- At that amplitude the best IMR3 is {best_imr3:.1f} dBc at {best_phase:.0f} degrees "
-        f"({angle_between(best_phase, phase):+.0f} degrees from the circuit's phase), from {best_from}.",
+        f"- At that amplitude the {best_from} puts the best IMR3, {circuit['imr3_dbc']:.1f} dBc, at "
+        f"{circuit['phase_deg']:.0f} degrees, {angle_between(circuit['phase_deg'], phase):+.0f} degrees from the "
+        f"circuit's own phase, where it gives {own_imr3:.1f} dBc.",
         f"- The best transistor point is {measured.figures['imr3_dbc']:.2f} dBc at "
         f"{measured.param('inj_deg'):g} degrees. The circuit itself gives {reference[1].figures['imr3_dbc']:.2f} dBc "
         f"with injection on and {reference[0].figures['imr3_dbc']:.2f} dBc with it off.",
+        "",
+        "The table gives the best IMR3 at each amplitude, from the " + best_from + ", and the span of phase "
+        "over which IMR3 stays within 1 dB of it.",
+        "",
+        "| amplitude | current into B (uA) | best IMR3 (dBc) | at phase (deg) | span within 1 dB (deg) |",
+        "|---|---|---|---|---|",
+        *(f"| {scale:g} x | {scale * amp:.2f} | {found['imr3_dbc']:.1f} | {found['phase_deg']:.0f} "
+          f"| {found['span_deg']:.0f} |" for scale, found in windows.items()),
+        "",
+        "## Why the lead network",
+        "",
+        "The injected products cancel the fixed third-order products at both sidebands alike only when the "
+        "envelope reaches Qa at one phase against the detected envelope, as section II of \"Analysis of Envelope "
+        "Signal Injection for Improvement of RF Amplifier Intermodulation Distortion\" shows. In the paper's "
+        f"circuit that took a +90 degree shift. Here the best phase of the current into B is {circuit['phase_deg']:.0f} "
+        + ("degrees, close to the detected envelope itself, so the envelope path must add almost no net phase. "
+           if abs(angle_between(circuit["phase_deg"], 0)) <= 20 else "degrees. ")
+        + "Every stage after the detector lags: the detector's and the mirrors' poles at 150 MHz or above and B's own "
+        "pole at 60 MHz or above. C1, last in the path and in series with R1 and B, is a high-pass network "
+        "whose 141 ns time constant leads by about 13 degrees at 5 MHz and so cancels those lags. C1 also keeps "
+        "R1's DC voltage off B, so the lead mirror does not move Qa's bias.",
+        "",
+        f"At tt the circuit's current {'lags' if offset < 0 else 'leads'} the best phase by {abs(offset):.0f} "
+        f"degrees, which costs {circuit['imr3_dbc'] - own_imr3:.1f} dB of IMR3 at the circuit's depth. Deeper "
+        f"injection raises the best IMR3 to {windows[1.5]['imr3_dbc']:.1f} dBc at 1.5 times the amplitude but "
+        f"narrows the 1 dB span from {windows[1.0]['span_deg']:.0f} to {windows[1.5]['span_deg']:.0f} degrees."
+        + (" This is why the depth stays near 0.6 of the cancelling amplitude until the phase is trimmed, as the "
+           "Envelope path section of the Joltra architecture plans."
+           if windows[1.5]["span_deg"] < windows[1.0]["span_deg"] / 2 else ""),
         "",
         "## Runs",
         "",

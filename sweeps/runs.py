@@ -200,3 +200,14 @@ def superposed(off, probe, probe_ua, probe_deg, amp_ua, phase_deg):
     lower = off[0] + (probe[0] - off[0]) * (current.conjugate() / probe_current.conjugate())
     upper = off[1] + (probe[1] - off[1]) * (current / probe_current)
     return tuple(20 * math.log10(abs(value)) for value in (lower, upper))
+
+
+def phase_window(phases, lower, upper, within_db=1.0):
+    """Best IMR3 over a full circle of evenly spaced phases, its phase, and the span (deg) within within_db of it."""
+    phases = np.asarray(phases, float)
+    imr3 = -np.maximum(lower, upper)
+    if phases.size < 3 or not np.allclose(np.diff(phases), 360 / phases.size):
+        raise SweepError("the phases must cover the circle in even steps")
+    best = int(np.argmax(imr3))
+    return {"imr3_dbc": float(imr3[best]), "phase_deg": float(phases[best]),
+            "span_deg": float(np.count_nonzero(imr3 >= imr3[best] - within_db) * 360 / phases.size)}

@@ -161,7 +161,7 @@ def test_phase_plan_from_probe(tmp_path, capsys):
     phase.main(["plan", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe"),
                 "--count", "4"])
     lines = capsys.readouterr().out.split("\n")
-    assert lines[:4] == ["30.0 100", "30.0 190", "30.0 10", "30.0 280"]
+    assert lines[:4] == ["30.00 100", "30.00 190", "30.00 10", "30.00 280"]
 
 
 def test_phase_plan_needs_reference(tmp_path):
@@ -247,3 +247,44 @@ def test_imd_model_lines_end_where_the_model_does(tmp_path, monkeypatch):
     imd.main([str(tmp_path / "imd"), "--model", str(tmp_path / "model"), "--write", str(document),
               "--plot", str(tmp_path / "imd.png")])
     assert "They end where the model does (at -11.8 dBm out the model stops" in document.read_text()
+
+
+def test_phase_window_known_answer():
+    # IMR3 falls 0.1 dB per degree either side of 30 degrees: 1 dB holds over 21 one-degree points
+    phases = [float(angle) for angle in range(360)]
+    worst = [-60 + 0.1 * abs((angle - 30 + 180) % 360 - 180) for angle in phases]
+    found = sweep.phase_window(phases, worst, [value - 2 for value in worst])
+    assert found == {"imr3_dbc": pytest.approx(60), "phase_deg": 30.0, "span_deg": pytest.approx(21)}
+    with pytest.raises(sweep.SweepError, match="even steps"):
+        sweep.phase_window(phases[:180], worst[:180], worst[:180])
+
+
+def test_phase_report_from_runs(tmp_path, capsys):
+    off, transfer = LinearModel.OFF, LinearModel.TRANSFER
+
+    def with_current(ua, deg):
+        current = ua * cmath.exp(1j * math.radians(deg))
+        return off[0] + transfer[0] * current.conjugate(), off[1] + transfer[1] * current
+
+    runs = tmp_path / "reference" / "spec" / "twotone"
+    write_run(runs / "tt_env_1.0", {"env": 1.0}, figures_from(*with_current(0.8, 350)))
+    write_run(runs / "tt_env_0.0", {"env": 0.0}, figures_from(*off))
+    write_run(tmp_path / "probe" / "spec" / "twotone" / "tt_probe", {"env": 0.0, "inj_ua": 2.0, "inj_deg": 0.0},
+              figures_from(*with_current(2, 0)))
+    for angle in (350, 50, 170):
+        write_run(tmp_path / "points" / f"deg_{angle}" / "spec" / "twotone" / "tt_point",
+                  {"env": 0.0, "inj_ua": 0.8, "inj_deg": float(angle)}, figures_from(*with_current(0.8, angle)))
+    write_run(tmp_path / "points" / "deg_290" / "spec" / "twotone" / "tt_point",
+              {"env": 0.0, "inj_ua": 0.8, "inj_deg": 290.0}, post=False)
+
+    document = tmp_path / "phase.md"
+    phase.main(["report", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe"),
+                "--points", str(tmp_path / "points"), "--write", str(document), "--plot", str(tmp_path / "p.png")])
+    text = document.read_text()
+    assert "equivalent to 0.8 uA at 350 degrees into B, from the transistor referral" in text
+    assert "3 of 4 transistor points gave figures" in text
+    assert "failed: no post.log" in text
+    # the superposition is exact here, so the circuit's own point is the on run
+    on_imr3 = -max(20 * math.log10(abs(value)) for value in with_current(0.8, 350))
+    assert f"where it gives {on_imr3:.1f} dBc" in text
+    assert (tmp_path / "p.png").stat().st_size > 1000
