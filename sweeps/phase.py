@@ -130,12 +130,13 @@ def report(options):
     linear = np.column_stack(linear)
 
     # OPTIMUM AT EACH AMPLITUDE
-    best_from = "model" if curves else "probe superposition"
-    windows = {scale: sweep.phase_window(phases, *(curves[scale] if curves else superposition(scale)))
-               for scale in SCALES}
+    # The probe superposition stands on transistor runs alone, so the note's
+    # cost and spans come from it; the model's optimum is given beside it.
+    windows = {scale: sweep.phase_window(phases, *superposition(scale)) for scale in SCALES}
+    model_windows = {scale: sweep.phase_window(phases, *curves[scale]) for scale in curves}
     circuit = windows[1.0]
     own_index = int(round(phase)) % 360
-    own_lower, own_upper = curves[1.0] if curves else superposition(1.0)
+    own_lower, own_upper = superposition(1.0)
     own_imr3 = -max(own_lower[own_index], own_upper[own_index])
     measured = max(usable, key=lambda run: run.figures["imr3_dbc"])
     offset = angle_between(phase, circuit["phase_deg"])
@@ -157,6 +158,7 @@ def report(options):
         cpu = f"{run.cpu_s:.0f}" if run.cpu_s else ""
         rows.append(f"| {current} | {angle} | " + " | ".join(figures) + f" | {cpu} | {run.folder.name} |")
 
+    nulls = sweep.cancelling_current(off, step, probe.param("inj_ua"), probe.param("inj_deg"))
     lower_ua, lower_deg = referral["lower"]
     upper_ua, upper_deg = referral["upper"]
     model_text = (f"The lines are the model's IM3 with the current into B at {', '.join(f'{s:g}' for s in SCALES)} "
@@ -175,23 +177,33 @@ def report(options):
         "",
         "## Result",
         "",
-        f"- The circuit's own injection is equivalent to {amp:.1f} uA at {phase:.0f} degrees into B, from {source}. "
-        f"The probe run gives {lower_ua:.1f} uA at {lower_deg:.0f} degrees from the lower sideband and "
-        f"{upper_ua:.1f} uA at {upper_deg:.0f} degrees from the upper one.",
-        f"- At that amplitude the {best_from} puts the best IMR3, {circuit['imr3_dbc']:.1f} dBc, at "
+        f"- The circuit's own injection is equivalent to {amp:.2f} uA at {phase:.0f} degrees into B, from {source}. "
+        f"The probe run gives {lower_ua:.2f} uA at {lower_deg:.0f} degrees from the lower sideband and "
+        f"{upper_ua:.2f} uA at {upper_deg:.0f} degrees from the upper one.",
+        f"- By the probe run, {nulls[0][0]:.2f} uA at {nulls[0][1]:.0f} degrees nulls the lower sideband and "
+        f"{nulls[1][0]:.2f} uA at {nulls[1][1]:.0f} degrees the upper one, so the circuit injects "
+        f"{2 * amp / (nulls[0][0] + nulls[1][0]):.2f} of the cancelling amplitude.",
+        f"- At that amplitude the probe superposition puts the best IMR3, {circuit['imr3_dbc']:.1f} dBc, at "
         f"{circuit['phase_deg']:.0f} degrees, {angle_between(circuit['phase_deg'], phase):+.0f} degrees from the "
-        f"circuit's own phase, where it gives {own_imr3:.1f} dBc.",
+        f"circuit's own phase, where it gives {own_imr3:.1f} dBc."
+        + (f" The model puts it at {model_windows[1.0]['phase_deg']:.0f} degrees with "
+           f"{model_windows[1.0]['imr3_dbc']:.1f} dBc." if model_windows else ""),
         f"- The best transistor point is {measured.figures['imr3_dbc']:.2f} dBc at "
         f"{measured.param('inj_deg'):g} degrees. The circuit itself gives {reference[1].figures['imr3_dbc']:.2f} dBc "
         f"with injection on and {reference[0].figures['imr3_dbc']:.2f} dBc with it off.",
         "",
-        "The table gives the best IMR3 at each amplitude, from the " + best_from + ", and the span of phase "
-        "over which IMR3 stays within 1 dB of it.",
+        "The table gives the best IMR3 at each amplitude and the span of phase over which IMR3 stays within "
+        "1 dB of it, from the probe superposition and from the model.",
         "",
-        "| amplitude | current into B (uA) | best IMR3 (dBc) | at phase (deg) | span within 1 dB (deg) |",
-        "|---|---|---|---|---|",
+        "| amplitude | current into B (uA) | best IMR3 (dBc) | at phase (deg) | 1 dB span (deg) "
+        "| model best IMR3 (dBc) | model at phase (deg) | model 1 dB span (deg) |",
+        "|---|---|---|---|---|---|---|---|",
         *(f"| {scale:g} x | {scale * amp:.2f} | {found['imr3_dbc']:.1f} | {found['phase_deg']:.0f} "
-          f"| {found['span_deg']:.0f} |" for scale, found in windows.items()),
+          f"| {found['span_deg']:.0f} | " + (" | ".join([f"{model_windows[scale]['imr3_dbc']:.1f}",
+                                                        f"{model_windows[scale]['phase_deg']:.0f}",
+                                                        f"{model_windows[scale]['span_deg']:.0f}"])
+                                              if scale in model_windows else " | ") + " |"
+          for scale, found in windows.items()),
         "",
         "## Why the lead network",
         "",
@@ -207,7 +219,7 @@ def report(options):
         "R1's DC voltage off B, so the lead mirror does not move Qa's bias.",
         "",
         f"At tt the circuit's current {'lags' if offset < 0 else 'leads'} the best phase by {abs(offset):.0f} "
-        f"degrees, which costs {circuit['imr3_dbc'] - own_imr3:.1f} dB of IMR3 at the circuit's depth. Deeper "
+        f"degrees, which by the probe superposition costs {circuit['imr3_dbc'] - own_imr3:.1f} dB of IMR3 at the circuit's depth. Deeper "
         f"injection raises the best IMR3 to {windows[1.5]['imr3_dbc']:.1f} dBc at 1.5 times the amplitude but "
         f"narrows the 1 dB span from {windows[1.0]['span_deg']:.0f} to {windows[1.5]['span_deg']:.0f} degrees."
         + (" This is why the depth stays near 0.6 of the cancelling amplitude until the phase is trimmed, as the "

@@ -193,6 +193,21 @@ def equivalent_injection(on, off, probe, probe_ua, probe_deg):
     }
 
 
+def cancelling_current(off, probe, probe_ua, probe_deg):
+    """The currents into B (uA, deg) that null the lower and the upper sideband, linear from one probe run."""
+    probe_current = probe_ua * cmath.exp(1j * math.radians(probe_deg))
+    found = []
+    for side, conjugate in ((0, True), (1, False)):
+        step = probe[side] - off[side]
+        if abs(step) == 0:
+            raise SweepError("the probe current moved an IM3 sideband by nothing")
+        reference = probe_current.conjugate() if conjugate else probe_current
+        current = -off[side] / (step / reference)
+        current = current.conjugate() if conjugate else current
+        found.append((abs(current), math.degrees(cmath.phase(current)) % 360))
+    return tuple(found)
+
+
 def superposed(off, probe, probe_ua, probe_deg, amp_ua, phase_deg):
     """IM3 (dBc) of both sidebands for another current into B, linear from one probe run."""
     probe_current = probe_ua * cmath.exp(1j * math.radians(probe_deg))

@@ -281,10 +281,25 @@ def test_phase_report_from_runs(tmp_path, capsys):
     phase.main(["report", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe"),
                 "--points", str(tmp_path / "points"), "--write", str(document), "--plot", str(tmp_path / "p.png")])
     text = document.read_text()
-    assert "equivalent to 0.8 uA at 350 degrees into B, from the transistor referral" in text
+    assert "equivalent to 0.80 uA at 350 degrees into B, from the transistor referral" in text
     assert "3 of 4 transistor points gave figures" in text
     assert "failed: no post.log" in text
     # the superposition is exact here, so the circuit's own point is the on run
     on_imr3 = -max(20 * math.log10(abs(value)) for value in with_current(0.8, 350))
     assert f"where it gives {on_imr3:.1f} dBc" in text
     assert (tmp_path / "p.png").stat().st_size > 1000
+
+
+def test_cancelling_current_nulls_each_sideband():
+    off, transfer = LinearModel.OFF, LinearModel.TRANSFER
+
+    def with_current(ua, deg):
+        current = ua * cmath.exp(1j * math.radians(deg))
+        return off[0] + transfer[0] * current.conjugate(), off[1] + transfer[1] * current
+
+    probe = with_current(2, 0)
+    (lower_ua, lower_deg), (upper_ua, upper_deg) = sweep.cancelling_current(off, probe, 2, 0)
+    assert lower_ua == pytest.approx(1.5) and upper_ua == pytest.approx(1.5)
+    assert abs(with_current(lower_ua, lower_deg)[0]) < 1e-12
+    assert abs(with_current(upper_ua, upper_deg)[1]) < 1e-12
+    assert lower_deg == pytest.approx(math.degrees(math.pi - 2.7))
