@@ -48,9 +48,18 @@ def table(levels, predicted):
     return lines
 
 
-def compression_text(series):
+def compression_text(series, below_dbm=-12):
     lines = []
     for env, label in ((1, "on"), (0, "off")):
+        good = [run for run in series[env] if run.ok]
+        try:
+            rise = [sweep.slope([run.figures["pout_dbm"] for run in good],
+                                [run.figures[f"im3{side}_dbc"] for run in good], below_dbm) for side in "lu"]
+            lines.append(f"- injection {label}: IM3 rises {rise[0]:.2f} (lower) and {rise[1]:.2f} (upper) dB per dB of "
+                         f"output below {below_dbm} dBm out, in dBc, so the products themselves rise "
+                         f"{rise[0] + 1:.2f} and {rise[1] + 1:.2f} dB per dB")
+        except sweep.SweepError as error:
+            lines.append(f"- injection {label}: no slope ({error})")
         points = sorted((sweep.available_dbm(run.drive_v), run.figures["pout_dbm"])
                         for run in series[env] if run.ok and run.drive_v)
         try:
@@ -156,7 +165,7 @@ def main(argv=None):
         "",
         *table(ordered, predicted),
         "",
-        "## Compression",
+        "## Slope and compression",
         "",
         *compression_text(series),
         "",

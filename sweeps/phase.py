@@ -1,12 +1,11 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from sweeps import runs as sweep
-from sweeps.model_link import Model, ModelMissing
+from sweeps.model_link import Model, ModelMissing, ModelRefused
 
 SCALES = (0.5, 1.0, 1.5)
 
@@ -101,14 +100,14 @@ def report(options):
     model, model_problem = load_model(options.model)
     amp, phase, source, referral = own_injection(reference, probe, model)
     points = sorted((run for run in sweep.find_runs(options.points) if run.param("inj_ua")),
-                    key=lambda run: run.param("inj_deg"))
+                    key=lambda run: angle_between(run.param("inj_deg"), 0))
     sweep.warn_failures(points, sys.stderr)
     usable = [run for run in points if run.ok]
     if not usable:
         sys.exit(f"phase sweep: none of the {len(points)} transistor points in {options.points} gave figures")
     everything = [reference[1], reference[0], probe, *points]
     date = sweep.run_date(everything)
-    phases = np.arange(0, 360, 1.0)
+    phases = np.arange(-180, 180, 1.0)
 
     # CURVES
     off, step = pair(reference[0]), pair(probe)
@@ -135,10 +134,18 @@ def report(options):
     windows = {scale: sweep.phase_window(phases, *superposition(scale)) for scale in SCALES}
     model_windows = {scale: sweep.phase_window(phases, *curves[scale]) for scale in curves}
     circuit = windows[1.0]
-    own_index = int(round(phase)) % 360
+    own_index = (int(round(angle_between(phase, 0))) + 180) % 360
     own_lower, own_upper = superposition(1.0)
     own_imr3 = -max(own_lower[own_index], own_upper[own_index])
     measured = max(usable, key=lambda run: run.figures["imr3_dbc"])
+    deviation = max(abs(run.figures[f"im3{side}_dbc"] - value)
+                    for run in usable
+                    for side, value in zip("lu", sweep.superposed(off, step, probe.param("inj_ua"), probe.param("inj_deg"),
+                                                                    run.param("inj_ua"), run.param("inj_deg"))))
+    try:
+        model_off = model.imd(-10, 0) if curves else None
+    except ModelRefused:
+        model_off = None
     offset = angle_between(phase, circuit["phase_deg"])
 
     plot(phases, curves, linear, usable, reference, amp, phase, options.plot,
@@ -150,7 +157,7 @@ def report(options):
     for run in [reference[1], reference[0], probe, *points]:
         label = {id(reference[1]): "circuit, env 1", id(reference[0]): "none, env 0"}.get(id(run))
         current = label or f"{run.param('inj_ua'):g}"
-        angle = "" if label else f"{run.param('inj_deg'):g}"
+        angle = "" if label else f"{angle_between(run.param('inj_deg'), 0):.0f}"
         figures = [f"{run.figures[name]:.2f}" if name in run.figures else ""
                    for name in ("pout_dbm", "im3l_dbc", "im3u_dbc", "imr3_dbc")]
         if not run.ok:
@@ -177,19 +184,19 @@ def report(options):
         "",
         "## Result",
         "",
-        f"- The circuit's own injection is equivalent to {amp:.2f} uA at {phase:.0f} degrees into B, from {source}. "
-        f"The probe run gives {lower_ua:.2f} uA at {lower_deg:.0f} degrees from the lower sideband and "
-        f"{upper_ua:.2f} uA at {upper_deg:.0f} degrees from the upper one.",
-        f"- By the probe run, {nulls[0][0]:.2f} uA at {nulls[0][1]:.0f} degrees nulls the lower sideband and "
-        f"{nulls[1][0]:.2f} uA at {nulls[1][1]:.0f} degrees the upper one, so the circuit injects "
-        f"{2 * amp / (nulls[0][0] + nulls[1][0]):.2f} of the cancelling amplitude.",
+        f"- The circuit's own injection is equivalent to {amp:.2f} uA at {angle_between(phase, 0):.0f} degrees into B, from {source}. "
+        f"The probe run gives {lower_ua:.2f} uA at {angle_between(lower_deg, 0):.0f} degrees from the lower sideband and "
+        f"{upper_ua:.2f} uA at {angle_between(upper_deg, 0):.0f} degrees from the upper one.",
         f"- At that amplitude the probe superposition puts the best IMR3, {circuit['imr3_dbc']:.1f} dBc, at "
         f"{circuit['phase_deg']:.0f} degrees, {angle_between(circuit['phase_deg'], phase):+.0f} degrees from the "
         f"circuit's own phase, where it gives {own_imr3:.1f} dBc."
         + (f" The model puts it at {model_windows[1.0]['phase_deg']:.0f} degrees with "
            f"{model_windows[1.0]['imr3_dbc']:.1f} dBc." if model_windows else ""),
+        f"- By the probe run, {nulls[0][0]:.2f} uA at {angle_between(nulls[0][1], 0):.0f} degrees nulls the lower sideband and "
+        f"{nulls[1][0]:.2f} uA at {angle_between(nulls[1][1], 0):.0f} degrees the upper one, so the circuit injects "
+        f"{2 * amp / (nulls[0][0] + nulls[1][0]):.2f} of the cancelling amplitude.",
         f"- The best transistor point is {measured.figures['imr3_dbc']:.2f} dBc at "
-        f"{measured.param('inj_deg'):g} degrees. The circuit itself gives {reference[1].figures['imr3_dbc']:.2f} dBc "
+        f"{angle_between(measured.param('inj_deg'), 0):.0f} degrees. The circuit itself gives {reference[1].figures['imr3_dbc']:.2f} dBc "
         f"with injection on and {reference[0].figures['imr3_dbc']:.2f} dBc with it off.",
         "",
         "The table gives the best IMR3 at each amplitude and the span of phase over which IMR3 stays within "
@@ -238,7 +245,10 @@ def report(options):
         "",
         f"{model_text} The grey lines are the probe run's superposition, the off run plus the probe's IM3 step "
         "scaled and turned to each current, at the circuit's amplitude. The vertical line marks the circuit's "
-        "own phase.",
+        f"own phase. The transistor points lie within {deviation:.2f} dB of the superposition."
+        + (f" Without injection the model gives {model_off[0]:.1f} and {model_off[1]:.1f} dBc against the "
+           f"transistors' {reference[0].figures['im3l_dbc']:.1f} and {reference[0].figures['im3u_dbc']:.1f} dBc, "
+           "which sets its curves apart from the points." if model_off else ""),
         "",
     ]
     Path(options.write).write_text("\n".join(text))
@@ -250,26 +260,27 @@ def plot(phases, curves, linear, points, reference, amp, phase, path, caption):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 5.2), dpi=100)
     shades = {0.5: "tab:green", 1.0: "tab:blue", 1.5: "tab:purple"}
     for scale, (lower, upper) in curves.items():
-        axes.plot(phases, lower, "-", color=shades[scale], lw=1, label=f"model IM3L, {scale:g} x {amp:.0f} uA")
-        axes.plot(phases, upper, "--", color=shades[scale], lw=1, label=f"model IM3U, {scale:g} x {amp:.0f} uA")
+        axes.plot(phases, lower, "-", color=shades[scale], lw=1, label=f"model IM3L, {scale * amp:.2f} uA")
+        axes.plot(phases, upper, "--", color=shades[scale], lw=1, label=f"model IM3U, {scale * amp:.2f} uA")
     axes.plot(phases, linear[:, 0], "-", color="0.6", lw=1, label="probe superposition IM3L")
     axes.plot(phases, linear[:, 1], "--", color="0.6", lw=1, label="probe superposition IM3U")
-    angles = [run.param("inj_deg") for run in points]
+    angles = [angle_between(run.param("inj_deg"), 0) for run in points]
+    phase = angle_between(phase, 0)
     axes.plot(angles, [run.figures["im3l_dbc"] for run in points], "v", color="k", label="transistors IM3L")
     axes.plot(angles, [run.figures["im3u_dbc"] for run in points], "^", mfc="none", color="k", label="transistors IM3U")
     axes.axvline(phase, color="tab:orange", lw=1)
     axes.plot([phase], [reference[1].figures["im3l_dbc"]], "v", color="tab:orange", label="circuit, env 1")
     axes.plot([phase], [reference[1].figures["im3u_dbc"]], "^", mfc="none", color="tab:orange")
     axes.axhline(reference[0].figures["im3l_dbc"], color="tab:red", lw=0.8, ls=":", label="env 0, no current")
-    axes.set_xlim(0, 360)
-    axes.set_xticks(range(0, 361, 60))
+    axes.set_xlim(-180, 180)
+    axes.set_xticks(range(-180, 181, 60))
     axes.set_xlabel("phase of the 5 MHz current into B against the detected envelope (deg)")
     axes.set_ylabel("IM3 at -10 dBm per tone (dBc)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6, loc="upper right", ncol=2)
+    axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=3)
     axes.set_title(caption, fontsize=8)
     figure.tight_layout()
     figure.savefig(path)

@@ -166,6 +166,15 @@ def compression(pin_dbm, pout_dbm, drop_db=1.0):
             "pout_dbm": pout[k - 1] + fraction * (pout[k] - pout[k - 1])}
 
 
+def slope(pout_dbm, im3_dbc, below_dbm):
+    """Least-squares slope of IM3 (dBc) against output per tone, over the levels below below_dbm."""
+    pout, im3 = np.asarray(pout_dbm, float), np.asarray(im3_dbc, float)
+    chosen = pout < below_dbm
+    if np.count_nonzero(chosen) < 2:
+        raise SweepError(f"fewer than two levels below {below_dbm:g} dBm out")
+    return float(np.polyfit(pout[chosen], im3[chosen], 1)[0])
+
+
 def equivalent_injection(on, off, probe, probe_ua, probe_deg):
     """The 5 MHz current into B that would add the injected IM3 term of the on run.
 

@@ -83,6 +83,14 @@ def test_compression_known_answer():
         sweep.compression(pin[:3], pout[:3])
 
 
+def test_slope_known_answer():
+    pout = [-30, -24, -18, -14, -10, -6]
+    im3 = [-60 + 2 * (level + 10) for level in pout[:4]] + [-40, -20]
+    assert sweep.slope(pout, im3, -12) == pytest.approx(2)
+    with pytest.raises(sweep.SweepError, match="fewer than two levels"):
+        sweep.slope(pout, im3, -25)
+
+
 @pytest.mark.parametrize("amp_ua, phase_deg", [(35.0, 40.0), (12.0, 250.0)])
 def test_equivalent_injection_known_answer(amp_ua, phase_deg):
     off = (cmath.rect(2e-3, 0.4), cmath.rect(1.5e-3, -1.2))
@@ -281,12 +289,13 @@ def test_phase_report_from_runs(tmp_path, capsys):
     phase.main(["report", "--reference", str(tmp_path / "reference"), "--probe", str(tmp_path / "probe"),
                 "--points", str(tmp_path / "points"), "--write", str(document), "--plot", str(tmp_path / "p.png")])
     text = document.read_text()
-    assert "equivalent to 0.80 uA at 350 degrees into B, from the transistor referral" in text
+    assert "equivalent to 0.80 uA at -10 degrees into B, from the transistor referral" in text
     assert "3 of 4 transistor points gave figures" in text
     assert "failed: no post.log" in text
     # the superposition is exact here, so the circuit's own point is the on run
     on_imr3 = -max(20 * math.log10(abs(value)) for value in with_current(0.8, 350))
     assert f"where it gives {on_imr3:.1f} dBc" in text
+    assert "The transistor points lie within 0.00 dB of the superposition." in text
     assert (tmp_path / "p.png").stat().st_size > 1000
 
 
