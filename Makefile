@@ -4,7 +4,7 @@ PYTHON ?= python3
 TABLE_RUN := build/run
 DEPS := build/.python-deps
 
-.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check amplitude-plot plots clean results
+.PHONY: all twotone test tables pytest signoff pending amplitude-sweep dwell-check amplitude-plot plots clean results imd-sweep phase-sweep
 
 all: test
 
@@ -53,6 +53,56 @@ dwell-check: $(DEPS)
 # AMPLITUDE SWEEP PLOT (first circuit, kept in the design review)
 amplitude-plot: $(DEPS)
 	PYTHONPATH=. $(PYTHON) doc/plot_results.py --sweep build/review/dr4 --built 2 59.11 --off-imr3 49.10 --out doc
+
+# LEVEL AND PHASE SWEEPS (outside CI, generated into doc/)
+# A failed run leaves the others going: the reports list it as failed and stop
+# only when nothing usable came out. MODEL_RUN, PHASE_REFERENCE and PHASE_PROBE
+# may name earlier runs of the same benches, which are then not run again, and
+# IMD_RUNS may list more than one folder of level runs.
+SWEEP_OUT ?= build/sweeps
+SWEEP_JOBS ?= 4
+IMD_DRIVES ?= 0.00374,0.00746,0.0149,0.0236,0,0.0593,0.0939,0.118,0.149,0.187,0.236
+PROBE_UA ?= 2
+MODEL_RUN ?=
+PHASE_REFERENCE ?=
+PHASE_PROBE ?=
+IMD_RUNS ?= $(SWEEP_OUT)/imd
+TWOTONE_TT := $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
+SWEEPS := PYTHONPATH=. $(PYTHON) -m
+MODEL_DIR = $(or $(MODEL_RUN),$(SWEEP_OUT)/model)
+REFERENCE_DIR = $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference)
+PROBE_DIR = $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe)
+
+.PHONY: model-run imd-runs imd-report phase-runs phase-report
+
+model-run: $(DEPS)
+	$(if $(MODEL_RUN),,$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(SWEEP_OUT)/model)
+
+imd-sweep: imd-runs
+	$(MAKE) --no-print-directory imd-report
+
+imd-runs: $(DEPS) gds
+	-$(TWOTONE_TT) --at drive=$(IMD_DRIVES) --at env=1,0 -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/imd
+
+imd-report: $(DEPS) model-run
+	$(SWEEPS) sweeps.imd $(IMD_RUNS) --model $(MODEL_DIR) --write doc/imd_sweep.md --plot doc/imd_sweep.png
+
+phase-sweep: phase-runs
+	$(MAKE) --no-print-directory phase-report
+
+phase-runs: $(DEPS) gds model-run
+	mkdir -p $(SWEEP_OUT)/phase
+	$(if $(PHASE_REFERENCE),,$(TWOTONE_TT) --at env=1,0 -j 2 --out $(REFERENCE_DIR) &) \
+	$(if $(PHASE_PROBE),,$(TWOTONE_TT) --at env=0 --at inj_ua=$(PROBE_UA) --out $(PROBE_DIR) &) wait
+	$(SWEEPS) sweeps.phase plan --reference $(REFERENCE_DIR) --probe $(PROBE_DIR) --model $(MODEL_DIR) \
+	  > $(SWEEP_OUT)/phase/plan
+	rm -rf $(SWEEP_OUT)/phase/points && mkdir -p $(SWEEP_OUT)/phase/points
+	-xargs -P $(SWEEP_JOBS) -L 1 sh -c '$(TWOTONE_TT) --at env=0 --at inj_ua=$$0 --at inj_deg=$$1 \
+	  --out $(SWEEP_OUT)/phase/points/deg_$$1 > $(SWEEP_OUT)/phase/points/deg_$$1.log 2>&1' < $(SWEEP_OUT)/phase/plan
+
+phase-report: $(DEPS) model-run
+	$(SWEEPS) sweeps.phase report --reference $(REFERENCE_DIR) --probe $(PROBE_DIR) --model $(MODEL_DIR) \
+	  --points $(SWEEP_OUT)/phase/points --write doc/phase_sweep.md --plot doc/phase_sweep.png
 
 clean:
 	rm -rf build
