@@ -6,8 +6,8 @@ The envelope reaches Qa as a 5 MHz current into B. We replace the circuit's own 
 
 ## Result
 
-- The circuit's own injection is equivalent to 0.64 uA at -3 degrees into B, from the model. The probe run gives 0.65 uA at -2 degrees from the lower sideband and 0.65 uA at -3 degrees from the upper one.
-- At that amplitude the probe superposition puts the best IMR3, 56.8 dBc, at 7 degrees, +10 degrees from the circuit's own phase, where it gives 56.4 dBc. The model puts it at 7 degrees with 60.7 dBc.
+- The circuit's own injection is equivalent to 0.63 uA at -3 degrees into B, from the model. The probe run gives 0.65 uA at -2 degrees from the lower sideband and 0.65 uA at -3 degrees from the upper one.
+- At that amplitude the probe superposition puts the best IMR3, 56.8 dBc, at 7 degrees, +10 degrees from the circuit's own phase, where it gives 56.4 dBc. The model puts it at 3 degrees with 59.1 dBc.
 - By the probe run, 1.13 uA at 7 degrees nulls the lower sideband and 1.12 uA at 2 degrees the upper one, so the circuit injects 0.57 of the cancelling amplitude.
 - The best transistor point is 56.54 dBc at -3 degrees. The circuit itself gives 56.76 dBc with injection on and 49.58 dBc with it off.
 
@@ -15,15 +15,15 @@ The table gives the best IMR3 at each amplitude and the span of phase over which
 
 | amplitude | current into B (uA) | best IMR3 (dBc) | at phase (deg) | 1 dB span (deg) | model best IMR3 (dBc) | model at phase (deg) | model 1 dB span (deg) |
 |---|---|---|---|---|---|---|---|
-| 0.5 x | 0.32 | 52.5 | 7 | 77 | 56.4 | 7 | 65 |
-| 1 x | 0.64 | 56.8 | 7 | 31 | 60.7 | 7 | 22 |
-| 1.5 x | 0.95 | 65.7 | 6 | 7 | 68.0 | 6 | 4 |
+| 0.5 x | 0.32 | 52.5 | 7 | 77 | 53.9 | 2 | 51 |
+| 1 x | 0.63 | 56.8 | 7 | 31 | 59.1 | 3 | 13 |
+| 1.5 x | 0.95 | 65.6 | 6 | 7 | 64.1 | 4 | 4 |
 
 ## Why the lead network
 
 The injected products cancel the fixed third-order products at both sidebands alike only when the envelope reaches Qa at one phase against the detected envelope, as section II of "Analysis of Envelope Signal Injection for Improvement of RF Amplifier Intermodulation Distortion" shows. In the paper's circuit that took a +90 degree shift. Here the best phase of the current into B is 7 degrees, close to the detected envelope itself, so the envelope path must add almost no net phase. Every stage after the detector lags: the detector's and the mirrors' poles at 150 MHz or above and B's own pole at 60 MHz or above. C1, last in the path and in series with R1 and B, is a high-pass network whose 141 ns time constant leads by about 13 degrees at 5 MHz and so cancels those lags. C1 also keeps R1's DC voltage off B, so the lead mirror does not move Qa's bias.
 
-At tt the circuit's current lags the best phase by 10 degrees, which by the probe superposition costs 0.4 dB of IMR3 at the circuit's depth. Deeper injection raises the best IMR3 to 65.7 dBc at 1.5 times the amplitude but narrows the 1 dB span from 31 to 7 degrees. This is why the depth stays near 0.6 of the cancelling amplitude until the phase is trimmed, as the Envelope path section of the Joltra architecture plans.
+At tt the circuit's current lags the best phase by 10 degrees, which by the probe superposition costs 0.4 dB of IMR3 at the circuit's depth. Deeper injection raises the best IMR3 to 65.6 dBc at 1.5 times the amplitude but narrows the 1 dB span from 31 to 7 degrees. This is why the depth stays near 0.6 of the cancelling amplitude until the phase is trimmed, as the Envelope path section of the Joltra architecture plans.
 
 ## Runs
 
@@ -45,4 +45,4 @@ At tt the circuit's current lags the best phase by 10 degrees, which by the prob
 
 ![IM3 against envelope phase](phase_sweep.png)
 
-The lines are the model's IM3 with the current into B at 0.5, 1, 1.5 times the circuit's amplitude, from /work/runs/sweeps/model/spec/model/tt/model.json. The grey lines are the probe run's superposition, the off run plus the probe's IM3 step scaled and turned to each current, at the circuit's amplitude. The vertical line marks the circuit's own phase. The transistor points lie within 0.06 dB of the superposition. Without injection the model gives -53.5 and -53.5 dBc against the transistors' -49.6 and -49.6 dBc, which sets its curves apart from the points.
+The lines are the model's IM3 with the current into B at 0.5, 1, 1.5 times the circuit's amplitude, from /work/runs/sweeps/model/spec/model/tt/model.json. The grey lines are the probe run's superposition, the off run plus the probe's IM3 step scaled and turned to each current, at the circuit's amplitude. The vertical line marks the circuit's own phase. The transistor points lie within 0.06 dB of the superposition. Without injection the model gives -50.6 and -50.5 dBc against the transistors' -49.6 and -49.6 dBc, which sets its curves apart from the points.
