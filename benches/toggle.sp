@@ -6,8 +6,8 @@ Joltra mode changes under two tones: ENV_EN and TEST toggled while the amplifier
 .param env=1
 .param amp=0.03 edges=1
 
-* INTEGRATION: trap at a fixed 16 ps, as in the two-tone bench
-.param step=16p trap=1
+* INTEGRATION: trap at a fixed 32 ps (step study in the design review)
+.param step=32p trap=1
 .csparam step={step}
 .csparam trap={trap}
 

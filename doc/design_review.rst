@@ -46,9 +46,9 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
    * - DR6
      - major
      - model against twotone with injection on: nothing in the planned model converts RF to the 5 MHz envelope
-     - not built yet; the model will take QS's Ic(VBE) in its Bessel form, the B to QS transfer and the envelope path's AC transfer
-     - model rows and goals, and a unit test on a pure exponential device
-     - no, the model is on the pending list
+     - the IMD model (model/) takes QS's Ic(VBE) averaged over the two-tone cycle (its Bessel form), driven by the AC transfer to QS's base, and the envelope path's AC transfer from a rise of Ic(QS) to QA's vbe with B's network attached. QA's coefficients come from isothermal sweeps of one QA instance at its own temperature, and every linear transfer from AC runs of the IP. The cascode's own distortion, which the plan left out, is a second nonlinear device in the model, because with QA alone the model read 3.1 and 3.9 dB high
+     - goals model_error_on_db and model_error_off_db (model bench against twotone at tt); row model_injection_gain with the planted fault ibd_decimal; model tests on an exponential detector, a polynomial device and garbled data; ``make phase-sweep`` and ``make imd-sweep``
+     - yes. The model gives 58.06 dBc with injection and 50.52 dBc without, against 56.76 and 49.58 dBc on the transistors, errors of 1.30 and 0.94 dB (model at tt on the extracted core; twotone, extracted core, CI run named in the README)
    * - DR7
      - major
      - p1db with a slow power ramp: the lead network differentiates the rising detector current into B
@@ -316,7 +316,7 @@ Trap at a fixed 16 ps is kept for the two-tone and test-pin benches, and the tes
 
 Above about -17 dBm in, the truncation error and not the step limit sets the step, so trap at 14 to 20 ps costs about the same. A 2 ns ramp between power steps changed nothing (4.684 dBm, 1.1234 V at trap 20 ps), so it was not kept. Note that the reference itself moves: trap at 4 ps lands 0.06 dB below it and gear at 2 ps 0.16 dB below it, so op1db has not converged at 4 ps. Against the 2 ps run the built setting reads op1db 0.25 dB high and vce_max 12 mV high. The p1db rows should be read with that in mind, and the stretch row op1db in particular, whose worst corner (ss_hot) has 0.15 dB of margin on the extracted core (p1db, CI run named in the README).
 
-The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 aimed at; the five p1db runs (about 17 CPU minutes each) and the 39 test-pin runs (about 1.6 each) made most of it. Two more settings were then run at tt on the extracted core, one run folder each, with up to four runs at once on an 8-core machine. CPU is the analysis time that each run's log prints.
+The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 aimed at; the five p1db runs (about 17 CPU minutes each) and the 39 test-pin runs (about 1.6 each) made most of it. Further settings were then run at tt on the extracted core, one run folder each, with up to four runs at once on an 8-core machine. CPU is the analysis time that each run's log prints.
 
 .. list-table::
    :header-rows: 1
@@ -336,5 +336,10 @@ The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 ai
      - a small-signal reference step at -24 dBm, then nine 1 dB steps from -14 to -6 dBm: 5.0430 dBm, 0.8610 V
      - +0.0002 dB, -0.8 mV
      - 917 to 1035 s a run in the CI run; 611 s with 183,722 time points
+   * - toggle tt
+     - gear 4 ps: QA's largest excursion 0.2997 %
+     - trap 32 ps: 0.2954 % (trap 16 ps, the setting before: 0.2986 %)
+     - -0.0043 percentage points, against a tolerance of 0.05 (a twentieth of the row's 1 %)
+     - 640 s with 262,535 time points; 157 s with 40,034 (trap 16 ps: 182 s with 65,655), three runs at once
 
-Trap at a fixed 32 ps is now kept for the test-pin bench. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. In the CI run with both settings the five p1db corners moved against the CI run before it by at most 0.003 dB in op1db and 2.4 mV in vce_max (ss_cold, 0.7842 to 0.7866 V), and the test-pin spread goals by 0.002 and 0.003. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).
+Trap at a fixed 32 ps is now kept for the test-pin and toggle benches. In the toggle bench the truncation error sets most steps above 16 ps, so 39 % fewer points save only 13 % of the CPU. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. In the CI run with both settings the five p1db corners moved against the CI run before it by at most 0.003 dB in op1db and 2.4 mV in vce_max (ss_cold, 0.7842 to 0.7866 V), and the test-pin spread goals by 0.002 and 0.003. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).
