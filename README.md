@@ -135,6 +135,14 @@ The whole CI run took 27.2 minutes of real time and 194.5 CPU minutes (user and 
 | all | | | | 187.5 |
 <!-- cost end -->
 
+## IMD model and sweeps
+
+The IMD model in `model/` follows the method of nonlinear currents of "Analysis of Envelope Signal Injection for Improvement of RF Amplifier Intermodulation Distortion" (section II). It takes QA's coefficients from isothermal sweeps of one QA instance at its operating point, every linear transfer from AC runs of the IP at the corner, QS's Ic(VBE) averaged over the two-tone cycle, and the cascode's distortion as a second nonlinear device. The command bench `model` runs it through signoff at the corner that signoff gives and prints both sidebands with injection on and off. Its rows and the goals that hold it within 2 dB of the two-tone bench at tt are in the tables above. doc/model.md gives its equations, parameters and omissions.
+
+Two sweeps run outside CI and are recorded in doc/ with their date, corner, netlist and runs, failures included:
+- `make imd-sweep` steps the two-tone bench at tt from -30 dBm out per tone to past compression, injection on and off, with the model's lines beside it (doc/imd_sweep.md).
+- `make phase-sweep` replaces the circuit's injection by a 5 MHz bench current into B and sweeps its phase, in the model at three amplitudes and on the transistors at six phases (doc/phase_sweep.md).
+
 ## Commands
 
 ```
@@ -144,6 +152,9 @@ make test       # pytest, the GDS, then signoff run on every configuration in si
 make results RUN=build/signoff/joltra   # README and datasheet tables from a run
 make plots RUN=build/signoff/joltra     # the datasheet's plots from the same run
 make tables     # the npn13G2 and sg13_hv device tables and their plots
+make model-run  # the IMD model at tt (signoff sim ... model)
+make imd-sweep  # two-tone level sweep to past compression, about 22 runs of 3 to 11 CPU minutes
+make phase-sweep  # envelope-phase sweep, model and 6 to 9 two-tone runs
 ```
 
 `make test` is what CI runs (`.ci/run`), from a clone with an empty HOME. It needs ngspice, KLayout, Magic and netgen, Python 3 with NumPy, pytest, matplotlib and gdstk (installed on first use), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
@@ -152,7 +163,7 @@ make tables     # the npn13G2 and sg13_hv device tables and their plots
 
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure; `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
 
-The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop) and start-up from power-up (startup, startup_swapped, startup_settle). Planted faults in `tests/faults/` are applied to copies by signoff's faults check.
+The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
 
 ## Pending
 
@@ -162,4 +173,6 @@ The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at
 
 - `doc/design_review.rst`: the faults found in reviews, with the fix as built and the run that covers each, and the step study of the long benches.
 - `doc/notes.md`: design failures met on the way, with cause and fix, and the diagnosis tables.
+- `doc/model.md`: the IMD model's equations, where each parameter comes from, and what it leaves out.
+- `doc/imd_sweep.md` and `doc/phase_sweep.md`: the level and phase sweep records (generated by `sweeps/`).
 - `doc/datasheet.md`: pins, operating conditions, every figure with its spread, source and run, and the main curves.

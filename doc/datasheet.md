@@ -174,13 +174,17 @@ With injection on, the lower and upper IM3 products at 1942.5 and 1957.5 MHz fal
 
 ![two-tone spectrum at tt, injection on and off](twotone_tt.png)
 
-Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 to 1.98 GHz band shaded and the gain and S11 limits dashed. This plot is from a run of the gain bench alone at the five corners, because the CI run named above predates the bench's sweep output. Its figures at 1.95 GHz equal those of the CI run.
+Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 to 1.98 GHz band shaded and the gain and S11 limits dashed.
 
 ![gain and S11 against frequency at five corners](gain_corners.png)
 
-IMD against output power, swept up to compression on the transistors, goes here as `imd_sweep.png`. It has not been made for this revision.
+IMD against output power comes from the two-tone bench on the transistors, stepped in input level from -30 dBm out per tone to about 5 dB of input past compression, with injection on and off (`make imd-sweep`, extracted core, tt). IMD near compression is read from these runs and never extrapolated. The model's lines sit beside the points. Being third order, the model holds only well below compression. The table of every level, with its run and CPU time, is in the level sweep record (doc/imd_sweep.md).
 
-IM3 against envelope phase, from the IMD model, goes here as `phase_sweep.png`. It has not been made for this revision.
+![IM3 against output power, transistors and model](imd_sweep.png)
+
+IM3 against the envelope phase is drawn for a 5 MHz bench current into B in place of the circuit's own injection, from the model at three amplitudes and from six transistor runs at the circuit's amplitude (`make phase-sweep`, extracted core, tt). It shows where the optimum lies and why the lead network brings the envelope back close to the detected envelope's own phase. The phase sweep record (doc/phase_sweep.md) gives the figures and runs.
+
+![IM3 against envelope phase, model and transistors](phase_sweep.png)
 
 ## Layout
 
@@ -192,5 +196,6 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 
 - The sideband asymmetry misses its limit at ss_cold and in one mismatch sample (rows im3_asym and im3_asym_mm), both on the pending list.
 - The test-pin rise spreads more over process and supply at 27 C than the goals allow (test_rise_spread_low and test_rise_spread_high).
-- The IMD model, its phase and IMD sweeps and the envelope-phase trim are not built, so the model rows and the model's goals are not run.
+- The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
+- The envelope-phase trim is not built.
 - Mismatch samples on the extracted core draw one area for each merged replica group (QR and the dummies), because the extracted netlist writes each group as one device.
