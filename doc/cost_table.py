@@ -7,16 +7,21 @@ from pathlib import Path
 from results_table import replace_between
 
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+COMMAND_TIME = re.compile(r"^# ngspice CPU ([0-9.eE+-]+) s", re.M)
 
 
 def bench_times(run):
-    """CPU seconds of each run of each bench, from the analysis time its log prints last."""
+    """CPU seconds of each run of each bench, from the analysis time its log prints last.
+
+    A command bench (the model) prints the CPU time of all its ngspice runs instead."""
     times = defaultdict(list)
     spec = Path(run) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"{spec} is not a signoff run folder")
-    for log in sorted(spec.glob("*/*/run.log")):
-        found = TIME.findall(log.read_text(errors="replace"))
+    logs = [(log, TIME) for log in spec.glob("*/*/run.log")]
+    logs += [(log, COMMAND_TIME) for log in spec.glob("*/*/command.log")]
+    for log, pattern in sorted(logs):
+        found = pattern.findall(log.read_text(errors="replace"))
         times[log.parent.parent.name].append(float(found[-1]) if found else None)
     if not times:
         raise SystemExit(f"no run.log under {spec}")
