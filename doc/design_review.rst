@@ -224,6 +224,8 @@ The two-tone bench at tt was run with the lead mirror's gain K changed by the fi
 
 Both sidebands fall and rise together, which shows that the injected term and the fixed term are aligned in phase. K = 3 cancels deepest but leaves the sidebands 1.84 dB apart, because the residual there is small in both. K = 2.5 was built first. Its corner and mismatch runs split the sidebands by up to 3.9 dB, so K = 2 was built next, about 0.7 of the deepest point. The drawn core carries K = 2.25 (the design notes give the runs).
 
+On the drawn core the phase sweep (``make phase-sweep``, twotone at tt on the extracted core with a 5 MHz bench current into B in place of the circuit's injection) puts the best phase of that current at +7 degrees against the detected envelope. The circuit's own injection is equivalent to 0.63 uA at -3 degrees, 0.57 of the amplitude that cancels the fixed term, and its 10 degrees of lag cost 0.4 dB of IMR3. The level sweep (``make imd-sweep``) puts two-tone compression near -0.1 dBm out per tone. Both records are generated into doc/ with their runs.
+
 .. image:: amplitude_tt.png
 
 
