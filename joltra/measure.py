@@ -12,29 +12,34 @@ class MeasureError(ValueError):
 
 # READING
 
-def read_wrdata(path, names, scale="time"):
+def wrdata_table(path, error=MeasureError):
+    """Header and rows of an ngspice wrdata file, refused when unreadable, empty, garbled or not finite."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}")
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"cannot read {path}: {reason}")
     if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data rows")
+        raise error(f"{path} holds no data rows")
 
     header = lines[0].split()
     try:
         rows = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {str(error).split(';')[0]}")
+    except ValueError as reason:
+        raise error(f"{path} is garbled: {str(reason).split(';')[0]}")
     if rows.shape[1] != len(header):
-        raise MeasureError(f"{path} has {rows.shape[1]} columns under {len(header)} names")
+        raise error(f"{path} has {rows.shape[1]} columns under {len(header)} names")
+    if not np.isfinite(rows).all():
+        row = np.nonzero(~np.isfinite(rows).all(axis=1))[0][0]
+        raise error(f"{path} holds a NaN or infinity in data row {row + 1}")
+    return header, rows
 
+
+def read_wrdata(path, names, scale="time"):
+    header, rows = wrdata_table(path)
     missing = [name for name in [scale] + names if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
-    if not np.isfinite(rows).all():
-        row = np.nonzero(~np.isfinite(rows).all(axis=1))[0][0]
-        raise MeasureError(f"{path} holds a NaN or infinity in data row {row + 1}")
     axis = rows[:, header.index(scale)]
     if np.any(np.diff(axis) <= 0):
         raise MeasureError(f"{scale} in {path} does not increase at every row")
@@ -43,6 +48,18 @@ def read_wrdata(path, names, scale="time"):
 
 
 # HELPERS
+
+def first_crossing(values, bound):
+    """First index at which values reach bound, or None."""
+    crossed = np.nonzero(np.asarray(values) >= bound)[0]
+    return int(crossed[0]) if crossed.size else None
+
+
+def at_crossing(x, values, k, bound):
+    """x where values reach bound, interpolated between rows k - 1 and k."""
+    fraction = (bound - values[k - 1]) / (values[k] - values[k - 1])
+    return x[k - 1] + fraction * (x[k] - x[k - 1])
+
 
 def check_span(time, start, length, what):
     end = start + length
@@ -195,18 +212,16 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
 
     gain = pout - pin
     compression = gain[0] - gain
-    crossed = np.nonzero(compression >= 1)[0]
-    if not crossed.size:
+    k = first_crossing(compression, 1)
+    if k is None:
         raise MeasureError(f"the sweep never compresses by 1 dB (at most {compression.max():.3f} dB "
                            f"up to {pin[-1]:g} dBm in)")
 
     # Interpolate between two rising steps only, never across the reference's gap
-    k = crossed[0]
     if reference_dbm is not None and k == 1:
         raise MeasureError(f"the first rising step at {first_dbm:g} dBm is already 1 dB "
                            "compressed, so the crossing lies in the gap after the reference step")
-    fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
-    ip1db = pin[k - 1] + fraction * (pin[k] - pin[k - 1])
+    ip1db = at_crossing(pin, compression, k, 1)
 
     # The sweep spans 10 dB below compression to 3 dB past it, to half a step
     if pin[0] > ip1db - 10 + step_db / 2:
@@ -218,7 +233,7 @@ def p1db(time, vout, vce, first_dbm, count, step_db=1.0, dwell=200e-9, read=50e-
 
     return {
         "gain_ss_db": gain[0],
-        "op1db_dbm": pout[k - 1] + fraction * (pout[k] - pout[k - 1]),
+        "op1db_dbm": at_crossing(pout, compression, k, 1),
         "ip1db_dbm": ip1db,
         "vce_max_v": vce_max,
         "pout_max_dbm": pout.max(),

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from joltra import measure
+
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
 CPU = re.compile(r"Total analysis time \(seconds\) = (\S+)")
@@ -155,15 +157,13 @@ def compression(pin_dbm, pout_dbm, drop_db=1.0):
         raise SweepError("compression needs at least two levels in rising order")
     gain = pout - pin
     drop = gain[0] - gain
-    crossed = np.nonzero(drop >= drop_db)[0]
-    if not crossed.size:
+    k = measure.first_crossing(drop, drop_db)
+    if k is None:
         raise SweepError(f"the gain never falls by {drop_db:g} dB (at most {drop.max():.2f} dB)")
-    k = crossed[0]
     if k == 0:
         raise SweepError("the lowest level is already compressed")
-    fraction = (drop_db - drop[k - 1]) / (drop[k] - drop[k - 1])
-    return {"pin_dbm": pin[k - 1] + fraction * (pin[k] - pin[k - 1]),
-            "pout_dbm": pout[k - 1] + fraction * (pout[k] - pout[k - 1])}
+    return {"pin_dbm": measure.at_crossing(pin, drop, k, drop_db),
+            "pout_dbm": measure.at_crossing(pout, drop, k, drop_db)}
 
 
 def slope(pout_dbm, im3_dbc, below_dbm):
