@@ -10,7 +10,7 @@ xmpq1 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 5.5 x 100 uA into the
 *                                                          the DC loss of Le and Qa's base current in Rb
 xmpq2 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40
 xmpq3 N P VDD VDD sg13_hv_pmos w=40u l=1u ng=8
-xmpd IBD P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA, half the detector's bias
+xmpd IBD P VDD VDD sg13_hv_pmos w=16u l=1u ng=4            ; 20 uA, the detector's bias, a copy of IREF by ratios only
 xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead mirror
 
 * NPN REFERENCE
@@ -48,5 +48,4 @@ xqt1 TA TA VSS VSS npn13G2 Nx=1 selft=0
 xqt2 TC TA TE VSS npn13G2 Nx=8 selft=0
 xrt TE VSS VSS rppd w=1u l=20u                             ; 5.4 kohm, about 10 uA at 27 C
 xmpt2 TC TC VDD VDD sg13_hv_pmos w=8u l=1u ng=2
-xmpt3 IBD TC VDD VDD sg13_hv_pmos w=8u l=1u ng=2           ; the other half of the detector's bias
 .ends jt_bias

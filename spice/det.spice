@@ -1,4 +1,4 @@
-.subckt jt_det B IBD IDET ICOPY ENV_H VDD VSS
+.subckt jt_det B IN1 IBD IDET ICOPY ENV_H VDD VSS
 
 * BASE-VOLTAGE DEVICE
 * 16 x Nx=1 at 1.25 uA each, VBE 0.67 V and gm/IC 37.7 /V (npn13G2 table)
@@ -20,7 +20,7 @@ xqd15 IBD IBD VSS VSS npn13G2 Nx=1
 xqd16 IBD IBD VSS VSS npn13G2 Nx=1
 
 * SENSE
-* QS copies the diode's density, 20 uA in all, and sees 0.27 of B's swing
+* QS copies the diode's density, 20 uA in all
 xqs1 CS DB VSS VSS npn13G2 Nx=1
 xqs2 CS DB VSS VSS npn13G2 Nx=1
 xqs3 CS DB VSS VSS npn13G2 Nx=1
@@ -38,8 +38,14 @@ xqs14 CS DB VSS VSS npn13G2 Nx=1
 xqs15 CS DB VSS VSS npn13G2 Nx=1
 xqs16 CS DB VSS VSS npn13G2 Nx=1
 xrs IBD DB VSS rppd w=0.5u l=20u                            ; 10 kohm, RF off the diode
-xcd B DB cap_cmim w=10u l=10u                              ; 150 fF from B, light drive keeps the rise near square law
-xc2 DB VSS cap_cmim w=15u l=15u                            ; 340 fF, swamps the 40 fF of QS so the ratio holds over corners
+
+* SENSE TAP
+* B's swing falls at the slow corners and IN1's rises, and IN1 leads B by about
+* 100 degrees, so QS senses both, IN1 four times as strongly. The swing squared
+* then holds within 3 % over process at 27 C.
+xcd B DB cap_cmim w=5.8u l=5.8u                            ; 50 fF from B
+xci IN1 DB cap_cmim w=11.5u l=11.5u                        ; 200 fF from IN1, four times xcd
+xc2 DB VSS cap_cmim w=12.7u l=12.7u                        ; 240 fF, DB near 20 mV at tt, light enough for square law
 
 * REPLICA: QR, undriven, 8 + 8 x Nx=1 take half of Ic(QS) off each output
 xqrd1 IDET NR VSS VSS npn13G2 Nx=1
@@ -85,7 +91,16 @@ xmpz CZ CZ VDD VDD sg13_hv_pmos w=10u l=1u ng=2             ; as xmpd
 * 2 uA/um at 20 uA, long channel for matching between IDET and ICOPY
 xmpd CS CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
 xmpo IDET GO VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmpc ICOPY CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+xmpc CC CS VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+
+* COPY CASCODE
+* Holds xmpc's drain, so TESTOUT and VDD move the copy by little. The long bias
+* diode puts CB about 0.25 V below CS, which leaves xmpc about 0.37 V and the
+* cascode room up to TESTOUT at VDD - 0.5 V.
+xmcc ICOPY CB CC VDD sg13_hv_pmos w=40u l=0.5u ng=8
+xmcb CB CB VDD VDD sg13_hv_pmos w=1u l=4u ng=1              ; 1.25 uA from xqcb, about 1.2 V of VSG
+xqcb CB NR VSS VSS npn13G2 Nx=1                             ; QS's density, undriven
+xrkc VDD CC VSS rppd w=0.5u l=390u                          ; 200 kohm keeps CC off the floor with every rail at 0 V
 
 * HELD GATE
 * CS low-passed by two RC sections whose capacitors return to the dark
