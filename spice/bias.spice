@@ -39,13 +39,4 @@ xmpc VCAS PV VDD VDD sg13_hv_pmos w=400u l=1u ng=80       ; 100 uA slews xcvcas 
 xmrep VCAS VCAS VR VSS sg13_hv_nmos w=20u l=0.45u ng=2    ; 5 uA/um and xmc's finger, body on VSS as xmc's
 xrv VR VSS VSS rppd w=1u l=17u                            ; 4.4 kohm, VCE 0.43 V at tt, VCAS 1.21 V at ff_cold
 
-* DETECTOR BIAS, TEMPERATURE PART
-* QT2 runs at eight times QT1's area against RT, so RT carries about
-* VT ln(8 I1/I2), a current that rises with temperature. It is driven from
-* IREF, not self-biased, so it needs no start-up.
-xmpt1 TA P VDD VDD sg13_hv_pmos w=8u l=1u ng=2            ; 10 uA into QT1
-xqt1 TA TA VSS VSS npn13G2 Nx=1 selft=0
-xqt2 TC TA TE VSS npn13G2 Nx=8 selft=0
-xrt TE VSS VSS rppd w=1u l=20u                             ; 5.4 kohm, about 10 uA at 27 C
-xmpt2 TC TC VDD VDD sg13_hv_pmos w=8u l=1u ng=2
 .ends jt_bias
