@@ -32,7 +32,7 @@ xld vdd out jt_coil l=2.5n
 xcout out rfout cap_cmim w=45u l=45u
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut b c e out vcas ibd ilb env_h icopy vdd 0 jt_core
+xdut b in1 c e out vcas ibd ilb env_h icopy vdd 0 jt_core
 
 .control
 set num_threads=1

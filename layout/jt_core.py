@@ -34,20 +34,25 @@ DET = [
     ("qrd", "npn13G2", {"Nx": 1}, 8, {"C": "IDET", "B": "NR", "E": "VSS"}),
     ("qrc", "npn13G2", {"Nx": 1}, 8, {"C": "ICOPY", "B": "NR", "E": "VSS"}),
     ("qz", "npn13G2", {"Nx": 1}, 16, {"C": "CZ", "B": "NR", "E": "VSS"}),
+    ("qcb", "npn13G2", {"Nx": 1}, 1, {"C": "CB", "B": "NR", "E": "VSS"}),
     ("qdummy", "npn13G2", {"Nx": 1}, 8, {"C": "VSS", "B": "VSS", "E": "VSS"}),  # one at each end of the four rows
     ("rs", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "DB"}),
     ("rr", "rppd", {"w": "0.5u", "l": "20u", "b": 0}, 1, {"1": "IBD", "2": "NR"}),
     ("rh1", "rppd", {"w": "0.5u", "l": "24.44u", "b": 9}, 1, {"1": "CS", "2": "GF1"}),  # 255 um with its nine bends
     ("rh2", "rppd", {"w": "0.5u", "l": "24.38u", "b": 19}, 1, {"1": "GF1", "2": "GF"}),  # 510 um with its 19 bends
     ("rk", "rppd", {"w": "0.5u", "l": "23.27u", "b": 15}, 1, {"1": "GO", "2": "CZ"}),  # 390 um with its 15 bends
-    ("cd", "cmim", {"w": "10u", "l": "10u"}, 1, {"PLUS": "B", "MINUS": "DB"}),
-    ("c2", "cmim", {"w": "15u", "l": "15u"}, 1, {"PLUS": "DB", "MINUS": "VSS"}),
+    ("rkc", "rppd", {"w": "0.5u", "l": "23.27u", "b": 15}, 1, {"1": "VDD", "2": "CC"}),  # 390 um with its 15 bends
+    ("cd", "cmim", {"w": "5.8u", "l": "5.8u"}, 1, {"PLUS": "B", "MINUS": "DB"}),
+    ("ci", "cmim", {"w": "11.5u", "l": "11.5u"}, 1, {"PLUS": "IN1", "MINUS": "DB"}),
+    ("c2", "cmim", {"w": "12.7u", "l": "12.7u"}, 1, {"PLUS": "DB", "MINUS": "VSS"}),
     ("ch1", "cmim", {"w": "26u", "l": "26u"}, 1, {"PLUS": "GF1", "MINUS": "CZ"}),
     ("ch2", "cmim", {"w": "18.4u", "l": "18.4u"}, 1, {"PLUS": "GF", "MINUS": "CZ"}),
     ("mpz", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CZ", "G": "CZ", "S": "VDD"}),
     ("mpd", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CS", "G": "CS", "S": "VDD"}),
     ("mpo", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "IDET", "G": "GO", "S": "VDD"}),
-    ("mpc", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "ICOPY", "G": "CS", "S": "VDD"}),
+    ("mpc", "pmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1, {"D": "CC", "G": "CS", "S": "VDD"}),
+    ("mcc", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 8}, 1, {"D": "ICOPY", "G": "CB", "S": "CC"}),
+    ("mcb", "pmosHV", {"w": "1u", "l": "4u", "ng": 1}, 1, {"D": "CB", "G": "CB", "S": "VDD"}),
     ("mpi", "pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "ENV_L", "G": "ENV_H", "S": "VDD"}),
     ("msp", "pmosHV", {"w": "2u", "l": "0.4u", "ng": 1}, 1, {"D": "CS", "G": "ENV_L", "S": "GO"}),
     ("mzp", "pmosHV", {"w": "2u", "l": "0.4u", "ng": 1}, 1, {"D": "GF", "G": "ENV_H", "S": "GO"}),
@@ -56,15 +61,17 @@ DET = [
     ("mzn", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "GF", "G": "ENV_L", "S": "GO"}),
 ]
 LEAD = [
-    ("mn1", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "IDET", "G": "IDET", "S": "VSS"}),
-    ("mn2", "nmosHV", {"w": "4u", "l": "1u", "ng": 1}, 1, {"D": "P1", "G": "IDET", "S": "VSS"}),
-    ("rj", "rppd", {"w": "2u", "l": "2u", "b": 0}, 1, {"1": "ILB", "2": "IDET"}),
-    ("mp1", "pmosHV", {"w": "20u", "l": "1u", "ng": 4}, 1, {"D": "P1", "G": "P1", "S": "VDD"}),
-    ("mp2", "pmosHV", {"w": "45u", "l": "1u", "ng": 9}, 1, {"D": "R1T", "G": "P1", "S": "VDD"}),
+    ("ql1", "npn13G2", {"Nx": 1}, 1, {"C": "IDET", "B": "IDET", "E": "VSS"}),
+    ("ql2", "npn13G2", {"Nx": 1}, 1, {"C": "ILB", "B": "ILB", "E": "VSS"}),
+    ("qg1", "npn13G2", {"Nx": 8}, 1, {"C": "G1", "B": "IDET", "E": "T"}),
+    ("qg2", "npn13G2", {"Nx": 8}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
+    ("rt", "rppd", {"w": "1u", "l": "10u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
+    ("mp1", "pmosHV", {"w": "12u", "l": "1u", "ng": 3}, 1, {"D": "G1", "G": "G1", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "40u", "l": "1u", "ng": 10}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
     ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
     ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of 78 x 78 um (MIM.g)
 ]
-PORTS = ["B", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
+PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
 
 # FLOORPLAN
 def count(name):
@@ -86,12 +93,12 @@ def interleave(names, rows):
 
 # Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
 # A row mirrored in y ("flip") turns its pins the other way.
-DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc"], 4)
+DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc", "qcb"], 4)
 QA_FIRST_ROW = count("qa") // 2
 ROWS = [
-    ("det_res", False, ["rs", "rr", "rh1", "rh2", "rk"]),
+    ("det_res", False, ["rs", "rr", "rh1", "rh2", "rk", "rkc"]),
     ("det_nmos", False, ["ptap", "mni", "msn", "mzn", "ptap"]),
-    ("det_pmos", False, ["ntap", "mpz", "mpd", "mpo", "mpc", "ntap", "mpi", "msp", "mzp", "ntap"]),
+    ("det_pmos", False, ["ntap", "mpz", "mpd", "mpo", "mpc", "ntap", "mcc", "mcb", "ntap", "mpi", "msp", "mzp", "ntap"]),
     ("det1", True, DET_ROWS[0]),
     ("det2", False, DET_ROWS[1][::-1]),
     ("det3", True, DET_ROWS[2]),
@@ -99,13 +106,13 @@ ROWS = [
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
     ("mc", False, ["mc"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
-    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ch1", "ch2"] + ["c1"] * count("c1")),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2"] + ["c1"] * count("c1")),
     ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap"]),
-    ("lead_nmos", False, ["ptap", "mn1", "mn2", "ptap"]),
-    ("lead_res", False, ["rj", "r1"]),
+    ("lead_npn", False, ["ql1", "ql2", "qg1", "qg2"]),
+    ("lead_res", False, ["rt", "r1"]),
 ]
-ROW_FLIPPED_CAPS = {"cd", "c1"}  # top plate down, onto B's track
-ROW_ALIGN = {"lead_pmos": "c1", "lead_nmos": "c1", "lead_res": "c1"}  # lead mirror and R1 start above C1
+ROW_FLIPPED_CAPS = {"cd", "ci", "c1"}  # top plate down, onto the B and IN1 tracks
+ROW_ALIGN = {"lead_pmos": "c1", "lead_npn": "c1", "lead_res": "c1"}  # gain cell, mirror and R1 start above C1
 
 
 def snap(value):
@@ -388,16 +395,22 @@ def merge_strips(strips):
 
 
 def channel_tracks(below, above):
-    """Track order in a channel: nets of the lower row only, shared nets, nets of the upper row only."""
+    """Track order in a channel: nets of the lower row only, shared nets, nets of the upper row only.
+
+    Shared nets fed mostly from below take the lower tracks, so that fewer
+    stubs from the two rows overlap on their way past each other's tracks.
+    """
     low = [p.net for p in below]
     high = [p.net for p in above]
     order = []
     for net in low:
         if net not in high and net not in order:
             order.append(net)
+    shared = []
     for net in low + high:
-        if net in low and net in high and net not in order:
-            order.append(net)
+        if net in low and net in high and net not in shared:
+            shared.append(net)
+    order += sorted(shared, key=lambda net: high.count(net) - low.count(net))
     for net in high:
         if net not in order:
             order.append(net)
@@ -459,9 +472,20 @@ def build():
         for pin in pins:
             channel = channels[index + (1 if pin.direction > 0 else 0)]
             all_pins.append((pin, index + (1 if pin.direction > 0 else 0), channel[pin.net]))
-        for net, layer, x0, x1, y, width in merge_strips(strips):
+        # A second emitter net in one row (the gain cell's T beside VSS) would
+        # cross the first strip on its way to the spines, so it leaves on a
+        # Metal3 link 2 um above the row centre, which is free inside npn rows.
+        levels = {}
+        for net, layer, x0, x1, y, width in sorted(merge_strips(strips), key=lambda strip: strip[2]):
             draw.rect(layer, x0, y - width / 2, x1, y + width / 2, net)
-            if net != "E":
+            if net == "E":
+                continue
+            shift = 2.0 * levels.get((layer, y), 0)
+            levels[(layer, y)] = levels.get((layer, y), 0) + 1
+            if shift:
+                draw.rect(layer, x0, y, x0 + 0.6, y + shift + 0.3, net)
+                elements.setdefault(net, []).append((layer, x0, y + shift, 0.6))
+            else:
                 elements.setdefault(net, []).append((layer, x0, y, width))
     # STUBS: spare stubs give way to any stub closer than 0.8 um in the same channel
     kept = {}
