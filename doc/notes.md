@@ -111,16 +111,16 @@ A first attempt built that tap and a cascoded copy; both were taken out again, b
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd resistors (RS, RR and the bent held-gate and keeper resistors), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs, and the lead's pMOS, nMOS and rppd rows placed above C1. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device and the replicas are interleaved evenly across the four detector rows (16 devices a row), with a dummy at each row end. C1 and Cd are drawn with their top plates down onto B's track. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs, and the lead's pMOS, gain cell and rppd rows placed above C1. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's four npn sit in one row with the matched pairs side by side (QL1 and QL2, then QG1 and QG2). Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. C1 and Cd are drawn with their top plates down onto B's track, and Ci with its top plate down onto IN1's. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
 | strap | geometry | estimate |
 |---|---|---|
-| emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 15.6 x 12 um | 0.008 nH |
-| ground, VSS label to the VCAS bypass | 22.7 um of 2 um spine and 49.7 um of 2 um track | 0.056 nH |
+| emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 30.6 x 12 um | 0.012 nH |
+| ground, VSS label to the VCAS bypass | 37.7 um of 2 um spine and 49.7 um of 2 um track | 0.070 nH |
 
-Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.064 nH) in jt's top netlist and lstrap in the core bench. With C1's top plate on B, B carries 803 um2 of drawn wiring and the extraction gives 132 fF on B in all (78 fF to VSS, 31 fF to E and 10.5 fF to R1T), against 170 fF with the bottom plate on B. The wiring from the core's B pin to Lb and jt_bias lies outside the extraction, so the top netlist puts 15 fF (about 100 um of 1 um track) on B.
+Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.082 nH) in jt's top netlist and lstrap in the core bench. With C1's top plate on B, B carries 866 um2 of drawn wiring and the extraction gives about 135 fF on B in all (81 fF to VSS, 31 fF to E and 10 fF to R1T), against 170 fF with the bottom plate on B. The wiring from the core's B pin to Lb and jt_bias lies outside the extraction, so the top netlist puts 15 fF (about 100 um of 1 um track) on B.
 
 - **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
 - **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
@@ -169,6 +169,8 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.06
 | K = 2.25, C1 9.1 pF (built) | 56.76 | 0.37 | 7.19 | 57.49 | 1.21 |
 
 The smaller C1 centres tt but turns ff_cold past its optimum, so we kept C1 and raised K to 2.25.
+
+- **Stubs crossing in a shared channel.** With the copy cascode added, the script's own spacing check found Metal2 of ICOPY touching IDET in the channel between the detector's pMOS row and the first detector row. The cascode's four drain stubs rose to the ICOPY track, which lay above the IDET track, past the point where a replica's collector stub came down to IDET. Shared nets in a channel are now ordered by how many of their stubs come from below rather than above, so ICOPY takes the lower track. The next signoff run was clean (no DRC violation, LVS matched) and the planted xmpc fault still failed LVS.
 
 ## Cascode bias and stability
 
