@@ -31,7 +31,7 @@ xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
 .control
 set num_threads=1
 save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)
-+ v(xdut.xbias.vr) v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb)
++ v(xdut.xbias.vr) v(xdut.env_h) v(xdut.xtmux.test_h) v(xdut.xtmux.test_hb) v(xdut.xcore.xlead_t)
 * Every node starts at 0 V (uic), as it does with the rails at 0 V, because a
 * zero-supply operating point fails at the cold corners on the extracted core.
 tran 1n 1.2u uic
@@ -40,6 +40,7 @@ let vcas = v(xdut.vcas)
 let vce = v(xdut.c) - v(xdut.e)
 let vn = v(xdut.xbias.n)
 let vnb = v(xdut.xbias.nb)
+let vtail = v(xdut.xcore.xlead_t)
 let envh = v(xdut.env_h)/vdd_set
 let testh = v(xdut.xtmux.test_h)/vdd_set
 let testhb = v(xdut.xtmux.test_hb)/vdd_set
@@ -50,6 +51,7 @@ meas tran startup_vcas_v avg vcas from=1.1u to=1.2u
 meas tran startup_vce_v avg vce from=1.1u to=1.2u
 meas tran startup_vnb_v avg vnb from=1.1u to=1.2u
 meas tran vn_end avg vn from=1.1u to=1.2u
+meas tran tail_end avg vtail from=1.1u to=1.2u
 meas tran vr_end avg v(xdut.xbias.vr) from=1.1u to=1.2u
 meas tran envh_end avg envh from=1.1u to=1.2u
 meas tran testh_end avg testh from=1.1u to=1.2u
@@ -59,26 +61,32 @@ meas tran testhb_end avg testhb from=1.1u to=1.2u
 let out_iqa = time*(abs(iqa_ma - startup_iqa_ma) gt 0.01*startup_iqa_ma)
 let out_vcas = time*(abs(vcas - startup_vcas_v) gt 0.005)
 let out_vn = time*(abs(vn - vn_end) gt 0.005)
+let out_tail = time*(abs(vtail - tail_end) gt 0.05*tail_end)
 let iqa_settle_ns = maximum(out_iqa)*1e9
 let vcas_settle_ns = maximum(out_vcas)*1e9
 let n_settle_ns = maximum(out_vn)*1e9
-let settle = vector(3)
+let tail_settle_ns = maximum(out_tail)*1e9
+let settle = vector(4)
 let settle[0] = iqa_settle_ns
 let settle[1] = vcas_settle_ns
 let settle[2] = n_settle_ns
+let settle[3] = tail_settle_ns
 let startup_settle_ns = maximum(settle)
-print iqa_settle_ns vcas_settle_ns n_settle_ns startup_settle_ns
+let startup_tail_mv = tail_end*1000
+print iqa_settle_ns vcas_settle_ns n_settle_ns tail_settle_ns startup_settle_ns startup_tail_mv
 
 * WORKING STATE: reference and amplifier on, the VCAS replica conducting and
-* QA out of saturation, both level shifters resolved to their inputs
+* QA out of saturation, the lead's gain cell carrying its tail (about 55 mV
+* across RT at tt), both level shifters resolved to their inputs
 let want_env = env
 let want_test = test
 let ok_bias = (startup_iqa_ma gt 4) * (startup_vnb_v gt 0.5)
 let ok_vcas = (startup_vce_v gt 0.15) * (vr_end gt 0.15)
+let ok_lead = startup_tail_mv gt 25
 let ok_env = want_env*(envh_end gt 0.9) + (1 - want_env)*(envh_end lt 0.1)
 let ok_test = want_test*(testh_end gt 0.9)*(testhb_end lt 0.1) + (1 - want_test)*(testh_end lt 0.1)*(testhb_end gt 0.9)
 let ok_time = startup_settle_ns lt 1000
-let startup_ok = ok_bias*ok_vcas*ok_env*ok_test*ok_time
+let startup_ok = ok_bias*ok_vcas*ok_lead*ok_env*ok_test*ok_time
 print startup_ok
 rusage time
 .endc

@@ -75,29 +75,38 @@ def largest_depth(gamma_deg, theta_error_deg, bound_db=1.0):
     return low
 
 
-def pairs(folder):
+def runs_of(folder, default_env):
     runs = Path(folder) / "spec" / "twotone"
     if not runs.is_dir():
         raise DiagnosisError(f"{folder}: no two-tone runs")
     found = {}
     for run in sorted(runs.iterdir()):
         match = re.fullmatch(r"(.*?)_?env_([01])(?:\.0)?(.*)", run.name)
-        if not match:
-            continue
-        key = (match.group(1) + match.group(3)).strip("_") or "tt"
-        found.setdefault(key, {})[match.group(2)] = run / "post.log"
+        key, env = ((match.group(1) + match.group(3)).strip("_"), match.group(2)) if match else (run.name, default_env)
+        found.setdefault(key, {})[env] = run / "post.log"
+    return found
+
+
+def pairs(folder, off_folder=None):
+    """Runs by key with both states; off runs may come from another folder, since injection off
+    carries no signal through the lead path."""
+    found = runs_of(folder, "1")
+    if off_folder:
+        for key, runs in runs_of(off_folder, "0").items():
+            if "0" in runs and key in found:
+                found[key]["0"] = runs["0"]
     complete = {key: runs for key, runs in found.items()
                 if set(runs) == {"0", "1"} and all(path.exists() for path in runs.values())}
     return complete, sorted(set(found) - set(complete))
 
 
-def table(folders, theta_error_deg, drift):
+def table(folders, theta_error_deg, drift, off_folder=None):
     lines = ["| run | IMR3 on (dBc) | asym on (dB) | IMR3 off (dBc) | ratio L | error L (deg) | ratio U "
              "| error U (deg) | r | theta (deg) | gamma (deg) | theta error (deg) | split by the formula (dB) "
              "| largest r for 1.0 dB |",
              "|" + "---|" * 14]
     for folder in folders:
-        complete, incomplete = pairs(folder)
+        complete, incomplete = pairs(folder, off_folder)
         if incomplete:
             lines.append(f"| {folder}: no pair of finished runs for {', '.join(incomplete)} |")
         for key, runs in complete.items():
@@ -119,6 +128,7 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+")
     parser.add_argument("--theta-error", type=float, default=1.5,
                         help="half a trim step and the target's error, in degrees")
+    parser.add_argument("--off", help="folder of the injection-off runs, where the folders hold only on runs")
     parser.add_argument("--drift", nargs="*", default=[],
                         help="CORNER=DEG, theta's drift from 27 C at that corner, added to the error")
     options = parser.parse_args(argv)
@@ -127,7 +137,7 @@ def main(argv=None):
         corner, _, value = item.partition("=")
         drift[corner] = float(value)
     try:
-        print(table(options.folders, options.theta_error, drift))
+        print(table(options.folders, options.theta_error, drift, options.off))
     except DiagnosisError as error:
         print(f"phasors: {error}", file=sys.stderr)
         return 1
