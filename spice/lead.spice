@@ -13,8 +13,8 @@ xqg2 VDD ILB T VSS npn13G2 Nx=8
 xrt T VSS VSS rppd w=1u l=10u                              ; 2.7 kohm, VT ln 8 at 20 uA, gain 0.68 at 27 C
 
 * OUTPUT MIRROR
-xmp1 G1 G1 VDD VDD sg13_hv_pmos w=12u l=1u ng=3
-xmp2 R1T G1 VDD VDD sg13_hv_pmos w=40u l=1u ng=10          ; K = 3.33, 2.25 overall at 27 C as before
+xmp1 G1 G1 VDD VDD sg13_hv_pmos w=20u l=1u ng=5
+xmp2 R1T G1 VDD VDD sg13_hv_pmos w=40u l=1u ng=10          ; K = 2, about 0.55 of the cancelling amplitude at tt on the drawn core
 
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
