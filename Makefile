@@ -73,7 +73,7 @@ MODEL_DIR = $(or $(MODEL_RUN),$(SWEEP_OUT)/model)
 REFERENCE_DIR = $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference)
 PROBE_DIR = $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe)
 
-.PHONY: model-run imd-runs imd-report phase-runs phase-report
+.PHONY: model-run imd-runs imd-report phase-runs phase-report depth-table
 
 model-run: $(DEPS)
 	$(if $(MODEL_RUN),,$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(SWEEP_OUT)/model)
@@ -103,6 +103,19 @@ phase-runs: $(DEPS) gds model-run
 phase-report: $(DEPS) model-run
 	$(SWEEPS) sweeps.phase report --reference $(REFERENCE_DIR) --probe $(PROBE_DIR) --model $(MODEL_DIR) \
 	  --points $(SWEEP_OUT)/phase/points --write doc/phase_sweep.md --plot doc/phase_sweep.png
+
+# DEPTH AND PHASE BUDGET (outside CI, generated into doc/)
+# On and off two-tone runs at every corner and in the eight samples at tt,
+# with the envelope path's phase at each corner and at 27 C for its drift.
+DEPTH_OUT ?= $(SWEEP_OUT)/depth
+depth-table: $(DEPS) gds
+	$(SIGNOFF) sim $(CONFIG) twotone --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at env=1,0 \
+	  -j $(SWEEP_JOBS) --out $(DEPTH_OUT)/corners
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 --at env=1,0 -j $(SWEEP_JOBS) --out $(DEPTH_OUT)/samples
+	$(SIGNOFF) sim $(CONFIG) envphase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(DEPTH_OUT)/envphase
+	$(SIGNOFF) sim $(CONFIG) envphase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=27 --out $(DEPTH_OUT)/envphase27
+	$(SWEEPS) sweeps.depth $(DEPTH_OUT)/corners $(DEPTH_OUT)/samples --envphase $(DEPTH_OUT)/envphase \
+	  --envphase-27 $(DEPTH_OUT)/envphase27 --write doc/depth_budget.md
 
 clean:
 	rm -rf build
