@@ -15,11 +15,11 @@ xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead 
 * DETECTOR BIAS
 * IBD takes its own copy of IREF, with a cascode on the copy's nMOS drain. Taken
 * from P, whose nMOS drain follows VDD, IBD moved by 1.2 % per 0.1 V of supply.
-xmnd DN IREF VSS VSS sg13_hv_nmos w=16u l=1u ng=4         ; xmnr's fingers, 46 uA at a drain of 0.33 V
-xmnk PD VK DN VSS sg13_hv_nmos w=80u l=1u ng=16           ; near weak inversion, saturated down to 0.14 V at ss_cold
+xmnd DN IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8         ; as xmnr for matching, 92 uA at a drain of 0.33 V
+xmnk PD VK DN VSS sg13_hv_nmos w=160u l=1u ng=32          ; near weak inversion, saturated down to 0.14 V at ss_cold
 xmpk VK P VDD VDD sg13_hv_pmos w=2u l=1u ng=1             ; 2.5 uA
 xmnw VK VK VSS VSS sg13_hv_nmos w=1u l=5u ng=1            ; VK 1.12 V at tt, 1.16 V at ss_cold
-xmpe PD PD VDD VDD sg13_hv_pmos w=120u l=2u ng=24         ; long pair for matching, 0.87 V of VSG at tt
+xmpe PD PD VDD VDD sg13_hv_pmos w=240u l=2u ng=48         ; long pair for matching, 0.87 V of VSG at tt
 xmpd IBD PD VDD VDD sg13_hv_pmos w=50u l=2u ng=10         ; 19.2 uA
 
 * NPN REFERENCE
