@@ -16,7 +16,7 @@ xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead 
 * IBD takes its own copy of IREF, with a cascode on the copy's nMOS drain. Taken
 * from P, whose nMOS drain follows VDD, IBD moved by 1.2 % per 0.1 V of supply.
 xmnd DN IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8         ; as xmnr for matching, 92 uA at a drain of 0.33 V
-xmnk PD VK DN VSS sg13_hv_nmos w=160u l=1u ng=32          ; near weak inversion, saturated down to 0.14 V at ss_cold
+xmnk PD VK DN VSS sg13_hv_nmos w=160u l=1u ng=32          ; near weak inversion, 0.14 V of VDS at ss_cold and 1.4 V
 xmpk VK P VDD VDD sg13_hv_pmos w=2u l=1u ng=1             ; 2.5 uA
 xmnw VK VK VSS VSS sg13_hv_nmos w=1u l=5u ng=1            ; VK 1.12 V at tt, 1.16 V at ss_cold
 xmpe PD PD VDD VDD sg13_hv_pmos w=240u l=2u ng=48         ; long pair for matching, 0.87 V of VSG at tt

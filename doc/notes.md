@@ -99,6 +99,62 @@ A first attempt built that tap and a cascoded copy; both were taken out again, b
 - **Cascoded copy.** A cascode under xmpc, biased by a long diode (1 um by 4 um) on one undriven QS-density device, leaves xmpc about 0.37 V. A first bias diode (1 um by 3 um on 10 um of cascode) left it 0.21 V and cut the copy by 30 %. With TESTOUT held at 0.3, 0.6 and 1.0 V the rise at tt read 2.5738, 2.5722 and 2.5639 uA (+0.06 and -0.32 %), and VDD at 1.4 and 1.6 V moved it by -2.0 and +1.8 % (testpin at 27 C, about 1 CPU minute a run).
 - **Why it was taken out.** With both in, the two-tone power-up operating point failed at tt and ff_cold (the cascode node between xmpc and its cascode floats with every rail at 0 V, as the injection-select gate did), and ss_cold split its sidebands by 2.44 dB at 60.6 dBc. The tap raises the envelope at the slow corners, so ss_cold moved towards full cancellation, where its theta of -4.9 degrees splits the sidebands. ff_hot gave 0.28 dB. The next attempt needs a keeper on the cascode node, the envelope amplitude and phase set again with the tap in, and the twotone and testpin corners run again.
 
+## Test pin, second attempt
+
+The tap that weights IN1 four times B and the cascoded copy are back in jt_det, now with the keeper xrkc on the cascode node. Every figure below is from the testpin bench on the schematic (jt_core, jt_bias and jt_tmux), at 27 C unless a temperature is named. A typical run takes about 52 s of ngspice analysis time at tt, 62 to 66 s at 1.4 and 1.6 V and 78 s at -40 C. We did not run the two-tone, toggle or start-up benches on this netlist, nor anything on the extracted core.
+
+Rise with typical devices:
+
+| netlist | tt (uA) | ss_cold (uA) | ff_hot (uA) | ss_cold / tt | ff_hot / tt |
+|---|---|---|---|---|---|
+| tap and cascoded copy, IBD from P | 2.7572 | 2.7283 | 2.8594 | 0.990 | 1.037 |
+| IBD from its own cascoded leg (kept) | 2.7366 | 2.7619 | 2.7885 | 1.009 | 1.019 |
+| as kept, with the larger output mirror (not kept) | 2.7767 | 2.8008 | 2.8299 | 1.009 | 1.019 |
+
+Rise at tt against TESTOUT and VDD:
+
+| condition | IBD from P (uA) | change | own leg (uA) | change |
+|---|---|---|---|---|
+| TESTOUT 0.6 V, VDD 1.5 V | 2.7572 | | 2.7366 | |
+| TESTOUT 0.3 V | 2.7591 | +0.07 % | 2.7385 | +0.07 % |
+| TESTOUT 1.0 V | 2.7470 | -0.37 % | 2.7266 | -0.37 % |
+| VDD 1.4 V | 2.7090 | -1.75 % | 2.7194 | -0.63 % |
+| VDD 1.6 V | 2.7961 | +1.41 % | 2.7474 | +0.39 % |
+
+- **Supply moved the rise by 1.75 %.** The cascode holds the copy against TESTOUT, but IBD itself followed VDD. An operating point at 1.4, 1.5 and 1.6 V gave IBD 19.13, 19.40 and 19.63 uA, and xmnp's current 95.3, 96.5 and 97.5 uA: xmnp's drain is P, which sits a fixed VSG below VDD, and its output conductance (gds/Id 0.12 /V) moved every copy of P by about 1.2 % per 0.1 V. xmnp feeds the amplifier's bias as well, so we left it alone and gave IBD its own leg in jt_bias. xmnd mirrors xmnr, a wide cascode xmnk (gate VK from the long diode xmnw) holds its drain near 0.33 V, and a long pMOS pair (xmpe, xmpd, l = 2 um) turns the leg into IBD. IBD now reads 19.18, 19.23 and 19.27 uA, and the rise moves by -0.63 and +0.39 %. The leg costs 92 uA and 2.5 uA of supply.
+- **Headroom at ss_cold.** At ss_cold (-40 C, 1.4 V) the leg keeps xmnd 0.29 V of drain against 0.20 V of saturation and xmnk 0.14 V. CS sits at 0.33 V, which is QS's VCE, and xmpc keeps 0.31 V against 0.22 V of saturation (operating point, schematic).
+- **A sample without an operating point.** In the QS-only mismatch run, sample 3 failed: gmin and source stepping both failed and the transient operating point stopped with a timestep too small. No run with all devices sampled failed, and we left the bench as it is.
+
+### Mismatch ranking
+
+Each row samples one group alone: every other kit device (npn13G2, sg13_hv_nmos and pmos, rppd) carries mm_ok=0 in a scratch copy of the netlists, and the MIM capacitors keep their draws (0.1 to 0.2 % on the tap, too small to matter). Twelve samples at tt, 27 C, with the typical rise 2.7572 uA. The IBD row is on the first version of the own leg (xmnd half of xmnr), the other rows on the netlist with IBD from P, whose devices they do not sample. Share is the group's variance over the all-device variance, which we give with and without sample 8 (see below).
+
+| group | devices | sigma (uA) | sigma / typical | share | share without sample 8 |
+|---|---|---|---|---|---|
+| all devices | | 0.1230 | 4.46 % | 1 | |
+| all devices, sample 8 left out | | 0.0735 | 2.67 % | | 1 |
+| QD | xqd1 to xqd16 | 0.0433 | 1.57 % | 0.12 | 0.35 |
+| IBD's leg | xmnr, xmnd, xmnk, xmpk, xmnw, xmpe, xmpd in jt_bias | 0.0436 | 1.58 % | 0.13 | 0.35 |
+| QS | xqs1 to xqs16 (11 samples) | 0.0346 | 1.25 % | 0.08 | 0.22 |
+| output mirror | xmpd, xmpc | 0.0192 | 0.70 % | 0.02 | 0.07 |
+| everything else | amplifier, lead, the rest of jt_bias and jt_det | 0.0173 | 0.63 % | 0.02 | 0.06 |
+
+- **Sample 8.** With every device sampled, sample 8 gives 2.41 uA at tt (-12.5 %), and it recurs on the final netlist at all three corners (2.40, 2.44 and 2.42 uA). Its operating point shows the sum of QS's collector currents at 0.876 of QD's, while the output mirror is 2.8 % low. The sixteen QS areas average 12 % below the sixteen QD areas, a 3.5 sigma draw for 16 against 16 instances. The groups sampled alone cannot show this draw, since gating the other devices changes which numbers each device gets. Without it, the group variances add up to the all-device variance within the scatter of twelve samples.
+- **Larger output mirror, not kept.** xmpd, xmpc, xmpo and xmpz at w 20 um and l 2 um (four times the gate area) raised each gate's capacitance from 31 to 127 fF, and the transfer from CS to QA's vbe at 5 MHz went from 0.719 mV/uA at -1.2 degrees to 0.719 mV/uA at -7.8 degrees (AC on the testpin netlist at tt). The mirror holds 7 % of the variance, so we kept the envelope's phase and the 10 um by 1 um devices.
+- **IBD's nMOS copy.** The first own leg drew xmnd at half of xmnr, and IBD's leg then held as much variance as QD. xmnd is now drawn as xmnr (w 32 um, with xmnk and xmpe doubled), which changes no operating point and lowers the nMOS pair's offset from about 2.1 to 1.8 mV by the kit's area law. We did not rank the group again.
+
+### Final figures
+
+The kept netlist, testpin on the schematic, twelve mismatch samples at each corner, 27 C, against the typical rise at tt of 2.7366 uA:
+
+| corner | typical (uA) | mean (uA) | sigma (uA) | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt | 2.7366 | 2.6917 | 0.1298 | 2.3023 (0.841) | 3.0812 (1.126) |
+| ss_cold | 2.7619 | 2.7195 | 0.1338 | 2.3180 (0.847) | 3.1210 (1.140) |
+| ff_hot | 2.7885 | 2.7372 | 0.1309 | 2.3444 (0.857) | 3.1299 (1.144) |
+
+The goal test_rise_spread_low reads 0.841 (tt) and test_rise_spread_high 1.144 (ff_hot), both within the 20 % of the specification. The means lie between 0.984 and 1.000 of the typical rise at tt, and 3 sigma is 14 to 15 % of it, most of it from sample 8. At tt the rise is 4.818 uA at -40 C and 1.881 uA at 85 C (1.761 and 0.687 of 27 C), a drift we report and do not bound.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
