@@ -121,13 +121,13 @@ Rise at tt against TESTOUT and VDD:
 | VDD 1.4 V | 2.7090 | -1.75 % | 2.7194 | -0.63 % |
 | VDD 1.6 V | 2.7961 | +1.41 % | 2.7474 | +0.39 % |
 
-- **Supply moved the rise by 1.75 %.** The cascode holds the copy against TESTOUT, but IBD itself followed VDD. An operating point at 1.4, 1.5 and 1.6 V gave IBD 19.13, 19.40 and 19.63 uA, and xmnp's current 95.3, 96.5 and 97.5 uA: xmnp's drain is P, which sits a fixed VSG below VDD, and its output conductance (gds/Id 0.12 /V) moved every copy of P by about 1.2 % per 0.1 V. xmnp feeds the amplifier's bias as well, so we left it alone and gave IBD its own leg in jt_bias. xmnd mirrors xmnr, a wide cascode xmnk (gate VK from the long diode xmnw) holds its drain near 0.33 V, and a long pMOS pair (xmpe, xmpd, l = 2 um) turns the leg into IBD. IBD now reads 19.18, 19.23 and 19.27 uA, and the rise moves by -0.63 and +0.39 %. The leg costs 92 uA and 2.5 uA of supply.
-- **Headroom at ss_cold.** At ss_cold (-40 C, 1.4 V) the leg keeps xmnd 0.29 V of drain against 0.20 V of saturation and xmnk 0.14 V. CS sits at 0.33 V, which is QS's VCE, and xmpc keeps 0.31 V against 0.22 V of saturation (operating point, schematic).
-- **A sample without an operating point.** In the QS-only mismatch run, sample 3 failed: gmin and source stepping both failed and the transient operating point stopped with a timestep too small. No run with all devices sampled failed, and we left the bench as it is.
+- **Supply moved the rise by 1.75 %.** The cascode holds the copy against TESTOUT, but IBD itself followed VDD. An operating point at 1.4, 1.5 and 1.6 V gave IBD 19.13, 19.40 and 19.63 uA, and xmnp's current 95.3, 96.5 and 97.5 uA. xmnp's drain is P, which sits a fixed VSG below VDD, so its output conductance (gds/Id 0.12 /V) moved every copy of P by about 1.2 % per 0.1 V. xmnp feeds the amplifier's bias as well, so we left it alone and gave IBD its own leg in jt_bias. xmnd mirrors xmnr, a wide cascode xmnk (gate VK from the long diode xmnw) holds its drain near 0.33 V, and a long pMOS pair (xmpe, xmpd, l = 2 um) turns the leg into IBD. IBD now reads 19.18, 19.23 and 19.27 uA, and the rise moves by -0.63 and +0.39 %. The leg costs 92 uA and 2.5 uA of supply.
+- **Headroom at ss_cold.** At ss_cold (-40 C, 1.4 V) the leg keeps xmnd 0.29 V of drain against 0.20 V of saturation and xmnk 0.14 V. CS sits at 0.33 V, which is QS's VCE, and xmpc keeps 0.31 V against 0.22 V of saturation (operating point of the kept netlist, schematic).
+- **A sample without an operating point.** In the QS-only mismatch run, sample 3 failed. Gmin and source stepping both failed, and the transient operating point stopped with a timestep too small. No run with all devices sampled failed, and we left the bench as it is.
 
 ### Mismatch ranking
 
-Each row samples one group alone: every other kit device (npn13G2, sg13_hv_nmos and pmos, rppd) carries mm_ok=0 in a scratch copy of the netlists, and the MIM capacitors keep their draws (0.1 to 0.2 % on the tap, too small to matter). Twelve samples at tt, 27 C, with the typical rise 2.7572 uA. The IBD row is on the first version of the own leg (xmnd half of xmnr), the other rows on the netlist with IBD from P, whose devices they do not sample. Share is the group's variance over the all-device variance, which we give with and without sample 8 (see below).
+Each row samples one group alone. Every other kit device (npn13G2, sg13_hv_nmos and pmos, rppd) carries mm_ok=0 in a scratch copy of the netlists, and the MIM capacitors keep their draws (0.1 to 0.2 % on the tap, too small to matter). Each row has twelve samples at tt and 27 C, against the typical rise of 2.7572 uA. The IBD row is on the first version of the own leg (xmnd half of xmnr), the other rows on the netlist with IBD from P, whose devices they do not sample. Share is the group's variance over the all-device variance, which we give with and without sample 8 (see below).
 
 | group | devices | sigma (uA) | sigma / typical | share | share without sample 8 |
 |---|---|---|---|---|---|
