@@ -127,7 +127,7 @@ Rise at tt against TESTOUT and VDD:
 
 ### Mismatch ranking
 
-Each row samples one group alone. Every other kit device (npn13G2, sg13_hv_nmos and pmos, rppd) carries mm_ok=0 in a scratch copy of the netlists, and the MIM capacitors keep their draws (0.1 to 0.2 % on the tap, too small to matter). Each row has twelve samples at tt and 27 C, against the typical rise of 2.7572 uA. The IBD row is on the first version of the own leg (xmnd half of xmnr), the other rows on the netlist with IBD from P, whose devices they do not sample. Share is the group's variance over the all-device variance, which we give with and without sample 8 (see below).
+Each row samples one group alone. Every other kit device (npn13G2, sg13_hv_nmos and pmos, rppd) carries mm_ok=0 in a scratch copy of the netlists, and the MIM capacitors keep their draws (0.1 to 0.2 % on the tap, too small to matter). Each row has twelve samples at tt and 27 C, against the typical rise of 2.7572 uA. The IBD row is on the first version of the own leg (xmnd half of xmnr), the other rows on the netlist with IBD from P, whose devices they do not sample. Share is the group's variance over the all-device variance, which we give with and without sample 8 (see below). The test mux's group was not run.
 
 | group | devices | sigma (uA) | sigma / typical | share | share without sample 8 |
 |---|---|---|---|---|---|
@@ -136,9 +136,12 @@ Each row samples one group alone. Every other kit device (npn13G2, sg13_hv_nmos 
 | QD | xqd1 to xqd16 | 0.0433 | 1.57 % | 0.12 | 0.35 |
 | IBD's leg | xmnr, xmnd, xmnk, xmpk, xmnw, xmpe, xmpd in jt_bias | 0.0436 | 1.58 % | 0.13 | 0.35 |
 | QS | xqs1 to xqs16 (11 samples) | 0.0346 | 1.25 % | 0.08 | 0.22 |
+| copy cascode and its bias | xmcc, xmcb, xqcb | 0.0266 | 0.96 % | 0.05 | 0.13 |
 | output mirror | xmpd, xmpc | 0.0192 | 0.70 % | 0.02 | 0.07 |
 | everything else | amplifier, lead, the rest of jt_bias and jt_det | 0.0173 | 0.63 % | 0.02 | 0.06 |
-| copy cascode and its bias | xmcc, xmcb, xqcb | 0.0266 | 0.96 % | 0.05 | 0.13 |
+| replicas | xqrd1 to 8, xqrc1 to 8, xqz1 to 16, xmpz | 0.0044 | 0.16 % | under 0.01 | under 0.01 |
+| xrs and xrr | xrs, xrr | 0.0023 | 0.08 % | under 0.01 | under 0.01 |
+| test mux | jt_tmux | not run | | | |
 
 - **Cascode bias on one device.** The cascode group holds more variance than the output mirror. CB comes from a single npn13G2 (xqcb) through the long diode xmcb, so its area draw moves CB and with it xmpc's VSD, which is 0.36 V against 0.25 V of saturation at tt. We have not changed it. Four devices for xqcb, or a longer xmpc, are the next candidates.
 - **Sample 8.** With every device sampled, sample 8 gives 2.41 uA at tt (-12.5 %), and it recurs on the final netlist at all three corners (2.40, 2.44 and 2.42 uA). Its operating point shows the sum of QS's collector currents at 0.876 of QD's, while the output mirror is 2.8 % low. The sixteen QS areas average 12 % below the sixteen QD areas, a 3.5 sigma draw for 16 against 16 instances. The groups sampled alone cannot show this draw, since gating the other devices changes which numbers each device gets. Without it, the group variances add up to the all-device variance within the scatter of twelve samples.
