@@ -144,7 +144,7 @@ Each row samples one group alone. Every other kit device (npn13G2, sg13_hv_nmos 
 | test mux | jt_tmux | not run | | | |
 
 - **Cascode bias on one device.** The cascode group holds more variance than the output mirror. CB comes from a single npn13G2 (xqcb) through the long diode xmcb, so its area draw moves CB and with it xmpc's VSD, which is 0.36 V against 0.25 V of saturation at tt. We have not changed it. Four devices for xqcb, or a longer xmpc, are the next candidates.
-- **Sample 8.** With every device sampled, sample 8 gives 2.41 uA at tt (-12.5 %), and it recurs on the final netlist at all three corners (2.40, 2.44 and 2.42 uA). Its operating point shows the sum of QS's collector currents at 0.876 of QD's, while the output mirror is 2.8 % low. The sixteen QS areas average 12 % below the sixteen QD areas, a 3.5 sigma draw for 16 against 16 instances. The groups sampled alone cannot show this draw, since gating the other devices changes which numbers each device gets. Without it, the group variances add up to the all-device variance within the scatter of twelve samples.
+- **Sample 8.** With every device sampled, sample 8 gives 2.41 uA at tt (-12.5 %), and it recurs on the final netlist at all three corners (2.40, 2.44 and 2.42 uA). Its operating point shows the sum of QS's collector currents at 0.876 of QD's, while the output mirror is 2.8 % low. The sixteen QS areas average 12 % below the sixteen QD areas, a 3.5 sigma draw for 16 against 16 instances. The QS and QD runs did not show this draw in their sample 8, so gating the other devices seems to change which numbers each device gets. Without it, the group variances add up to the all-device variance within the scatter of twelve samples.
 - **Larger output mirror, not kept.** xmpd, xmpc, xmpo and xmpz at w 20 um and l 2 um (four times the gate area) raised each gate's capacitance from 31 to 127 fF, and the transfer from CS to QA's vbe at 5 MHz went from 0.719 mV/uA at -1.2 degrees to 0.719 mV/uA at -7.8 degrees (AC on the testpin netlist at tt). The mirror holds 7 % of the variance, so we kept the envelope's phase and the 10 um by 1 um devices.
 - **IBD's nMOS copy.** The first own leg drew xmnd at half of xmnr, and IBD's leg then held as much variance as QD. xmnd is now drawn as xmnr (w 32 um, with xmnk and xmpe doubled), which changes no operating point and lowers the nMOS pair's offset from about 2.1 to 1.8 mV by the kit's area law. We did not rank the group again.
 
