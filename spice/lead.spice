@@ -14,7 +14,7 @@ xrt T VSS VSS rppd w=1u l=10u                              ; 2.7 kohm, VT ln 8 a
 
 * OUTPUT MIRROR
 xmp1 G1 G1 VDD VDD sg13_hv_pmos w=20u l=1u ng=5
-xmp2 R1T G1 VDD VDD sg13_hv_pmos w=40u l=1u ng=10          ; K = 2, about 0.55 of the cancelling amplitude at tt on the drawn core
+xmp2 R1T G1 VDD VDD sg13_hv_pmos w=42u l=1u ng=10          ; K = 2.1, about 0.56 of the cancelling amplitude at tt on the drawn core
 
 * LEAD NETWORK
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
