@@ -3,7 +3,7 @@
 * INPUT MATCH
 xcin RFIN IN1 cap_cmim w=45u l=45u                         ; 3 pF
 xlb IN1 B jt_coil l=6n                                     ; with Cin, tunes B's input to 50 ohm across 1.92 to 1.98 GHz
-xrlb IN1 B VSS rppd w=1u l=6.5u                            ; 1.9 kohm across Lb keeps mu' above 1.05 up to 10 GHz, no DC or baseband load on B
+xrlb IN1 B VSS rppd w=1u l=6.5u                            ; 1.8 kohm across Lb keeps mu' above 1.05 up to 10 GHz, no DC or baseband load on B
 
 * CORE
 xcore B IN1 C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
