@@ -116,15 +116,15 @@ A reading of the first circuit's netlists and run records, with short runs of it
    * - DR14
      - blocker
      - im3_asym 3.46 dB at ff_cold and 1.78 dB at ff_hot, one sample 1.96 dB
-     - phasor diagnosis from on and off runs at each corner (design notes); half of the detector's bias from a delta-VBE cell; R1 15 kohm; K = 1.75 on the schematic, raised to 2.25 on the drawn core to keep the injection gain; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees
+     - phasor diagnosis from on and off runs at each corner (design notes); R1 15 kohm; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees. The detector's delta-VBE half has since left the detector (DR20), and a gain cell in the lead path carries the temperature law with K = 2.1 after it (DR23)
      - rows im3_asym (every corner) and im3_asym_mm (8 samples), twotone; the phasor tables in the design notes
-     - no. With K = 1.75 the schematic kept every corner within 1.30 dB, but on the extracted core that envelope gave only 5.37 dB of injection gain, and with K = 2.25 (7.18 dB) ss_cold splits by 2.91 dB and one of eight samples by 1.97 dB (twotone, extracted core, CI run); both rows are on the pending list. The plan's goals are not met either: theta spans -8.2 to +0.9 degrees (goal 4 either side) and the amplitude ratio -9.5 to +7.6 dB against tt (goal 1.5 dB) on the schematic, because the fixed term follows process and supply, which no temperature law of the detector follows
+     - no, and left to the envelope-phase trim. Untrimmed, @@CI14@@ (twotone, extracted core, CI run); both rows are on the pending list. No fixed phase holds theta over process, temperature and mismatch at once, so the trim sets it for each part (DR23 to DR25)
    * - DR15
      - major
      - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD
-     - not built yet. An AC table of sense nodes found a tap weighting IN1 four times B that holds the swing squared within 3 %; with a cascoded copy it was built and taken out again, because the two-tone power-up and ss_cold's sidebands failed with it (design notes)
-     - goals test_rise_spread_low and test_rise_spread_high (testpin); the sense-node table in the design notes
-     - no. 0.754 at ss_cold and 1.237 at ff_hot on typical devices at 27 C (testpin, schematic); on the pending list
+     - a MIM tap weights IN1 four times B into QS's base (50 fF from B, 200 fF from IN1, 240 fF to VSS), IN1 a port of jt_det and jt_core; the copy xmpc is cascoded (xmcc, biased by the long diode xmcb on an undriven QS-density device) with a 200 kohm keeper on its cascode node; IBD takes its own cascoded copy of IREF in jt_bias (jt_det, jt_bias)
+     - goals test_rise_spread_low and test_rise_spread_high (testpin, 12 samples at tt, ss_cold and ff_hot at 27 C); the sense-node table and the TESTOUT and VDD runs in the design notes
+     - @@CI15@@
    * - DR16
      - major
      - gain on the extracted core: the emitter strap's inductance is invisible to extraction, and B's 20 fF wire load was optimistic
@@ -152,9 +152,9 @@ A reading of the first circuit's netlists and run records, with short runs of it
    * - DR20
      - blocker
      - a delta-VBE detector bias carries the rppd corner into the rise, and the plan's ports left the detector sensing B
-     - half of Ic(QS) is a copy of IREF and half the delta-VBE cell, the most the plan allows; the sense node and cascoded copy are not built (DR15)
-     - the test-pin goals; the sense-node table
-     - no, see DR15
+     - Ic(QS) is a copy of IREF by ratios alone, and the delta-VBE cell left jt_bias; the sense node and the cascoded copy are those of DR15
+     - the test-pin goals; the test pin at the crossings (design notes)
+     - yes, see DR15. At 27 C the rise with typical devices is 2.240, 2.232 and 2.273 uA at tt, ss_cold and ff_hot, and the seven crossing corners lie within 1.6 % of tt (testpin, extracted core)
    * - DR21
      - major
      - the bias loop's gain near 60 makes a "below 0.3" check meaningless; start-up not shown
@@ -167,6 +167,52 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - as DR18
      - as DR18
      - as DR18
+
+Review of the trim, the test pin's sense node and the trim register
+-------------------------------------------------------------------
+
+After the drawn core landed, a hand review of the plan for the envelope-phase trim, the test pin's new sense node and bias, and the trim register found the faults below. DR24 to DR26 belong to parts that are not built yet. They stay in the pending list (trim and the trim register's rows) and get their runs when those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+     - passes now
+   * - DR23
+     - blocker
+     - ss_cold and ff_cold with the trim: near full cancellation half a trim step, the drift from 27 C and the target's error split the sidebands by more than 1 dB
+     - a translinear gain cell in jt_lead, after the test copy, whose tail is its own delta-VBE across RT, so that its gain goes as about T^0.7 (0.564, 0.675 and 0.765 at -40, 27 and 85 C); K = 2.1 after it, for an injection gain at tt above 6 dB. The depth and phase budget works the split formula through every corner and sample with half a 2 degree step, a 0.5 degree target error and each corner's drift
+     - ``make depth-table`` (on and off two-tone runs at every corner and in eight samples at tt, envphase at each corner and at 27 C), recorded in the depth and phase budget; the startup rows for the cell; rows im3_asym and im3_asym_mm
+     - @@DR23@@
+   * - DR24
+     - blocker
+     - a single switched lag pole over 45 degrees loses up to 3.7 dB of envelope amplitude across the codes
+     - not built yet: the trim network (a vector interpolator or a narrow lag near zero, about 25 degrees in steps of at most 2 degrees)
+     - envphase at every code and corner (to come with the trim)
+     - not built; the pending row trim
+   * - DR25
+     - major
+     - a single tt target for the code search misplaces ff_cold by 1.6 degrees, and "within one code" passes a part that splits by 2 dB
+     - not built yet: the target measured at tt, ss and ff at 27 C, and the search judged by the two-tone split of the chosen code
+     - two-tone runs at 27 C at each process corner and the two worst samples (to come with the trim)
+     - not built; the pending row trim. The target's error is taken as 0.5 degree in the depth and phase budget until it is measured
+   * - DR26
+     - major
+     - a reset released through a synchronizer while SCLK is idle loses the first two bits of the first write
+     - not built yet: reset asynchronous in both directions, no synchronizer
+     - a first-write-after-reset case in the register's bench (to come)
+     - not built; the trim register's rows are in the pending list
+   * - DR27
+     - minor
+     - test-pin mismatch: Qs against its base-voltage device at 16 instances each gives 3.5 % sigma, and more instances cost CPU
+     - Qs and its base-voltage device kept at 16 instances each; the device groups ranked by their share of the rise's variance with mm_ok = 0 (design notes): QD, IBD's leg and QS lead, the copy cascode holds 5 to 13 %, the output mirror 2 to 7 %. IBD's leg was given an nMOS copy drawn as xmnr and a long pMOS pair (l 2 um). A larger output mirror was tried and not kept, because it cost 6.6 degrees of envelope phase for 7 % of the variance
+     - rows test_rise_low and test_rise_high (12 samples at tt, ss_cold and ff_hot at 27 C) and the spread goals; the ranking table in the design notes
+     - @@CI27@@
 
 Envelope amplitude at tt
 ------------------------

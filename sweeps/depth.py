@@ -152,6 +152,8 @@ def report(options):
         "",
         "The ratio is the injected term over the term that cancels the fixed IM3 product, per sideband, and r "
         "their geometric mean. Theta is the envelope's phase error and gamma the fixed term's common turn. "
+        "With these, split = 20 log10(|1 - r exp(j(gamma - theta))| / |1 - r exp(j(gamma + theta))|), "
+        "which is zero at theta = 0 whatever r and gamma are. "
         f"The theta error is what the trim leaves: half a step ({options.half_step:g} degree), the target's "
         f"error ({options.target:g} degree) and the drift of the path's phase from 27 C to the corner. "
         f"The last two columns give the split by the formula at that error, and the largest error that keeps "

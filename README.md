@@ -1,15 +1,17 @@
 # Joltra
 
-Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 handset radio. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode gives about 15 dB of gain into 50 ohm. It is linearised by envelope injection. A small detector on the amplifier's base turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed that current back into the base, with the phase at which the envelope-driven products cancel the fixed third-order products at 2f1-f2 and 2f2-f1 alike.
+Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 handset radio. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode gives about 15 dB of gain into 50 ohm. It is linearised by envelope injection. A small detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed that current back into the base, with the phase at which the envelope-driven products cancel the fixed third-order products at 2f1-f2 and 2f2-f1 alike.
 
 ```
- RFIN -|Cin|- Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
-                  |  |           | E                    | gate on VCAS
-                  |  |           Le to VSS              |
-                  |  +-- Rb ---- BIAS <-- IREF ---------+   (also detector and lead-mirror bias)
-                  |
-                  +-|Cd|- DET (QS sense, QR replica) -- rise --> LEAD (mirror K, R1, C1 last) -- i_env --> B
-                                   +-- copy --> TMUX (sg13_hv TG) --> TESTOUT
+ RFIN -|Cin|- IN1 - Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
+               |        |  |           | E                    | gate on VCAS
+               |        |  |           Le to VSS              |
+               |        |  +-- Rb ---- BIAS <-- IREF ---------+   (also detector and lead bias)
+               |        |
+               +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
+                      |
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, R1, C1 last) -- i_env --> B
+                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT
  TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)
 ```
 
@@ -18,9 +20,9 @@ Every block is a hand-written SPICE subcircuit in `spice/`, sized from the devic
 | block | file | contents |
 |---|---|---|
 | jt_amp | spice/amp.spice | QA, 16 x npn13G2 Nx=8 at 0.5 mA each; cascode MC with its gate on VCAS |
-| jt_det | spice/det.spice | QS and its base-voltage device, 16 instances each; replica QR and dark replica QZ; mirror to IDET and ICOPY; injection select (ENV_H) between CS and a held, low-passed gate |
-| jt_lead | spice/lead.spice | input mirror, gain K = 2.25, R1 = 15 kohm, C1 = 9.1 pF last, its top plate on B |
-| jt_bias | spice/bias.spice | reference npn at 0.5 mA, Rb = 500 ohm into B; VCAS from a replica whose source sits at QA's VCE; detector bias half a copy of IREF and half a delta-VBE current |
+| jt_det | spice/det.spice | QS and its base-voltage device, 16 instances each; a MIM tap that weights IN1 four times B into QS's base; replica QR and dark replica QZ; mirror to IDET and, cascoded, to ICOPY; injection select (ENV_H) between CS and a held, low-passed gate |
+| jt_lead | spice/lead.spice | translinear gain cell whose delta-VBE tail makes its gain rise with temperature, mirror K = 2.1, R1 = 15 kohm, C1 = 9.1 pF last, its top plate on B |
+| jt_bias | spice/bias.spice | reference npn at 0.5 mA, Rb = 500 ohm into B; VCAS from a replica whose source sits at QA's VCE; the detector's bias, a copy of IREF by ratios on its own cascoded leg |
 | jt_tmux | spice/tmux.spice | two VDDD to VDD level shifters, TESTOUT gate and its dummy |
 | jt_core | spice/core.spice | jt_amp, jt_det and jt_lead; drawn in layout/jt_core.py |
 | joltra | spice/joltra.spice | the IP: core, bias, test mux, coils, matching MIMs, the drawn strap estimate in series with Le, and the loss resistors across Lb and at RFOUT |
@@ -144,6 +146,7 @@ The IMD model in `model/` follows the method of nonlinear currents of "Analysis 
 Two sweeps run outside CI and are recorded in doc/ with their date, corner, netlist and runs, failures included:
 - `make imd-sweep` steps the two-tone bench at tt from -30 dBm out per tone to past compression, injection on and off, with the model's lines beside it (doc/imd_sweep.md).
 - `make phase-sweep` replaces the circuit's injection by a 5 MHz bench current into B and sweeps its phase, in the model at three amplitudes and on the transistors at six phases (doc/phase_sweep.md).
+- `make depth-table` runs the two-tone bench with injection on and off at every corner and in the eight samples at tt, and the envelope path's phase at each corner and at 27 C. `sweeps/depth.py` turns them into the depth and phase budget (doc/depth_budget.md): the depth r, theta and gamma of each case, and the split that the trim's remaining phase error would leave by the split formula that the record gives.
 
 ## Commands
 
@@ -157,6 +160,7 @@ make tables     # the npn13G2 and sg13_hv device tables and their plots
 make model-run  # the IMD model at tt (signoff sim ... model)
 make imd-sweep  # two-tone level sweep to past compression, about 22 runs of 3 to 11 CPU minutes
 make phase-sweep  # envelope-phase sweep, model and 6 to 9 two-tone runs
+make depth-table  # depth and phase budget, 26 two-tone runs and 10 envphase runs
 ```
 
 `make test` is what CI runs (`.ci/run`), from a clone with an empty HOME. It needs ngspice, KLayout, Magic and netgen, Python 3 with NumPy, pytest, matplotlib and gdstk (installed on first use), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.

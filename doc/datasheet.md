@@ -1,15 +1,17 @@
 # Joltra datasheet
 
-Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 handset radio. It gives about 15 dB of gain between 50 ohm ports and lowers its own third-order intermodulation by envelope injection. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode carry the RF. A detector on the amplifier's base turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed its 5 MHz envelope back into the base, at the phase where the envelope-driven products cancel the fixed products at 2f1-f2 and 2f2-f1 alike. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the drawn core.
+Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 handset radio. It gives about 15 dB of gain between 50 ohm ports and lowers its own third-order intermodulation by envelope injection. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode carry the RF. A detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed its 5 MHz envelope back into the base, at the phase where the envelope-driven products cancel the fixed products at 2f1-f2 and 2f2-f1 alike. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the drawn core.
 
 ```
- RFIN -|Cin|- Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
-                  |  |           | E                    | gate on VCAS
-                  |  |           Le to VSS              |
-                  |  +-- Rb ---- BIAS <-- IREF ---------+   (also detector and lead-mirror bias)
-                  |
-                  +-|Cd|- DET (QS sense, QR replica) -- rise --> LEAD (mirror K, R1, C1 last) -- i_env --> B
-                                   +-- copy --> TMUX (sg13_hv TG) --> TESTOUT
+ RFIN -|Cin|- IN1 - Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
+               |        |  |           | E                    | gate on VCAS
+               |        |  |           Le to VSS              |
+               |        |  +-- Rb ---- BIAS <-- IREF ---------+   (also detector and lead bias)
+               |        |
+               +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
+                      |
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, R1, C1 last) -- i_env --> B
+                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT
  TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)
 ```
 

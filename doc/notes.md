@@ -160,6 +160,28 @@ The kept netlist, testpin on the schematic, twelve mismatch samples at each corn
 
 The goal test_rise_spread_low reads 0.841 (tt) and test_rise_spread_high 1.144 (ff_hot), both within the 20 % of the specification. The means lie between 0.984 and 1.000 of the typical rise at tt, and 3 sigma is 14 to 15 % of it, most of it from sample 8. At tt the rise is 4.818 uA at -40 C and 1.881 uA at 85 C (1.761 and 0.687 of 27 C), a drift we report and do not bound.
 
+## Depth over the corners
+
+The depth r is the injected IM3 term over the term that cancels the fixed one, from on and off two-tone runs at a corner (the phasor diagnosis above). With the IN1 tap and the detector's bias from IREF alone, the detector's rise follows 1/VT^2 in full, so the cold corners inject far more than tt while the fixed term follows process. The lead path now carries a gain cell whose gain rises with temperature, after the test copy, so the test pin keeps its own law.
+
+| netlist | K | tt | ss_cold | ss_hot | ff_cold | ff_hot | runs |
+|---|---|---|---|---|---|---|---|
+| drawn core as landed (half the detector's bias from the delta-VBE cell) | 2.25 | 0.583 | 0.752 | 0.211 | 1.241 | 0.488 | twotone, extracted core |
+| same netlist | 2.25 | 0.661 | 0.914 | 0.218 | 1.759 | 0.489 | twotone, schematic |
+| IN1 tap, bias from IREF alone, no law | 2.25 | 0.833 | 1.577 | 0.368 | 2.114 | 0.494 | twotone, schematic |
+| gain cell added | 3.33 after the cell | 0.887 | 1.357 | 0.449 | 1.899 | 0.621 | twotone, schematic |
+| gain cell added | 3.33 after the cell | 0.910 | 1.223 | 0.463 | 1.568 | 0.765 | twotone, extracted core |
+| gain cell, K lowered | 2 | 0.534 | 0.718 | 0.267 | 0.935 | 0.449 | twotone, extracted core |
+
+The netlist as built (K = 2.1) is in the depth and phase budget (doc/depth_budget.md, written by `make depth-table`), with every corner and the eight samples at tt.
+
+- **The tap and the bias raised the depth everywhere.** On the schematic r at tt rose from 0.661 to 0.833, and ss_cold went from 2.8 to 5.6 dB above tt. On the extracted core tt rose from 0.583 to 0.910 with the gain cell in. The delta-VBE half had held the cold corners down, and the tap adds about 0.9 dB at ss. K after the cell came down from 3.33 to 2.1.
+- **The depth spans about 12.7 dB between the cold and hot corners of one process.** Without a law, ss_cold sits 5.6 dB and ff_cold 8.1 dB above tt, and ss_hot 7.1 dB and ff_hot 4.5 dB below it (schematic). The detector's 1/VT^2 accounts for 7.5 dB of that span and the fixed term's own temperature dependence (IMR3 off 44.9 dBc at ss_cold, 40.1 at ss_hot) for the rest. A law that levelled it fully would go as about T^3.4.
+- **The gain cell levels about 2.6 dB of it.** QL1 takes IDET, QL2 the same DC from ILB, and the pair QG1/QG2 at eight times their area splits a tail that is its own delta-VBE across RT. Its gain is 0.564, 0.675 and 0.765 at -40, 27 and 85 C (a unit deck of the cell at tt), about T^0.7, since the tail's VT ln(8 S/IT) compresses as IT falls. With it ss_cold came down from 5.6 to 3.7 dB above tt and ff_cold from 8.1 to 6.6 dB (schematic). The cell is driven from IDET and ILB and needs no start-up circuit, and the start-up bench now checks its tail across RT (startup_tail_mv) with the other cells.
+- **The fast corners' excess follows the HBT and the passives.** With the single cell and K = 3.33, fast MOS with slow passives and HBT at -40 C (fmos_spass_cold) gives r = 1.259, close to ss_cold (1.223), and slow MOS with fast passives and HBT (smos_fpass_cold) gives 1.593, close to ff_cold (1.568) (extracted core). tt at 1.4 and 1.6 V gives 0.867 and 0.892 (schematic), so neither the MOS nor the supply sets it. The fast HBT's fixed term is about 4.3 dB smaller than at ss_cold (IMR3 off 52.2 against 47.9 dBc), and the cell's delta-VBE over rppd adds about 0.6 dB at the fast resistor corner.
+- **K set by the injection gain.** K = 2 gave r = 0.534 and 6.24 dB of injection gain at tt (56.26 against 50.02 dBc, extracted core), too close to the 6 dB goal. K = 2.1 is built.
+- **Not built.** A law free of the rppd corner (delta-VBE over rppd against VBE over rppd) or a second cell would take ff_cold about 1.5 to 2.5 dB lower. The first needs the cell's DC from a VBE over rppd source in place of IDET's and ILB's, which means a self-biased reference and a replica that cancels IDET's DC, and the second about five more npn13G2 and five more MOS in every run, about 10 % more CPU in the long benches. Neither was tried. The depth and phase budget says what the trim must hold instead.
+
 ## Test mux
 
 - **Switches nearly off at ss_cold.** With the nMOS bodies on VSS, both devices of the TESTOUT gate were nearly off around 0.6 V at VDD 1.4 V, and even 640 um dropped 126 mV at 100 uA. Each switch now takes its body from its source side, the nMOS in isolated p-wells, and 560 um drops at most 37 mV.
@@ -249,6 +271,7 @@ The cascode gate now comes from an sg13_hv replica (xmrep, xmc's density and fin
 - **VCAS slow at power-up.** At 50 uA the replica's source slewed xcvcas (9.6 pF) for 240 ns and VCAS settled to 5 mV only after 682 ns at tt (startup). The source now carries 100 uA with a 25 uA bias branch, and VCAS settles in 448 ns at tt.
 - **Start-up check too strict.** The first start-up bench asked for VCAS below VDD - 0.1 V, which the clamp at ss_cold misses by design (1.333 V at 1.4 V). The bench now checks that the replica conducts (its source above 0.15 V) and that QA's VCE is above 0.15 V.
 - **mu at the band edges.** With the first circuit's ports, mu was 1.022 to 1.032 at 0.5 GHz and mu' 1.027 to 1.030 at 10 GHz over the corners (gain). Both are band-edge effects of lossless port networks: |S22| is 0.972 at 0.5 GHz, where Cout and Ld form the output, and |S11| is 0.967 at 10 GHz, where Lb's reactance dominates the input. A series rppd in the Cout branch fixed mu but cost 0.6 dB of gain at ff_cold. We placed 1.8 kohm of rppd from RFOUT to VSS instead (mu_min_band 1.076 to 1.082, 0.2 dB of gain) and 2.8 kohm across Lb (mup_min_band 1.066 to 1.080 at 10 GHz, under 0.1 dB of gain). Neither carries DC, and the one across Lb is shorted by Lb at baseband, so B's 5 MHz impedance does not move.
+- **mu' at 10 GHz after the IN1 tap.** With the tap on IN1, mup_min_band fell to 1.043 at ss_hot and below 1.05 at three corners (gain, extracted core), at 10 GHz where Lb's reactance sets the input. The loss resistor across Lb went from 2.7 to about 1.8 kohm (xrlb l 6.5 um), which gives 1.060 at ss_hot and costs 0.1 dB of gain there (13.15 against 13.25 dB). With l 8 um it gave 1.0507.
 - **An rppd is never negligible at 10 GHz.** A 1000 um rppd (about 235 kohm) across Lb raised mu' from 1.030 to 1.093 at ff_cold through its own substrate capacitance, so the resistor values above were chosen with the real device in place.
 
 ## Loops and start-up
@@ -325,7 +348,21 @@ The detector and lead benches at the same seven corners, on the merged netlist (
 | sf_cold_vddd_low | -1.94 | 0.571 | -2.81 | 0.2664 | 0.511 |
 | fs_hot_vddd_high | -3.51 | 0.551 | -3.21 | 0.2668 | 0.245 |
 
-Every corner holds env_phase, b_pole and env_toggle. The test-pin bench and the two-tone bench were not run at the crossings.
+Every corner holds env_phase, b_pole and env_toggle. The two-tone bench was not run at the crossings.
+
+The test-pin bench at the same seven corners, on the netlist with the IN1 tap, the cascoded copy and IBD's own leg (testpin, extracted core, typical devices, about 1.3 CPU minutes a run), at each corner's own temperature and at 27 C. The spread goals are judged at 27 C against the tt rise of 2.2397 uA, and the tt rise is 3.92 uA at -40 C and 1.53 uA at 85 C (TESTOUT held at 0.3 V).
+
+| corner | rise at its temperature (uA) | rise at 27 C (uA) | at 27 C against tt |
+|---|---|---|---|
+| fmos_spass_cold | 3.9386 | 2.2530 | 1.006 |
+| fmos_spass_hot | 1.5484 | 2.2530 | 1.006 |
+| smos_fpass_cold | 3.8955 | 2.2140 | 0.989 |
+| smos_fpass_hot | 1.5018 | 2.2140 | 0.989 |
+| ff_hot_low | 1.5241 | 2.2452 | 1.002 |
+| sf_cold_vddd_low | 3.9811 | 2.2719 | 1.014 |
+| fs_hot_vddd_high | 1.5091 | 2.2049 | 0.984 |
+
+Every crossing stays within 1.6 % of tt at 27 C, and within 2.1 % of tt's own rise at -40 and 85 C, so nothing is listed.
 
 ## IMD model
 
