@@ -184,7 +184,7 @@ Gain and S11 are shown at the five corners from 50 MHz to 6 GHz, with the 1.92 t
 
 ![gain and S11 against frequency at five corners](gain_corners.png)
 
-IMD against output power comes from the two-tone bench on the transistors, stepped in input level from -30 dBm out per tone to about 5 dB of input past compression, with injection on and off (`make imd-sweep`, extracted core, tt). IMD near compression is read from these runs and never extrapolated. The model's lines sit beside the points. Being third order, the model holds only well below compression. The table of every level, with its run and CPU time, is in the level sweep record (doc/imd_sweep.md).
+IMD against output power comes from the two-tone bench on the transistors, stepped in input level from -30 dBm out per tone to about 5 dB of input past compression, with injection on and off (`make imd-sweep`, extracted core, tt). The level and phase sweeps were run on the netlist before the IN1 tap and the lead's gain cell (their records name the commit) and have not been run again on this revision. IMD near compression is read from these runs and never extrapolated. The model's lines sit beside the points. Being third order, the model holds only well below compression. The table of every level, with its run and CPU time, is in the level sweep record (doc/imd_sweep.md).
 
 ![IM3 against output power, transistors and model](imd_sweep.png)
 
@@ -200,8 +200,7 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 
 ## Known limits of this revision
 
-- The sideband asymmetry misses its limit at ss_cold and in one mismatch sample (rows im3_asym and im3_asym_mm), both on the pending list.
-- The test-pin rise spreads more over process and supply at 27 C than the goals allow (test_rise_spread_low and test_rise_spread_high).
+- The sideband asymmetry misses its limit at ss_cold (row im3_asym, on the pending list). Untrimmed, the envelope's phase error there is about 8 degrees near a depth of 0.8, and the envelope-phase trim is what sets it per part. The depth and phase budget (doc/depth_budget.md) gives the phase error that the trim must hold at each corner: 1.6 degrees at ff_cold and 1.8 degrees at ss_cold, against the 2.6 to 2.8 degrees that 2 degree steps and the drift from 27 C would leave.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
 - The envelope-phase trim is not built.
 - Mismatch samples on the extracted core draw one area for each merged replica group (QR and the dummies), because the extracted netlist writes each group as one device.

@@ -76,7 +76,7 @@ Every function takes cascode=False to leave out the cascode's nonlinearity, as t
 
 ## Figures at tt
 
-Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run on 2026-12-22. ngspice took 5.1 s of analysis time (10.5 s of CPU for the three runs), and the bench about 13 s in all.
+Bench model, tt, extracted jt_core with jt_bias and jt_tmux as schematics, run on 2026-12-22. These figures are of the netlist before the IN1 tap and the lead's gain cell. The README's results table gives the model rows of the current netlist from its CI run. ngspice took 5.1 s of analysis time (10.5 s of CPU for the three runs), and the bench about 13 s in all.
 
 | figure | model | model, QA alone | two-tone bench (extracted core, CI run of commit 863b513) |
 |---|---|---|---|
