@@ -118,13 +118,13 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - im3_asym 3.46 dB at ff_cold and 1.78 dB at ff_hot, one sample 1.96 dB
      - phasor diagnosis from on and off runs at each corner (design notes); R1 15 kohm; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees. The detector's delta-VBE half has since left the detector (DR20), and a gain cell in the lead path carries the temperature law with K = 2.1 after it (DR23)
      - rows im3_asym (every corner) and im3_asym_mm (8 samples), twotone; the phasor tables in the design notes
-     - no, and left to the envelope-phase trim. Untrimmed, @@CI14@@ (twotone, extracted core, CI run); both rows are on the pending list. No fixed phase holds theta over process, temperature and mismatch at once, so the trim sets it for each part (DR23 to DR25)
+     - no, and left to the envelope-phase trim. Untrimmed, ss_cold splits the sidebands by 4.22 dB (theta -8.1 degrees at a depth of 0.785) and ff_cold by 1.11 dB, and the eight samples by at most 1.06 dB (twotone, extracted core, CI run). im3_asym is on the pending list and im3_asym_mm is met. No fixed phase holds theta over process, temperature and mismatch at once, so the trim sets it for each part (DR23 to DR25)
    * - DR15
      - major
      - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD
      - a MIM tap weights IN1 four times B into QS's base (50 fF from B, 200 fF from IN1, 240 fF to VSS), IN1 a port of jt_det and jt_core; the copy xmpc is cascoded (xmcc, biased by the long diode xmcb on an undriven QS-density device) with a 200 kohm keeper on its cascode node; IBD takes its own cascoded copy of IREF in jt_bias (jt_det, jt_bias)
      - goals test_rise_spread_low and test_rise_spread_high (testpin, 12 samples at tt, ss_cold and ff_hot at 27 C); the sense-node table and the TESTOUT and VDD runs in the design notes
-     - @@CI15@@
+     - yes. test_rise_spread_low 0.869 (ss_cold) and test_rise_spread_high 1.123 (ff_hot): at 27 C the means of twelve samples are 2.235, 2.217 and 2.275 uA at tt, ss_cold and ff_hot with 3 sigma of 0.256, 0.246 and 0.270 uA, against 2.267 uA typical (testpin, extracted core, CI run). TESTOUT at 0.3 and 1.0 V moves the rise by +0.07 and -0.35 %, VDD at 1.4 and 1.6 V by -0.73 and +0.56 % (testpin, extracted core, tt)
    * - DR16
      - major
      - gain on the extracted core: the emitter strap's inductance is invisible to extraction, and B's 20 fF wire load was optimistic
@@ -188,7 +188,7 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
      - ss_cold and ff_cold with the trim: near full cancellation half a trim step, the drift from 27 C and the target's error split the sidebands by more than 1 dB
      - a translinear gain cell in jt_lead, after the test copy, whose tail is its own delta-VBE across RT, so that its gain goes as about T^0.7 (0.564, 0.675 and 0.765 at -40, 27 and 85 C); K = 2.1 after it, for an injection gain at tt above 6 dB. The depth and phase budget works the split formula through every corner and sample with half a 2 degree step, a 0.5 degree target error and each corner's drift
      - ``make depth-table`` (on and off two-tone runs at every corner and in eight samples at tt, envphase at each corner and at 27 C), recorded in the depth and phase budget; the startup rows for the cell; rows im3_asym and im3_asym_mm
-     - @@DR23@@
+     - partly. On the netlist as built r is 0.583 at tt (injection gain 7.03 dB, CI run), 0.785 at ss_cold, 1.00 at ff_cold, 0.30 at ss_hot, 0.49 at ff_hot and 0.52 to 0.68 over the eight samples. With half a 2 degree step, 0.5 degree of target error and each corner's drift from 27 C (1.1 to 1.5 degrees), tt, the samples, ss_hot and ff_hot stay under 1.0 dB, but ss_cold reaches 1.48 dB and ff_cold 1.74 dB, so the trim must hold theta within 1.8 and 1.6 degrees there (depth and phase budget, ``make depth-table``, extracted core). The fast corners' depth follows the HBT and passive corner, which no temperature law follows (design notes). The cell starts at every corner in both orders of TEST and ENV_EN, its tail at 43 to 63 mV (startup, extracted core, CI run)
    * - DR24
      - blocker
      - a single switched lag pole over 45 degrees loses up to 3.7 dB of envelope amplitude across the codes
@@ -212,7 +212,7 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
      - test-pin mismatch: Qs against its base-voltage device at 16 instances each gives 3.5 % sigma, and more instances cost CPU
      - Qs and its base-voltage device kept at 16 instances each; the device groups ranked by their share of the rise's variance with mm_ok = 0 (design notes): QD, IBD's leg and QS lead, the copy cascode holds 5 to 13 %, the output mirror 2 to 7 %. IBD's leg was given an nMOS copy drawn as xmnr and a long pMOS pair (l 2 um). A larger output mirror was tried and not kept, because it cost 6.6 degrees of envelope phase for 7 % of the variance
      - rows test_rise_low and test_rise_high (12 samples at tt, ss_cold and ff_hot at 27 C) and the spread goals; the ranking table in the design notes
-     - @@CI27@@
+     - yes, see DR15. Without the 3.5 sigma draw of sample 8 the all-device sigma at tt is 2.7 % (schematic ranking)
 
 Envelope amplitude at tt
 ------------------------

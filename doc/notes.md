@@ -101,7 +101,7 @@ A first attempt built that tap and a cascoded copy; both were taken out again, b
 
 ## Test pin, second attempt
 
-The tap that weights IN1 four times B and the cascoded copy are back in jt_det, now with the keeper xrkc on the cascode node. Every figure below is from the testpin bench on the schematic (jt_core, jt_bias and jt_tmux), at 27 C unless a temperature is named. A typical run takes about 52 s of ngspice analysis time at tt, 62 to 66 s at 1.4 and 1.6 V and 78 s at -40 C. We did not run the two-tone, toggle or start-up benches on this netlist, nor anything on the extracted core.
+The tap that weights IN1 four times B and the cascoded copy are back in jt_det, now with the keeper xrkc on the cascode node. Every figure below is from the testpin bench on the schematic (jt_core, jt_bias and jt_tmux), at 27 C unless a temperature is named. A typical run takes about 52 s of ngspice analysis time at tt, 62 to 66 s at 1.4 and 1.6 V and 78 s at -40 C. The last paragraph of this section gives the figures of the extracted core as built.
 
 Rise with typical devices:
 
@@ -159,6 +159,8 @@ The kept netlist, testpin on the schematic, twelve mismatch samples at each corn
 | ff_hot | 2.7885 | 2.7372 | 0.1309 | 2.3444 (0.857) | 3.1299 (1.144) |
 
 The goal test_rise_spread_low reads 0.841 (tt) and test_rise_spread_high 1.144 (ff_hot), both within the 20 % of the specification. The means lie between 0.984 and 1.000 of the typical rise at tt, and 3 sigma is 14 to 15 % of it, most of it from sample 8. At tt the rise is 4.818 uA at -40 C and 1.881 uA at 85 C (1.761 and 0.687 of 27 C), a drift we report and do not bound.
+
+On the extracted core (netlist as built, K = 2.1 in the lead, typical devices, testpin at 27 C) the rise is 2.2673, 2.2513 and 2.3060 uA at tt, ss_cold and ff_hot (0.993 and 1.017 of tt). TESTOUT at 0.3 and 1.0 V moves it by +0.07 and -0.35 %, and VDD at 1.4 and 1.6 V by -0.73 and +0.56 %. The CI run's twelve samples give means of 2.235, 2.217 and 2.275 uA with 3 sigma of 0.256, 0.246 and 0.270 uA at the three corners, so test_rise_spread_low reads 0.869 (ss_cold) and test_rise_spread_high 1.123 (ff_hot). At tt the rise is 3.9695 uA at -40 C and 1.5498 uA at 85 C.
 
 ## Depth over the corners
 
@@ -350,19 +352,19 @@ The detector and lead benches at the same seven corners, on the merged netlist (
 
 Every corner holds env_phase, b_pole and env_toggle. The two-tone bench was not run at the crossings.
 
-The test-pin bench at the same seven corners, on the netlist with the IN1 tap, the cascoded copy and IBD's own leg (testpin, extracted core, typical devices, about 1.3 CPU minutes a run), at each corner's own temperature and at 27 C. The spread goals are judged at 27 C against the tt rise of 2.2397 uA, and the tt rise is 3.92 uA at -40 C and 1.53 uA at 85 C (TESTOUT held at 0.3 V).
+The test-pin bench at the same seven corners, on the netlist as built (testpin, extracted core, typical devices, about 1.3 CPU minutes a run), at each corner's own temperature and at 27 C. The spread goals are judged at 27 C against the tt rise of 2.2673 uA, and the tt rise is 3.9695 uA at -40 C and 1.5498 uA at 85 C (CI run).
 
-| corner | rise at its temperature (uA) | rise at 27 C (uA) | at 27 C against tt |
-|---|---|---|---|
-| fmos_spass_cold | 3.9386 | 2.2530 | 1.006 |
-| fmos_spass_hot | 1.5484 | 2.2530 | 1.006 |
-| smos_fpass_cold | 3.8955 | 2.2140 | 0.989 |
-| smos_fpass_hot | 1.5018 | 2.2140 | 0.989 |
-| ff_hot_low | 1.5241 | 2.2452 | 1.002 |
-| sf_cold_vddd_low | 3.9811 | 2.2719 | 1.014 |
-| fs_hot_vddd_high | 1.5091 | 2.2049 | 0.984 |
+| corner | rise at its temperature (uA) | against tt there | rise at 27 C (uA) | against tt at 27 C |
+|---|---|---|---|---|
+| fmos_spass_cold | 3.9796 | 1.003 | 2.2748 | 1.003 |
+| fmos_spass_hot | 1.5611 | 1.007 | 2.2748 | 1.003 |
+| smos_fpass_cold | 3.9481 | 0.995 | 2.2442 | 0.990 |
+| smos_fpass_hot | 1.5220 | 0.982 | 2.2442 | 0.990 |
+| ff_hot_low | 1.5459 | 0.997 | 2.2771 | 1.004 |
+| sf_cold_vddd_low | 4.0277 | 1.015 | 2.3005 | 1.015 |
+| fs_hot_vddd_high | 1.5264 | 0.985 | 2.2310 | 0.984 |
 
-Every crossing stays within 1.6 % of tt at 27 C, and within 2.1 % of tt's own rise at -40 and 85 C, so nothing is listed.
+Every crossing stays within 1.6 % of tt at 27 C and within 1.8 % of tt at its own temperature, so nothing is listed.
 
 ## IMD model
 
