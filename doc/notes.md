@@ -368,7 +368,7 @@ Every crossing stays within 1.6 % of tt at 27 C and within 1.8 % of tt at its ow
 
 ## IMD model
 
-Every figure is from the model command bench at tt on the extracted core (about 10 s a run), against the two-tone runs of the CI run of the built netlist (IMR3 56.76 dBc on, 49.58 dBc off).
+Every figure is from the model command bench at tt on the extracted core (about 10 s a run), against the two-tone runs of the CI run of the netlist built then, before the IN1 tap and the lead's gain cell (IMR3 56.76 dBc on, 49.58 dBc off).
 
 - **Collector delay read as C-mu.** The first cut took Cpi as the base's input capacitance less the capacitance read at the collector. That collector term (411 fF at tt) is mostly a 1.65 ps delay of Ic and grows with it, so K2C came out at -1.6 pF/V and the model gave 62.03 dBc on and 54.24 dBc off (5.3 and 4.7 dB off). C is at AC ground behind the cascode, so the base's whole input charge follows vbe. The base charge is now the whole input capacitance (K2C +1.10 pF/V), and the collector's charge rides with the collector current. The model then gives 59.83 and 53.47 dBc (3.1 and 3.9 dB off).
 - **Cascode as a one-dimensional nonlinearity.** We added Mc's drain current as a series in C's voltage with gate and drain held, and its source charge at C. The model gave 15 to 26 dBc, which is no answer. Mc's source admittance lags by about 47 ps (its imaginary part is negative at 100 MHz), so a charge fit at 100 MHz cannot be used at 1.95 GHz, and at 5 MHz VCAS is no AC ground, so C's voltage alone does not control Mc. We took the cascode out again.
