@@ -22,6 +22,13 @@ renv envh_src env_h 1k
 vcopy copy_src 0 0.6
 rcopy copy_src icopy 1k
 
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 {floor(trim/8)*vddd}
+vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
+vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
+vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
+
 * MATCHING NETWORKS AND COILS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 xcin rfin in1 cap_cmim w=45u l=45u
@@ -32,7 +39,7 @@ xld vdd out jt_coil l=2.5n
 xcout out rfout cap_cmim w=45u l=45u
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut b in1 c e out vcas ibd ilb env_h icopy vdd 0 jt_core
+xdut b in1 c e out vcas ibd ilb env_h icopy trim0 trim1 trim2 trim3 vdd 0 jt_core
 
 .control
 set num_threads=1

@@ -17,13 +17,20 @@ rtest testin test 1k
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 {floor(trim/8)*vddd}
+vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
+vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
+vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
+
 * PORTS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 .control
 set num_threads=1

@@ -22,6 +22,13 @@ vtest test 0 0
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 {floor(trim/8)*vddd}
+vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
+vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
+vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
+
 * RF: available power from 50 ohm, each level held one dwell: first the
 * small-signal reference, 10 dB and more below compression at every corner,
 * then count 1 dB steps from first, which start 4 dB or more below compression
@@ -36,7 +43,7 @@ rl rfout 0 50
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 .control
 set num_threads=1

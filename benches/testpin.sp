@@ -22,6 +22,13 @@ rtest testin test 1k
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 {floor(trim/8)*vddd}
+vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
+vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
+vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
+
 * RF: -15 dBm available from 50 ohm, switched on at 20 ns
 * The operating point is the dark state, so 10 ns of DC after it is enough.
 vs s1 0 sin(0 {sqrt(8*50*1e-3*10^(-1.5))} 1.95e9 20n)
@@ -33,7 +40,7 @@ rl rfout 0 50
 vto tbias 0 {tout}
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 .control
 set num_threads=1

@@ -22,6 +22,13 @@ rref iref 0 1meg
 * first edge waits for the envelope's DC rise after the tones start to settle.
 venv envin 0 pwl(0 {vddd} 450n {vddd} 451n {(1-edges)*vddd} 600n {(1-edges)*vddd} 601n {vddd})
 renv envin env_en 1k
+
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 {floor(trim/8)*vddd}
+vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
+vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
+vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
 vtest testin 0 pwl(0 0 750n 0 751n {edges*vddd} 900n {edges*vddd} 901n 0)
 rtest testin test 1k
 
@@ -35,7 +42,7 @@ rl rfout 0 50
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 .control
 set num_threads=1

@@ -29,6 +29,13 @@ vtest test 0 0
 venv envin 0 pwl(0 {flat*env*vddd} 10n {env*vddd})
 renv envin env_en 1k
 
+* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
+.param trim=8
+vtrim3 trim3 0 pwl(0 {flat*floor(trim/8)*vddd} 10n {floor(trim/8)*vddd})
+vtrim2 trim2 0 pwl(0 {flat*(floor(trim/4) - 2*floor(trim/8))*vddd} 10n {(floor(trim/4) - 2*floor(trim/8))*vddd})
+vtrim1 trim1 0 pwl(0 {flat*(floor(trim/2) - 2*floor(trim/4))*vddd} 10n {(floor(trim/2) - 2*floor(trim/4))*vddd})
+vtrim0 trim0 0 pwl(0 {flat*(trim - 2*floor(trim/2))*vddd} 10n {(trim - 2*floor(trim/2))*vddd})
+
 * RF SOURCE AND LOAD
 * The one-tone calibration drives 1.95 GHz alone: 20 ns hold exactly 39 periods.
 vs1 s1 0 sin(0 {amp} {tone2 ? 1947.5e6 : 1.95e9})
@@ -43,7 +50,7 @@ iinj 0 xdut.b sin(0 {tone2*inj_ua*1u} 5e6 0 0 {inj_deg + 90})
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 .control
 set num_threads=1

@@ -51,6 +51,12 @@ vtest test 0 0
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
+* TRIM CODE 1000, the centre, which sits on the typical part's optimum
+vtrim3 trim3 0 {vddd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
 * PORTS
 vp1 rfs 0 dc 0 ac 0
 rs rfs rfin 50
@@ -58,7 +64,7 @@ rl rfout 0 50
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 * INJECTIONS: into B, C, E and OUT, and a rise of Ic(QS) out of its collector node
 ib 0 xdut.b dc 0 ac 0

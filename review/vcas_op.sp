@@ -22,7 +22,7 @@ rl rfout 0 50
 vto tbias 0 0.6
 rto tbias testout 1k
 
-xdut rfin rfout testout iref test env_en vdd vddd 0 joltra
+xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 * SAMPLE OF THE REPLICA'S SOURCE RESISTOR, for its current
 vrs rsp 0 0.4

@@ -1,4 +1,4 @@
-.subckt joltra RFIN RFOUT TESTOUT IREF TEST ENV_EN VDD VDDD VSS
+.subckt joltra RFIN RFOUT TESTOUT IREF TEST ENV_EN TRIM0 TRIM1 TRIM2 TRIM3 VDD VDDD VSS
 
 * INPUT MATCH
 xcin RFIN IN1 cap_cmim w=45u l=45u                         ; 3 pF
@@ -6,7 +6,7 @@ xlb IN1 B jt_coil l=6n                                     ; with Cin, tunes B's
 xrlb IN1 B VSS rppd w=1u l=6.5u                            ; 1.8 kohm across Lb keeps mu' above 1.05 up to 10 GHz, no DC or baseband load on B
 
 * CORE
-xcore B IN1 C E OUT VCAS IBD ILB ENV_H ICOPY VDD VSS jt_core
+xcore B IN1 C E OUT VCAS IBD ILB ENV_H ICOPY TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS jt_core
 xstrap E ES jt_coil l=0.082n                               ; drawn emitter and ground straps, estimated, since the extraction has no inductance
 xle ES VSS jt_coil l=0.45n                                 ; degeneration sets the input's real part
 xwb B VSS cparasitic c=15f                                 ; about 100 um of 1 um track from the core's B pin to Lb and jt_bias

@@ -1,4 +1,4 @@
-.subckt jt_lead IDET B ILB VDD VSS
+.subckt jt_lead IDET B ILB TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * GAIN CELL
 * The detector's rise grows as 1/VT^2 towards the cold corners, faster than the
@@ -13,11 +13,49 @@ xqg2 VDD ILB T VSS npn13G2 Nx=8
 xrt T VSS VSS rppd w=1u l=10u                              ; 2.7 kohm, VT ln 8 at 20 uA, gain 0.68 at 27 C
 
 * OUTPUT MIRROR
-xmp1 G1 G1 VDD VDD sg13_hv_pmos w=20u l=1u ng=5
-xmp2 R1T G1 VDD VDD sg13_hv_pmos w=42u l=1u ng=10          ; K = 2.1, about 0.56 of the cancelling amplitude at tt on the drawn core
+* At 0.5 um the pair sits near weak inversion, so xmp1's gm is close to its
+* current over n VT: the trim's pole on G1 then follows the cell's current, not
+* the MOS corner, and G1's own lag is small.
+xmp1 G1 G1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=10
+xmp2 R1T G1 VDD VDD sg13_hv_pmos w=108u l=0.5u ng=27       ; K = 2.7, the untrimmed depth at code 1000
+
+* ENVELOPE-PHASE TRIM
+* A lag pole on G1, the mirror's baseband gate node, which carries no RF: xmp1's
+* gm against a binary bank of unit MIMs, each bit's bottom plate switched to
+* VSS by an nMOS whose gate takes its TRIM pin straight from VDDD. A keeper
+* holds each free plate at VSS, its on-state voltage, so a code change moves no
+* DC. The keepers go as 1/C, so every bit sees the same keeper against its
+* reactance (about 2.5 times) and the bits stay binary weighted; the loss of
+* the switched-off bits' keepers offsets the pole's cos loss, so the envelope's
+* amplitude moves by well under 1 dB over the codes. rhigh, because an rppd
+* keeper of this value carries enough capacitance to shunt the low bits.
+xct0 G1 S0 cap_cmim w=10.4u l=10.4u                        ; bit 0, one unit of about 0.16 pF, about 1.6 degrees at 5 MHz
+xct1a G1 S1 cap_cmim w=10.4u l=10.4u                       ; bit 1, two units
+xct1b G1 S1 cap_cmim w=10.4u l=10.4u
+xct2a G1 S2 cap_cmim w=10.4u l=10.4u                       ; bit 2, four units
+xct2b G1 S2 cap_cmim w=10.4u l=10.4u
+xct2c G1 S2 cap_cmim w=10.4u l=10.4u
+xct2d G1 S2 cap_cmim w=10.4u l=10.4u
+xct3a G1 S3 cap_cmim w=10.4u l=10.4u                       ; bit 3, eight units
+xct3b G1 S3 cap_cmim w=10.4u l=10.4u
+xct3c G1 S3 cap_cmim w=10.4u l=10.4u
+xct3d G1 S3 cap_cmim w=10.4u l=10.4u
+xct3e G1 S3 cap_cmim w=10.4u l=10.4u
+xct3f G1 S3 cap_cmim w=10.4u l=10.4u
+xct3g G1 S3 cap_cmim w=10.4u l=10.4u
+xct3h G1 S3 cap_cmim w=10.4u l=10.4u
+xms0 S0 TRIM0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u          ; switches scale with their bits: each bit's
+xms1 S1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u            ; on-resistance is a few percent of its
+xms2 S2 TRIM2 VSS VSS sg13_hv_nmos w=2u l=0.45u            ; reactance at 5 MHz at 1.08 V of drive
+xms3 S3 TRIM3 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xrk0 S0 VSS VSS rhigh w=0.5u l=152u                        ; keeper, 450 kohm
+xrk1 S1 VSS VSS rhigh w=0.5u l=76u                         ; 225 kohm
+xrk2 S2 VSS VSS rhigh w=0.5u l=38u                         ; 112 kohm
+xrk3 S3 VSS VSS rhigh w=0.5u l=19u                         ; 56 kohm
 
 * LEAD NETWORK
+* C1 (R1 + B) leads by about 30 degrees at 5 MHz, the old 13 and what the
+* trim's half range lags at code 1000, so that 1000 sits on the typical optimum.
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
-xc1 B R1T cap_cmim w=78u l=78u                             ; C1, 9.1 pF, top plate on B, last so no DC reaches B
-*                                                            C1 (R1 + B) is 141 ns and leads 13 degrees at 5 MHz
+xc1 B R1T cap_cmim w=47u l=47u                             ; C1, 3.4 pF, top plate on B, last so no DC reaches B
 .ends jt_lead
