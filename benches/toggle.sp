@@ -18,19 +18,19 @@ iref 0 iref 100u
 rref iref 0 1meg
 
 * LOGIC INPUTS
-* ENV_EN low 450 to 600 ns, then TEST high 750 to 900 ns, with 1 ns edges. The
-* first edge waits for the envelope's DC rise after the tones start to settle.
+* ENV_EN low 450 to 600 ns, then TEST high 750 to 900 ns, then the trim code
+* steps, with 1 ns edges. The first edge waits for the envelope's DC rise after
+* the tones start to settle.
 venv envin 0 pwl(0 {vddd} 450n {vddd} 451n {(1-edges)*vddd} 600n {(1-edges)*vddd} 601n {vddd})
 renv envin env_en 1k
-
-* TRIM CODE, TRIM3 the MSB: 1000, the centre, unless a run sets trim
-.param trim=8
-vtrim3 trim3 0 {floor(trim/8)*vddd}
-vtrim2 trim2 0 {(floor(trim/4) - 2*floor(trim/8))*vddd}
-vtrim1 trim1 0 {(floor(trim/2) - 2*floor(trim/4))*vddd}
-vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
 vtest testin 0 pwl(0 0 750n 0 751n {edges*vddd} 900n {edges*vddd} 901n 0)
 rtest testin test 1k
+
+* TRIM CODE 0111, stepped to 1000 at 950 ns, every bit flipping
+vtrim3 trim3 0 pwl(0 0 950n 0 951n {edges*vddd})
+vtrim2 trim2 0 pwl(0 {vddd} 950n {vddd} 951n {(1-edges)*vddd})
+vtrim1 trim1 0 pwl(0 {vddd} 950n {vddd} 951n {(1-edges)*vddd})
+vtrim0 trim0 0 pwl(0 {vddd} 950n {vddd} 951n {(1-edges)*vddd})
 
 * RF: two tones near -10 dBm out each at tt, from the operating point
 vs1 s1 0 sin(0 {amp} 1947.5e6)
@@ -50,7 +50,7 @@ save v(xdut.xle.m)
 if trap > 0
   option method=trap
 end
-tran $&step 1050n 0 $&step
+tran $&step 1150n 0 $&step
 * QA current from the loss resistor of Le (0.45 nH, Q 10)
 let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
 set wr_singlescale

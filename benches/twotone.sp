@@ -52,10 +52,89 @@ rto tbias testout 1k
 
 xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
+* TRIM SEARCH PROBE: a 5 MHz rise of Ic(QS), AC only
+ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
+.param target=-1 search=1
+.csparam target={target}
+.csparam search={search}
+.csparam trim_fixed={trim}
+.csparam vdd_corner={vdd}
+.csparam vddd_corner={vddd}
+
 .control
 set num_threads=1
 save v(rfout) v(xdut.xle.m)
 * The method is set after each reset, which drops an option given in .control
+
+* TRIM SEARCH
+* A part is trimmed once, at 27 C and nominal supplies, and keeps its code. The
+* envelope path's phase at QA's vbe falls as the code rises, so the search
+* bisects on it and takes the code nearest the target. Every reset restores the
+* corner's temperature, so 27 C is set again after each one. With search = 0
+* the run keeps the code that trim gives.
+if search > 0
+  set corner_vdd = $&vdd_corner
+  set corner_vddd = $&vddd_corner
+  set target = $&target
+  alterparam vdd=1.5
+  alterparam vddd=1.2
+  alterparam flat=1
+  alterparam tone2=0
+  set low = 0
+  set high = 15
+  foreach code 0 15
+    alterparam trim=$code
+    reset
+    option temp=27
+    ac lin 1 5e6 5e6
+    let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+    set phase_$code = $&phase
+  end
+  set phase_low = $phase_0
+  set phase_high = $phase_15
+  if $phase_low <= $target
+    set code = 0
+  else
+    if $phase_high >= $target
+      set code = 15
+    else
+      repeat 4
+        let width = $high - $low
+        if width > 1
+          let middle = floor(($low + $high)/2)
+          set middle = $&middle
+          alterparam trim=$middle
+          reset
+          option temp=27
+          ac lin 1 5e6 5e6
+          let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+          if phase > $target
+            set low = $middle
+            set phase_low = $&phase
+          else
+            set high = $middle
+            set phase_high = $&phase
+          end
+        end
+      end
+      let above = $phase_low - $target
+      let below = $target - $phase_high
+      if above < below
+        set code = $low
+      else
+        set code = $high
+      end
+    end
+  end
+  echo "trim_code = $code"
+  echo "trim_phase_low_deg = $phase_low"
+  echo "trim_phase_high_deg = $phase_high"
+  alterparam vdd=$corner_vdd
+  alterparam vddd=$corner_vddd
+  alterparam trim=$code
+else
+  echo "trim_code = $&trim_fixed"
+end
 
 * LEVEL
 * Two tones compress each other three times as much as one tone of the same
