@@ -56,7 +56,7 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 .param target=-1 search=1
 .csparam target={target}
-.csparam search={search}
+.csparam searching={search*env}
 .csparam trim_fixed={trim}
 .csparam vdd_corner={vdd}
 .csparam vddd_corner={vddd}
@@ -70,9 +70,9 @@ save v(rfout) v(xdut.xle.m)
 * A part is trimmed once, at 27 C and nominal supplies, and keeps its code. The
 * envelope path's phase at QA's vbe falls as the code rises, so the search
 * bisects on it and takes the code nearest the target. Every reset restores the
-* corner's temperature, so 27 C is set again after each one. With search = 0
-* the run keeps the code that trim gives.
-if search > 0
+* corner's temperature, so 27 C is set again after each one. With search = 0,
+* or with injection off, the run keeps the code that trim gives.
+if searching > 0
   set corner_vdd = $&vdd_corner
   set corner_vddd = $&vddd_corner
   set target = $&target
