@@ -66,12 +66,25 @@ LEAD = [
     ("qg1", "npn13G2", {"Nx": 8}, 1, {"C": "G1", "B": "IDET", "E": "T"}),
     ("qg2", "npn13G2", {"Nx": 8}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
     ("rt", "rppd", {"w": "1u", "l": "10u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
-    ("mp1", "pmosHV", {"w": "20u", "l": "1u", "ng": 5}, 1, {"D": "G1", "G": "G1", "S": "VDD"}),
-    ("mp2", "pmosHV", {"w": "42u", "l": "1u", "ng": 10}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
+    ("mp1", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 10}, 1, {"D": "G1", "G": "G1", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "108u", "l": "0.5u", "ng": 27}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
+    ("ct0", "cmim", {"w": "10.4u", "l": "10.4u"}, 1, {"PLUS": "G1", "MINUS": "S0"}),
+    ("ct1", "cmim", {"w": "10.4u", "l": "10.4u"}, 2, {"PLUS": "G1", "MINUS": "S1"}),
+    ("ct2", "cmim", {"w": "10.4u", "l": "10.4u"}, 4, {"PLUS": "G1", "MINUS": "S2"}),
+    ("ct3", "cmim", {"w": "10.4u", "l": "10.4u"}, 8, {"PLUS": "G1", "MINUS": "S3"}),
+    ("ms0", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S0", "G": "TRIM0", "S": "VSS"}),
+    ("ms1", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "S1", "G": "TRIM1", "S": "VSS"}),
+    ("ms2", "nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, 1, {"D": "S2", "G": "TRIM2", "S": "VSS"}),
+    ("ms3", "nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, 1, {"D": "S3", "G": "TRIM3", "S": "VSS"}),
+    ("rk0", "rhigh", {"w": "0.5u", "l": "20.7u", "b": 6}, 1, {"1": "VSS", "2": "S0"}),  # 152 um with its six bends
+    ("rk1", "rhigh", {"w": "0.5u", "l": "14.255u", "b": 4}, 1, {"1": "VSS", "2": "S1"}),  # 76 um with its four bends
+    ("rk2", "rhigh", {"w": "0.5u", "l": "11.88u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 38 um with its two bends
+    ("rk3", "rhigh", {"w": "0.5u", "l": "19u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
     ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
-    ("c1", "cmim", {"w": "39u", "l": "78u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of 78 x 78 um (MIM.g)
+    ("c1", "cmim", {"w": "47u", "l": "47u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
 ]
-PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY", "VDD", "VSS"]
+PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
+         "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]
 
 # FLOORPLAN
 def count(name):
@@ -94,6 +107,13 @@ def interleave(names, rows):
 # Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
 # A row mirrored in y ("flip") turns its pins the other way.
 DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc", "qcb"], 4)
+# Every bit of the trim bank is centred on the middle unit, so that a linear
+# gradient across the bank leaves the bits binary weighted.
+TRIM_BANK = [
+    ["ct3", "ct2", "ct1", "ct2", "ct3"],
+    ["ct3", "ct3", "ct0", "ct3", "ct3"],
+    ["ct3", "ct2", "ct1", "ct2", "ct3"],
+]
 QA_FIRST_ROW = count("qa") // 2
 ROWS = [
     ("det_res", False, ["rs", "rr", "rh1", "rh2", "rk", "rkc"]),
@@ -106,13 +126,18 @@ ROWS = [
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
     ("mc", False, ["mc"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
-    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2"] + ["c1"] * count("c1")),
-    ("lead_pmos", True, ["ntap", "mp1", "mp2", "ntap"]),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2", "c1"]),
+    ("trim_switches", False, ["ptap", "ms0", "ms1", "ms2", "ms3", "ptap", "rk0", "rk1", "rk2", "rk3"]),
+    ("trim_bank1", False, TRIM_BANK[0]),
+    ("trim_bank2", True, TRIM_BANK[1]),  # top plates face the first row's, on one G1 track
+    ("trim_bank3", False, TRIM_BANK[2]),
+    ("lead_pmos", True, ["ntap", "mp1", "ntap", "mp2", "ntap"]),  # a tap each side of mp2, over 20 um wide (LU.a)
     ("lead_npn", False, ["ql1", "ql2", "qg1", "qg2"]),
     ("lead_res", False, ["rt", "r1"]),
 ]
 ROW_FLIPPED_CAPS = {"cd", "ci", "c1"}  # top plate down, onto the B and IN1 tracks
-ROW_ALIGN = {"lead_pmos": "c1", "lead_npn": "c1", "lead_res": "c1"}  # gain cell, mirror and R1 start above C1
+LEAD_ROWS = ["trim_switches", "trim_bank1", "trim_bank2", "trim_bank3", "lead_pmos", "lead_npn", "lead_res"]
+ROW_ALIGN = {row: "c1" for row in LEAD_ROWS}  # trim bank, mirror, gain cell and R1 start above C1
 
 
 def snap(value):
@@ -270,6 +295,7 @@ def mos_wiring(draw, dev, nets, x0, y0, sign, style):
 
 
 def rppd_wiring(draw, dev, nets, x0, y0, sign):
+    """End contacts of an rppd or an rhigh, which the kit draws alike."""
     pins = []
     ends = sorted(dev.boxes[(8, 2)], key=lambda b: b[1])
     folded = abs(ends[0][1] - ends[1][1]) < 1.0  # an odd number of bends brings both ends to the bottom
@@ -280,14 +306,15 @@ def rppd_wiring(draw, dev, nets, x0, y0, sign):
     return pins
 
 
-def mim_wiring(draw, dev, nets, x0, y0, sign):
-    """Top plate (PLUS) leaves on TopMetal1, bottom plate (MINUS) on Metal5 the other way; sign -1 turns both."""
+def mim_wiring(draw, dev, nets, x0, y0, sign, turned):
+    """Top plate (PLUS) up on TopMetal1, bottom plate (MINUS) down on Metal5, before the row's flip; turned swaps them."""
     top = dev.boxes[TM1][0]
     bottom = dev.boxes[M5][0]
     xc = x0 + (bottom[0] + bottom[2]) / 2
-    if sign > 0:
-        return [Pin(nets["PLUS"], xc, y0 + top[3] - 1.0, TM1, 1), Pin(nets["MINUS"], xc, y0 + bottom[1] + 1.0, M5, -1)]
-    return [Pin(nets["PLUS"], xc, y0 + top[1] + 1.0, TM1, -1), Pin(nets["MINUS"], xc, y0 + bottom[3] - 1.0, M5, 1)]
+    y = lambda v: y0 + sign * v  # noqa: E731
+    if not turned:
+        return [Pin(nets["PLUS"], xc, y(top[3] - 1.0), TM1, sign), Pin(nets["MINUS"], xc, y(bottom[1] + 1.0), M5, -sign)]
+    return [Pin(nets["PLUS"], xc, y(top[1] + 1.0), TM1, -sign), Pin(nets["MINUS"], xc, y(bottom[3] - 1.0), M5, sign)]
 
 
 def tap_pin(draw, x0, y0, net, sign):
@@ -299,6 +326,7 @@ def tap_pin(draw, x0, y0, net, sign):
 TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 2.0, "VDD": 1.2, "VCAS": 1.0}
 SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
 PLANE_HALF_WIDTH = 1.0  # emitter plane kept off the base and collector strips
+LOCAL_SPINES = {"G1", "S0", "S1", "S2", "S3"}  # baseband nets of the lead block
 
 
 def track_width(net):
@@ -318,7 +346,7 @@ class NullDrawing(Drawing):
         pass
 
 
-GAP = {"npn13G2": 0.0, "nmosHV": 1.0, "pmosHV": 1.0, "rppd": 1.5, "cmim": 3.0, "ptap1": 1.0, "ntap1": 2.5}
+GAP = {"npn13G2": 0.0, "nmosHV": 1.0, "pmosHV": 1.0, "rppd": 1.5, "rhigh": 1.5, "cmim": 3.0, "ptap1": 1.0, "ntap1": 2.5}
 
 
 def place_rows(groups, ptap, ntap):
@@ -375,10 +403,10 @@ def wire_row(draw, row, y0, real):
             if entry == "mc":
                 ws = float(dev.params["w"][:-1]) / dev.params["ng"]
                 strips.append((nets["D"], M3, x0, x0 + dev.bbox[2] - 0.3, y0 + sign * ws / 2, 1.0))
-        elif dev.pcell == "rppd":
+        elif dev.pcell in ("rppd", "rhigh"):
             pins += rppd_wiring(draw, dev, nets, x0, y0, sign)
         elif dev.pcell == "cmim":
-            pins += mim_wiring(draw, dev, nets, x0, y0, -sign if entry in ROW_FLIPPED_CAPS else sign)
+            pins += mim_wiring(draw, dev, nets, x0, y0, sign, entry in ROW_FLIPPED_CAPS)
         else:
             pins += tap_pin(draw, x0, y0, nets["1"], sign)
     return pins, strips, (min(lows), max(highs))
@@ -516,12 +544,21 @@ def build():
         elements.setdefault(net, []).append((M3, lo - 0.3, y, width))
 
     # SPINES: nets with more than one track or strip meet on Metal4 at the left
+    # The lead block's baseband nets meet at its own left edge instead, in the
+    # free space above the caps row, so that G1 stays short and off the RF spines.
     spine_x = {}
     x = -3.0
+    lead_left = min(x0 + dev.bbox[0] for name, _, items in rows if name in LEAD_ROWS for _, _, dev, _, x0 in items)
+    local_x = lead_left - 3.0
     for net in sorted(elements, key=lambda n: (n not in ("VSS", "VDD"), n)):
         if len(elements[net]) < 2:
             continue
         width = SPINE_WIDTH.get(net, 0.8)
+        if net in LOCAL_SPINES:
+            assert all(left > local_x for _, left, _, _ in elements[net]), f"{net} reaches left of the lead block"
+            spine_x[net] = local_x - width / 2
+            local_x -= width + 1.0
+            continue
         spine_x[net] = x - width / 2
         x -= width + 1.0
     for net, xs in spine_x.items():
