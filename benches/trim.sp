@@ -4,8 +4,11 @@ Joltra envelope-phase trim: the envelope path at every code, and its drift from 
 .include spice/joltra.spice
 
 .param env=1
-.param target=-1
-.csparam target={target}
+* Target as in the two-tone bench's search
+.param target_typ=-1.62 target_slope=0.059 target_phase=-1.77
+.csparam target_typ={target_typ}
+.csparam target_slope={target_slope}
+.csparam target_phase={target_phase}
 .csparam vdd_corner={vdd}
 .csparam vddd_corner={vddd}
 
@@ -37,7 +40,6 @@ ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 
 .control
 set num_threads=1
-set target = $&target
 set corner_vdd = $&vdd_corner
 set corner_vddd = $&vddd_corner
 
@@ -48,6 +50,11 @@ alterparam vdd=1.5
 alterparam vddd=1.2
 reset
 option temp=27
+alter vtrim3 dc = 1.2
+ac lin 1 5e6 5e6
+let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+let goal = target_typ + target_slope*(phase - target_phase)
+set target = $&goal
 set code = 0
 set distance = 1000
 foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -69,6 +76,7 @@ foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "trim_code = $code"
+echo "trim_target_deg = $target"
 
 * EVERY CODE AT THE CORNER
 * The drift is the chosen code's phase here less its phase at 27 C.

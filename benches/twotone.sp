@@ -53,9 +53,15 @@ rto tbias testout 1k
 xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 * TRIM SEARCH PROBE: a 5 MHz rise of Ic(QS), AC only
+* The target is the phase at QA's vbe where theta is zero: -1.62 degrees at tt,
+* moving by 0.059 degrees per degree of the phase at code 1000 (-1.77 at tt) over
+* process at 27 C (two-tone and trim runs in the trim study).
+.param target_typ=-1.62 target_slope=0.059 target_phase=-1.77
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
-.param target=-1 search=1
-.csparam target={target}
+.param search=1
+.csparam target_typ={target_typ}
+.csparam target_slope={target_slope}
+.csparam target_phase={target_phase}
 .csparam searching={search*env}
 .csparam trim_fixed={trim}
 .csparam vdd_corner={vdd}
@@ -69,66 +75,83 @@ save v(rfout) v(xdut.xle.m)
 * TRIM SEARCH
 * A part is trimmed once, at 27 C and nominal supplies, and keeps its code. The
 * envelope path's phase at QA's vbe falls as the code rises, so the search
-* bisects on it and takes the code nearest the target. Every reset restores the
-* corner's temperature, so 27 C is set again after each one. With search = 0,
-* or with injection off, the run keeps the code that trim gives.
+* bisects on it and takes the code nearest the target. The target follows the
+* phase at code 1000, which moves with process as the optimum does. Every reset
+* restores the corner's temperature, so 27 C is set again after each one. With
+* search = 0, or with injection off, the run keeps the code that trim gives.
 if searching > 0
   set corner_vdd = $&vdd_corner
   set corner_vddd = $&vddd_corner
-  set target = $&target
   alterparam vdd=1.5
   alterparam vddd=1.2
   alterparam flat=1
   alterparam tone2=0
-  set low = 0
-  set high = 15
-  foreach code 0 15
-    alterparam trim=$code
-    reset
-    option temp=27
-    ac lin 1 5e6 5e6
-    let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
-    set phase_$code = $&phase
-  end
-  set phase_low = $phase_0
-  set phase_high = $phase_15
-  if $phase_low <= $target
-    set code = 0
+  alterparam trim=8
+  reset
+  option temp=27
+  ac lin 1 5e6 5e6
+  let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+  let goal = target_typ + target_slope*(phase - target_phase)
+  set target = $&goal
+  echo "trim_phase_1000_deg = $&phase"
+  echo "trim_target_deg = $target"
+  if phase > $target
+    set low = 8
+    set phase_low = $&phase
+    set high = 15
+    set end = 15
   else
-    if $phase_high >= $target
+    set low = 0
+    set high = 8
+    set phase_high = $&phase
+    set end = 0
+  end
+  alterparam trim=$end
+  reset
+  option temp=27
+  ac lin 1 5e6 5e6
+  let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+  set code = -1
+  if $end > 0
+    set phase_high = $&phase
+    if phase >= $target
       set code = 15
-    else
-      repeat 4
-        let width = $high - $low
-        if width > 1
-          let middle = floor(($low + $high)/2)
-          set middle = $&middle
-          alterparam trim=$middle
-          reset
-          option temp=27
-          ac lin 1 5e6 5e6
-          let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
-          if phase > $target
-            set low = $middle
-            set phase_low = $&phase
-          else
-            set high = $middle
-            set phase_high = $&phase
-          end
+    end
+  else
+    set phase_low = $&phase
+    if phase <= $target
+      set code = 0
+    end
+  end
+  if $code < 0
+    repeat 3
+      let width = $high - $low
+      if width > 1
+        let middle = floor(($low + $high)/2)
+        set middle = $&middle
+        alterparam trim=$middle
+        reset
+        option temp=27
+        ac lin 1 5e6 5e6
+        let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
+        if phase > $target
+          set low = $middle
+          set phase_low = $&phase
+        else
+          set high = $middle
+          set phase_high = $&phase
         end
       end
-      let above = $phase_low - $target
-      let below = $target - $phase_high
-      if above < below
-        set code = $low
-      else
-        set code = $high
-      end
+    end
+    let above = $phase_low - $target
+    let below = $target - $phase_high
+    if above < below
+      set code = $low
+    else
+      set code = $high
     end
   end
   echo "trim_code = $code"
-  echo "trim_phase_low_deg = $phase_low"
-  echo "trim_phase_high_deg = $phase_high"
   alterparam vdd=$corner_vdd
   alterparam vddd=$corner_vddd
   alterparam trim=$code
