@@ -73,7 +73,7 @@ MODEL_DIR = $(or $(MODEL_RUN),$(SWEEP_OUT)/model)
 REFERENCE_DIR = $(or $(PHASE_REFERENCE),$(SWEEP_OUT)/phase/reference)
 PROBE_DIR = $(or $(PHASE_PROBE),$(SWEEP_OUT)/phase/probe)
 
-.PHONY: model-run imd-runs imd-report phase-runs phase-report depth-table
+.PHONY: model-run imd-runs imd-report phase-runs phase-report depth-table trim-study
 
 model-run: $(DEPS)
 	$(if $(MODEL_RUN),,$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(SWEEP_OUT)/model)
@@ -117,6 +117,35 @@ depth-table: $(DEPS) gds
 	-$(SIGNOFF) sim $(CONFIG) envphase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=27 --out $(DEPTH_OUT)/envphase27
 	$(SWEEPS) sweeps.depth $(DEPTH_OUT)/corners $(DEPTH_OUT)/samples --envphase $(DEPTH_OUT)/envphase \
 	  --envphase-27 $(DEPTH_OUT)/envphase27 --write doc/depth_budget.md
+
+# TRIM TARGET AND SEARCH CHECK (outside CI, generated into doc/)
+# The target runs hold code 1000 at 27 C and nominal supplies on each process.
+# The check runs the search at the same conditions and in the eight samples, then
+# both neighbours of each chosen code, for the processes and the two worst samples.
+# TRIM_SAMPLES may name an earlier two-tone run of the eight samples.
+TRIM_OUT ?= $(SWEEP_OUT)/trim
+TRIM_SAMPLES ?=
+SAMPLES_DIR = $(or $(TRIM_SAMPLES),$(TRIM_OUT)/samples)
+TRIM_27 := --samples 0 --at temp=27 --at vdd=1.5 --at vddd=1.2
+TRIM_PROCESSES := tt ss_cold ff_cold
+
+trim-study: $(DEPS) gds
+	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt,ss_cold,ff_cold $(TRIM_27) --at search=0 --at env=1,0 \
+	  -j $(SWEEP_JOBS) --out $(TRIM_OUT)/target
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_cold,ff_cold $(TRIM_27) --out $(TRIM_OUT)/trim27
+	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt,ss_cold,ff_cold $(TRIM_27) -j $(SWEEP_JOBS) --out $(TRIM_OUT)/chosen
+	$(if $(TRIM_SAMPLES),,-$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 -j $(SWEEP_JOBS) --out $(TRIM_OUT)/samples)
+	for corner in $(TRIM_PROCESSES); do \
+	  codes=$$($(SWEEPS) sweeps.trim neighbours $(TRIM_OUT)/chosen --case $$corner) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) twotone --corner $$corner $(TRIM_27) --at search=0 --at trim=$$codes \
+	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_$$corner; \
+	done
+	codes=$$($(SWEEPS) sweeps.trim neighbours $(SAMPLES_DIR) --worst 2) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 --at search=0 --at trim=$$codes \
+	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_samples
+	$(SWEEPS) sweeps.trim --target-runs $(TRIM_OUT)/target --target-trim $(TRIM_OUT)/trim27 \
+	  --check-runs $(TRIM_OUT)/chosen $(SAMPLES_DIR) $(addprefix $(TRIM_OUT)/near_,$(TRIM_PROCESSES) samples) \
+	  --write doc/trim_study.md
 
 clean:
 	rm -rf build

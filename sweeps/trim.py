@@ -13,12 +13,19 @@ NEIGHBOUR_BOUND_DB = 0.5
 
 
 def parse(argv):
+    if argv and argv[0] == "neighbours":
+        parser = argparse.ArgumentParser(prog="python3 -m sweeps.trim neighbours")
+        parser.add_argument("command")
+        parser.add_argument("folder", help="signoff sim folder of two-tone runs with the search")
+        parser.add_argument("--case", help="only the run of this corner")
+        parser.add_argument("--worst", type=int, help="only this many runs with the largest split")
+        return parser.parse_args(argv)
     parser = argparse.ArgumentParser(prog="python3 -m sweeps.trim")
     parser.add_argument("--target-runs", required=True,
                         help="signoff sim folder of two-tone runs at 27 C, nominal supplies and code 1000, env 1 and 0")
     parser.add_argument("--target-trim", required=True, help="trim bench runs at the same corners and conditions")
-    parser.add_argument("--check-runs", required=True,
-                        help="signoff sim folder of two-tone runs at 27 C at the chosen codes and their neighbours")
+    parser.add_argument("--check-runs", required=True, nargs="+",
+                        help="signoff sim folders of two-tone runs at 27 C at the chosen codes and their neighbours")
     parser.add_argument("--write", help="markdown file to write")
     return parser.parse_args(argv)
 
@@ -87,15 +94,41 @@ def worse_imr3(run):
     return min(-run.figures["im3l_dbc"], -run.figures["im3u_dbc"])
 
 
-def checks(options):
-    cases = {}
-    for run in sweep.find_runs(options.check_runs):
+def case_name(run):
+    return re.sub(r"_?trim_\d+(\.0)?|_?search_0(\.0)?", "", run.folder.name)
+
+
+def neighbours(options):
+    """Codes next to the chosen ones, for the runs that the search check needs."""
+    chosen = [run for run in sweep.find_runs(options.folder) if run.param("search", 1.0) != 0.0]
+    if options.case:
+        chosen = [run for run in chosen if case_name(run).startswith(options.case)]
+    for run in chosen:
         if not run.ok:
             raise sweep.SweepError(f"{run.folder}: {run.failure}")
-        name = re.sub(r"_?trim_\d+(\.0)?|_?search_0(\.0)?", "", run.folder.name)
-        cases.setdefault(name, {})[code_of(run)] = run
+    if options.worst:
+        chosen = sorted(chosen, key=lambda run: -run.figures["im3_asym_db"])[:options.worst]
+    if not chosen:
+        raise sweep.SweepError(f"{options.folder}: no run with the search")
+    codes = sorted({other for run in chosen for other in (code_of(run) - 1, code_of(run) + 1) if 0 <= other <= 15})
+    return ",".join(str(code) for code in codes)
+
+
+def checks(options):
+    cases = {}
+    for folder in options.check_runs:
+        for run in sweep.find_runs(folder):
+            if not run.ok:
+                raise sweep.SweepError(f"{run.folder}: {run.failure}")
+            slot = cases.setdefault(case_name(run), {})
+            code = code_of(run)
+            searched = run.param("search", 1.0) != 0.0
+            if searched or code not in slot:
+                slot[code] = run
     rows = []
     for name, runs in sorted(cases.items()):
+        if all(run.param("search", 1.0) != 0.0 for run in runs.values()):
+            continue
         chosen = [run for run in runs.values() if run.param("search", 1.0) != 0.0]
         if len(chosen) != 1:
             raise sweep.SweepError(f"{name}: {len(chosen)} runs with the search, one expected")
@@ -141,7 +174,7 @@ def report(options):
         f"The target spans {spread:.2f} degrees over the processes.",
         "",
         f"Two-tone runs at 27 C and nominal supplies at the code that the search chose and at both neighbours "
-        f"(twotone, extracted core, from `{options.check_runs}`). The chosen code must split the sidebands by "
+        f"(twotone, extracted core, from {', '.join(f'`{folder}`' for folder in options.check_runs)}). The chosen code must split the sidebands by "
         f"at most {SPLIT_BOUND_DB:g} dB, and neither neighbour may give more than {NEIGHBOUR_BOUND_DB:g} dB "
         f"better worse-sideband IMR3.",
         "",
@@ -162,8 +195,11 @@ def report(options):
 
 
 def main(argv=None):
-    options = parse(argv)
+    options = parse(sys.argv[1:] if argv is None else argv)
     try:
+        if getattr(options, "command", None) == "neighbours":
+            print(neighbours(options))
+            return 0
         text = report(options)
     except sweep.SweepError as error:
         print(f"trim: {error}", file=sys.stderr)
