@@ -68,10 +68,10 @@ LEAD = [
     ("rt", "rppd", {"w": "1u", "l": "10u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
     ("mp1", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 4}, 1, {"D": "G1", "G": "G1", "S": "VDD"}),
     ("mp2", "pmosHV", {"w": "110u", "l": "0.5u", "ng": 11}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
-    ("ct0", "cmim", {"w": "10.4u", "l": "10.4u"}, 1, {"PLUS": "G1", "MINUS": "S0"}),
-    ("ct1", "cmim", {"w": "10.4u", "l": "10.4u"}, 2, {"PLUS": "G1", "MINUS": "S1"}),
-    ("ct2", "cmim", {"w": "10.4u", "l": "10.4u"}, 4, {"PLUS": "G1", "MINUS": "S2"}),
-    ("ct3", "cmim", {"w": "10.4u", "l": "10.4u"}, 8, {"PLUS": "G1", "MINUS": "S3"}),
+    ("ct0", "cmim", {"w": "10.1u", "l": "10.1u"}, 1, {"PLUS": "G1", "MINUS": "S0"}),
+    ("ct1", "cmim", {"w": "10.1u", "l": "10.1u"}, 2, {"PLUS": "G1", "MINUS": "S1"}),
+    ("ct2", "cmim", {"w": "10.1u", "l": "10.1u"}, 4, {"PLUS": "G1", "MINUS": "S2"}),
+    ("ct3", "cmim", {"w": "10.1u", "l": "10.1u"}, 8, {"PLUS": "G1", "MINUS": "S3"}),
     ("ms0", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S0", "G": "TRIM0", "S": "VSS"}),
     ("ms1", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "S1", "G": "TRIM1", "S": "VSS"}),
     ("ms2", "nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, 1, {"D": "S2", "G": "TRIM2", "S": "VSS"}),
@@ -81,7 +81,7 @@ LEAD = [
     ("rk2", "rhigh", {"w": "0.5u", "l": "11.88u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 38 um with its two bends
     ("rk3", "rhigh", {"w": "0.5u", "l": "19u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
     ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
-    ("c1", "cmim", {"w": "47u", "l": "47u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
+    ("c1", "cmim", {"w": "47.7u", "l": "47.7u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
 ]
 PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]

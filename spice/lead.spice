@@ -29,21 +29,21 @@ xmp2 R1T G1 VDD VDD sg13_hv_pmos w=110u l=0.5u ng=11       ; K = 2.75, the untri
 * the switched-off bits' keepers offsets the pole's cos loss, so the envelope's
 * amplitude moves by well under 1 dB over the codes. rhigh, because an rppd
 * keeper of this value carries enough capacitance to shunt the low bits.
-xct0 G1 S0 cap_cmim w=10.4u l=10.4u                        ; bit 0, one unit of about 0.16 pF, about 1.6 degrees at 5 MHz
-xct1a G1 S1 cap_cmim w=10.4u l=10.4u                       ; bit 1, two units
-xct1b G1 S1 cap_cmim w=10.4u l=10.4u
-xct2a G1 S2 cap_cmim w=10.4u l=10.4u                       ; bit 2, four units
-xct2b G1 S2 cap_cmim w=10.4u l=10.4u
-xct2c G1 S2 cap_cmim w=10.4u l=10.4u
-xct2d G1 S2 cap_cmim w=10.4u l=10.4u
-xct3a G1 S3 cap_cmim w=10.4u l=10.4u                       ; bit 3, eight units
-xct3b G1 S3 cap_cmim w=10.4u l=10.4u
-xct3c G1 S3 cap_cmim w=10.4u l=10.4u
-xct3d G1 S3 cap_cmim w=10.4u l=10.4u
-xct3e G1 S3 cap_cmim w=10.4u l=10.4u
-xct3f G1 S3 cap_cmim w=10.4u l=10.4u
-xct3g G1 S3 cap_cmim w=10.4u l=10.4u
-xct3h G1 S3 cap_cmim w=10.4u l=10.4u
+xct0 G1 S0 cap_cmim w=10.1u l=10.1u                        ; bit 0, one unit of about 0.15 pF, 1.3 to 2 degrees at 5 MHz over the corners
+xct1a G1 S1 cap_cmim w=10.1u l=10.1u                       ; bit 1, two units
+xct1b G1 S1 cap_cmim w=10.1u l=10.1u
+xct2a G1 S2 cap_cmim w=10.1u l=10.1u                       ; bit 2, four units
+xct2b G1 S2 cap_cmim w=10.1u l=10.1u
+xct2c G1 S2 cap_cmim w=10.1u l=10.1u
+xct2d G1 S2 cap_cmim w=10.1u l=10.1u
+xct3a G1 S3 cap_cmim w=10.1u l=10.1u                       ; bit 3, eight units
+xct3b G1 S3 cap_cmim w=10.1u l=10.1u
+xct3c G1 S3 cap_cmim w=10.1u l=10.1u
+xct3d G1 S3 cap_cmim w=10.1u l=10.1u
+xct3e G1 S3 cap_cmim w=10.1u l=10.1u
+xct3f G1 S3 cap_cmim w=10.1u l=10.1u
+xct3g G1 S3 cap_cmim w=10.1u l=10.1u
+xct3h G1 S3 cap_cmim w=10.1u l=10.1u
 xms0 S0 TRIM0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u          ; switches scale with their bits: each bit's
 xms1 S1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u            ; on-resistance is a few percent of its
 xms2 S2 TRIM2 VSS VSS sg13_hv_nmos w=2u l=0.45u            ; reactance at 5 MHz at 1.08 V of drive
@@ -57,5 +57,5 @@ xrk3 S3 VSS VSS rhigh w=0.5u l=19u                         ; 56 kohm
 * C1 (R1 + B) leads by about 30 degrees at 5 MHz, the old 13 and what the
 * trim's half range lags at code 1000, so that 1000 sits on the typical optimum.
 xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
-xc1 B R1T cap_cmim w=47u l=47u                             ; C1, 3.4 pF, top plate on B, last so no DC reaches B
+xc1 B R1T cap_cmim w=47.7u l=47.7u                           ; C1, 3.4 pF, top plate on B, last so no DC reaches B
 .ends jt_lead
