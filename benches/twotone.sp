@@ -13,8 +13,8 @@ Joltra two-tone intermodulation at -10 dBm per tone
 .param drive=0 inj_ua=0 inj_deg=0
 .csparam source_drive={drive}
 
-* INTEGRATION: trap at a fixed 16 ps (step study in the design review table)
-.param step=16p trap=1
+* INTEGRATION: trap at a fixed 20 ps (step study in the design review)
+.param step=20p trap=1
 .csparam step={step}
 .csparam trap={trap}
 

@@ -80,7 +80,8 @@ LEAD = [
     ("rk1", "rhigh", {"w": "0.5u", "l": "14.255u", "b": 4}, 1, {"1": "VSS", "2": "S1"}),  # 76 um with its four bends
     ("rk2", "rhigh", {"w": "0.5u", "l": "11.88u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 38 um with its two bends
     ("rk3", "rhigh", {"w": "0.5u", "l": "19u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
-    ("r1", "rppd", {"w": "1u", "l": "58u", "b": 0}, 1, {"1": "R1T", "2": "VSS"}),
+    ("r1", "rppd", {"w": "1u", "l": "34.8u", "b": 0}, 1, {"1": "R1T", "2": "R1M"}),
+    ("r1h", "rhigh", {"w": "1u", "l": "4.24u", "b": 0}, 1, {"1": "R1M", "2": "VSS"}),
     ("c1", "cmim", {"w": "47.7u", "l": "47.7u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
 ]
 PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
@@ -133,7 +134,7 @@ ROWS = [
     ("trim_bank3", False, TRIM_BANK[2]),
     ("lead_pmos", True, ["ntap", "mp1", "ntap", "mp2", "ntap"]),  # a tap each side of mp2, over 20 um wide (LU.a)
     ("lead_npn", False, ["ql1", "ql2", "qg1", "qg2"]),
-    ("lead_res", False, ["rt", "r1"]),
+    ("lead_res", False, ["rt", "r1", "r1h"]),
 ]
 ROW_FLIPPED_CAPS = {"cd", "ci", "c1"}  # top plate down, onto the B and IN1 tracks
 LEAD_ROWS = ["trim_switches", "trim_bank1", "trim_bank2", "trim_bank3", "lead_pmos", "lead_npn", "lead_res"]

@@ -54,8 +54,11 @@ xrk2 S2 VSS VSS rhigh w=0.5u l=38u                         ; 112 kohm
 xrk3 S3 VSS VSS rhigh w=0.5u l=19u                         ; 56 kohm
 
 * LEAD NETWORK
-* C1 (R1 + B) leads by about 30 degrees at 5 MHz, the old 13 and what the
+* C1 (R1 + B) leads by about 32 degrees at 5 MHz, the old 13 and what the
 * trim's half range lags at code 1000, so that 1000 sits on the typical optimum.
-xr1 R1T VSS VSS rppd w=1u l=58u                            ; R1, 15 kohm
-xc1 B R1T cap_cmim w=47.7u l=47.7u                           ; C1, 3.4 pF, top plate on B, last so no DC reaches B
+* Two fifths of R1 are rhigh, whose falling resistance with temperature turns the
+* lead against the rest of the path's drift from 27 C.
+xr1 R1T R1M VSS rppd w=1u l=34.8u                          ; R1, 9 kohm of rppd
+xr1h R1M VSS VSS rhigh w=1u l=4.24u                        ; and 6 kohm of rhigh
+xc1 B R1T cap_cmim w=47.7u l=47.7u                         ; C1, 3.4 pF, top plate on B, last so no DC reaches B
 .ends jt_lead
