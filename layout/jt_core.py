@@ -82,7 +82,7 @@ LEAD = [
     ("rk3", "rhigh", {"w": "0.5u", "l": "19u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
     ("r1", "rppd", {"w": "1u", "l": "34.8u", "b": 0}, 1, {"1": "R1T", "2": "R1M"}),
     ("r1h", "rhigh", {"w": "1u", "l": "4.24u", "b": 0}, 1, {"1": "R1M", "2": "VSS"}),
-    ("c1", "cmim", {"w": "47.7u", "l": "47.7u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
+    ("c1", "cmim", {"w": "47.4u", "l": "47.4u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
 ]
 PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]

@@ -60,5 +60,5 @@ xrk3 S3 VSS VSS rhigh w=0.5u l=19u                         ; 56 kohm
 * lead against the rest of the path's drift from 27 C.
 xr1 R1T R1M VSS rppd w=1u l=34.8u                          ; R1, 9 kohm of rppd
 xr1h R1M VSS VSS rhigh w=1u l=4.24u                        ; and 6 kohm of rhigh
-xc1 B R1T cap_cmim w=47.7u l=47.7u                         ; C1, 3.4 pF, top plate on B, last so no DC reaches B
+xc1 B R1T cap_cmim w=47.4u l=47.4u                         ; C1, 3.4 pF, top plate on B, last so no DC reaches B
 .ends jt_lead
