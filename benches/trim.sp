@@ -5,7 +5,7 @@ Joltra envelope-phase trim: the envelope path at every code, and its drift from 
 
 .param env=1
 * Target as in the two-tone bench's search
-.param target_typ=-1.62 target_slope=0.059 target_phase=-1.77
+.param target_typ=-1.55 target_slope=0.046 target_phase=-2.26
 .csparam target_typ={target_typ}
 .csparam target_slope={target_slope}
 .csparam target_phase={target_phase}

@@ -53,10 +53,10 @@ rto tbias testout 1k
 xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
 * TRIM SEARCH PROBE: a 5 MHz rise of Ic(QS), AC only
-* The target is the phase at QA's vbe where theta is zero: -1.62 degrees at tt,
-* moving by 0.059 degrees per degree of the phase at code 1000 (-1.77 at tt) over
+* The target is the phase at QA's vbe where theta is zero: -1.55 degrees at tt,
+* moving by 0.046 degrees per degree of the phase at code 1000 (-2.26 at tt) over
 * process at 27 C (two-tone and trim runs in the trim study).
-.param target_typ=-1.62 target_slope=0.059 target_phase=-1.77
+.param target_typ=-1.55 target_slope=0.046 target_phase=-2.26
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 .param search=1
 .csparam target_typ={target_typ}
