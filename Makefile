@@ -140,7 +140,7 @@ trim-study: $(DEPS) gds
 	  $(SIGNOFF) sim $(CONFIG) twotone --corner $$corner $(TRIM_27) --at search=0 --at trim=$$codes \
 	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_$$corner; \
 	done
-	codes=$$($(SWEEPS) sweeps.trim neighbours $(SAMPLES_DIR) --worst 2) || exit 1; \
+	codes=$$($(SWEEPS) sweeps.trim neighbours $(SAMPLES_DIR) --case tt_sample --worst 2) || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 --at search=0 --at trim=$$codes \
 	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_samples
 	$(SWEEPS) sweeps.trim --target-runs $(TRIM_OUT)/target --target-trim $(TRIM_OUT)/trim27 \
