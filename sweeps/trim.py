@@ -133,10 +133,10 @@ def checks(options):
         if len(chosen) != 1:
             raise sweep.SweepError(f"{name}: {len(chosen)} runs with the search, one expected")
         code = code_of(chosen[0])
-        neighbours = [runs[other] for other in (code - 1, code + 1) if 0 <= other <= 15]
         missing = [other for other in (code - 1, code + 1) if 0 <= other <= 15 and other not in runs]
         if missing:
             raise sweep.SweepError(f"{name}: no run at code {missing[0]}")
+        neighbours = [runs[other] for other in (code - 1, code + 1) if 0 <= other <= 15]
         best = max((worse_imr3(run) - worse_imr3(chosen[0]) for run in neighbours), default=-math.inf)
         split = chosen[0].figures["im3_asym_db"]
         rows.append({"case": name, "code": code, "runs": runs, "split": split, "better": best,
