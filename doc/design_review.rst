@@ -391,3 +391,36 @@ The clean-clone CI run on the drawn core took 232.4 CPU minutes, over the 200 ai
      - 640 s with 262,535 time points; 157 s with 40,034 (trap 16 ps: 182 s with 65,655), three runs at once
 
 Trap at a fixed 32 ps is now kept for the test-pin and toggle benches. In the toggle bench the truncation error sets most steps above 16 ps, so 39 % fewer points save only 13 % of the CPU. Its step limit sets 13,125 of the 19,017 points at 27 C, and the truncation error the rest. The p1db sweep keeps its first level as the small-signal reference, 14 dB or more below compression at every corner (ip1db -9.9 to -8.6 dBm in the CI run), and runs 1 dB steps only from 4 dB below compression; the steps between showed only the flat gain. The measurement interpolates between two 1 dB steps only and fails a sweep whose first 1 dB step is already compressed. Both figures moved by less than a tenth of their tolerance. In the CI run with both settings the five p1db corners moved against the CI run before it by at most 0.003 dB in op1db and 2.4 mV in vce_max (ss_cold, 0.7842 to 0.7866 V), and the test-pin spread goals by 0.002 and 0.003. The doubled-dwell run of DR7 was repeated on this sweep: 300 ns moves op1db by -0.064 dB and vce_max by +0.6 mV, more than on the first circuit (whose lead's time constant was 96 ns, against about 141 ns now).
+
+The envelope-phase trim added a code search to every two-tone run and a code step to the toggle run, and the CI run was already at 195 to 197 CPU minutes. The two-tone bench was therefore run once more against a reference at a fixed 4 ps step with gear, on the drawn core before the trim (commit 3c177b3, extracted core, one run folder each, up to eight runs at once). The tolerances are those above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and case
+     - reference (gear 4 ps)
+     - candidate
+     - change
+     - CPU, reference and candidate
+   * - twotone tt, env 1
+     - IM3 -56.898 / -57.545 dBc, asymmetry 0.647 dB
+     - trap 20 ps: -57.000 / -57.674 dBc, 0.674 dB (trap 16 ps in the CI run: -56.919 / -57.594 dBc, 0.675 dB)
+     - -0.102 / -0.129 dB, +0.027 dB
+     - 949 s, 204 s with 71,219 time points (trap 16 ps: 291 s with 87,960 in the CI run)
+   * - twotone tt, env 0
+     - -49.935 / -49.975 dBc, 0.041 dB
+     - trap 20 ps: -49.904 / -49.941 dBc, 0.038 dB
+     - +0.031 / +0.034 dB, -0.003 dB
+     - 937 s, 208 s
+   * - twotone ff_cold, env 1
+     - -58.369 / -59.490 dBc, 1.121 dB
+     - trap 20 ps: -58.132 / -59.211 dBc, 1.079 dB (trap 16 ps in the CI run: -58.278 / -59.384 dBc, 1.106 dB)
+     - +0.237 / +0.279 dB, -0.042 dB
+     - 928 s, 213 s
+   * - twotone ff_cold, env 0
+     - -52.199 / -52.724 dBc, 0.525 dB
+     - trap 20 ps: -52.145 / -52.691 dBc, 0.545 dB
+     - +0.054 / +0.034 dB, +0.020 dB
+     - 930 s, 214 s
+
+Trap at a fixed 20 ps is now kept for the two-tone bench: 19 % fewer time points, every figure within its tolerance, and the asymmetry, by which the trim is judged, within 0.05 dB of the reference. IM3 at ff_cold moves by up to 0.28 dB, close to the 0.3 dB tolerance, so the imr3 rows at the fast corners carry that much of their margin as step error.

@@ -10,9 +10,10 @@ Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 ha
                |        |
                +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
                       |
-                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, R1, C1 last) -- i_env --> B
-                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT
- TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, trim bank, R1, C1 last) -- i_env --> B
+                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT       ^
+ TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)  |
+ TRIM0..TRIM3 (VDDD logic) ---------------------------------------------------- trim switches
 ```
 
 Every block is a hand-written SPICE subcircuit in `spice/`, sized from the device tables in `tables/`. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the core. The core (jt_core) is drawn by `layout/jt_core.py` and signed off from its extracted netlist.
@@ -21,10 +22,10 @@ Every block is a hand-written SPICE subcircuit in `spice/`, sized from the devic
 |---|---|---|
 | jt_amp | spice/amp.spice | QA, 16 x npn13G2 Nx=8 at 0.5 mA each; cascode MC with its gate on VCAS |
 | jt_det | spice/det.spice | QS and its base-voltage device, 16 instances each; a MIM tap that weights IN1 four times B into QS's base; replica QR and dark replica QZ; mirror to IDET and, cascoded, to ICOPY; injection select (ENV_H) between CS and a held, low-passed gate |
-| jt_lead | spice/lead.spice | translinear gain cell whose delta-VBE tail makes its gain rise with temperature, mirror K = 2.1, R1 = 15 kohm, C1 = 9.1 pF last, its top plate on B |
+| jt_lead | spice/lead.spice | translinear gain cell whose delta-VBE tail makes its gain rise with temperature; mirror K = 2.75; the envelope-phase trim, a binary bank of 15 unit MIMs on the mirror's gate node switched to VSS by nMOS from TRIM0..TRIM3, with rhigh keepers; R1 = 15 kohm (two fifths rhigh), C1 = 3.4 pF last, its top plate on B |
 | jt_bias | spice/bias.spice | reference npn at 0.5 mA, Rb = 500 ohm into B; VCAS from a replica whose source sits at QA's VCE; the detector's bias, a copy of IREF by ratios on its own cascoded leg |
 | jt_tmux | spice/tmux.spice | two VDDD to VDD level shifters, TESTOUT gate and its dummy |
-| jt_core | spice/core.spice | jt_amp, jt_det and jt_lead; drawn in layout/jt_core.py |
+| jt_core | spice/core.spice | jt_amp, jt_det and jt_lead; drawn in layout/jt_core.py, TRIM0..TRIM3 among its ports |
 | joltra | spice/joltra.spice | the IP: core, bias, test mux, coils, matching MIMs, the drawn strap estimate in series with Le, and the loss resistors across Lb and at RFOUT |
 
 ![layout of jt_core](doc/layout.png)
@@ -38,6 +39,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, sized from the devic
 | TESTOUT | current output | detector copy when TEST is high, 0.3 V to VDD - 0.5 V |
 | IREF | current input | 100 uA sunk, about 0.86 V |
 | TEST, ENV_EN | logic inputs | VDDD CMOS |
+| TRIM0..TRIM3 | logic inputs | VDDD CMOS, envelope-phase trim code, TRIM3 the MSB; 1000 is the typical part's code; may change while the amplifier runs |
 | VDD | supply | 1.4 to 1.6 V |
 | VDDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |
@@ -154,6 +156,7 @@ The IMD model in `model/` follows the method of nonlinear currents of "Analysis 
 Two sweeps run outside CI and are recorded in doc/ with their date, corner, netlist and runs, failures included:
 - `make imd-sweep` steps the two-tone bench at tt from -30 dBm out per tone to past compression, injection on and off, with the model's lines beside it (doc/imd_sweep.md).
 - `make phase-sweep` replaces the circuit's injection by a 5 MHz bench current into B and sweeps its phase, in the model at three amplitudes and on the transistors at six phases (doc/phase_sweep.md).
+- `make trim-study` measures the trim's target, the phase at QA's vbe where theta is zero, with two-tone runs at code 1000 and injection on and off at 27 C and nominal supplies on each process, and then checks the search: two-tone runs at the chosen code and both neighbours at 27 C on each process and in the two samples that split the most (doc/trim_study.md).
 - `make depth-table` runs the two-tone bench with injection on and off at every corner and in the eight samples at tt, and the envelope path's phase at each corner and at 27 C. `sweeps/depth.py` turns them into the depth and phase budget (doc/depth_budget.md): the depth r, theta and gamma of each case, and the split that the trim's remaining phase error would leave by the split formula that the record gives.
 
 ## Commands
@@ -169,6 +172,7 @@ make model-run  # the IMD model at tt (signoff sim ... model)
 make imd-sweep  # two-tone level sweep to past compression, about 22 runs of 3 to 11 CPU minutes
 make phase-sweep  # envelope-phase sweep, model and 6 to 9 two-tone runs
 make depth-table  # depth and phase budget, 26 two-tone runs and 10 envphase runs
+make trim-study   # the trim's target and the search's own check, about 40 two-tone runs
 ```
 
 `make test` is what CI runs (`.ci/run`), from a clone with an empty HOME. It needs ngspice, KLayout, Magic and netgen, Python 3 with NumPy, pytest, matplotlib and gdstk (installed on first use), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
@@ -177,7 +181,7 @@ make depth-table  # depth and phase budget, 26 two-tone runs and 10 envphase run
 
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure; `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
 
-The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
+The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
 
 ## Pending
 
@@ -189,4 +193,5 @@ The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at
 - `doc/notes.md`: design failures met on the way, with cause and fix, and the diagnosis tables.
 - `doc/model.md`: the IMD model's equations, where each parameter comes from, and what it leaves out.
 - `doc/imd_sweep.md` and `doc/phase_sweep.md`: the level and phase sweep records (generated by `sweeps/`).
+- `doc/depth_budget.md` and `doc/trim_study.md`: the depth and phase budget and the trim's target and search check (generated by `sweeps/`).
 - `doc/datasheet.md`: pins, operating conditions, every figure with its spread, source and run, and the main curves.
