@@ -16,8 +16,8 @@ xrt T VSS VSS rppd w=1u l=10u                              ; 2.7 kohm, VT ln 8 a
 * At 0.5 um the pair sits near weak inversion, so xmp1's gm is close to its
 * current over n VT: the trim's pole on G1 then follows the cell's current, not
 * the MOS corner, and G1's own lag is small.
-xmp1 G1 G1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xmp2 R1T G1 VDD VDD sg13_hv_pmos w=110u l=0.5u ng=11       ; K = 2.75, the untrimmed depth at code 1000
+xmp1 G1 G1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=2
+xmp2 R1T G1 VDD VDD sg13_hv_pmos w=108u l=0.5u ng=6        ; K = 2.7, the untrimmed depth at code 1000
 
 * ENVELOPE-PHASE TRIM
 * A lag pole on G1, the mirror's baseband gate node, which carries no RF: xmp1's

@@ -175,7 +175,7 @@ The depth r is the injected IM3 term over the term that cancels the fixed one, f
 | gain cell added | 3.33 after the cell | 0.910 | 1.223 | 0.463 | 1.568 | 0.765 | twotone, extracted core |
 | gain cell, K lowered | 2 | 0.534 | 0.718 | 0.267 | 0.935 | 0.449 | twotone, extracted core |
 
-The netlist as built (K = 2.1) is in the depth and phase budget (doc/depth_budget.md, written by `make depth-table`), with every corner and the eight samples at tt.
+The netlist before the trim (K = 2.1) is in the depth and phase budget (doc/depth_budget.md, written by `make depth-table`), with every corner and the eight samples at tt.
 
 - **The tap and the bias raised the depth everywhere.** On the schematic r at tt rose from 0.661 to 0.833, and ss_cold went from 2.8 to 5.6 dB above tt. On the extracted core tt rose from 0.583 to 0.910 with the gain cell in. The delta-VBE half had held the cold corners down, and the tap adds about 0.9 dB at ss. K after the cell came down from 3.33 to 2.1.
 - **The depth spans about 12.7 dB between the cold and hot corners of one process.** Without a law, ss_cold sits 5.6 dB and ff_cold 8.1 dB above tt, and ss_hot 7.1 dB and ff_hot 4.5 dB below it (schematic). The detector's 1/VT^2 accounts for 7.5 dB of that span and the fixed term's own temperature dependence (IMR3 off 44.9 dBc at ss_cold, 40.1 at ss_hot) for the rest. A law that levelled it fully would go as about T^3.4.
@@ -183,6 +183,17 @@ The netlist as built (K = 2.1) is in the depth and phase budget (doc/depth_budge
 - **The fast corners' excess follows the HBT and the passives.** With the single cell and K = 3.33, fast MOS with slow passives and HBT at -40 C (fmos_spass_cold) gives r = 1.259, close to ss_cold (1.223), and slow MOS with fast passives and HBT (smos_fpass_cold) gives 1.593, close to ff_cold (1.568) (extracted core). tt at 1.4 and 1.6 V gives 0.867 and 0.892 (schematic), so neither the MOS nor the supply sets it. The fast HBT's fixed term is about 4.3 dB smaller than at ss_cold (IMR3 off 52.2 against 47.9 dBc), and the cell's delta-VBE over rppd adds about 0.6 dB at the fast resistor corner.
 - **K set by the injection gain.** K = 2 gave r = 0.534 and 6.24 dB of injection gain at tt (56.26 against 50.02 dBc, extracted core), too close to the 6 dB goal. K = 2.1 is built.
 - **Not built.** A law free of the rppd corner (delta-VBE over rppd against VBE over rppd) or a second cell would take ff_cold about 1.5 to 2.5 dB lower. The first needs the cell's DC from a VBE over rppd source in place of IDET's and ILB's, which means a self-biased reference and a replica that cancels IDET's DC, and the second about five more npn13G2 and five more MOS in every run, about 10 % more CPU in the long benches. Neither was tried. The depth and phase budget says what the trim must hold instead.
+
+## Envelope-phase trim
+
+The trim is a lag pole on G1, the lead mirror's gate node, which carries only the 5 MHz envelope. xmp1's gm works against a binary bank of unit MIMs (1, 2, 4 and 8 units of 10.1 um), and each bit's bottom plate is switched to VSS by an nMOS whose gate takes its TRIM pin straight from VDDD. Each free plate is held at VSS by an rhigh keeper, so a code change moves no DC. The keepers go as 1/C (450 kohm for one unit), so every bit sees the same keeper against its reactance and the bits stay binary weighted. The switched-off bits' keepers load G1 a little, which offsets the pole's cos loss, so the amplitude moves by 0.3 to 0.7 dB over the codes. The trim's half range lags by about 13 degrees at code 1000, so C1 went from 9.1 to 3.4 pF and C1 (R1 + B) now leads by about 32 degrees at 5 MHz. K went from 2.1 to 2.75 for the depth that the lead and the bank cost.
+
+- **rppd keepers shunted the low bits.** With rppd keepers scaled as 1/C (600 kohm for the unit, 1170 um long) the step from 0111 to 1000 was 2.46 degrees and the next one 1.15 (schematic, tt). The keeper's own capacitance to the substrate grows with its length, so the unit's keeper loaded the unit's plate to ground and bit 0 lost about 30 % of its weight. rhigh gives five times the resistance per length, and its keepers leave bit 0 about 6 % light (steps 1.27 to 1.64 degrees at tt, 1.44 to 1.97 at ss).
+- **The mirror's fingers cost CPU.** xmp1 at l = 0.5 um, for a gm close to weak inversion, was first drawn as 10 and 27 fingers. The extraction writes each finger as a MOS instance, and 22 more instances would have made every transient about 15 % slower. The mirror is now 2 fingers of 20 um and 6 of 18 um (K = 2.7), the widest that the latch-up rule LU.a allows between the well taps on each side (22 um fingers failed it). With the trim in, a two-tone run at tt took 6 % more CPU than on the netlist before it, run side by side (twotone at 20 ps, 250 and 237 s against 230 and 228 s).
+- **Largest step at ss.** The step goes as the unit MIM over xmp1's gm, and gm as the cell's current, which is a delta-VBE over rppd. MIM and rppd both sit high at ss and low at ff, so the step spans 1.5 to 1 over the process. With 10.4 um units the largest step was 2.07 degrees at ss (trim bench, extracted core, 27 C). 10.1 um units give 1.95 to 1.97 at ss and 0.91 to 1.31 at ff.
+- **The process spread doubled, so ff uses the top code.** The path's phase at code 1000 spans -10.7 to +7.1 degrees over the process at 27 C, against -10.8 to -3.0 untrimmed, because the bank's centre lag follows the RC corner and the larger fixed lead is more sensitive to it. ss picks code 3, and ff picks 15, half a step short of its target. DR23's two spare codes at each end hold at ss and not at ff, where a sample that lags less than the nominal ff part would stay at 15.
+- **Drift from 27 C.** With R1 all rppd the path's phase at the trimmed code moved by +1.43 and +1.59 degrees at ss_cold and ff_cold and by -2.00 and -2.16 degrees at ss_hot and ff_hot (trim bench, extracted core), and ss_cold split by 1.32 dB at a depth of 0.82 (theta +1.75 degrees). Two fifths of R1 are now rhigh, whose resistance falls by about 2300 ppm/K, so the lead turns against the rest of the path. The drift is now -0.04 degrees at both cold corners and -0.75 and -0.78 degrees at the hot ones, and ss_cold splits by 0.25 dB. rhigh's 25 % process corner widens the lead's spread by about 1.5 degrees, which is part of why ff reaches code 15.
+- **Target.** The phase at QA's vbe at which theta is zero is -1.59, -1.92 and -1.11 degrees at tt, ss and ff at 27 C and nominal supplies (two-tone runs at code 1000 with injection on and off, and the trim bench, extracted core). It moves by 0.8 degrees over the process, more than half of ff's 1.2 degree step, so the search takes it from the phase at code 1000, which its first AC run measures: target = -1.55 + 0.046 (phase at 1000 + 2.26) degrees, within 0.04 degrees of all three. doc/trim_study.md has the runs and the search's own check.
 
 ## Test mux
 
@@ -213,7 +224,7 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.08
 - **Merged vias of one net.** QA's collector stubs and the cascode's source stubs meet on the C track, and two stubs 0.16 um apart merged their Via2 (V2.a, V2.b, M2.b). QA's eight stubs per terminal are now spares that give way to any stub closer than 0.8 um, with at least one kept per device, and the cascode's source strips alternate between the two QA rows.
 - **ntap1 at the well edge.** ntap1 close to the pMOS row's NWell edge failed NW.e1, TGO.a and NBL.a, and a 46 um row with taps at its ends failed LU.a. Each pMOS row now gets one NWell and ThickGateOx 1.3 um beyond its taps, with a tap between device groups.
 - **Mirrored rows.** In mirrored rows the tap vias were placed unmirrored, so the lead's NWell floated (LVS: a well net with five pMOS bodies and no VDD), and the well boxes were drawn on the wrong side, over the next row. Both now follow the row's sign.
-- **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) are each drawn as two halves (MIM.g); LVS merges the parallel halves.
+- **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) were each drawn as two halves (MIM.g); LVS merges the parallel halves. With the trim C1 became one 47.4 um MIM.
 - **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. It is now in jt_amp (see below).
 - **Extraction cost of the cascode.** The extracted netlist writes xmc as its 160 fingers, 160 sg13_hv_nmos instances where the schematic has one. A 20 ns one-tone transient of the core bench took about 8 s of CPU on the extracted core, 2.5 s on the schematic, and 3.3 s with the cascode drawn as 40 fingers of 40 um (8 devices with ng = 5, LVS matched, gain at ss_hot 13.80 against 13.72 dB, QA at 7.5 mA and 0.082 nH of strap). The drawing keeps the schematic's 10 um fingers.
 - **Replica groups merged by the extraction.** The extracted netlist that signoff writes has QRD's eight instances as one npn13g2 with nx=8, and likewise QRC and the eight dummies, while QS, the base-voltage device and QA keep their separate instances (Magic's own netlist still has all 72). A mismatch run on the extracted core therefore draws one area for each replica group instead of eight. We sign off on that netlist as signoff writes it, so the mismatch rows on the drawn core (imr3_mm, im3_asym_mm and the test-pin 3 sigma rows) see the replica groups with one draw each. QS, its base-voltage device and QA, which set the test-pin rise and the envelope, keep their own draws.
