@@ -133,15 +133,16 @@ trim-study: $(DEPS) gds
 	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt,ss_cold,ff_cold $(TRIM_27) --at search=0 --at env=1,0 \
 	  -j $(SWEEP_JOBS) --out $(TRIM_OUT)/target
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss_cold,ff_cold $(TRIM_27) --out $(TRIM_OUT)/trim27
-	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt,ss_cold,ff_cold $(TRIM_27) -j $(SWEEP_JOBS) --out $(TRIM_OUT)/chosen
+	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt,ss_cold,ff_cold $(TRIM_27) --at env=1 -j $(SWEEP_JOBS) --out $(TRIM_OUT)/chosen
 	$(if $(TRIM_SAMPLES),,-$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 -j $(SWEEP_JOBS) --out $(TRIM_OUT)/samples)
 	for corner in $(TRIM_PROCESSES); do \
 	  codes=$$($(SWEEPS) sweeps.trim neighbours $(TRIM_OUT)/chosen --case $$corner) || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) twotone --corner $$corner $(TRIM_27) --at search=0 --at trim=$$codes \
+	  $(SIGNOFF) sim $(CONFIG) twotone --corner $$corner $(TRIM_27) --at env=1 --at search=0 --at trim=$$codes \
 	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_$$corner; \
 	done
 	codes=$$($(SWEEPS) sweeps.trim neighbours $(SAMPLES_DIR) --case tt_sample --worst 2) || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 8 --at search=0 --at trim=$$codes \
+	  last=$$($(SWEEPS) sweeps.trim neighbours $(SAMPLES_DIR) --case tt_sample --worst 2 --last-sample) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples $$last --at env=1 --at search=0 --at trim=$$codes \
 	    -j $(SWEEP_JOBS) --out $(TRIM_OUT)/near_samples
 	$(SWEEPS) sweeps.trim --target-runs $(TRIM_OUT)/target --target-trim $(TRIM_OUT)/trim27 \
 	  --check-runs $(TRIM_OUT)/chosen $(SAMPLES_DIR) $(addprefix $(TRIM_OUT)/near_,$(TRIM_PROCESSES) samples) \

@@ -170,6 +170,23 @@ def by_corner(config, values):
     return lines
 
 
+def trim_codes(values):
+    """The code that each two-tone run's search chose, beside that run's sidebands."""
+    codes = values.get("trim_code", []) + values.get("trim_code_mm", [])
+    if not codes:
+        raise SystemExit("the run has no trim_code figures")
+    split = {where: value for value, where, *_ in values.get("im3_asym", []) + values.get("im3_asym_mm", [])}
+    imr3 = {where: value for value, where, *_ in values.get("imr3", []) + values.get("imr3_mm", [])}
+    lines = ["| run | code | TRIM3..TRIM0 | im3_asym (dB) | IMR3 (dBc) |", "|---|---|---|---|---|"]
+    for value, where, *_ in codes:
+        if value != int(value) or not 0 <= value <= 15:
+            raise SystemExit(f"trim_code {value:g} at {where} is no 4-bit code")
+        asym = f"{split[where]:.3f}" if where in split else ""
+        level = f"{imr3[where]:.2f}" if where in imr3 else ""
+        lines.append(f"| {where} | {int(value)} | {int(value):04b} | {asym} | {level} |")
+    return lines
+
+
 def goals(report):
     data = json.loads(Path(report).read_text())
     check = data.get("checks", {}).get("goals")
@@ -431,6 +448,7 @@ def main():
             "figures": figures(configs, options.pending, options.strict),
             "goal-figures": goal_figures(options.config, options.run, options.strict),
             "by-corner": by_corner(options.config, values),
+            "trim-codes": trim_codes(values),
         }
     elif options.run_note:
         blocks = {options.tag: run_note(options.run, options.core_run, options.strict)}

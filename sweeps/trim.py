@@ -19,6 +19,8 @@ def parse(argv):
         parser.add_argument("folder", help="signoff sim folder of two-tone runs with the search")
         parser.add_argument("--case", help="only the run of this corner")
         parser.add_argument("--worst", type=int, help="only this many runs with the largest split")
+        parser.add_argument("--last-sample", action="store_true",
+                            help="print the highest sample number among those runs, not their codes")
         return parser.parse_args(argv)
     parser = argparse.ArgumentParser(prog="python3 -m sweeps.trim")
     parser.add_argument("--target-runs", required=True,
@@ -100,7 +102,8 @@ def case_name(run):
 
 def neighbours(options):
     """Codes next to the chosen ones, for the runs that the search check needs."""
-    chosen = [run for run in sweep.find_runs(options.folder) if run.param("search", 1.0) != 0.0]
+    chosen = [run for run in sweep.find_runs(options.folder)
+              if run.param("search", 1.0) != 0.0 and run.param("env", 1.0) != 0.0]
     if options.case:
         chosen = [run for run in chosen if case_name(run).startswith(options.case)]
     for run in chosen:
@@ -110,6 +113,11 @@ def neighbours(options):
         chosen = sorted(chosen, key=lambda run: -run.figures["im3_asym_db"])[:options.worst]
     if not chosen:
         raise sweep.SweepError(f"{options.folder}: no run with the search")
+    if getattr(options, "last_sample", False):
+        numbers = [re.search(r"_sample_(\d+)", run.folder.name) for run in chosen]
+        if not all(numbers):
+            raise sweep.SweepError(f"{options.folder}: a run without a sample number")
+        return str(max(int(number[1]) for number in numbers))
     codes = sorted({other for run in chosen for other in (code_of(run) - 1, code_of(run) + 1) if 0 <= other <= 15})
     return ",".join(str(code) for code in codes)
 
@@ -118,6 +126,8 @@ def checks(options):
     cases = {}
     for folder in options.check_runs:
         for run in sweep.find_runs(folder):
+            if run.param("env", 1.0) == 0.0:
+                continue
             if not run.ok:
                 raise sweep.SweepError(f"{run.folder}: {run.failure}")
             slot = cases.setdefault(case_name(run), {})

@@ -190,3 +190,32 @@ def test_spectrum_of_known_tones(tmp_path):
 
     with pytest.raises(measure.MeasureError):
         plot_datasheet.spectrum(tmp_path / "missing.dat")
+
+
+# TRIM CODES
+
+def trim_values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + text)
+    return results_table.read_values(path)
+
+
+def test_trim_codes_beside_their_runs(tmp_path):
+    found = trim_values(tmp_path, "trim_code,tt,8,,schematic\ntrim_code,ff_cold,15,,schematic\n"
+                                  "trim_code_mm,tt sample 2,6,,schematic\nim3_asym,tt,0.15,dB,schematic\n"
+                                  "im3_asym_mm,tt sample 2,0.2,dB,schematic\nimr3,ff_cold,58.5,dBc,schematic\n")
+    lines = results_table.trim_codes(found)
+    assert "| tt | 8 | 1000 | 0.150 |  |" in lines
+    assert "| ff_cold | 15 | 1111 |  | 58.50 |" in lines
+    assert "| tt sample 2 | 6 | 0110 | 0.200 |  |" in lines
+
+
+@pytest.mark.parametrize("code", ["16", "7.5", "-1"])
+def test_trim_code_out_of_range_fails(tmp_path, code):
+    with pytest.raises(SystemExit, match="no 4-bit code"):
+        results_table.trim_codes(trim_values(tmp_path, f"trim_code,tt,{code},,schematic\n"))
+
+
+def test_missing_trim_codes_fail(tmp_path):
+    with pytest.raises(SystemExit, match="no trim_code"):
+        results_table.trim_codes(trim_values(tmp_path, "gain,tt,15,dB,schematic\n"))

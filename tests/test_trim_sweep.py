@@ -119,3 +119,12 @@ def test_neighbours_of_the_worst_samples(tmp_path):
         write_run(root / f"tt_sample_{sample}", {}, on_figures(theta), f"trim_code = {code}\n")
     found = trim.neighbours(argparse.Namespace(folder=tmp_path / "samples", case="tt_sample", worst=2))
     assert found == "5,7,8,10"
+
+
+def test_last_of_the_worst_samples(tmp_path):
+    root = tmp_path / "samples" / "spec" / "twotone"
+    for sample, (code, theta) in enumerate([(8, 0.2), (6, 3.0), (8, 0.1), (9, 2.0)], start=1):
+        write_run(root / f"tt_sample_{sample}", {}, on_figures(theta), f"trim_code = {code}\n")
+    found = trim.neighbours(argparse.Namespace(folder=tmp_path / "samples", case="tt_sample", worst=2,
+                                               last_sample=True))
+    assert found == "4"

@@ -10,9 +10,10 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
                |        |
                +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
                       |
-                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, R1, C1 last) -- i_env --> B
-                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT
- TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, trim bank, R1, C1 last) -- i_env --> B
+                      +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT       ^
+ TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)  |
+ TRIM0..TRIM3 (VDDD logic) ---------------------------------------------------- trim switches
 ```
 
 ## Pins
@@ -25,8 +26,9 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
 | IREF | input | VDD | bias reference, 100 uA sunk by the IP at about 0.86 V |
 | TEST | input | VDDD | CMOS logic, high routes the detector copy to TESTOUT |
 | ENV_EN | input | VDDD | CMOS logic, high turns envelope injection on; it may toggle while the amplifier runs |
+| TRIM0..TRIM3 | input | VDDD | CMOS logic, the envelope-phase trim code, TRIM3 the MSB; each step lags the envelope at 5 MHz by 0.9 to 2 degrees; 1000 is the typical part's code; the code may change while the amplifier runs |
 | VDD | supply | VDD | amplifier, bias, detector and level-shifter supply |
-| VDDD | supply | VDDD | the digital core's rail, used for the two logic inputs only |
+| VDDD | supply | VDDD | the digital core's rail, used for the logic inputs only |
 | VSS | ground | | one ground, tied to the substrate once |
 
 ## Operating conditions
@@ -180,6 +182,19 @@ Each row's figure at every corner of the same run. Runs at other conditions, mis
 | model_injection_gain | dB | 6.815 |  |  |  |  |  |
 <!-- by-corner end -->
 
+## Envelope-phase trim
+
+The envelope reaches QA's base through a lag pole on the lead mirror's gate, whose capacitance the code sets from a binary bank of unit MIMs. Every step lags the envelope at 5 MHz, by 1.3 to 1.6 degrees at tt, up to 2 degrees at ss and down to 0.9 degrees at ff, and the envelope's amplitude moves by less than 0.7 dB over the sixteen codes (rows trim_step, trim_monotonic and trim_amplitude). Code 1000 sits on the typical part's optimum.
+
+A part is trimmed once, at 27 C with VDD at 1.5 V and VDDD at 1.2 V, and keeps its code over temperature and supply. The code is the one whose envelope phase at QA's vbe, for a 5 MHz rise of the detector's current, lies nearest the target -1.55 + 0.046 (p + 2.26) degrees, where p is the phase at code 1000. The target is the phase at which both IM3 sidebands come out alike, measured with two-tone runs on each process at 27 C (doc/trim_study.md). The two-tone bench searches the code in this way in every run and then runs the tones at the corner's own temperature and supply. The phase then moves from its value at 27 C by less than 0.8 degrees at any corner (row trim_drift).
+
+The codes that the search chose in the run named above, with the sidebands that each run gave:
+
+<!-- trim-codes begin -->
+<!-- trim-codes end -->
+
+Before the trim (CI run of commit 54cb1c2, twotone, extracted core, one fixed phase for every part), the sidebands split by 0.67 dB at tt, 4.22 dB at ss_cold, 0.12 dB at ss_hot, 1.11 dB at ff_cold and 0.35 dB at ff_hot, and by up to 1.06 dB over the eight samples. IMR3 was 56.92 dBc at tt and 47.55 dBc at ss_hot, and the injection gain at tt 7.03 dB.
+
 ## Curves
 
 The foot of each plot names its run: bench, corner, netlist, commit and date. `make plots` draws them from a run folder (`doc/plot_datasheet.py`).
@@ -208,7 +223,8 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 
 ## Known limits of this revision
 
-- The sideband asymmetry misses its limit at ss_cold (row im3_asym, on the pending list). Untrimmed, the envelope's phase error there is about 8 degrees near a depth of 0.8, and the envelope-phase trim is what sets it per part. The depth and phase budget (doc/depth_budget.md) gives the phase error that the trim must hold at each corner: 1.6 degrees at ff_cold and 1.8 degrees at ss_cold, against the 2.6 to 2.8 degrees that 2 degree steps and the drift from 27 C would leave.
+- At ff the search takes the top code, 1111, half a step short of its target at 27 C, so a fast part whose envelope leads more than the nominal one keeps that code and a larger phase error. The trim's range covers the process and the tt samples, but not two spare codes at the ff end.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
-- The envelope-phase trim is not built.
+- The two-tone bench runs at a fixed 20 ps step, which moves IM3 by up to 0.28 dB at ff_cold against a 4 ps reference (step study in the design review).
+- The trim register that drives TRIM0..TRIM3 is not built yet; its rows stand on the pending list.
 - Mismatch samples on the extracted core draw one area for each merged replica group (QR and the dummies), because the extracted netlist writes each group as one device.
