@@ -78,6 +78,7 @@ let s11_max_db = maximum(s11db)
 print s11_max_db
 meas sp gain_db find vdb(s_2_1) at=1.95e9
 set glow = $&gain_db
+set slow = $&s11_max_db
 destroy all
 
 * TEST HIGH
@@ -87,6 +88,30 @@ sp lin 61 1.92e9 1.98e9
 meas sp gain_high_db find vdb(s_2_1) at=1.95e9
 let test_shift_db = abs(gain_high_db - $glow)
 print test_shift_db
+destroy all
+
+* TRIM CODES 0000 AND 1111, against 1000 above
+alterparam test=0
+set gain_shift = 0
+set s11_shift = 0
+foreach code 0 15
+  alterparam trim=$code
+  reset
+  sp lin 61 1.92e9 1.98e9
+  meas sp gain_code_db find vdb(s_2_1) at=1.95e9
+  let s11db = db(s_1_1)
+  let gain_move = abs(gain_code_db - $glow)
+  let s11_move = abs(maximum(s11db) - $slow)
+  if gain_move > $gain_shift
+    set gain_shift = $&gain_move
+  end
+  if s11_move > $s11_shift
+    set s11_shift = $&s11_move
+  end
+  destroy all
+end
+echo "trim_gain_shift_db = $gain_shift"
+echo "trim_s11_shift_db = $s11_shift"
 rusage time
 .endc
 .end

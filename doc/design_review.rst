@@ -171,7 +171,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
 Review of the trim, the test pin's sense node and the trim register
 -------------------------------------------------------------------
 
-After the drawn core landed, a hand review of the plan for the envelope-phase trim, the test pin's new sense node and bias, and the trim register found the faults below. DR24 to DR26 belong to parts that are not built yet. They stay in the pending list (trim and the trim register's rows) and get their runs when those parts are built.
+After the drawn core landed, a hand review of the plan for the envelope-phase trim, the test pin's new sense node and bias, and the trim register found the faults below. DR26 belongs to the trim register, which is not built yet; its rows stay in the pending list and get their runs when it is built. DR23 to DR25 came with the envelope-phase trim.
 
 .. list-table::
    :header-rows: 1
@@ -186,21 +186,21 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
    * - DR23
      - blocker
      - ss_cold and ff_cold with the trim: near full cancellation half a trim step, the drift from 27 C and the target's error split the sidebands by more than 1 dB
-     - a translinear gain cell in jt_lead, after the test copy, whose tail is its own delta-VBE across RT, so that its gain goes as about T^0.7 (0.564, 0.675 and 0.765 at -40, 27 and 85 C); K = 2.1 after it, for an injection gain at tt above 6 dB. The depth and phase budget works the split formula through every corner and sample with half a 2 degree step, a 0.5 degree target error and each corner's drift
-     - ``make depth-table`` (on and off two-tone runs at every corner and in eight samples at tt, envphase at each corner and at 27 C), recorded in the depth and phase budget; the startup rows for the cell; rows im3_asym and im3_asym_mm
-     - partly. On the netlist as built r is 0.583 at tt (injection gain 7.03 dB, CI run), 0.785 at ss_cold, 1.00 at ff_cold, 0.30 at ss_hot, 0.49 at ff_hot and 0.52 to 0.68 over the eight samples. With half a 2 degree step, 0.5 degree of target error and each corner's drift from 27 C (1.1 to 1.5 degrees), tt, the samples, ss_hot and ff_hot stay under 1.0 dB, but ss_cold reaches 1.48 dB and ff_cold 1.74 dB, so the trim must hold theta within 1.8 and 1.6 degrees there (depth and phase budget, ``make depth-table``, extracted core). The fast corners' depth follows the HBT and passive corner, which no temperature law follows (design notes). The cell starts at every corner in both orders of TEST and ENV_EN, its tail at 43 to 63 mV (startup, extracted core, CI run)
+     - a translinear gain cell in jt_lead, after the test copy, whose tail is its own delta-VBE across RT, so that its gain goes as about T^0.7; the trim in steps of at most 2 degrees (DR24); two fifths of R1 in rhigh, whose resistance falls with temperature, so that the lead turns against the rest of the path and the phase at the trimmed code stays within 0.8 degrees of its value at 27 C; the target taken from the phase at code 1000 (DR25)
+     - rows im3_asym and im3_asym_mm (twotone with the search at every corner and in eight samples); row trim_drift (trim bench at every corner); ``make depth-table`` for the phasor table on the trimmed netlist; the startup rows for the cell
+     - yes. The sidebands split by 0.17 dB at tt, 0.21 at ss_cold, 0.01 at ss_hot, 0.29 at ff_cold and 0.04 at ff_hot, and by 0.03 to 0.16 dB over the eight samples; the phase at the trimmed code moves by -0.06 and -0.07 degrees at the cold corners and -0.73 and -0.77 at the hot ones (twotone and trim, extracted core, runs of commit ac2eb63; the README's CI run repeats them). Before R1's rhigh part the drift was +1.43 and +1.59 degrees at ss_cold and ff_cold and ss_cold split by 1.32 dB at a depth of 0.82. The phasor table of the trimmed netlist is in the depth and phase budget. Not met: DR23's two spare codes at each end, since ff takes code 1111 (notes, envelope-phase trim)
    * - DR24
      - blocker
      - a single switched lag pole over 45 degrees loses up to 3.7 dB of envelope amplitude across the codes
-     - not built yet: the trim network (a vector interpolator or a narrow lag near zero, about 25 degrees in steps of at most 2 degrees)
-     - envphase at every code and corner (to come with the trim)
-     - not built; the pending row trim
+     - a narrow lag near zero: a binary bank of 15 unit MIMs (10.1 um) on G1, the lead mirror's baseband gate node, each bit's plate switched to VSS by an nMOS gated from its TRIM pin, rhigh keepers scaled as 1/C; C1 down to 3.4 pF so that the larger fixed lead puts code 1000 on the typical optimum; the switched-off bits' keepers offset the pole's cos loss
+     - rows trim_step, trim_monotonic and trim_amplitude (trim bench, AC at all sixteen codes at every corner); rows trim_gain_shift and trim_s11_shift (gain bench at codes 0000, 1000 and 1111 at every corner); planted fault trim_reversed (the trim pins wired into the core in reverse bit order), caught by trim_step; the toggle bench's code step from 0111 to 1000 (row env_toggle)
+     - yes. Steps of 1.28 to 1.65 degrees at tt, 1.43 to 1.96 at ss and 0.92 to 1.31 at ff, the amplitude within 0.30 to 0.70 dB over the codes, about 24 degrees in all at tt; the code step moves QA's current by at most 0.27 % (ff_cold); over the codes the gain moves by at most 0.002 dB and S11 by 0.011 dB at tt and ss_hot, and mu and mu' not at all to 0.0001 (trim, toggle and gain, extracted core, runs of commit ac2eb63 and after)
    * - DR25
      - major
      - a single tt target for the code search misplaces ff_cold by 1.6 degrees, and "within one code" passes a part that splits by 2 dB
-     - not built yet: the target measured at tt, ss and ff at 27 C, and the search judged by the two-tone split of the chosen code
-     - two-tone runs at 27 C at each process corner and the two worst samples (to come with the trim)
-     - not built; the pending row trim. The target's error is taken as 0.5 degree in the depth and phase budget until it is measured
+     - the target measured at tt, ss and ff at 27 C: -1.58, -1.93 and -1.14 degrees, a spread of 0.79 degrees, more than half of ff's step; so the search reads the phase at code 1000 in its first AC run and takes the target as -1.55 + 0.046 (phase + 2.26) degrees, within 0.03 degrees of all three; the search judged by the two-tone split of the chosen code
+     - ``make trim-study``: two-tone runs at code 1000 with injection on and off at 27 C and nominal supplies on each process, then runs at the chosen code and both neighbours on each process and in the two samples that split the most (doc/trim_study.md)
+     - see the trim study. The chosen code splits by 0.17 dB at tt, 0.07 dB at ss and 0.27 dB at ff at 27 C, against the 0.75 dB bound (twotone, extracted core, runs of commit ac2eb63)
    * - DR26
      - major
      - a reset released through a synchronizer while SCLK is idle loses the first two bits of the first write

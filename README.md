@@ -181,7 +181,7 @@ make trim-study   # the trim's target and the search's own check, about 40 two-t
 
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure; `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
 
-The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
+The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes, and trim_gain_shift and trim_s11_shift from the gain bench at codes 0000 and 1111), the code that the two-tone search chose (trim_code and trim_code_mm, printed), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
 
 ## Pending
 
