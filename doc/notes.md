@@ -191,9 +191,9 @@ The trim is a lag pole on G1, the lead mirror's gate node, which carries only th
 - **rppd keepers shunted the low bits.** With rppd keepers scaled as 1/C (600 kohm for the unit, 1170 um long) the step from 0111 to 1000 was 2.46 degrees and the next one 1.15 (schematic, tt). The keeper's own capacitance to the substrate grows with its length, so the unit's keeper loaded the unit's plate to ground and bit 0 lost about 30 % of its weight. rhigh gives five times the resistance per length, and its keepers leave bit 0 about 6 % light (steps 1.27 to 1.64 degrees at tt, 1.44 to 1.97 at ss).
 - **The mirror's fingers cost CPU.** xmp1 at l = 0.5 um, for a gm close to weak inversion, was first drawn as 10 and 27 fingers. The extraction writes each finger as a MOS instance, and 22 more instances would have made every transient about 15 % slower. The mirror is now 2 fingers of 20 um and 6 of 18 um (K = 2.7), the widest that the latch-up rule LU.a allows between the well taps on each side (22 um fingers failed it). With the trim in, a two-tone run at tt took 6 % more CPU than on the netlist before it, run side by side (twotone at 20 ps, 250 and 237 s against 230 and 228 s).
 - **Largest step at ss.** The step goes as the unit MIM over xmp1's gm, and gm as the cell's current, which is a delta-VBE over rppd. MIM and rppd both sit high at ss and low at ff, so the step spans 1.5 to 1 over the process. With 10.4 um units the largest step was 2.07 degrees at ss (trim bench, extracted core, 27 C). 10.1 um units give 1.95 to 1.97 at ss and 0.91 to 1.31 at ff.
-- **The process spread doubled, so ff uses the top code.** The path's phase at code 1000 spans -10.7 to +7.1 degrees over the process at 27 C, against -10.8 to -3.0 untrimmed, because the bank's centre lag follows the RC corner and the larger fixed lead is more sensitive to it. ss picks code 3, and ff picks 15, half a step short of its target. DR23's two spare codes at each end hold at ss and not at ff, where a sample that lags less than the nominal ff part would stay at 15.
-- **Drift from 27 C.** With R1 all rppd the path's phase at the trimmed code moved by +1.43 and +1.59 degrees at ss_cold and ff_cold and by -2.00 and -2.16 degrees at ss_hot and ff_hot (trim bench, extracted core), and ss_cold split by 1.32 dB at a depth of 0.82 (theta +1.75 degrees). Two fifths of R1 are now rhigh, whose resistance falls by about 2300 ppm/K, so the lead turns against the rest of the path. The drift is now -0.04 degrees at both cold corners and -0.75 and -0.78 degrees at the hot ones, and ss_cold splits by 0.25 dB. rhigh's 25 % process corner widens the lead's spread by about 1.5 degrees, which is part of why ff reaches code 15.
-- **Target.** The phase at QA's vbe at which theta is zero is -1.59, -1.92 and -1.11 degrees at tt, ss and ff at 27 C and nominal supplies (two-tone runs at code 1000 with injection on and off, and the trim bench, extracted core). It moves by 0.8 degrees over the process, more than half of ff's 1.2 degree step, so the search takes it from the phase at code 1000, which its first AC run measures: target = -1.55 + 0.046 (phase at 1000 + 2.26) degrees, within 0.04 degrees of all three. doc/trim_study.md has the runs and the search's own check.
+- **The process spread doubled, so ff uses the top code.** The path's phase at code 1000 spans -10.7 to +7.1 degrees over the process at 27 C, against -10.8 to -3.0 untrimmed, because the bank's centre lag follows the RC corner and the larger fixed lead is more sensitive to it. ss picks code 3, and ff picks 15, about 0.8 degrees short of its target. DR23's two spare codes at each end hold at ss and not at ff, where a sample that lags less than the nominal ff part would stay at 15.
+- **Drift from 27 C.** With R1 all rppd the path's phase at the trimmed code moved by +1.43 and +1.59 degrees at ss_cold and ff_cold and by -2.00 and -2.16 degrees at ss_hot and ff_hot (trim bench, extracted core), and ss_cold split by 1.32 dB at a depth of 0.82 (theta +1.75 degrees). Two fifths of R1 are now rhigh, whose resistance falls by about 2300 ppm/K, so the lead turns against the rest of the path. The drift is now -0.06 and -0.07 degrees at ss_cold and ff_cold and -0.73 and -0.77 degrees at ss_hot and ff_hot, and ss_cold splits by 0.21 dB (trim and twotone, extracted core). rhigh's 25 % process corner widens the lead's spread by about 1.5 degrees, which is part of why ff reaches code 15.
+- **Target.** The phase at QA's vbe at which theta is zero is -1.58, -1.93 and -1.14 degrees at tt, ss and ff at 27 C and nominal supplies (two-tone runs at code 1000 with injection on and off, and the trim bench, extracted core). It moves by 0.79 degrees over the process, more than half of ff's 1.2 degree step, so the search takes it from the phase at code 1000, which its first AC run measures: target = -1.55 + 0.046 (phase at 1000 + 2.26) degrees, within 0.03 degrees of all three. doc/trim_study.md has the runs and the search's own check.
 
 ## Test mux
 
