@@ -116,7 +116,7 @@ depth-table: $(DEPS) gds
 	-$(SIGNOFF) sim $(CONFIG) envphase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(DEPTH_OUT)/envphase
 	-$(SIGNOFF) sim $(CONFIG) envphase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=27 --out $(DEPTH_OUT)/envphase27
 	$(SWEEPS) sweeps.depth $(DEPTH_OUT)/corners $(DEPTH_OUT)/samples --envphase $(DEPTH_OUT)/envphase \
-	  --envphase-27 $(DEPTH_OUT)/envphase27 --write doc/depth_budget.md
+	  --envphase-27 $(DEPTH_OUT)/envphase27 --half-step 1.0 --target 0.1 --write doc/depth_budget.md
 
 # TRIM TARGET AND SEARCH CHECK (outside CI, generated into doc/)
 # The target runs hold code 1000 at 27 C and nominal supplies on each process.

@@ -10,6 +10,7 @@ from sweeps import runs as sweep
 FIGURE = re.compile(r"^(trim_\w+) = (\S+)\s*$", re.M)
 SPLIT_BOUND_DB = 0.75
 NEIGHBOUR_BOUND_DB = 0.5
+SAMPLES_CHECKED = 2
 
 
 def parse(argv):
@@ -97,7 +98,7 @@ def worse_imr3(run):
 
 
 def case_name(run):
-    return re.sub(r"_?trim_\d+(\.0)?|_?search_0(\.0)?", "", run.folder.name)
+    return re.sub(r"_?trim_\d+(\.0)?|_?search_0(\.0)?|_?env_1(\.0)?", "", run.folder.name)
 
 
 def neighbours(options):
@@ -135,9 +136,15 @@ def checks(options):
             searched = run.param("search", 1.0) != 0.0
             if searched or code not in slot:
                 slot[code] = run
+    def split_of(name):
+        return max((run.figures["im3_asym_db"] for run in cases[name].values() if run.param("search", 1.0) != 0.0),
+                   default=-math.inf)
+
+    samples = sorted((name for name in cases if "_sample_" in name), key=split_of, reverse=True)
+    left_out = set(samples[SAMPLES_CHECKED:])
     rows = []
     for name, runs in sorted(cases.items()):
-        if all(run.param("search", 1.0) != 0.0 for run in runs.values()):
+        if name in left_out or all(run.param("search", 1.0) != 0.0 for run in runs.values()):
             continue
         chosen = [run for run in runs.values() if run.param("search", 1.0) != 0.0]
         if len(chosen) != 1:

@@ -128,3 +128,15 @@ def test_last_of_the_worst_samples(tmp_path):
     found = trim.neighbours(argparse.Namespace(folder=tmp_path / "samples", case="tt_sample", worst=2,
                                                last_sample=True))
     assert found == "4"
+
+
+def test_only_the_two_worst_samples_are_checked(tmp_path):
+    root = tmp_path / "samples" / "spec" / "twotone"
+    near = tmp_path / "near" / "spec" / "twotone"
+    for sample, (code, theta) in enumerate([(8, 0.2), (6, 3.0), (8, 0.1), (9, 2.0)], start=1):
+        write_run(root / f"tt_sample_{sample}", {}, on_figures(theta), f"trim_code = {code}\n")
+    for sample, code in ((2, 5), (2, 7), (4, 8), (4, 10)):
+        write_run(near / f"tt_search_0.0_trim_{code}.0_sample_{sample}", {"search": 0, "trim": code},
+                  on_figures(1.0), f"trim_code = {code}\n")
+    rows = trim.checks(options(None, None, [tmp_path / "samples", tmp_path / "near"]))
+    assert [row["case"] for row in rows] == ["tt_sample_2", "tt_sample_4"]
