@@ -118,7 +118,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - im3_asym 3.46 dB at ff_cold and 1.78 dB at ff_hot, one sample 1.96 dB
      - phasor diagnosis from on and off runs at each corner (design notes); R1 15 kohm; the lower VCE of DR12 turned the fixed term at ff_cold from 33 to 15 degrees. The detector's delta-VBE half has since left the detector (DR20), and a gain cell in the lead path carries the temperature law with K = 2.1 after it (DR23)
      - rows im3_asym (every corner) and im3_asym_mm (8 samples), twotone; the phasor tables in the design notes
-     - no, and left to the envelope-phase trim. Untrimmed, ss_cold splits the sidebands by 4.22 dB (theta -8.1 degrees at a depth of 0.785) and ff_cold by 1.11 dB, and the eight samples by at most 1.06 dB (twotone, extracted core, CI run). im3_asym is on the pending list and im3_asym_mm is met. No fixed phase holds theta over process, temperature and mismatch at once, so the trim sets it for each part (DR23 to DR25)
+     - yes, with the envelope-phase trim. Untrimmed, ss_cold split the sidebands by 4.22 dB (theta -8.1 degrees at a depth of 0.785) and ff_cold by 1.11 dB, and the eight samples by at most 1.06 dB (twotone, extracted core, CI run of 54cb1c2); no fixed phase holds theta over process, temperature and mismatch at once. Trimmed at 27 C, every corner splits by 0.29 dB or less and the samples by 0.16 dB or less (DR23 to DR25; the README's CI run)
    * - DR15
      - major
      - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD

@@ -223,7 +223,7 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 
 ## Known limits of this revision
 
-- At ff the search takes the top code, 1111, half a step short of its target at 27 C, so a fast part whose envelope leads more than the nominal one keeps that code and a larger phase error. The trim's range covers the process and the tt samples, but not two spare codes at the ff end.
+- At ff the search takes the top code, 1111, about 0.8 degrees short of its target at 27 C, so a fast part whose envelope leads more than the nominal one keeps that code and a larger phase error. The trim's range covers the process and the tt samples, but not two spare codes at the ff end.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
 - The two-tone bench runs at a fixed 20 ps step, which moves IM3 by up to 0.28 dB at ff_cold against a 4 ps reference (step study in the design review).
 - The trim register that drives TRIM0..TRIM3 is not built yet; its rows stand on the pending list.
