@@ -188,7 +188,7 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
      - ss_cold and ff_cold with the trim: near full cancellation half a trim step, the drift from 27 C and the target's error split the sidebands by more than 1 dB
      - a translinear gain cell in jt_lead, after the test copy, whose tail is its own delta-VBE across RT, so that its gain goes as about T^0.7; the trim in steps of at most 2 degrees (DR24); two fifths of R1 in rhigh, whose resistance falls with temperature, so that the lead turns against the rest of the path and the phase at the trimmed code stays within 0.8 degrees of its value at 27 C; the target taken from the phase at code 1000 (DR25)
      - rows im3_asym and im3_asym_mm (twotone with the search at every corner and in eight samples); row trim_drift (trim bench at every corner); ``make depth-table`` for the phasor table on the trimmed netlist; the startup rows for the cell
-     - yes. The sidebands split by 0.17 dB at tt, 0.21 at ss_cold, 0.01 at ss_hot, 0.29 at ff_cold and 0.04 at ff_hot, and by 0.03 to 0.16 dB over the eight samples; the phase at the trimmed code moves by -0.06 and -0.07 degrees at the cold corners and -0.73 and -0.77 at the hot ones (twotone and trim, extracted core, runs of commit ac2eb63; the README's CI run repeats them). Before R1's rhigh part the drift was +1.43 and +1.59 degrees at ss_cold and ff_cold and ss_cold split by 1.32 dB at a depth of 0.82. The phasor table of the trimmed netlist is in the depth and phase budget. Not met: DR23's two spare codes at each end, since ff takes code 1111 (notes, envelope-phase trim)
+     - yes. The sidebands split by 0.17 dB at tt, 0.21 at ss_cold, 0.01 at ss_hot, 0.29 at ff_cold and 0.04 at ff_hot, and by 0.03 to 0.16 dB over the eight samples; the phase at the trimmed code moves by -0.06 and -0.07 degrees at the cold corners and -0.73 and -0.77 at the hot ones (twotone and trim, extracted core, runs of commit ac2eb63; the README's CI run repeats them). Before R1's rhigh part the drift was +1.43 and +1.59 degrees at ss_cold and ff_cold and ss_cold split by 1.32 dB at a depth of 0.82. The phasor table of the trimmed netlist is in the depth and phase budget: theta is -1.6 to +0.8 degrees at every corner and sample, and with half a 2 degree step, 0.1 degree of target error and each corner's drift the formula keeps every case under 1.0 dB except ss_cold, at 1.03 dB (r 0.84, 1.19 degrees allowed against 1.23), where the measured split is 0.21 dB. Not met: DR23's two spare codes at each end, since ff takes code 1111 (notes, envelope-phase trim)
    * - DR24
      - blocker
      - a single switched lag pole over 45 degrees loses up to 3.7 dB of envelope amplitude across the codes

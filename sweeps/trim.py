@@ -29,6 +29,7 @@ def parse(argv):
     parser.add_argument("--target-trim", required=True, help="trim bench runs at the same corners and conditions")
     parser.add_argument("--check-runs", required=True, nargs="+",
                         help="signoff sim folders of two-tone runs at 27 C at the chosen codes and their neighbours")
+    parser.add_argument("--commit", help="commit of the checkout the runs were made from, where it is not the folder's")
     parser.add_argument("--write", help="markdown file to write")
     return parser.parse_args(argv)
 
@@ -172,7 +173,7 @@ def report(options):
         "",
         f"Two-tone runs at 27 C, VDD 1.5 V and VDDD 1.2 V with the code held at 1000, injection on and off, "
         f"and the trim bench at the same conditions (twotone and trim, extracted core, commit "
-        f"{depth.commit(options.target_runs)}, {sweep.run_date([row['on'] for row in target_rows])}), from "
+        f"{options.commit or depth.commit(options.target_runs)}, {sweep.run_date([row['on'] for row in target_rows])}), from "
         f"`{options.target_runs}` and `{options.target_trim}`. The target is the path's phase at QA's vbe "
         f"at code 1000 less theta, the phase at which theta would be zero.",
         "",
