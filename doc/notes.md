@@ -174,6 +174,7 @@ The depth r is the injected IM3 term over the term that cancels the fixed one, f
 | gain cell added | 3.33 after the cell | 0.887 | 1.357 | 0.449 | 1.899 | 0.621 | twotone, schematic |
 | gain cell added | 3.33 after the cell | 0.910 | 1.223 | 0.463 | 1.568 | 0.765 | twotone, extracted core |
 | gain cell, K lowered | 2 | 0.534 | 0.718 | 0.267 | 0.935 | 0.449 | twotone, extracted core |
+| with the trim (C1 3.4 pF, R1 two fifths rhigh, searched code) | 2.7 | 0.584 | 0.837 | 0.299 | 0.994 | 0.457 | twotone, extracted core |
 
 The netlist before the trim (K = 2.1) is in the depth and phase budget (doc/depth_budget.md, written by `make depth-table`), with every corner and the eight samples at tt.
 
