@@ -140,9 +140,9 @@ A reading of the first circuit's netlists and run records, with short runs of it
    * - DR18
      - major
      - CI took 95 of its 120 minutes
-     - the step study above: trap at 16 ps for twotone, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell; on the drawn core, testpin at trap 32 ps and p1db with one small-signal reference step and nine 1 dB steps in place of 19
+     - the step study above: trap at 16 ps for twotone, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell; on the drawn core, testpin at trap 32 ps and p1db with one small-signal reference step and nine 1 dB steps in place of 19; with the trim, twotone at trap 20 ps
      - the step study; the CI run's CPU minutes in the README
-     - yes. The clean-clone CI run named in the README took 27.2 minutes on 8 cores and 194.5 CPU minutes with up to eight runs at once, within the 200 CPU minutes and 45 minutes aimed at (the README's cost block gives each bench). The run before the second step study took 34.1 minutes and 232.4 CPU minutes
+     - no, since the trim. The clean-clone CI run named in the README took 30.4 minutes on 8 cores and 210.8 CPU minutes, over the 200 CPU minutes and 30 minutes aimed at; before the trim it took 27.9 minutes and 194.6 CPU minutes. The two-tone runs fell from 55.9 to 47.4 CPU minutes at trap 20 ps, but p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1. The trim adds four nMOS switches and five rhigh resistors, whose R3 model costs about as much as a MOS, so every transient point costs about 6 to 13 % more (p1db at tt on the schematic side by side: 505 s before the trim, 569 s with it, 539 s without the switches and keepers, at equal time points); the toggle run is also 100 ns longer for the code step. On the pending list (ci_cost)
    * - DR19
      - major
      - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE

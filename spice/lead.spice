@@ -25,11 +25,11 @@ xmp2 R1T G1 VDD VDD sg13_hv_pmos w=108u l=0.5u ng=6        ; K = 2.7, the untrim
 * VSS by an nMOS whose gate takes its TRIM pin straight from VDDD. A keeper
 * holds each free plate at VSS, its on-state voltage, so a code change moves no
 * DC. The keepers go as 1/C, so every bit sees the same keeper against its
-* reactance (about 2.5 times) and the bits stay binary weighted; the loss of
+* reactance (about 2.2 times) and the bits stay binary weighted; the loss of
 * the switched-off bits' keepers offsets the pole's cos loss, so the envelope's
 * amplitude moves by well under 1 dB over the codes. rhigh, because an rppd
 * keeper of this value carries enough capacitance to shunt the low bits.
-xct0 G1 S0 cap_cmim w=10.1u l=10.1u                        ; bit 0, one unit of about 0.15 pF, 1.3 to 2 degrees at 5 MHz over the corners
+xct0 G1 S0 cap_cmim w=10.1u l=10.1u                        ; bit 0, one unit of about 0.15 pF, 0.9 to 2 degrees at 5 MHz over the corners
 xct1a G1 S1 cap_cmim w=10.1u l=10.1u                       ; bit 1, two units
 xct1b G1 S1 cap_cmim w=10.1u l=10.1u
 xct2a G1 S2 cap_cmim w=10.1u l=10.1u                       ; bit 2, four units

@@ -205,6 +205,7 @@ The trim is a lag pole on G1, the lead mirror's gate node, which carries only th
 ## Simulation cost
 
 - **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 npn13G2 instances with self-heating and 49 sg13_hv instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
+- **The trim over the CI budget.** The clean-clone CI run of the trimmed netlist took 210.8 CPU minutes and 30.4 minutes on 8 cores, against 194.6 and 27.9 before. The two-tone bench went from trap 16 ps to 20 ps after a step study (design review) and fell from 55.9 to 47.4 CPU minutes, but the trim's four nMOS switches and five rhigh resistors cost about as much as MOS each (the kit's resistors are R3 models with their own internal nodes), so every transient point is dearer. p1db at tt on the schematic, run side by side, took 505 s before the trim, 569 s with it and 539 s with the bank's plates tied to VSS and no switches or keepers, at 193,543 to 194,923 time points. p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1 CPU minutes in CI (the toggle run is 100 ns longer for the code step). KLU as the solver would have saved about 7 %, but the toggle bench then failed its first time point (timestep too small at QA). The overrun stands on the pending list as ci_cost.
 
 ## Drawn core
 
