@@ -148,6 +148,17 @@ trim-study: $(DEPS) gds
 	  --check-runs $(TRIM_OUT)/chosen $(SAMPLES_DIR) $(addprefix $(TRIM_OUT)/near_,$(TRIM_PROCESSES) samples) \
 	  --write doc/trim_study.md
 
+# TRIM REGISTER LOGIC BENCH
+# NETLIST (and SDF) run the same bench on a gate-level netlist of the register
+TRIM_RTL_OUT ?= build/trim_rtl
+NETLIST ?=
+SDF ?=
+
+.PHONY: trim-rtl
+
+trim-rtl:
+	$(PYTHON) benches/trim_rtl.py --out $(TRIM_RTL_OUT)$(if $(NETLIST), --netlist $(NETLIST) --prefix gate_)$(if $(SDF), --sdf $(SDF))
+
 clean:
 	rm -rf build
 
