@@ -151,6 +151,14 @@ trim-study: $(DEPS) gds
 clean:
 	rm -rf build
 
+# TRIM REGISTER FLOW (stock flow to detailed route, then OpenSTA at the slow and fast corners)
+TRIM_FLOW_OUT ?= build/trim_flow
+
+.PHONY: trim-flow
+
+trim-flow:
+	flow/run.sh $(TRIM_FLOW_OUT)
+
 # DRAWN CORE
 PYTHON_EXE ?= python3
 CORE_GDS := build/gds/jt_core.gds
