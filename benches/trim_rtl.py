@@ -113,14 +113,16 @@ def main():
     parser = argparse.ArgumentParser(description="Runs the trim register's bench on the RTL or on a netlist.")
     parser.add_argument("--netlist", type=Path, help="gate-level netlist of jt_trim_reg, simulated with the kit's cell models")
     parser.add_argument("--sdf", type=Path, help="SDF file of that netlist")
-    parser.add_argument("--out", type=Path, help="working folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--out", type=Path, help="working folder, SIGNOFF_DIR by default")
     parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args()
 
     try:
         if args.sdf and not args.netlist:
             raise RunError("--sdf needs --netlist")
-        folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else args.out
+        folder = args.out
+        if folder is None and os.environ.get("SIGNOFF_DIR"):
+            folder = Path(os.environ["SIGNOFF_DIR"])
         if folder is None:
             raise RunError("no working folder: set SIGNOFF_DIR or give --out")
         folder.mkdir(parents=True, exist_ok=True)

@@ -79,12 +79,13 @@ for corner in slow fast; do
     fast) liberty=$stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
   STA_CORNER=$corner STA_LIBERTY=$liberty STA_SDC=$root/flow/$design.sdc \
-    ROUTED_NETLIST=$netlist ROUTED_SPEF=$spef \
+    ROUTED_NETLIST=$netlist ROUTED_SPEF=$spef STA_SDF=$out/$design.$corner.sdf \
     sta -no_init -exit "$root/flow/sta.tcl" >"$out/sta_$corner.log" 2>&1 \
     || fail "OpenSTA failed at $corner, see $out/sta_$corner.log"
   if grep -q -i -E '^error' "$out/sta_$corner.log"; then
     fail "OpenSTA reported an error at $corner, see $out/sta_$corner.log"
   fi
+  [ -s "$out/$design.$corner.sdf" ] || fail "OpenSTA wrote no delays at $corner"
 done
 
 # NETLIST IN ICARUS
@@ -112,4 +113,23 @@ for corner in slow fast; do
 done
 
 # GATE-LEVEL BENCH
-# The register's bench on $netlist (prefix gate_) goes here.
+# The register's bench on the routed netlist, once with each corner's delays
+total() {
+  local name=$1 sum=0 corner line
+  for corner in slow fast; do
+    line=$(grep -E "^gate_${corner}_$name = [0-9]+$" "$out/gate_$corner.log") \
+      || fail "no gate_${corner}_$name in $out/gate_$corner.log"
+    sum=$((sum + ${line##* }))
+  done
+  echo "gate_$name = $sum"
+}
+for corner in slow fast; do
+  mkdir -p "$out/gate_$corner"
+  python3 "$root/benches/trim_rtl.py" --netlist "$netlist" --sdf "$out/$design.$corner.sdf" \
+    --prefix "gate_${corner}_" --out "$out/gate_$corner" >"$out/gate_$corner.log" \
+    || fail "the gate-level bench failed at $corner, see $out/gate_$corner"
+  cat "$out/gate_$corner.log"
+done
+total failures
+total checks
+total unknown_outputs

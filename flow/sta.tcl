@@ -62,3 +62,6 @@ figure setup_slack_${corner}_ns [expr {min($setup, $recovery)}]
 figure hold_slack_${corner}_ns [expr {min($hold, $removal)}]
 figure recovery_slack_${corner}_ns $recovery
 figure removal_slack_${corner}_ns $removal
+
+# DELAYS FOR THE GATE-LEVEL BENCH
+write_sdf -divider . -digits 4 $::env(STA_SDF)
