@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -135,6 +136,8 @@ def main():
 
     for name in FIGURES:
         print(f"{args.prefix}{name} = {values[name]}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# icarus CPU {usage.ru_utime + usage.ru_stime:.1f} s")
     return 0
 
 

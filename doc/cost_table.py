@@ -7,13 +7,14 @@ from pathlib import Path
 from results_table import replace_between
 
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
-COMMAND_TIME = re.compile(r"^# ngspice CPU ([0-9.eE+-]+) s", re.M)
+COMMAND_TIME = re.compile(r"^# (?:[a-z]+ )?CPU ([0-9.eE+-]+) s", re.M)
 
 
 def bench_times(run):
     """CPU seconds of each run of each bench, from the analysis time its log prints last.
 
-    A command bench (the model) prints the CPU time of all its ngspice runs instead."""
+    A command bench prints the CPU time of all its tools' runs instead (the model its
+    ngspice runs, the register's benches Icarus, the flow every tool it starts)."""
     times = defaultdict(list)
     spec = Path(run) / "spec"
     if not spec.is_dir():

@@ -128,8 +128,17 @@ for corner in slow fast; do
   python3 "$root/benches/trim_rtl.py" --netlist "$netlist" --sdf "$out/$design.$corner.sdf" \
     --prefix "gate_${corner}_" --out "$out/gate_$corner" >"$out/gate_$corner.log" \
     || fail "the gate-level bench failed at $corner, see $out/gate_$corner"
-  cat "$out/gate_$corner.log"
+  grep -v "^#" "$out/gate_$corner.log"
 done
 total failures
 total checks
 total unknown_outputs
+
+# COST: CPU of every tool this script started
+# times runs in this shell, since a pipeline's subshell has no children
+times >"$out/times.txt"
+awk 'NR == 2 {
+  total = 0
+  for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+  printf "# flow CPU %.1f s\n", total
+}' "$out/times.txt"
