@@ -171,7 +171,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
 Review of the trim, the test pin's sense node and the trim register
 -------------------------------------------------------------------
 
-After the drawn core landed, a hand review of the plan for the envelope-phase trim, the test pin's new sense node and bias, and the trim register found the faults below. DR26 belongs to the trim register, which is not built yet; its rows stay in the pending list and get their runs when it is built. DR23 to DR25 came with the envelope-phase trim.
+After the drawn core landed, a hand review of the plan for the envelope-phase trim, the test pin's new sense node and bias, and the trim register found the faults below. DR23 to DR25 came with the envelope-phase trim, and DR26 with the trim register.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +204,9 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
    * - DR26
      - major
      - a reset released through a synchronizer while SCLK is idle loses the first two bits of the first write
-     - not built yet: reset asynchronous in both directions, no synchronizer
-     - a first-write-after-reset case in the register's bench (to come)
-     - not built; the trim register's rows are in the pending list
+     - reset asynchronous in both directions, no synchronizer; the host releases RST_N with SCLK idle, and RST_N's recovery and removal against SCLK are timed
+     - rows trim_failures and trim_unknowns (trim_rtl: the first write after a reset with SCLK idle, for all sixteen codes and 1000 first, and resets in mid-write with SCLK running and stopped); rows gate_failures and gate_unknowns (the same bench on the routed netlist, slow and fast delays); planted fault trim_sync_reset (TRIM's reset written as synchronous), caught by trim_failures
+     - yes. No mismatch in 1185 checks and no unknown output on the RTL, none in 2370 checks on the routed netlist (trim_rtl and trim_flow, release run of commit 2001b6c). A two-flop synchronizer on the reset's release, run once through the bench outside CI, loaded 0000 for a written 1000 and was caught
    * - DR27
      - minor
      - test-pin mismatch: Qs against its base-voltage device at 16 instances each gives 3.5 % sigma, and more instances cost CPU

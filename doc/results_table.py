@@ -187,6 +187,40 @@ def trim_codes(values):
     return lines
 
 
+FLOW_FIGURES = [
+    ("drc_violations", "violations left after detailed route", ""),
+    ("setup_slack_slow_ns", "setup slack, slow (recovery included)", "ns"),
+    ("hold_slack_slow_ns", "hold slack, slow (removal included)", "ns"),
+    ("recovery_slack_slow_ns", "RST_N recovery slack, slow", "ns"),
+    ("removal_slack_slow_ns", "RST_N removal slack, slow", "ns"),
+    ("setup_slack_fast_ns", "setup slack, fast (recovery included)", "ns"),
+    ("hold_slack_fast_ns", "hold slack, fast (removal included)", "ns"),
+    ("recovery_slack_fast_ns", "RST_N recovery slack, fast", "ns"),
+    ("removal_slack_fast_ns", "RST_N removal slack, fast", "ns"),
+    ("gate_failures", "gate-level bench mismatches, slow and fast delays", ""),
+    ("gate_checks", "gate-level bench comparisons, slow and fast delays", ""),
+    ("gate_unknown_outputs", "gate-level X or Z after reset, slow and fast delays", ""),
+]
+
+
+def trim_flow(run):
+    """The trim register's flow figures as its command bench printed them."""
+    logs = sorted((Path(run) / "spec" / "trim_flow").glob("*/command.log"))
+    if len(logs) != 1:
+        raise SystemExit(f"{run} has {len(logs)} trim_flow runs, not one")
+    printed = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"([a-z_]+) = (-?[0-9.]+)", line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    lines = ["| figure | value | unit |", "|---|---|---|"]
+    for name, label, unit in FLOW_FIGURES:
+        if name not in printed:
+            raise SystemExit(f"{logs[0]} prints no {name}")
+        lines.append(f"| {label} | {printed[name]:g} | {unit} |")
+    return lines
+
+
 def goals(report):
     data = json.loads(Path(report).read_text())
     check = data.get("checks", {}).get("goals")
@@ -449,6 +483,7 @@ def main():
             "goal-figures": goal_figures(options.config, options.run, options.strict),
             "by-corner": by_corner(options.config, values),
             "trim-codes": trim_codes(values),
+            "trim-flow": trim_flow(options.run),
         }
     elif options.run_note:
         blocks = {options.tag: run_note(options.run, options.core_run, options.strict)}

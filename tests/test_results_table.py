@@ -219,3 +219,22 @@ def test_trim_code_out_of_range_fails(tmp_path, code):
 def test_missing_trim_codes_fail(tmp_path):
     with pytest.raises(SystemExit, match="no trim_code"):
         results_table.trim_codes(trim_values(tmp_path, "gain,tt,15,dB,schematic\n"))
+
+
+def flow_run(tmp_path, skip=None):
+    folder = tmp_path / "run" / "spec" / "trim_flow" / "tt"
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {index}.5" for index, (name, _, _) in enumerate(results_table.FLOW_FIGURES) if name != skip]
+    (folder / "command.log").write_text("\n".join(["flow on 1 cores", *lines, "# flow CPU 50.1 s"]) + "\n")
+    return tmp_path / "run"
+
+
+def test_trim_flow_table(tmp_path):
+    lines = results_table.trim_flow(flow_run(tmp_path))
+    assert len(lines) == 2 + len(results_table.FLOW_FIGURES)
+    assert lines[2] == "| violations left after detailed route | 0.5 |  |"
+
+
+def test_trim_flow_missing_figure_fails(tmp_path):
+    with pytest.raises(SystemExit, match="hold_slack_fast_ns"):
+        results_table.trim_flow(flow_run(tmp_path, skip="hold_slack_fast_ns"))

@@ -13,7 +13,8 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
                      DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, trim bank, R1, C1 last) -- i_env --> B
                       +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT       ^
  TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)  |
- TRIM0..TRIM3 (VDDD logic) ---------------------------------------------------- trim switches
+ SCLK, SDI, SLE, RST_N --> TRIM REG (VDDD) -- TRIM0..TRIM3 -------------------- trim switches
+                              +-- SDO
 ```
 
 ## Pins
@@ -227,6 +228,41 @@ The codes that the search chose in the run named above, with the sidebands that 
 
 Before the trim (CI run of commit 54cb1c2, twotone, extracted core, one fixed phase for every part), the sidebands split by 0.67 dB at tt, 4.22 dB at ss_cold, 0.12 dB at ss_hot, 1.11 dB at ff_cold and 0.35 dB at ff_hot, and by up to 1.06 dB over the eight samples. IMR3 was 56.92 dBc at tt and 47.55 dBc at ss_hot, and the injection gain at tt 7.03 dB.
 
+## Trim register
+
+The code is held by jt_trim_reg (rtl/jt_trim_reg.sv), a small block of standard cells in the VDDD domain beside the IP. A 4-bit shift register takes SDI at each rising SCLK, MSB first, and SDO is its last stage, so that parts can be chained and a code read back. A rising SCLK with SLE high copies the shift register, as it stood before that edge, into the output register TRIM[3:0] in one edge, so the lead never sees the codes that pass through while shifting. RST_N low sets TRIM to 1000 and the shift register to 0000 at once, and its release is asynchronous too. The host releases RST_N with SCLK idle and runs SCLK only while it writes a code.
+
+| pin | direction | description |
+|---|---|---|
+| SCLK | input | serial clock, up to 50 MHz |
+| RST_N | input | asynchronous reset, low active |
+| SDI | input | serial data, MSB first |
+| SLE | input | load strobe, sampled at a rising SCLK |
+| TRIM[3:0] | output | to the IP's TRIM3..TRIM0 |
+| SDO | output | the shift register's last stage |
+
+A write takes five rising edges:
+
+| edge | SLE | SDI | effect |
+|---|---|---|---|
+| 1 to 4 | low | code bit 3, 2, 1, 0 | shifted in; the previous code leaves on SDO |
+| 5 | high | any | TRIM takes the four bits; the shift register shifts once more |
+
+Timing is closed at SCLK = 50 MHz with the constraints below, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with a 5 % derate (0.95 early, 1.05 late, on cells and nets) and parasitics extracted from the routed design with the platform's RC rules.
+
+| constraint | value | reason |
+|---|---|---|
+| SCLK period | 20 ns | 50 MHz |
+| SDI, SLE, RST_N input delay | 12 ns late, 0 ns early | the host changes them within 2 ns after SCLK's falling edge; SDI may come from a chained part's SDO |
+| TRIM[3:0], SDO output delay | 10 ns late, 0 ns early | TRIM is static between writes and drives the IP's pins directly, so it gets half a period |
+| port drive and load | sg13g2_buf_4, 10 fF | |
+| RST_N recovery and removal | timed | its release must be clean against SCLK if the host runs SCLK during reset |
+
+The stock OpenROAD flow places and routes the block (`flow/run.sh`, `make trim-flow`) on a 96 x 102 um die, and the register's testbench runs again on the routed netlist, once with the slow and once with the fast delays that OpenSTA writes. The figures of the run named above:
+
+<!-- trim-flow begin -->
+<!-- trim-flow end -->
+
 ## Curves
 
 The foot of each plot names its run: bench, corner, netlist, commit and date. `make plots` draws them from a run folder (`doc/plot_datasheet.py`).
@@ -258,5 +294,6 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 - At ff the search takes the top code, 1111, about 0.8 degrees short of its target at 27 C, so a fast part whose envelope leads more than the nominal one keeps that code and a larger phase error. The trim's range covers the process and the tt samples, but not two spare codes at the ff end.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
 - The two-tone bench runs at a fixed 20 ps step, which moves IM3 by up to 0.28 dB at ff_cold against a 4 ps reference (step study in the design review).
-- The trim register that drives TRIM0..TRIM3 is not built yet; its rows stand on the pending list.
+- The trim register's route is judged by the router's own violation count, taken before the fill cells are placed. KLayout's DRC and LVS of its GDS are not run, and the flow's `make lvs` fails as installed.
+- The register's parasitics come from one nominal RC set at both Liberty corners, with the 5 % derate on nets as well. Icarus applies the SDF delays in the gate-level runs but not its timing checks, so setup and hold are OpenSTA's alone.
 - Mismatch samples on the extracted core draw one area for each merged replica group (QR and the dummies), because the extracted netlist writes each group as one device.

@@ -202,10 +202,24 @@ The trim is a lag pole on G1, the lead mirror's gate node, which carries only th
 - **Leakage with every body on ICOPY.** Tying all switch bodies to ICOPY drew 14 uA at ff_hot through junctions that TESTOUT forward-biased while open. The TESTOUT pair now has body switches that tie its bodies to the rails when it is off.
 - **Body switch in the wrong well.** A first body switch sat in the wrong well type and drew 5 uA. It was replaced by the pair of xbn and xbp switches now in the netlist.
 
+## Trim register
+
+The register is eight flip-flops with asynchronous reset: four in the shift chain and four in the output register. The load edge also shifts, so after a write SDO shows the code's bit 2 and the code leaves on SDO during the next write, which the testbench checks.
+
+- **Bench cases.** The testbench drives SCLK at 50 MHz and changes its inputs a quarter period after the falling edge, so that the same bench serves the routed netlist with delays. It makes 1185 checks against its own reference model: reset with SCLK idle, the first write after such a reset for all sixteen codes (DR26), every code read back through SDO, writes with SLE low, resets in mid-write after 0 to 4 bits with SCLK running and stopped, and 600 random cycles from a fixed seed with 18 reset pulses. Nine variants of the RTL were run through it once outside CI (a two-flop synchronizer on the reset's release, a synchronous reset of the shift register or of TRIM, SDO from the wrong stage, LSB first, TRIM reset to 0000, SLE ignored, the load taking the value after the edge, no shift at the load edge), and each was caught. The synchronous TRIM reset is kept as the planted fault trim_sync_reset.
+- **Zero-delay race in the cell models.** Every path delay in the kit's sg13g2_stdcell.v is 0.0. With one to eight buffers ahead of the flops' clocks in a synthesised netlist, the bench failed 671 and 736 checks under -gspecify, because a flop took its neighbour's new value at the same edge. Without -gspecify it passed only by event order. The bench's runner now always uses -gspecify and a run-time copy of the cell models in which every flop's output path has 0.1 ns, which the SDF then replaces.
+- **SDF in Icarus.** OpenSTA writes min::max triples with no typical value, which Icarus rejects unless run with -ginterconnect -Tmax. Icarus applies the IOPATH and interconnect delays and skips the TIMINGCHECK entries with a warning, so setup and hold stay OpenSTA's. A 6 ns clock-to-output delay failed the bench and 3 ns passed, which shows that the delays take effect.
+- **Power grid on a small core.** The stock grid stopped with PDN-0185 on cores under about 54 um each way, so the core is 15 rows high (56 um) inside a 20 um ring margin, on a 96 x 102 um die.
+- **Synthesis read a period of 0.** The platform takes the clock period from the SDC by a pattern, and `-period $period` gave ABC a delay target of 0. The SDC now sets `clk_period` on a line of its own.
+- **Tracks.** With the platform's tracks and layer adjustment, global and detailed routing took 34 CPU seconds; on the cells' grid (0.48 and 0.42 um) with an adjustment of 0.3 they take 10, and the flow to route 49 in all. The finish step would add 18 CPU seconds and is not run.
+- **Hold.** The 0 ns early input delay, which allows SDI from a chained part's SDO, brings six hold buffers on the three inputs. The fast corner's hold slack is the smallest figure, from the shift chain to TRIM[3].
+- **Not checked.** The route's violation count is the router's own, before the fill cells are placed (their LEF has only the Metal1 rails). KLayout's DRC and LVS of the block's GDS are not run. A chain of several parts has not been timed.
+
 ## Simulation cost
 
 - **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 npn13G2 instances with self-heating and 49 sg13_hv instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
 - **The trim over the CI budget.** The clean-clone CI run of the trimmed netlist took 210.8 CPU minutes and 30.4 minutes on 8 cores, against 194.6 and 27.9 before. The two-tone bench went from trap 16 ps to 20 ps after a step study (design review) and fell from 55.9 to 47.4 CPU minutes, but the trim's four nMOS switches and five rhigh resistors cost about as much as MOS each (the kit's resistors are R3 models with their own internal nodes), so every transient point is dearer. p1db at tt on the schematic, run side by side, took 505 s before the trim, 569 s with it and 539 s with the bank's plates tied to VSS and no switches or keepers, at 193,543 to 194,923 time points. p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1 CPU minutes in CI (the toggle run is 100 ns longer for the code step). KLU as the solver would have saved about 7 %, but the toggle bench then failed its first time point (timestep too small at QA). The overrun stands on the pending list as ci_cost.
+- **Runs on every core cost twice the CPU.** The testpin bench at tt (its three temperatures in a row) took 309 CPU seconds alone, 304 to 324 s for each of four copies run at once, and 462 to 481 s for each of eight at once, on the 8-core machine (with two other light jobs beside the eight). At eight at once the tt run alone went from 85 to 147 to 171 s. The earlier CI runs gave the same picture: p1db at tt took 611 s alone and 917 to 1035 s in CI. CI therefore runs signoff on half the cores (all of them on a two-core machine), which costs about 15 % more real time on eight cores and about a third less CPU.
 
 ## Drawn core
 
