@@ -1,7 +1,7 @@
 import argparse
 import os
-import resource
 import re
+import resource
 import shutil
 import subprocess
 import sys
