@@ -10,6 +10,11 @@ Joltra test-pin detector copy under one -15 dBm tone
 .csparam step={step}
 .csparam trap={trap}
 
+* RECORD: dark from 10 to 20 ns, lit from lit_start to lit_stop, where the run ends
+.param lit_start=320n lit_stop=420n
+.csparam lit_start={lit_start}
+.csparam lit_stop={lit_stop}
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -48,10 +53,13 @@ save v(testout) v(tbias)
 if trap > 0
   option method=trap
 end
-tran $&step 420n 0 $&step
+tran $&step $&lit_stop 0 $&step
 let itest = (v(testout) - v(tbias))/1k
 meas tran idark avg itest from=10n to=20n
-meas tran ilit avg itest from=320n to=420n
+meas tran ilit avg itest from=$&lit_start to=$&lit_stop
+set wr_singlescale
+set wr_vecnames
+wrdata testpin.dat itest
 let rise_ua = (ilit - idark)*1e6
 let dark_ua = idark*1e6
 print dark_ua rise_ua
