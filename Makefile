@@ -17,15 +17,11 @@ twotone: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0
 
 # TESTS: every configuration in signoff/, then the pending list whatever the verdicts
-# Half the cores at most: with a run on every core each ngspice run here took
-# 1.6 to 2.4 times its CPU time alone, against 1.2 to 1.4 times at half.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(if $(filter 1 2,$(CORES)),$(CORES),$(shell echo $$(( $(CORES) / 2 ))))
 
 test: pytest gds
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=$$?; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
