@@ -3,7 +3,7 @@ Joltra output compression, one tone stepped in power
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param env=1 reference=-24 first=-14 count=9 dwell=150n
+.param env=1 reference=-24 first=-13 count=8 dwell=150n
 
 * INTEGRATION: trap at a fixed 10 ps (step study in the design review table)
 .param step=10p trap=1
@@ -31,7 +31,7 @@ vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
 
 * RF: available power from 50 ohm, each level held one dwell: first the
 * small-signal reference, 10 dB and more below compression at every corner,
-* then count 1 dB steps from first, which start 4 dB or more below compression
+* then count 1 dB steps from first, which start 3 dB or more below compression
 * and end 3 dB past it to half a step (ip1db -9.9 to -8.6 dBm over the corners),
 * so the low steps that only showed the flat gain are not run; the transient
 * length is count + 1 dwells

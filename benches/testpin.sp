@@ -10,8 +10,9 @@ Joltra test-pin detector copy under one -15 dBm tone
 .csparam step={step}
 .csparam trap={trap}
 
-* RECORD: dark from 10 to 20 ns, lit from lit_start to lit_stop, where the run ends
-.param lit_start=320n lit_stop=420n
+* RECORD: dark from 10 to 20 ns, lit from lit_start to lit_stop, where the run
+* ends (record study in the design review)
+.param lit_start=250n lit_stop=350n
 .csparam lit_start={lit_start}
 .csparam lit_stop={lit_stop}
 

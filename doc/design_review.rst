@@ -424,3 +424,31 @@ The envelope-phase trim added a code search to every two-tone run and a code ste
      - 930 s, 214 s
 
 Trap at a fixed 20 ps is now kept for the two-tone bench: 19 % fewer time points, every figure within its tolerance, and the asymmetry, by which the trim is judged, within 0.05 dB of the reference. IM3 at ff_cold moves by up to 0.28 dB, close to the 0.3 dB tolerance, so the imr3 rows at the fast corners carry that much of their margin as step error.
+
+With the trim register's flow added, the CI run still stood over 200 CPU minutes, so the records of the test-pin and p1db benches were cut once more on the netlist as built (commit 2001b6c, extracted core). Their step stays as above. The test-pin windows were read from one run's own waveform at each case (testpin at tt, ss_cold and ff_hot at their own temperatures and at -40 and 85 C, nine runs, trap 32 ps, 420 ns), since the record's end changes nothing before it. A run that ends at 370 ns read its rise to within 0.00003 uA of that prediction at tt and -40 C. The p1db bench was run at every corner with the first 1 dB step at -13 dBm, in place of -14, against the release run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and case
+     - built
+     - candidate
+     - change
+     - time points
+   * - testpin, nine cases
+     - lit from 320 to 420 ns: rise 1.5553 to 4.0787 uA
+     - lit from 250 to 350 ns
+     - -0.36 to -0.47 % (-0.42 % at tt); with the -1.14 to -1.24 % of trap 32 ps against gear 4 ps in the table above, about -1.6 to -1.7 % in all
+     - 17 % fewer
+   * - testpin, nine cases
+     - as above
+     - lit from 270 to 370 ns
+     - -0.24 to -0.30 %
+     - 12 % fewer
+   * - p1db, five corners
+     - a reference step at -24 dBm, then nine 1 dB steps from -14 dBm: op1db 2.1657 to 5.7312 dBm, vce_max 0.7212 to 0.8893 V
+     - then eight steps from -13 dBm
+     - op1db within 0.0006 dB, vce_max within 0.9 mV (ss_hot 0.7212 to 0.7203 V)
+     - 8.2 to 8.4 % fewer (185,161 to 169,950 at tt)
+
+The rise is still creeping up by about 0.1 % in 20 ns at 320 ns, so both windows read an unsettled figure. The lit window from 250 to 350 ns is kept: every rise reads 0.4 % lower, a fifth of the 2 % tolerance, and the spread goals divide two such figures. The first p1db step lies 3.1 dB or more below compression at every corner (ip1db -9.95 to -8.60 dBm), and the measurement still fails a sweep whose first step is already 1 dB compressed. The p1db steps near compression set most of its time points, so the saving is smaller than the one step in ten. The two-tone record was also read from 600 to 1000 ns in the release run's waveforms: every case but one moved by 0.02 dB or less from 700 ns on, while ss_cold, whose sidebands cancel to -60.6 dBc, moved its asymmetry by -0.18 to +0.53 dB between records starting at 700, 800 and 900 ns. The specification sets the 1 us settling time before the record, so the two-tone record was not moved.
