@@ -135,6 +135,7 @@ def results(config, values, pending, prefix):
             continue
         typical = next((f"{value:.5g}" for value, where, *_ in found if where == "tt"), "")
         value, where, netlist, _ = worst(row, found)
+        netlist = netlist_of(row, netlist)
         room = margin(row, value)
         room = "" if room is None else f"{room:.4g}"
         if len(found) > 1:
@@ -313,10 +314,19 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
+# signoff labels the figures of a command bench "configured"
+COMMAND_NETLISTS = {"trim_rtl": "RTL", "trim_flow": "routed netlist"}
+
+
+def netlist_of(row, netlist):
+    return COMMAND_NETLISTS.get(bench_of(row), netlist) if netlist == "configured" else netlist
+
+
 def source_of(row, found):
     if bench_of(row) == "model":
         return "model"
-    return ", ".join(sorted({SOURCES.get(netlist, netlist) for _, _, netlist, _ in found}))
+    return ", ".join(sorted({SOURCES.get(netlist, netlist) for netlist in
+                             (netlist_of(row, netlist) for _, _, netlist, _ in found)}))
 
 
 # SAMPLED ROWS

@@ -238,3 +238,10 @@ def test_trim_flow_table(tmp_path):
 def test_trim_flow_missing_figure_fails(tmp_path):
     with pytest.raises(SystemExit, match="hold_slack_fast_ns"):
         results_table.trim_flow(flow_run(tmp_path, skip="hold_slack_fast_ns"))
+
+
+def test_command_bench_netlist():
+    row = {"name": "trim_route", "figure": "trim_flow.drc_violations"}
+    assert results_table.netlist_of(row, "configured") == "routed netlist"
+    assert results_table.netlist_of({"figure": "model.gain"}, "configured") == "configured"
+    assert results_table.netlist_of(row, "extracted core") == "extracted core"
