@@ -216,7 +216,7 @@ The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at
 
 ## Pending
 
-`signoff/pending` lists every row, goal or part that is not met or not built yet, with its reason, and CI prints it after the verdicts. Each row gives its figure and reason in the file. At this revision the list is empty, and `signoff run signoff/joltra.toml --release` gave SIGNOFF PASS on commit 2001b6c, whose circuits are those of the CI run named above; only the records of testpin and p1db changed after it.
+`signoff/pending` lists every row, goal or part that is not met or not built yet, with its reason, and CI prints it after the verdicts. Each row gives its figure and reason in the file. At this revision the list is empty. `signoff run signoff/joltra.toml --release` gave SIGNOFF PASS on commit 2001b6c, which has the circuits of the CI run named above and the testpin and p1db records from before the record study in the design review. The CI run, on the records as they stand, gave SIGNOFF PASS for both configurations without the release bars.
 
 ## Documents
 
