@@ -124,7 +124,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - test-pin spread 0.67 and 1.33 of typical: B's swing follows the HBT corner, and the uncascoded copy moves with VDD
      - a MIM tap weights IN1 four times B into QS's base (50 fF from B, 200 fF from IN1, 240 fF to VSS), IN1 a port of jt_det and jt_core; the copy xmpc is cascoded (xmcc, biased by the long diode xmcb on an undriven QS-density device) with a 200 kohm keeper on its cascode node; IBD takes its own cascoded copy of IREF in jt_bias (jt_det, jt_bias)
      - goals test_rise_spread_low and test_rise_spread_high (testpin, 12 samples at tt, ss_cold and ff_hot at 27 C); the sense-node table and the TESTOUT and VDD runs in the design notes
-     - yes. test_rise_spread_low 0.869 (ss_cold) and test_rise_spread_high 1.123 (ff_hot): at 27 C the means of twelve samples are 2.235, 2.217 and 2.275 uA at tt, ss_cold and ff_hot with 3 sigma of 0.256, 0.246 and 0.270 uA, against 2.267 uA typical (testpin, extracted core, CI run). TESTOUT at 0.3 and 1.0 V moves the rise by +0.07 and -0.35 %, VDD at 1.4 and 1.6 V by -0.73 and +0.56 % (testpin, extracted core, tt)
+     - yes. test_rise_spread_low 0.891 (ss_cold) and test_rise_spread_high 1.141 (ff_hot): at 27 C the means of twelve samples are 2.290, 2.267 and 2.336 uA at tt, ss_cold and ff_hot with 3 sigma of 0.247, 0.249 and 0.248 uA, against 2.265 uA typical (testpin, extracted core, CI run of a2fff29). TESTOUT at 0.3 and 1.0 V moves the rise by +0.07 and -0.35 %, VDD at 1.4 and 1.6 V by -0.73 and +0.56 % (testpin, extracted core, tt)
    * - DR16
      - major
      - gain on the extracted core: the emitter strap's inductance is invisible to extraction, and B's 20 fF wire load was optimistic
