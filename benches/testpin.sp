@@ -58,9 +58,6 @@ tran $&step $&lit_stop 0 $&step
 let itest = (v(testout) - v(tbias))/1k
 meas tran idark avg itest from=10n to=20n
 meas tran ilit avg itest from=$&lit_start to=$&lit_stop
-set wr_singlescale
-set wr_vecnames
-wrdata testpin.dat itest
 let rise_ua = (ilit - idark)*1e6
 let dark_ua = idark*1e6
 print dark_ua rise_ua

@@ -425,7 +425,7 @@ The envelope-phase trim added a code search to every two-tone run and a code ste
 
 Trap at a fixed 20 ps is now kept for the two-tone bench: 19 % fewer time points, every figure within its tolerance, and the asymmetry, by which the trim is judged, within 0.05 dB of the reference. IM3 at ff_cold moves by up to 0.28 dB, close to the 0.3 dB tolerance, so the imr3 rows at the fast corners carry that much of their margin as step error.
 
-With the trim register's flow added, the CI run still stood over 200 CPU minutes, so the records of the test-pin and p1db benches were cut once more on the netlist as built (commit 2001b6c, extracted core). Their step stays as above. The test-pin windows were read from one run's own waveform at each case (testpin at tt, ss_cold and ff_hot at their own temperatures and at -40 and 85 C, nine runs, trap 32 ps, 420 ns), since the record's end changes nothing before it. A run that ends at 370 ns read its rise to within 0.00003 uA of that prediction at tt and -40 C. The p1db bench was run at every corner with the first 1 dB step at -13 dBm, in place of -14, against the release run of the same commit.
+With the trim register's flow added, the CI run still stood over 200 CPU minutes, so the records of the test-pin and p1db benches were cut once more on the netlist as built (commit 2001b6c, extracted core). Their step stays as above. The test-pin windows were read from one run's own waveform at each case (testpin at tt, ss_cold and ff_hot at their own temperatures and at -40 and 85 C, nine runs, trap 32 ps, 420 ns), since the record's end changes nothing before it (the runs wrote itest with wrdata, which the bench no longer does). A run that ends at 370 ns read its rise to within 0.00003 uA of that prediction at tt and -40 C. The p1db bench was run at every corner with the first 1 dB step at -13 dBm, in place of -14, against the release run of the same commit.
 
 .. list-table::
    :header-rows: 1
