@@ -142,7 +142,7 @@ A reading of the first circuit's netlists and run records, with short runs of it
      - CI took 95 of its 120 minutes
      - the step study above: trap at 16 ps for twotone, testpin's tone from 20 ns, p1db at trap 10 ps with 150 ns dwell; on the drawn core, testpin at trap 32 ps and p1db with one small-signal reference step and nine 1 dB steps in place of 19; with the trim, twotone at trap 20 ps; with the trim register, testpin's lit state read from 250 to 350 ns and p1db's steps from -13 dBm
      - the step study; the CI run's CPU minutes in the README
-     - yes. The clean-clone CI run named in the README, with the trim register's benches and flow, took 26.5 minutes on 8 cores and 182.8 CPU minutes (p1db 57.6, twotone 51.8, testpin 44.4, toggle 14.4, the flow 0.7). Two earlier runs of one commit on this machine differed by 6 %. Before the last record study the trimmed netlist's CI run took 30.4 minutes and 210.8 CPU minutes, and before the trim 27.9 minutes and 194.6 CPU minutes. The two-tone runs fell from 55.9 to 47.4 CPU minutes at trap 20 ps, but p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1. The trim adds four nMOS switches and five rhigh resistors, whose R3 model costs about as much as a MOS, so every transient point costs about 6 to 13 % more (p1db at tt on the schematic side by side: 505 s before the trim, 569 s with it, 539 s without the switches and keepers, at equal time points); the toggle run is also 100 ns longer for the code step
+     - yes. The clean-clone CI run named in the README, with the trim register's benches and flow, took 27.8 minutes on 8 cores and 192.1 CPU minutes (p1db 60.2, twotone 54.2, testpin 48.6, toggle 15.0, the flow 0.7); the run of a2fff29 before it, with the same figures in every row, took 26.5 and 182.8. Two earlier runs of one commit on this machine differed by 6 %. Before the last record study the trimmed netlist's CI run took 30.4 minutes and 210.8 CPU minutes, and before the trim 27.9 minutes and 194.6 CPU minutes. The two-tone runs fell from 55.9 to 47.4 CPU minutes at trap 20 ps, but p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1. The trim adds four nMOS switches and five rhigh resistors, whose R3 model costs about as much as a MOS, so every transient point costs about 6 to 13 % more (p1db at tt on the schematic side by side: 505 s before the trim, 569 s with it, 539 s without the switches and keepers, at equal time points); the toggle run is also 100 ns longer for the code step
    * - DR19
      - major
      - ss_cold at 1.4 V: a saturated source caps VCAS, leaving QA little VCE

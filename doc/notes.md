@@ -218,7 +218,7 @@ The register is eight flip-flops with asynchronous reset: four in the shift chai
 ## Simulation cost
 
 - **Two-tone run far over its budget.** A 1.4 us two-tone run at a 4 ps step takes about 22 minutes on one thread, against the 3 minutes budgeted. The netlist has 1098 equations (72 npn13G2 instances with self-heating and 49 sg13_hv instances), and each Newton iteration costs about 1 ms. No step was rejected, so the time is in device evaluation, not in step control.
-- **The trim over the CI budget.** The clean-clone CI run of the trimmed netlist took 210.8 CPU minutes and 30.4 minutes on 8 cores, against 194.6 and 27.9 before. The two-tone bench went from trap 16 ps to 20 ps after a step study (design review) and fell from 55.9 to 47.4 CPU minutes, but the trim's four nMOS switches and five rhigh resistors cost about as much as MOS each (the kit's resistors are R3 models with their own internal nodes), so every transient point is dearer. p1db at tt on the schematic, run side by side, took 505 s before the trim, 569 s with it and 539 s with the bank's plates tied to VSS and no switches or keepers, at 193,543 to 194,923 time points. p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1 CPU minutes in CI (the toggle run is 100 ns longer for the code step). KLU as the solver would have saved about 7 %, but the toggle bench then failed its first time point (timestep too small at QA). The overrun stood on the pending list as ci_cost until the record study of the design review cut testpin's time points by 17 % and p1db's by 8 %. The CI run of a2fff29 then took 182.8 CPU minutes and 26.5 minutes on 8 cores.
+- **The trim over the CI budget.** The clean-clone CI run of the trimmed netlist took 210.8 CPU minutes and 30.4 minutes on 8 cores, against 194.6 and 27.9 before. The two-tone bench went from trap 16 ps to 20 ps after a step study (design review) and fell from 55.9 to 47.4 CPU minutes, but the trim's four nMOS switches and five rhigh resistors cost about as much as MOS each (the kit's resistors are R3 models with their own internal nodes), so every transient point is dearer. p1db at tt on the schematic, run side by side, took 505 s before the trim, 569 s with it and 539 s with the bank's plates tied to VSS and no switches or keepers, at 193,543 to 194,923 time points. p1db rose from 60.0 to 72.2, testpin from 55.0 to 60.4 and toggle from 13.4 to 16.1 CPU minutes in CI (the toggle run is 100 ns longer for the code step). KLU as the solver would have saved about 7 %, but the toggle bench then failed its first time point (timestep too small at QA). The overrun stood on the pending list as ci_cost until the record study of the design review cut testpin's time points by 17 % and p1db's by 8 %. The CI runs of a2fff29 and 7c4177a then took 182.8 and 192.1 CPU minutes, and 26.5 and 27.8 minutes on 8 cores, with the same figures.
 - **Fewer runs at once did not pay.** With testpin at tt (three temperatures in a row) run once alone, as four copies and as eight copies at once on the 8-core machine, each copy took 309, 304 to 324 and 462 to 481 CPU seconds, but two other jobs were running beside the eight, so the machine was oversubscribed. signoff was then run on four cores for the whole configuration (`signoff run -j 4 signoff/joltra.toml --release`, commit 2001b6c): 203.8 CPU minutes and 53.4 minutes of real time for the joltra configuration alone. Against the CI runs of 83b6144 and 67eccb4 on eight cores, p1db fell from 14.45 and 14.1 CPU minutes a run to 11.9, testpin from 1.55 and 1.59 to 1.49, and twotone rose from 3.39 and 4.05 to 4.07. The whole saving is smaller than the spread of the two identical eight-core CI runs (210.8 and 224.1 CPU minutes with the core's configuration and the tests), while the real time went from about 30 to 53 minutes, so CI keeps all the cores.
 
 ## Drawn core
