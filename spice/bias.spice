@@ -10,9 +10,10 @@ xmpq1 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40         ; 5.5 x 100 uA into the
 *                                                          the DC loss of Le and Qa's base current in Rb
 xmpq2 N P VDD VDD sg13_hv_pmos w=200u l=1u ng=40
 xmpq3 N P VDD VDD sg13_hv_pmos w=40u l=1u ng=8
-xmpl ILB P VDD VDD sg13_hv_pmos w=8u l=1u ng=2             ; 10 uA for the lead mirror
 
 * DETECTOR BIAS
+* ILB is taken from the same leg as IBD, so the gain cell's two inputs come up
+* together at power-up and match over process, and the lead's two halves cancel.
 * IBD takes its own copy of IREF, with a cascode on the copy's nMOS drain. Taken
 * from P, whose nMOS drain follows VDD, IBD moved by 1.2 % per 0.1 V of supply.
 xmnd DN IREF VSS VSS sg13_hv_nmos w=32u l=1u ng=8         ; as xmnr for matching, 92 uA at a drain of 0.33 V
@@ -21,6 +22,7 @@ xmpk VK P VDD VDD sg13_hv_pmos w=2u l=1u ng=1             ; 2.5 uA
 xmnw VK VK VSS VSS sg13_hv_nmos w=1u l=5u ng=1            ; VK 1.12 V at tt, 1.16 V at ss_cold
 xmpe PD PD VDD VDD sg13_hv_pmos w=240u l=2u ng=48         ; long pair for matching, 0.87 V of VSG at tt
 xmpd IBD PD VDD VDD sg13_hv_pmos w=50u l=2u ng=10         ; 19.2 uA
+xmpl ILB PD VDD VDD sg13_hv_pmos w=25u l=2u ng=5          ; 9.6 uA, IDET's quiescent DC
 
 * NPN REFERENCE
 * 8 x Nx=1 at 62.5 uA each is QA's density (VBE 0.777 V, npn13G2 table), so
