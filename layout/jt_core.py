@@ -64,25 +64,29 @@ LEAD = [
     ("ql1", "npn13G2", {"Nx": 1}, 1, {"C": "IDET", "B": "IDET", "E": "VSS"}),
     ("ql2", "npn13G2", {"Nx": 1}, 1, {"C": "ILB", "B": "ILB", "E": "VSS"}),
     ("qg1", "npn13G2", {"Nx": 8}, 1, {"C": "G1", "B": "IDET", "E": "T"}),
-    ("qg2", "npn13G2", {"Nx": 8}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
-    ("rt", "rppd", {"w": "1u", "l": "10u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
-    ("mp1", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 2}, 1, {"D": "G1", "G": "G1", "S": "VDD"}),
-    ("mp2", "pmosHV", {"w": "108u", "l": "0.5u", "ng": 6}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
-    ("ct0", "cmim", {"w": "10.1u", "l": "10.1u"}, 1, {"PLUS": "G1", "MINUS": "S0"}),
-    ("ct1", "cmim", {"w": "10.1u", "l": "10.1u"}, 2, {"PLUS": "G1", "MINUS": "S1"}),
-    ("ct2", "cmim", {"w": "10.1u", "l": "10.1u"}, 4, {"PLUS": "G1", "MINUS": "S2"}),
-    ("ct3", "cmim", {"w": "10.1u", "l": "10.1u"}, 8, {"PLUS": "G1", "MINUS": "S3"}),
+    ("qg2", "npn13G2", {"Nx": 4}, 1, {"C": "R1T", "B": "ILB", "E": "T"}),
+    ("qg3", "npn13G2", {"Nx": 4}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
+    ("qv", "npn13G2", {"Nx": 1}, 1, {"C": "VR", "B": "VR", "E": "VSS"}),
+    ("rt", "rppd", {"w": "1u", "l": "1.9u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
+    ("mp1", "pmosHV", {"w": "80u", "l": "0.5u", "ng": 4}, 1, {"D": "G1", "G": "G0", "S": "VDD"}),
+    ("mp2", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 2}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
+    # The extraction counts 2.18 um for a bend at 1 um width (1.18 um at 0.5 um).
+    ("rz", "rppd", {"w": "1u", "l": "20.145u", "b": 1}, 1, {"1": "G1", "2": "G0"}),  # 42.47 um with its bend
+    ("ct0", "cmim", {"w": "9u", "l": "9u"}, 1, {"PLUS": "G0", "MINUS": "S0"}),
+    ("ct1", "cmim", {"w": "9u", "l": "9u"}, 2, {"PLUS": "G0", "MINUS": "S1"}),
+    ("ct2", "cmim", {"w": "9u", "l": "9u"}, 4, {"PLUS": "G0", "MINUS": "S2"}),
+    ("ct3", "cmim", {"w": "9u", "l": "9u"}, 8, {"PLUS": "G0", "MINUS": "S3"}),
     ("ms0", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S0", "G": "TRIM0", "S": "VSS"}),
-    ("ms1", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "S1", "G": "TRIM1", "S": "VSS"}),
-    ("ms2", "nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, 1, {"D": "S2", "G": "TRIM2", "S": "VSS"}),
-    ("ms3", "nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, 1, {"D": "S3", "G": "TRIM3", "S": "VSS"}),
-    ("rk0", "rhigh", {"w": "0.5u", "l": "20.7u", "b": 6}, 1, {"1": "VSS", "2": "S0"}),  # 152 um with its six bends
-    ("rk1", "rhigh", {"w": "0.5u", "l": "14.255u", "b": 4}, 1, {"1": "VSS", "2": "S1"}),  # 76 um with its four bends
-    ("rk2", "rhigh", {"w": "0.5u", "l": "11.88u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 38 um with its two bends
-    ("rk3", "rhigh", {"w": "0.5u", "l": "19u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
-    ("r1", "rppd", {"w": "1u", "l": "34.8u", "b": 0}, 1, {"1": "R1T", "2": "R1M"}),
-    ("r1h", "rhigh", {"w": "1u", "l": "4.24u", "b": 0}, 1, {"1": "R1M", "2": "VSS"}),
-    ("c1", "cmim", {"w": "47.4u", "l": "47.4u"}, 1, {"PLUS": "B", "MINUS": "R1T"}),
+    ("ms1", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S1", "G": "TRIM1", "S": "VSS"}),
+    ("ms2", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "S2", "G": "TRIM2", "S": "VSS"}),
+    ("ms3", "nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, 1, {"D": "S3", "G": "TRIM3", "S": "VSS"}),
+    ("rk0", "rhigh", {"w": "0.5u", "l": "22.24u", "b": 8}, 1, {"1": "VSS", "2": "S0"}),  # 209.6 um with its eight bends
+    ("rk1", "rhigh", {"w": "0.5u", "l": "20.015u", "b": 4}, 1, {"1": "VSS", "2": "S1"}),  # 104.8 um with its four bends
+    ("rk2", "rhigh", {"w": "0.5u", "l": "16.68u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 52.4 um with its two bends
+    ("rk3", "rhigh", {"w": "0.5u", "l": "26.2u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
+    ("r1", "rppd", {"w": "1u", "l": "21.21u", "b": 9}, 1, {"1": "R1T", "2": "VR"}),  # 231.7 um with its nine bends
+    ("rv", "rppd", {"w": "1u", "l": "21.91u", "b": 1}, 1, {"1": "VDD", "2": "VR"}),  # 46 um with its bend
+    ("c1", "cmim", {"w": "58u", "l": "58u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of C1 (MIM.g)
 ]
 PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]
@@ -127,14 +131,14 @@ ROWS = [
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
     ("mc", False, ["mc"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
-    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2", "c1"]),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2"] + ["c1"] * count("c1")),
     ("trim_switches", False, ["ptap", "ms0", "ms1", "ms2", "ms3", "ptap", "rk0", "rk1", "rk2", "rk3"]),
     ("trim_bank1", False, TRIM_BANK[0]),
-    ("trim_bank2", True, TRIM_BANK[1]),  # top plates face the first row's, on one G1 track
+    ("trim_bank2", True, TRIM_BANK[1]),  # top plates face the first row's, on one G0 track
     ("trim_bank3", False, TRIM_BANK[2]),
     ("lead_pmos", True, ["ntap", "mp1", "ntap", "mp2", "ntap"]),  # a tap each side of mp2, over 20 um wide (LU.a)
-    ("lead_npn", False, ["ql1", "ql2", "qg1", "qg2"]),
-    ("lead_res", False, ["rt", "r1", "r1h"]),
+    ("lead_npn", False, ["qv", "ql1", "ql2", "qg2", "qg1", "qg3"]),  # QG1 centred between QG2 and QG3
+    ("lead_res", False, ["rt", "rz", "r1", "rv"]),
 ]
 ROW_FLIPPED_CAPS = {"cd", "ci", "c1"}  # top plate down, onto the B and IN1 tracks
 LEAD_ROWS = ["trim_switches", "trim_bank1", "trim_bank2", "trim_bank3", "lead_pmos", "lead_npn", "lead_res"]
@@ -327,7 +331,7 @@ def tap_pin(draw, x0, y0, net, sign):
 TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 2.0, "VDD": 1.2, "VCAS": 1.0}
 SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
 PLANE_HALF_WIDTH = 1.0  # emitter plane kept off the base and collector strips
-LOCAL_SPINES = {"G1", "S0", "S1", "S2", "S3"}  # baseband nets of the lead block
+LOCAL_SPINES = {"G0", "G1", "R1T", "T", "VR", "S0", "S1", "S2", "S3"}  # baseband nets of the lead block
 
 
 def track_width(net):
@@ -546,7 +550,7 @@ def build():
 
     # SPINES: nets with more than one track or strip meet on Metal4 at the left
     # The lead block's baseband nets meet at its own left edge instead, in the
-    # free space above the caps row, so that G1 stays short and off the RF spines.
+    # free space above the caps row, so that G0, G1 and R1T stay short and off the RF spines.
     spine_x = {}
     x = -3.0
     lead_left = min(x0 + dev.bbox[0] for name, _, items in rows if name in LEAD_ROWS for _, _, dev, _, x0 in items)
