@@ -4,13 +4,13 @@
 * QL1 takes IDET and QL2 the same DC from ILB, and the pair QG1/QG2+QG3 at
 * eight times their area splits its tail as IDET to ILB. The tail is the pair's
 * own delta-VBE across RT, so the cell's gain rises with absolute temperature.
-* QG2 sinks its half of the complement straight from R1T, and xmp2 sources half
-* of QG1's current into R1T, so the two quiescent halves cancel there and the
+* QG2 sinks half of the complement straight from R1T, and xmp2 sources half of
+* QG1's current into R1T, so the two quiescent halves cancel there and the
 * envelope adds. QG3 returns the other half of the complement to VDD.
 xql1 IDET IDET VSS VSS npn13G2 Nx=1                        ; 9.6 uA, the detector's net output
 xql2 ILB ILB VSS VSS npn13G2 Nx=1                          ; 9.6 uA from jt_bias, IDET's DC
 xqg1 G1 IDET T VSS npn13G2 Nx=8
-xqg2 R1T ILB T VSS npn13G2 Nx=4                            ; half of QG2's area, as xmp2 is half of xmp1
+xqg2 R1T ILB T VSS npn13G2 Nx=4                            ; half of the complement, as xmp2 is half of xmp1
 xqg3 VDD ILB T VSS npn13G2 Nx=4
 xrt T VSS VSS rppd w=1u l=1.9u                             ; about 55 uA of tail
 
@@ -56,13 +56,10 @@ xrk2 S2 VSS VSS rhigh w=0.5u l=52.4u                       ; 142 kohm
 xrk3 S3 VSS VSS rhigh w=0.5u l=26.2u                       ; 71 kohm
 
 * COUPLING INTO B
-* C1 blocks only the quiescent imbalance of the two halves, so its corner sits
-* near 0.2 MHz, far below the envelope band. R1 returns R1T to QV, a VBE at
-* about Qa's density, so C1 holds only tens of millivolts and has little charge
-* to move through B after power-up.
-xr1 R1T VR VSS rppd w=1u l=231.7u                          ; R1, 60 kohm
-xqv VR VR VSS VSS npn13G2 Nx=1
-xrv VDD VR VSS rppd w=1u l=46u                             ; about 60 uA into QV
-xc1a B R1T cap_cmim w=58u l=58u                            ; C1, two halves of 5 pF, top plates on B
-xc1b B R1T cap_cmim w=58u l=58u
+* The envelope goes into B DC-coupled, its average included, so nothing in the
+* band's low edge has to settle after power-up or a level step. The two halves'
+* quiescent currents cancel at R1T, and only their mismatch reaches B. RS gives
+* the envelope loop a two-terminal element to cut, and keeps R1T's drain
+* capacitance off B at RF.
+xrs R1T B VSS rppd w=1u l=3.86u                            ; 1 kohm
 .ends jt_lead
