@@ -33,10 +33,10 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 
 * PROBES
 * Each loop is cut where one two-terminal element meets a node: xrx at NB for
-* the bias loop, C1 at R1T for the envelope loop. No series source can reach
+* the bias loop, RS at R1T for the envelope loop. No series source can reach
 * inside the IP, so the bench takes the node pair's 2x2 admittance from two
 * shunt current injections, removes the cut element (xrx from its own low
-* frequency transfer, C1 from the reverse transfer, which only C1 carries), and
+* frequency transfer, RS from the reverse transfer, which only RS carries), and
 * solves the series voltage and shunt current injections at the cut
 * (Middlebrook's double injection). The probes carry no DC.
 iinb 0 xdut.xbias.nb dc 0 ac 0
@@ -115,12 +115,12 @@ let y11 = z22/det
 let y12 = -z12/det
 let y21 = -z21/det
 let y22 = z11/det
-* only C1 carries R1T's voltage into B
+* only RS carries R1T's voltage into B
 let yc = -y21
 let r11 = y11 - yc
 let r12 = y12 + yc
 let r22 = y22 - yc
-* voltage injection: C1 forward, R1T returning
+* voltage injection: RS forward, R1T returning
 let v2 = -(r11)/(r22 + r12)
 let vret = v2 + (-r11 - r12*v2)/yc
 let tv = -1/vret

@@ -79,7 +79,8 @@ echo "trim_code = $code"
 echo "trim_target_deg = $target"
 
 * EVERY CODE AT THE CORNER
-* The drift is the chosen code's phase here less its phase at 27 C.
+* Each step is a lead. The drift is the chosen code's phase here less its phase
+* at 27 C.
 alterparam vdd=$corner_vdd
 alterparam vddd=$corner_vddd
 reset
@@ -99,7 +100,7 @@ foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let phase = cph(t)*180/pi
   let level = 20*log10(abs(t))
   if $trial > 0
-    let step = $previous - phase
+    let step = phase - $previous
     if step > $step_max
       set step_max = $&step
     end

@@ -74,7 +74,7 @@ save v(rfout) v(xdut.xle.m)
 
 * TRIM SEARCH
 * A part is trimmed once, at 27 C and nominal supplies, and keeps its code. The
-* envelope path's phase at QA's vbe falls as the code rises, so the search
+* envelope path's phase at QA's vbe rises as the code rises, so the search
 * bisects on it and takes the code nearest the target. The target follows the
 * phase at code 1000, which moves with process as the optimum does. Every reset
 * restores the corner's temperature, so 27 C is set again after each one. With
@@ -96,15 +96,15 @@ if searching > 0
   echo "trim_phase_1000_deg = $&phase"
   echo "trim_target_deg = $target"
   if phase > $target
-    set low = 8
-    set phase_low = $&phase
-    set high = 15
-    set end = 15
-  else
     set low = 0
     set high = 8
     set phase_high = $&phase
     set end = 0
+  else
+    set low = 8
+    set phase_low = $&phase
+    set high = 15
+    set end = 15
   end
   alterparam trim=$end
   reset
@@ -114,12 +114,12 @@ if searching > 0
   set code = -1
   if $end > 0
     set phase_high = $&phase
-    if phase >= $target
+    if phase <= $target
       set code = 15
     end
   else
     set phase_low = $&phase
-    if phase <= $target
+    if phase >= $target
       set code = 0
     end
   end
@@ -134,7 +134,7 @@ if searching > 0
         option temp=27
         ac lin 1 5e6 5e6
         let phase = cph(v(xdut.b) - v(xdut.e))*180/pi
-        if phase > $target
+        if phase < $target
           set low = $middle
           set phase_low = $&phase
         else
@@ -143,9 +143,9 @@ if searching > 0
         end
       end
     end
-    let above = $phase_low - $target
-    let below = $target - $phase_high
-    if above < below
+    let above = $phase_high - $target
+    let below = $target - $phase_low
+    if below < above
       set code = $low
     else
       set code = $high
