@@ -66,7 +66,6 @@ LEAD = [
     ("qg1", "npn13G2", {"Nx": 8}, 1, {"C": "G1", "B": "IDET", "E": "T"}),
     ("qg2", "npn13G2", {"Nx": 4}, 1, {"C": "R1T", "B": "ILB", "E": "T"}),
     ("qg3", "npn13G2", {"Nx": 4}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
-    ("qv", "npn13G2", {"Nx": 1}, 1, {"C": "VR", "B": "VR", "E": "VSS"}),
     ("rt", "rppd", {"w": "1u", "l": "1.9u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
     ("mp1", "pmosHV", {"w": "80u", "l": "0.5u", "ng": 4}, 1, {"D": "G1", "G": "G0", "S": "VDD"}),
     ("mp2", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 2}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
@@ -84,9 +83,7 @@ LEAD = [
     ("rk1", "rhigh", {"w": "0.5u", "l": "20.015u", "b": 4}, 1, {"1": "VSS", "2": "S1"}),  # 104.8 um with its four bends
     ("rk2", "rhigh", {"w": "0.5u", "l": "16.68u", "b": 2}, 1, {"1": "VSS", "2": "S2"}),  # 52.4 um with its two bends
     ("rk3", "rhigh", {"w": "0.5u", "l": "26.2u", "b": 0}, 1, {"1": "VSS", "2": "S3"}),
-    ("r1", "rppd", {"w": "1u", "l": "21.21u", "b": 9}, 1, {"1": "R1T", "2": "VR"}),  # 231.7 um with its nine bends
-    ("rv", "rppd", {"w": "1u", "l": "21.91u", "b": 1}, 1, {"1": "VDD", "2": "VR"}),  # 46 um with its bend
-    ("c1", "cmim", {"w": "58u", "l": "58u"}, 2, {"PLUS": "B", "MINUS": "R1T"}),  # two halves of C1 (MIM.g)
+    ("rsb", "rppd", {"w": "1u", "l": "3.86u", "b": 0}, 1, {"1": "B", "2": "R1T"}),  # jt_lead's xrs (rs is the detector's)
 ]
 PORTS = ["B", "IN1", "C", "E", "OUT", "VCAS", "IBD", "ILB", "ENV_H", "ICOPY",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]
@@ -131,18 +128,18 @@ ROWS = [
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
     ("mc", False, ["mc"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
-    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "cd", "ci", "ch1", "ch2"] + ["c1"] * count("c1")),
+    ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "rsb", "cd", "ci", "ch1", "ch2"]),  # RS beside Cd, on B's track
     ("trim_switches", False, ["ptap", "ms0", "ms1", "ms2", "ms3", "ptap", "rk0", "rk1", "rk2", "rk3"]),
     ("trim_bank1", False, TRIM_BANK[0]),
     ("trim_bank2", True, TRIM_BANK[1]),  # top plates face the first row's, on one G0 track
     ("trim_bank3", False, TRIM_BANK[2]),
     ("lead_pmos", True, ["ntap", "mp1", "ntap", "mp2", "ntap"]),  # a tap each side of mp2, over 20 um wide (LU.a)
-    ("lead_npn", False, ["qv", "ql1", "ql2", "qg2", "qg1", "qg3"]),  # QG1 centred between QG2 and QG3
-    ("lead_res", False, ["rt", "rz", "r1", "rv"]),
+    ("lead_npn", False, ["ql1", "ql2", "qg2", "qg1", "qg3"]),  # QG1 centred between QG2 and QG3
+    ("lead_res", False, ["rt", "rz"]),
 ]
-ROW_FLIPPED_CAPS = {"cd", "ci", "c1"}  # top plate down, onto the B and IN1 tracks
+ROW_FLIPPED_CAPS = {"cd", "ci"}  # top plate down, onto the B and IN1 tracks
 LEAD_ROWS = ["trim_switches", "trim_bank1", "trim_bank2", "trim_bank3", "lead_pmos", "lead_npn", "lead_res"]
-ROW_ALIGN = {row: "c1" for row in LEAD_ROWS}  # trim bank, mirror, gain cell and R1 start above C1
+ROW_ALIGN = {row: "c2" for row in LEAD_ROWS}  # the lead block starts above C2, right of the VCAS bypass
 
 
 def snap(value):
@@ -331,7 +328,7 @@ def tap_pin(draw, x0, y0, net, sign):
 TRACK_WIDTH = {"B": 1.0, "C": 2.0, "OUT": 2.0, "VSS": 2.0, "VDD": 1.2, "VCAS": 1.0}
 SPINE_WIDTH = {"B": 1.5, "OUT": 2.0, "C": 2.0, "VSS": 2.0, "VDD": 2.0, "VCAS": 1.5}
 PLANE_HALF_WIDTH = 1.0  # emitter plane kept off the base and collector strips
-LOCAL_SPINES = {"G0", "G1", "R1T", "T", "VR", "S0", "S1", "S2", "S3"}  # baseband nets of the lead block
+LOCAL_SPINES = {"G0", "G1", "R1T", "T", "S0", "S1", "S2", "S3"}  # baseband nets of the lead block
 
 
 def track_width(net):

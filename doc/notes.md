@@ -223,7 +223,7 @@ The register is eight flip-flops with asynchronous reset: four in the shift chai
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T, VR and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs, and the lead's rows placed above C1: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors (RT, RZ, R1 and RV). QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QV, then QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QV, QL1 and QL2. C1's two halves and Cd are drawn with their top plates down onto B's track, and Ci with its top plate down onto IN1's. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs with the lead's RS among them, and the lead's rows placed above C2 and the detector's MIMs, right of the VCAS bypass: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors RT and RZ. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. Cd is drawn with its top plate down onto B's track, and Ci with its top plate down onto IN1's. The lead's RS sits in the caps row beside Cd, so its B end reaches B's track on an 8 um stub; its R1T end rises 81 um past the MIMs to the lead's channel. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
@@ -232,7 +232,7 @@ Strap estimates, from the drawn geometry with the partial inductance of a flat s
 | emitter, QA to the E label | four row halves of 77.6 x 2 um fed evenly (L/3 each, in parallel), and two bridge halves of 30.6 x 12 um | 0.012 nH |
 | ground, VSS label to the VCAS bypass | 37.7 um of 2 um spine and 49.7 um of 2 um track | 0.070 nH |
 
-Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.082 nH) in jt's top netlist and lstrap in the core bench. With C1's top plates on B, B carries 895 um2 of drawn wiring and the extraction gives about 138 fF on B in all (84 fF to VSS, 31 fF to E and 10 fF to R1T). With the one-MIM C1 it was 135 fF, against 170 fF with the bottom plate on B. The wiring from the core's B pin to Lb and jt_bias lies outside the extraction, so the top netlist puts 15 fF (about 100 um of 1 um track) on B.
+Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.082 nH) in jt's top netlist and lstrap in the core bench. With RS in C1's place, B carries 729 um2 of drawn wiring and the extraction gives about 105 fF on B in all (62 fF to VSS, 31 fF to E and 6 fF to C), and 34 fF on R1T (17 fF to VSS). With C1's two halves, top plates on B, it was 138 fF on B and 109 fF on R1T; with the one-MIM C1 135 fF on B, against 170 fF with the bottom plate on B. The wiring from the core's B pin to Lb and jt_bias lies outside the extraction, so the top netlist puts 15 fF (about 100 um of 1 um track) on B.
 
 - **Shared npn rings.** npn13G2 cells placed at a 5.8 um pitch, so that their p+ rings overlap, failed npnG2.c (pSD enclosure inside the substrate tie). At 7.0 um the pSD gap of 0.3 um failed pSD.b. The cells now abut at 6.7 um, where their pSD layers touch.
 - **ptap1 on the npn ring.** A ptap1 laid over the ring failed npnG2.e (contact 0.2 um from TRANS against 0.27 um) and npnG2.c. The substrate tie is now a row of contacts on the ring's top and bottom sides with a Metal1 rail to VSS, and LVS finds the npn bulk on VSS.
@@ -240,12 +240,12 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.08
 - **Merged vias of one net.** QA's collector stubs and the cascode's source stubs meet on the C track, and two stubs 0.16 um apart merged their Via2 (V2.a, V2.b, M2.b). QA's eight stubs per terminal are now spares that give way to any stub closer than 0.8 um, with at least one kept per device, and the cascode's source strips alternate between the two QA rows.
 - **ntap1 at the well edge.** ntap1 close to the pMOS row's NWell edge failed NW.e1, TGO.a and NBL.a, and a 46 um row with taps at its ends failed LU.a. Each pMOS row now gets one NWell and ThickGateOx 1.3 um beyond its taps, with a tap between device groups.
 - **Mirrored rows.** In mirrored rows the tap vias were placed unmirrored, so the lead's NWell floated (LVS: a well net with five pMOS bodies and no VDD), and the well boxes were drawn on the wrong side, over the next row. Both now follow the row's sign.
-- **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) were each drawn as two halves (MIM.g); LVS merges the parallel halves. With the trim C1 became one 47.4 um MIM, and with the cell's output into R1T two 58 um halves again.
+- **MIMs over 5625 um2.** xcvcas (80 x 80 um) and C1 (78 x 78 um) were each drawn as two halves (MIM.g); LVS merges the parallel halves. With the trim C1 became one 47.4 um MIM, and with the cell's output into R1T two 58 um halves again. Since the envelope goes into B through RS, C1 is not drawn, and the cell is 225 x 503 um instead of 346 x 508 um.
 - **Output stability with the drawn core.** With jt_core extracted and jt_bias and jt_tmux still schematic, the IP's gain bench gives mu_min 0.970 at tt, 0.975 at ss_hot and 0.965 at ff_cold, against 1.0003 with the schematic core. |S22| exceeds 1 from about 6 to 15 GHz (1.029 at 7.9 GHz, tt). The cause is the 88 fF that the extraction finds between C and OUT, nearly all of it the sidewall coupling of the cascode's own source and drain Metal1 strips, which the PCell draws the full 10 um of every finger. Removing that capacitor from the extracted netlist restores 1.0003 at tt, and halving it is enough at ff_cold (0.985 at three quarters). Wider fingers do not help, since the coupled length is the total width. A resistor in series with the cascode's gates, between VCAS's bypass and the gate strap, cures it in the extracted netlist: at ff_cold 10 ohm gives 0.995, 30 ohm gives 1.0002 (minimum at 50 MHz, 1.022 from 0.5 to 10 GHz) and leaves the gain at 17.27 dB. On a copy with that resistor written into jt_amp (rppd w=10u l=1u, about 33 ohm, between VCAS and a new gate net) and drawn at the end of the cascode row, DRC and LVS were clean and the IP's gain bench gave mu_min 1.0002 to 1.0003 at all five corners (the 50 MHz floor, as with the schematic) and 1.025 to 1.036 from 0.5 to 10 GHz. The gain at ss_hot fell to 14.05 dB in the IP and 13.20 dB on the core bench with 0.082 nH of strap (13.64 dB without the resistor), because part of the gain had been regeneration. It is now in jt_amp (see below).
 - **Extraction cost of the cascode.** The extracted netlist writes xmc as its 160 fingers, 160 sg13_hv_nmos instances where the schematic has one. A 20 ns one-tone transient of the core bench took about 8 s of CPU on the extracted core, 2.5 s on the schematic, and 3.3 s with the cascode drawn as 40 fingers of 40 um (8 devices with ng = 5, LVS matched, gain at ss_hot 13.80 against 13.72 dB, QA at 7.5 mA and 0.082 nH of strap). The drawing keeps the schematic's 10 um fingers.
 - **Replica groups merged by the extraction.** The extracted netlist that signoff writes has QRD's eight instances as one npn13g2 with nx=8, and likewise QRC and the eight dummies, while QS, the base-voltage device and QA keep their separate instances (Magic's own netlist still has all 72). A mismatch run on the extracted core therefore draws one area for each replica group instead of eight. We sign off on that netlist as signoff writes it, so the mismatch rows on the drawn core (imr3_mm, im3_asym_mm and the test-pin 3 sigma rows) see the replica groups with one draw each. QS, its base-voltage device and QA, which set the test-pin rise and the envelope, keep their own draws.
 
-- **Bent resistors longer than drawn.** The rppd PCell takes l as the length of one stripe, and the extraction counts 1.18 um more for every bend, so xrh1 came out at 265.6 um against 255 um (LVS size mismatch). Each bent resistor now gets l = (L - 1.18 b) / (b + 1) with an odd b, which brings both ends to the bottom and avoids the PCell's fault for an even b: xrh1 24.44 um with 9 bends, xrh2 24.38 um with 19, xrk 23.27 um with 15. LVS matches. At 1 um width a bend counts 2.18 um, the stripe space and twice the width: the first draw of RZ (42.47 um) came out at 43.47 um, so RZ, R1 and RV take l = (L - 2.18 b) / (b + 1).
+- **Bent resistors longer than drawn.** The rppd PCell takes l as the length of one stripe, and the extraction counts 1.18 um more for every bend, so xrh1 came out at 265.6 um against 255 um (LVS size mismatch). Each bent resistor now gets l = (L - 1.18 b) / (b + 1) with an odd b, which brings both ends to the bottom and avoids the PCell's fault for an even b: xrh1 24.44 um with 9 bends, xrh2 24.38 um with 19, xrk 23.27 um with 15. LVS matches. At 1 um width a bend counts 2.18 um, the stripe space and twice the width: the first draw of RZ (42.47 um) came out at 43.47 um, so RZ takes l = (L - 2.18 b) / (b + 1), as R1 and RV did.
 - **Tap cell name.** The ptap1 PCell variant and the script's own cell were both called ptap1, so the written cell came back as ptap1$1 and the build stopped. Cells without parameters are now named with a suffix.
 - **Output stability with the drawn core, again.** With the loss resistors across Lb and at RFOUT but no gate resistor, the IP's gain bench on the extracted core gave mu_min 0.9975 and mu' down to -0.76 from 7.6 to 10.3 GHz at tt (gain, about 7 s of CPU), since |S22| exceeds 1 there. The fix is xrg in jt_amp, an rppd of w 10 um and l 1 um (about 33 ohm) between VCAS and the cascode's gates, drawn at the end of the cascode row. With it the gain bench on the extracted core gives:
 
