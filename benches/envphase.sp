@@ -1,4 +1,4 @@
-Joltra envelope path at 5 MHz and detector drive at 1.95 GHz, small signal
+Joltra envelope path from 2.5 to 20 MHz and detector drive at 1.95 GHz, small signal
 .include spice/coil.spice
 .include spice/core.spice
 .include spice/joltra.spice
@@ -46,6 +46,26 @@ let t = (v(xdut.b) - v(xdut.e))/1
 let vbe_mv_per_ua = abs(t)*1e-3
 let vbe_phase_deg = cph(t)*180/pi
 print vbe_mv_per_ua vbe_phase_deg
+destroy all
+
+* ENVELOPE BAND: the same transfer at 2.5, 10 and 20 MHz
+ac lin 1 2.5e6 2.5e6
+let t = v(xdut.b) - v(xdut.e)
+let vbe_mv_per_ua_2m5 = abs(t)*1e-3
+let vbe_phase_2m5_deg = cph(t)*180/pi
+print vbe_mv_per_ua_2m5 vbe_phase_2m5_deg
+destroy all
+ac lin 1 10e6 10e6
+let t = v(xdut.b) - v(xdut.e)
+let vbe_mv_per_ua_10m = abs(t)*1e-3
+let vbe_phase_10m_deg = cph(t)*180/pi
+print vbe_mv_per_ua_10m vbe_phase_10m_deg
+destroy all
+ac lin 1 20e6 20e6
+let t = v(xdut.b) - v(xdut.e)
+let vbe_mv_per_ua_20m = abs(t)*1e-3
+let vbe_phase_20m_deg = cph(t)*180/pi
+print vbe_mv_per_ua_20m vbe_phase_20m_deg
 destroy all
 
 * B'S IMPEDANCE AT 5 MHZ, the source that QA's own baseband current sees
