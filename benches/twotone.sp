@@ -6,10 +6,17 @@ Joltra two-tone intermodulation at -10 dBm per tone
 .param env=1
 .param amp=0.03 flat=0 tone2=1
 
+* TONES: 1.95 GHz -/+ spacing/2, 1 us of settling, then the record
+* The post reads the same spacing and record from the environment, and the
+* record must hold whole periods of the spacing and of 1.95 GHz on its grid.
+.param spacing=5e6 record=400n
+.csparam transient_end={record + 1u}
+
 * SWEEP STIMULI, off by default
 * drive is the source amplitude per tone in V, and 0 keeps the calibration.
-* inj_ua and inj_deg set a 5 MHz current into B, cos(2 pi 5 MHz t + inj_deg),
-* whose zero phase is the peak of the tones' detected envelope at t = 0.
+* inj_ua and inj_deg set a current into B at the tone spacing,
+* cos(2 pi spacing t + inj_deg), whose zero phase is the peak of the tones'
+* detected envelope at t = 0.
 .param drive=0 inj_ua=0 inj_deg=0
 .csparam source_drive={drive}
 
@@ -38,13 +45,13 @@ vtrim0 trim0 0 pwl(0 {flat*(trim - 2*floor(trim/2))*vddd} 10n {(trim - 2*floor(t
 
 * RF SOURCE AND LOAD
 * The one-tone calibration drives 1.95 GHz alone: 20 ns hold exactly 39 periods.
-vs1 s1 0 sin(0 {amp} {tone2 ? 1947.5e6 : 1.95e9})
-vs2 s2 s1 sin(0 {tone2*amp} 1952.5e6)
+vs1 s1 0 sin(0 {amp} {tone2 ? 1.95e9 - spacing/2 : 1.95e9})
+vs2 s2 s1 sin(0 {tone2*amp} {1.95e9 + spacing/2})
 rs s2 rfin 50
 rl rfout 0 50
 
 * BENCH CURRENT INTO B, two-tone run only
-iinj 0 xdut.b sin(0 {tone2*inj_ua*1u} 5e6 0 0 {inj_deg + 90})
+iinj 0 xdut.b sin(0 {tone2*inj_ua*1u} {spacing} 0 0 {inj_deg + 90})
 
 * TEST PIN
 vto tbias 0 0.6
@@ -58,7 +65,8 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 * process at 27 C (two-tone and trim runs in the trim study).
 .param target_typ=-1.55 target_slope=0.046 target_phase=-2.26
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
-.param search=1
+.param search=1 trim_offset=0
+.csparam offset={trim_offset}
 .csparam target_typ={target_typ}
 .csparam target_slope={target_slope}
 .csparam target_phase={target_phase}
@@ -79,6 +87,8 @@ save v(rfout) v(xdut.xle.m)
 * phase at code 1000, which moves with process as the optimum does. Every reset
 * restores the corner's temperature, so 27 C is set again after each one. With
 * search = 0, or with injection off, the run keeps the code that trim gives.
+* trim_offset then moves the code that runs, clamped to 0 to 15, so that a row
+* can hold the neighbours of the chosen code; trim_code stays the chosen one.
 if searching > 0
   set corner_vdd = $&vdd_corner
   set corner_vddd = $&vddd_corner
@@ -154,10 +164,22 @@ if searching > 0
   echo "trim_code = $code"
   alterparam vdd=$corner_vdd
   alterparam vddd=$corner_vddd
-  alterparam trim=$code
+  let applied = $code + offset
 else
   echo "trim_code = $&trim_fixed"
+  let applied = trim_fixed + offset
 end
+
+* OFFSET CODE
+if applied < 0
+  let applied = 0
+end
+if applied > 15
+  let applied = 15
+end
+set applied = $&applied
+alterparam trim=$applied
+echo "trim_applied = $applied"
 
 * LEVEL
 * Two tones compress each other three times as much as one tone of the same
@@ -199,7 +221,7 @@ if trap > 0
 end
 * Every node starts at 0 V (uic), as it does with the rails at 0 V, because a
 * zero-supply operating point fails at ff_cold.
-tran $&step 1.4u 0 $&step uic
+tran $&step $&transient_end 0 $&step uic
 let vout = v(rfout)
 * QA current from the loss resistor of Le (0.45 nH, Q 10)
 let iqa = v(xdut.xle.m)/(2*pi*1.95e9*0.45e-9/10)
