@@ -104,11 +104,17 @@ def dbm(amplitude, load):
 
 # TWO-TONE
 
+CENTER_HZ = 1.95e9
+SETTLE_STEP = 10e-9
+SETTLE_DB = 0.2
+SETTLE_DEG = 2.0
+
+
 def running_charge(time, current):
     return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
 
 
-def settle_time(time, current, window, reference, band=0.01):
+def current_settle_time(time, current, window, reference, band=0.01):
     charge = running_charge(time, current)
     ends = time[time >= time[0] + window]
     if not ends.size:
@@ -118,33 +124,88 @@ def settle_time(time, current, window, reference, band=0.01):
     return ends[outside][-1] if outside.any() else ends[0]
 
 
-def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, bin_hz=2.5e6,
-            tone_bins=(779, 781), load=50.0, window=200e-9, step=GRID_STEP):
-    periods = record * bin_hz
-    if periods < 0.5 or abs(periods - round(periods)) > 1e-6:
-        raise MeasureError(f"the record of {record * 1e9:g} ns is not a whole number of "
-                           f"{bin_hz / 1e6:g} MHz bin periods")
-    low, high = tone_bins
-    bins = [2 * low - high, low, high, 2 * high - low]
-    if low >= high or bins[0] <= 0 or bins[-1] * periods >= record / step / 2:
-        raise MeasureError(f"tone bins {low} and {high} do not leave both IM3 bins on the grid")
+def tone_bins(spacing, record, center=CENTER_HZ):
+    """Bins of the lower IM3, both tones and the upper IM3 on the record's own grid of 1/record."""
+    if not (np.isfinite(spacing) and np.isfinite(record)) or spacing <= 0 or record <= 0:
+        raise MeasureError(f"a tone spacing of {spacing:g} Hz and a record of {record:g} s are not both positive")
+    frequencies = center + spacing * np.array([-1.5, -0.5, 0.5, 1.5])
+    exact = frequencies * record
+    bins = np.round(exact)
+    if np.any(np.abs(exact - bins) > 1e-6) or bins[0] <= 0:
+        off = ", ".join(f"{frequency / 1e6:g}" for frequency, k in zip(frequencies, exact) if abs(k - round(k)) > 1e-6)
+        raise MeasureError(f"at a {spacing / 1e6:g} MHz spacing the tones and IM3 products ({off or 'all'} MHz) "
+                           f"are not on the {1e-6 / record:g} MHz grid of a {record * 1e9:g} ns record")
+    return [int(k) for k in bins]
+
+
+def phasor_figures(phasors):
+    """Each sideband's IM3 in dBc and its phase against the tones' own third-order product."""
+    lower3, lower, upper, upper3 = np.abs(phasors)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        im3l = 20 * np.log10(lower3 / lower)
+        im3u = 20 * np.log10(upper3 / upper)
+
+    # Free of the time origin, so that windows at any start compare
+    tone_low, tone_high = np.angle(phasors[1]), np.angle(phasors[2])
+    im3l_phase = wrap_deg(np.angle(phasors[0]) - 2 * tone_low + tone_high)
+    im3u_phase = wrap_deg(np.angle(phasors[3]) - 2 * tone_high + tone_low)
+    return {"lower": lower, "upper": upper, "im3l_dbc": im3l, "im3u_dbc": im3u,
+            "im3l_phase_deg": im3l_phase, "im3u_phase_deg": im3u_phase}
+
+
+def phasors_match(window, reference, band_db=SETTLE_DB, band_deg=SETTLE_DEG):
+    for side in ("im3l", "im3u"):
+        magnitude = abs(window[f"{side}_dbc"] - reference[f"{side}_dbc"])
+        phase = abs((window[f"{side}_phase_deg"] - reference[f"{side}_phase_deg"] + 180) % 360 - 180)
+        if not (magnitude <= band_db and phase <= band_deg):
+            return False
+    return True
+
+
+def settle_time(time, vout, record_start, record, bins, step=GRID_STEP, grid=SETTLE_STEP,
+                band_db=SETTLE_DB, band_deg=SETTLE_DEG):
+    """Earliest start of a record-long window from which every later one holds the record's IM3 phasors."""
+    points = int(round(record / step))
+    stride = int(round(grid / step))
+    if stride < 1 or abs(stride * step - grid) > 1e-3 * step:
+        raise MeasureError(f"the settle grid of {grid * 1e9:g} ns is no whole number of {step * 1e12:g} ps steps")
+
+    # One resampled span and one basis serve every window
+    count = int(np.floor((record_start - time[0]) / grid + 1e-6))
+    first = record_start - count * grid
+    samples = np.interp(first + np.arange(count * stride + points) * step, time, vout)
+    basis = np.exp(-2j * np.pi * (np.outer(np.arange(points), bins) % points) / points)
+
+    def window(before):
+        begin = (count - before) * stride
+        return phasor_figures(2 * samples[begin:begin + points] @ basis / points)
+
+    reference = window(0)
+    for before in range(1, count + 1):
+        if not phasors_match(window(before), reference, band_db, band_deg):
+            # The record always matches itself, so a miss just before it would
+            # otherwise read as settled at the record's start. Report the end of
+            # the data instead, which no settle limit inside the run can pass.
+            return time[-1] if before == 1 else record_start - (before - 1) * grid
+    return first
+
+
+def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, spacing=5e6, load=50.0,
+            window=200e-9, step=GRID_STEP, center=CENTER_HZ, settle_step=SETTLE_STEP):
+    bins = tone_bins(spacing, record, center)
+    if bins[-1] >= record / step / 2:
+        raise MeasureError(f"the upper IM3 bin {bins[-1]} lies above the resampling grid's Nyquist bin")
 
     check_span(time, record_start - window, record + window, "record and settling window")
     check_points(time, record_start, record, "record")
 
     # tone and IM3 bins
     _, samples = resample(time, vout, record_start, record, step)
-    phasors = [bin_phasor(samples, k * round(periods)) for k in bins]
-    lower3, lower, upper, upper3 = np.abs(phasors)
+    record_figures = phasor_figures([bin_phasor(samples, k) for k in bins])
+    lower, upper = record_figures.pop("lower"), record_figures.pop("upper")
     if min(lower, upper) == 0:
         raise MeasureError("a tone bin is empty")
-    im3l = 20 * np.log10(lower3 / lower)
-    im3u = 20 * np.log10(upper3 / upper)
-
-    # IM3 phase against the tones' own third-order product, free of the time origin
-    tone_low, tone_high = np.angle(phasors[1]), np.angle(phasors[2])
-    im3l_phase = wrap_deg(np.angle(phasors[0]) - 2 * tone_low + tone_high)
-    im3u_phase = wrap_deg(np.angle(phasors[3]) - 2 * tone_high + tone_low)
+    im3l, im3u = record_figures["im3l_dbc"], record_figures["im3u_dbc"]
 
     # mean of iqa
     edges = np.interp([record_start, record_start + record], time, running_charge(time, iqa))
@@ -156,14 +217,12 @@ def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, bin_hz=2.5e6,
         "pout_dbm": dbm(np.sqrt((lower**2 + upper**2) / 2), load),
         "pout_lo_dbm": dbm(lower, load),
         "pout_hi_dbm": dbm(upper, load),
-        "im3l_dbc": im3l,
-        "im3u_dbc": im3u,
-        "im3l_phase_deg": im3l_phase,
-        "im3u_phase_deg": im3u_phase,
+        **record_figures,
         "imr3_dbc": -max(im3l, im3u),
         "im3_asym_db": abs(im3l - im3u),
         "iqa_ma": iqa_mean * 1e3,
-        "settle_ns": settle_time(time, iqa, window, iqa_mean) * 1e9,
+        "settle_ns": settle_time(time, vout, record_start, record, bins, step, settle_step) * 1e9,
+        "settle_iqa_ns": current_settle_time(time, iqa, window, iqa_mean) * 1e9,
     }
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,9 +14,8 @@ def parse(argv):
 
     twotone = benches.add_parser("twotone")
     twotone.add_argument("--record-start-ns", type=float, default=1000)
-    twotone.add_argument("--record-ns", type=float, default=400)
-    twotone.add_argument("--bin-hz", type=float, default=2.5e6)
-    twotone.add_argument("--tone-bins", type=int, nargs=2, default=[779, 781])
+    twotone.add_argument("--spacing", default=os.environ.get("SIGNOFF_SPACING", "5e6"))
+    twotone.add_argument("--record", default=os.environ.get("SIGNOFF_RECORD", "400n"))
     twotone.add_argument("--load-ohm", type=float, default=50)
     twotone.add_argument("--target-dbm", type=float, default=-10)
     twotone.add_argument("--tolerance-db", type=float, default=0.1)
@@ -52,9 +52,8 @@ def run(options):
         return measure.twotone(
             time, vout, iqa,
             record_start=options.record_start_ns * 1e-9,
-            record=options.record_ns * 1e-9,
-            bin_hz=options.bin_hz,
-            tone_bins=options.tone_bins,
+            record=spice_number(options.record, "record"),
+            spacing=spice_number(options.spacing, "spacing"),
             load=options.load_ohm,
             window=options.window_ns * 1e-9)
 
@@ -75,6 +74,21 @@ def run(options):
         load=options.load_ohm,
         start=options.start_ns * 1e-9,
         reference_dbm=options.reference_dbm)
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, name):
+    """A deck parameter as ngspice reads it, scale suffix and trailing unit letters included."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*",
+                         str(text), re.IGNORECASE)
+    if not match:
+        raise measure.MeasureError(f"{name} {text!r} is not a number")
+    value = float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1)
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} {text!r} is not finite")
+    return value
 
 
 def source_drive(text):

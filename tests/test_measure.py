@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,17 +27,24 @@ def amplitude(power_dbm):
     return np.sqrt(2 * LOAD * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0), phases=(0.3, 1.1, 2.0, -0.7)):
+def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0), phases=(0.3, 1.1, 2.0, -0.7),
+             spacing=5e6, im3_change=None):
+    """im3_change = (time, lower factor, upper factor) multiplies each IM3 phasor before that time."""
     low, high = amplitude(tone_dbm[0]), amplitude(tone_dbm[1])
+    before = np.ones_like(time, dtype=complex), np.ones_like(time, dtype=complex)
+    if im3_change:
+        start, lower, upper = im3_change
+        before = np.where(time < start, lower, 1), np.where(time < start, upper, 1)
     lines = [
-        (low, 779, phases[0]),
-        (high, 781, phases[1]),
-        (low * 10 ** (im3_dbc[0] / 20), 777, phases[2]),
-        (high * 10 ** (im3_dbc[1] / 20), 783, phases[3]),
-        (0.01, 1560, 0.5),  # second harmonic
-        (0.005, 2, 0.0),  # envelope at the tone spacing
+        (low, -0.5, phases[0], 1),
+        (high, 0.5, phases[1], 1),
+        (low * 10 ** (im3_dbc[0] / 20), -1.5, phases[2], before[0]),
+        (high * 10 ** (im3_dbc[1] / 20), 1.5, phases[3], before[1]),
+        (0.01, 1.95e9 / spacing, 0.5, 1),  # second harmonic
+        (0.005, -1.95e9 / spacing + 1, 0.0, 1),  # envelope at the tone spacing
     ]
-    vout = 0.02 + sum(a * np.cos(2 * np.pi * k * BIN * time + phase) for a, k, phase in lines)
+    vout = 0.02 + sum(np.real(a * factor * np.exp(1j * (2 * np.pi * (1.95e9 + k * spacing) * time + phase)))
+                      for a, k, phase, factor in lines)
 
     # Settling current with envelope and RF ripple that average out over each window
     iqa = (8e-3 * (1 + np.exp(-time / TAU))
@@ -89,7 +97,8 @@ def test_twotone_figures(record_time, im3_dbc):
     assert figures["imr3_dbc"] == pytest.approx(45.0, abs=0.05)
     assert figures["im3_asym_db"] == pytest.approx(3.0, abs=0.05)
     assert figures["iqa_ma"] == pytest.approx(8.0, abs=1e-3)
-    assert figures["settle_ns"] == pytest.approx(expected_settle() * 1e9, abs=0.01)
+    assert figures["settle_iqa_ns"] == pytest.approx(expected_settle() * 1e9, abs=0.01)
+    assert figures["settle_ns"] == 0
 
 
 @pytest.mark.parametrize("phases, expected_deg", [
@@ -125,8 +134,172 @@ def test_twotone_grid_step_at_minus_60_dbc(record_time):
 
 def test_settle_when_never_outside(record_time):
     current = 8e-3 + 2e-3 * np.cos(2 * np.pi * 1.95e9 * record_time)
-    settle = measure.settle_time(record_time, current, WINDOW, 8e-3)
+    settle = measure.current_settle_time(record_time, current, WINDOW, 8e-3)
     assert settle == pytest.approx(WINDOW, abs=5e-12)
+
+
+# PHASOR SETTLE
+
+def window_mix(start, change, factor, record=400e-9):
+    """IM3 phasor of a record-long window from start, against the record's, when it was factor times before change."""
+    share = np.clip((change - start) / record, 0, 1)
+    return 1 + share * (factor - 1)
+
+
+def expected_phasor_settle(change, factor, record_start=1000e-9, grid=10e-9):
+    settle = 0.0
+    for start in np.arange(0, record_start, grid):
+        mixed = window_mix(start, change, factor)
+        if abs(20 * np.log10(abs(mixed))) > 0.2 or abs(np.degrees(np.angle(mixed))) > 2:
+            settle = start + grid
+    return settle
+
+
+@pytest.mark.parametrize("change_ns, lower, upper, settle_ns", [
+    (637, -1, 1, 640),  # lower sideband turned over: the first window clear of it
+    (603, 1, -1, 600),  # 0.75 % of the window turned over moves the upper IM3 by 0.13 dB only
+    (700, 1, 10 ** (1 / 20), None),  # 1 dB higher before, within 0.2 dB 76 ns into the window
+    (700, np.exp(1j * np.radians(10)), 1, None),  # 10 degrees earlier, within 2 degrees 80 ns in
+])
+def test_phasor_settle_of_a_step(record_time, change_ns, lower, upper, settle_ns):
+    vout, iqa = two_tone(record_time, im3_change=(change_ns * 1e-9, lower, upper))
+    figures = measure.twotone(record_time, vout, iqa)
+
+    if settle_ns is None:
+        factor = lower if lower != 1 else upper
+        settle_ns = expected_phasor_settle(change_ns * 1e-9, factor) * 1e9
+        assert 600 < settle_ns < change_ns
+    assert figures["settle_ns"] == pytest.approx(settle_ns, abs=1e-6)
+    assert figures["im3l_dbc"] == pytest.approx(-45.0, abs=0.05)
+    assert figures["settle_iqa_ns"] < 400
+
+
+def test_phasor_settle_of_a_decay(record_time):
+    # The lower IM3 decays as 1 + exp(-t / 100 ns). A window from s holds a mean
+    # excess of about exp(-s / 100 ns) / 4, which falls to 0.2 dB (2.33 %) at 237 ns.
+    time = record_time
+    vout, iqa = two_tone(time)
+    lower3 = amplitude(-10.0) * 10 ** (-45 / 20)
+    vout = vout + lower3 * np.exp(-time / 100e-9) * np.cos(2 * np.pi * (1.95e9 - 7.5e6) * time + 2.0)
+    figures = measure.twotone(time, vout, iqa)
+
+    starts = np.arange(0, 1000e-9, 10e-9)
+    excess = 100e-9 / 400e-9 * (np.exp(-starts / 100e-9) - np.exp(-(starts + 400e-9) / 100e-9))
+    reference = 100e-9 / 400e-9 * (np.exp(-1e-6 / 100e-9) - np.exp(-1.4e-6 / 100e-9))
+    outside = np.abs(20 * np.log10((1 + excess) / (1 + reference))) > 0.2
+    assert figures["settle_ns"] == pytest.approx((starts[outside][-1] + 10e-9) * 1e9, abs=1e-6)
+    assert 230 < figures["settle_ns"] < 250
+
+
+def test_phasor_settle_missed_before_the_record(record_time):
+    # Only the record itself matches, so the run must fail a 1000 ns limit
+    vout, iqa = two_tone(record_time, im3_change=(995e-9, -1, 1))
+    figures = measure.twotone(record_time, vout, iqa)
+    assert figures["settle_ns"] == pytest.approx(record_time[-1] * 1e9)
+    assert figures["settle_ns"] > 1000
+
+
+# OTHER SPACINGS
+
+@pytest.mark.parametrize("spacing, record, bins", [
+    (5e6, 400e-9, [777, 779, 781, 783]),
+    (5e6, 800e-9, [1554, 1558, 1562, 1566]),
+    (2.5e6, 800e-9, [1557, 1559, 1561, 1563]),
+    (10e6, 400e-9, [774, 778, 782, 786]),
+    (20e6, 400e-9, [768, 776, 784, 792]),
+])
+def test_tone_bins(spacing, record, bins):
+    assert measure.tone_bins(spacing, record) == bins
+    grid = 1 / record
+    frequencies = [k * grid for k in bins]
+    assert frequencies[1] == pytest.approx(1.95e9 - spacing / 2)
+    assert frequencies[3] - frequencies[0] == pytest.approx(3 * spacing)
+
+
+@pytest.mark.parametrize("spacing, record", [
+    (2.5e6, 400e-9),
+    (3e6, 400e-9),
+    (5e6, 300e-9),
+    (7.5e6, 400e-9),
+    (0.0, 400e-9),
+    (-5e6, 400e-9),
+    (5e6, 0.0),
+])
+def test_tone_bins_off_the_grid(spacing, record):
+    with pytest.raises(measure.MeasureError):
+        measure.tone_bins(spacing, record)
+
+
+@pytest.mark.parametrize("spacing, record, end", [
+    (2.5e6, 800e-9, 1800e-9),
+    (10e6, 400e-9, 1400e-9),
+    (20e6, 400e-9, 1400e-9),
+])
+def test_twotone_at_other_spacings(spacing, record, end):
+    time = jittered_time(end, step=8e-12)
+    vout, iqa = two_tone(time, tone_dbm=(-10.2, -9.9), im3_dbc=(-52.0, -47.0), spacing=spacing,
+                         im3_change=(500e-9, -1, 1))
+    figures = measure.twotone(time, vout, iqa, record=record, spacing=spacing)
+    assert figures["pout_lo_dbm"] == pytest.approx(-10.2, abs=0.02)
+    assert figures["pout_hi_dbm"] == pytest.approx(-9.9, abs=0.02)
+    assert figures["im3l_dbc"] == pytest.approx(-52.0, abs=0.05)
+    assert figures["im3u_dbc"] == pytest.approx(-47.0, abs=0.05)
+    assert figures["im3l_phase_deg"] == pytest.approx(143.24, abs=0.2)
+    assert figures["settle_ns"] == pytest.approx(500, abs=1e-6)
+
+
+def test_twotone_refuses_the_wrong_grid(record_time):
+    vout, iqa = two_tone(record_time)
+    with pytest.raises(measure.MeasureError, match="not on the 2.5 MHz grid"):
+        measure.twotone(record_time, vout, iqa, spacing=2.5e6)
+
+
+def test_spacing_and_record_from_environment(tmp_path, capsys, monkeypatch):
+    time = jittered_time(1800e-9, step=8e-12)
+    vout, iqa = two_tone(time, im3_dbc=(-50.0, -46.0), spacing=2.5e6)
+    write_wrdata(tmp_path / "twotone.dat", ["time", "vout", "iqa"], [time, vout, iqa])
+    monkeypatch.setenv("SIGNOFF_SPACING", "2500000.0")
+    monkeypatch.setenv("SIGNOFF_RECORD", "800n")
+    post.main(["twotone", "--dir", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["im3l_dbc"]) == pytest.approx(-50.0, abs=0.05)
+    assert float(figures["im3u_dbc"]) == pytest.approx(-46.0, abs=0.05)
+
+
+@pytest.mark.parametrize("spacing, record, reason", [
+    ("2.5e6", "400n", "not on the"),
+    ("5 MHz", "400n", "not a number"),
+    ("5e6", "", "not a number"),
+])
+def test_bad_spacing_fails(record_time, tmp_path, capsys, monkeypatch, spacing, record, reason):
+    vout, iqa = two_tone(record_time)
+    write_wrdata(tmp_path / "twotone.dat", ["time", "vout", "iqa"], [record_time, vout, iqa])
+    monkeypatch.setenv("SIGNOFF_SPACING", spacing)
+    monkeypatch.setenv("SIGNOFF_RECORD", record)
+    with pytest.raises(SystemExit) as error:
+        post.main(["twotone", "--dir", str(tmp_path)])
+    assert error.value.code == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_post_defaults_are_the_deck_defaults(monkeypatch):
+    # A parameter that no row sets reaches the deck but not the environment
+    deck = (ROOT / "benches" / "twotone.sp").read_text()
+    spacing, record = re.search(r"(?m)^\.param spacing=(\S+) record=(\S+)$", deck).groups()
+    monkeypatch.delenv("SIGNOFF_SPACING", raising=False)
+    monkeypatch.delenv("SIGNOFF_RECORD", raising=False)
+    options = post.parse(["twotone", "--dir", "."])
+    assert post.spice_number(options.spacing, "spacing") == post.spice_number(spacing, "spacing") == 5e6
+    assert post.spice_number(options.record, "record") == pytest.approx(post.spice_number(record, "record"))
+    assert post.spice_number(record, "record") == pytest.approx(400e-9)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("5e6", 5e6), ("2.5meg", 2.5e6), ("2.5MEG", 2.5e6), ("800n", 800e-9), ("8e-07", 800e-9),
+    ("400ns", 400e-9), ("2500000.0", 2.5e6), ("10m", 10e-3),
+])
+def test_spice_number(text, value):
+    assert post.spice_number(text, "x") == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("tone_dbm, passes", [(-10.2, False), (-10.05, True)])
@@ -143,7 +316,7 @@ def test_level_check(record_time, tmp_path, capsys, tone_dbm, passes):
 
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines())
-    assert len(figures) == 11
+    assert len(figures) == 12
     assert float(figures["pout_dbm"]) == pytest.approx(tone_dbm, abs=0.01)
     assert ("target" in output.err) != passes
 
