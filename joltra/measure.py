@@ -193,6 +193,9 @@ def settle_time(time, vout, record_start, record, bins, step=GRID_STEP, grid=SET
 def twotone(time, vout, iqa, record_start=1000e-9, record=400e-9, spacing=5e6, load=50.0,
             window=200e-9, step=GRID_STEP, center=CENTER_HZ, settle_step=SETTLE_STEP):
     bins = tone_bins(spacing, record, center)
+
+    # Qa's current ripples at the spacing, so its mean window holds whole periods
+    window = np.ceil(window * spacing - 1e-6) / spacing
     if bins[-1] >= record / step / 2:
         raise MeasureError(f"the upper IM3 bin {bins[-1]} lies above the resampling grid's Nyquist bin")
 

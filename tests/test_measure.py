@@ -48,13 +48,13 @@ def two_tone(time, tone_dbm=(-10.0, -10.0), im3_dbc=(-45.0, -48.0), phases=(0.3,
 
     # Settling current with envelope and RF ripple that average out over each window
     iqa = (8e-3 * (1 + np.exp(-time / TAU))
-           + 1e-3 * np.cos(2 * np.pi * 5e6 * time)
+           + 1e-3 * np.cos(2 * np.pi * spacing * time)
            + 2e-3 * np.cos(2 * np.pi * 1.95e9 * time))
     return vout, iqa
 
 
-def expected_settle():
-    excess = TAU / WINDOW * (np.exp(WINDOW / TAU) - 1)
+def expected_settle(window=WINDOW):
+    excess = TAU / window * (np.exp(window / TAU) - 1)
     return TAU * np.log(excess / 0.01)
 
 
@@ -230,12 +230,12 @@ def test_tone_bins_off_the_grid(spacing, record):
         measure.tone_bins(spacing, record)
 
 
-@pytest.mark.parametrize("spacing, record, end", [
-    (2.5e6, 800e-9, 1800e-9),
-    (10e6, 400e-9, 1400e-9),
-    (20e6, 400e-9, 1400e-9),
+@pytest.mark.parametrize("spacing, record, end, window", [
+    (2.5e6, 800e-9, 1800e-9, 400e-9),
+    (10e6, 400e-9, 1400e-9, 200e-9),
+    (20e6, 400e-9, 1400e-9, 200e-9),
 ])
-def test_twotone_at_other_spacings(spacing, record, end):
+def test_twotone_at_other_spacings(spacing, record, end, window):
     time = jittered_time(end, step=8e-12)
     vout, iqa = two_tone(time, tone_dbm=(-10.2, -9.9), im3_dbc=(-52.0, -47.0), spacing=spacing,
                          im3_change=(500e-9, -1, 1))
@@ -246,6 +246,9 @@ def test_twotone_at_other_spacings(spacing, record, end):
     assert figures["im3u_dbc"] == pytest.approx(-47.0, abs=0.05)
     assert figures["im3l_phase_deg"] == pytest.approx(143.24, abs=0.2)
     assert figures["settle_ns"] == pytest.approx(500, abs=1e-6)
+
+    # Qa's mean is taken over whole periods of the spacing's ripple
+    assert figures["settle_iqa_ns"] == pytest.approx(expected_settle(window) * 1e9, abs=0.05)
 
 
 def test_twotone_refuses_the_wrong_grid(record_time):
