@@ -402,3 +402,42 @@ Every figure is from the model command bench at tt on the extracted core (about 
 - **Fixed term low with QA alone.** With QA as the only nonlinear device, the on-off phasors gave an injected-over-cancelling ratio of 0.590 and 0.586 against 0.580 and 0.586 on the transistors, and theta -8.8 against -7.3 degrees, so the detector and the envelope path were right in proportion. The fixed term was 3.9 dB too small and turned by about 36 degrees (132 and 135 against 168 and 169 degrees). A VCE scan of QA's fixture (0.30 to 0.54 V at tt) moved Ic by 0.03 % and the input capacitance by 5 %, so QA's VCE could not explain it. The cascode could, since its source swings about 58 mV per tone, its gate 37 mV (through the 33 ohm gate resistor) and its drain 114 mV.
 - **Cascode with three controls, kept.** Mc's drain current is now a series in its gate, source and drain voltages, fitted to DC sweeps of its 40 extracted fingers over the two-tone peak swings, and Mc's gate and OUT are probed and OUT is injected in the AC runs. The model gives 58.06 dBc on and 50.52 dBc off (1.30 and 0.94 dB from the transistors), and the off-state IM3 phases 175.6 and 174.3 degrees, within 7 degrees of the transistors. Halved or 1.5 times wider sweep spans move IMR3 by at most 0.16 dB. The rows model_error_on_db and model_error_off_db are met at tt. The on state still splits the sidebands by 1.74 dB against 0.37 dB on the transistors.
 - **Ideal current into B.** Two two-tone runs at tt on the extracted core with injection off and 0.5 uA at 5 MHz into B (copies of the two-tone deck with a SIN source added, about 3.7 CPU minutes each) gave an injected term within 0.4 dB of the model's at both phases tried, turned about 15 degrees behind it on both sidebands (Check with an ideal current into B, in the IMD model note).
+
+## Envelope band
+
+The two-tone bench takes the tone spacing and the record as parameters (tones at 1.95 GHz -/+ half the spacing, 1 us of settling, then the record), and the post takes its bins from both. Tones 2.5 MHz apart need an 800 ns record on a 1.25 MHz grid, while 10 and 20 MHz keep the 400 ns record. Every figure below is from twotone or envphase at tt on the extracted core (commits 9924856 and 9febd68), with the code that the search chose at 5 MHz (1000).
+
+| spacing (MHz) | IM3 low / high, on (dBc) | IM3 asymmetry, on (dB) | IMR3 off (dBc) | injection gain (dB) | vbe phase (deg) | vbe amplitude (mV/uA) |
+|---|---|---|---|---|---|---|
+| 2.5 | -54.02 / -53.16 | 0.86 | 49.91 | 3.25 | +30.1 | 0.402 |
+| 5 | -57.32 / -57.48 | 0.17 | | | -2.3 | 0.495 |
+| 10 | -52.52 / -53.60 | 1.08 | 49.90 | 2.62 | -42.7 | 0.466 |
+| 20 | -49.41 / -49.81 | 0.39 | 49.90 | -0.49 | -90.3 | 0.295 |
+
+- Injection off is flat over the spacing, so the fixed term has no memory there. The envelope path's phase at QA's vbe turns by 120 degrees from 2.5 to 20 MHz, and its amplitude peaks near 5 MHz and falls to 0.6 of it at 20 MHz. The injection gain is 6 dB or more only at 5 MHz.
+- IMR3 and the asymmetry meet 35 dBc and 1.5 dB at every spacing with injection on, since the injected term stays shallow (r near 0.6). The goals on the injection gain at 2.5, 10 and 20 MHz are not met and stand on the pending list.
+
+### Record study at 2.5 and 20 MHz
+
+Each spacing was run at the bench's setting (trap at a fixed 20 ps) and against gear at a fixed 4 ps, at tt with injection on, one run folder each. CPU is the analysis time that ngspice's rusage prints, with up to three of these runs and other work beside them on an 8-core machine.
+
+| spacing | IM3 low / high, gear 4 ps (dBc) | asymmetry, gear 4 ps (dB) | trap 20 ps change, low / high / asymmetry (dB) | CPU, gear 4 ps and trap 20 ps (s) |
+|---|---|---|---|---|
+| 2.5 MHz, 800 ns record | -53.996 / -53.166 | 0.830 | -0.025 / +0.006 / +0.031 | 1392 and 320 |
+| 20 MHz, 400 ns record | -49.467 / -49.853 | 0.387 | +0.053 / +0.046 / +0.007 | 1127 and 238 |
+
+Both stay well within the 0.3 dB and 0.2 dB tolerances, so the new spacings keep trap at 20 ps. The 800 ns record costs about 30 % more than the 400 ns one.
+
+### Settle from the IM3 phasors
+
+settle_ns is now the earliest start of a record-long window, on a 10 ns grid from the start of the run to the record's start, from which every later window's IM3 phasors stay within 0.2 dB and 2 degrees of the record's own, on both sidebands. If the last window before the record misses, the figure is the end of the run, so that the row fails. Qa's 200 ns mean current within 1 % is still printed as settle_iqa_ns.
+
+| corner | settle_ns, phasors | settle_iqa_ns | injection gain at 5 MHz (dB) |
+|---|---|---|---|
+| tt | 470 | 438 | |
+| ss_cold | 880 | 459 | 12.92 |
+| ss_hot | 460 | 424 | 3.07 |
+| ff_cold | 440 | 465 | 6.31 |
+| ff_hot | 440 | 436 | 5.08 |
+
+The corner figures are from commit f6c2599. ss_cold settles last because it cancels deepest (IM3 near -60.6 dBc), so a small residue of the envelope's start-up is a larger share of its IM3. One code below the chosen one (code 2 against 3) at ss_cold splits the sidebands by 1.54 dB and settles in 960 ns, and one code above splits them by 1.42 dB. At ff_cold the chosen code is 1111, so the code above runs 1111 again.
