@@ -83,13 +83,14 @@ let startup_tail_mv = tail_end*1000
 print iqa_settle_ns vcas_settle_ns n_settle_ns tail_settle_ns startup_settle_ns startup_tail_mv
 
 * WORKING STATE: reference and amplifier on, the VCAS replica conducting and
-* QA out of saturation, the lead's gain cell carrying its tail (about 55 mV
-* across RT at tt), both level shifters resolved to their inputs
+* QA out of saturation, the lead's gain cell carrying its tail (about 29 mV
+* across RT at tt and 24 mV at ff_cold, none in a dead cell), both level
+* shifters resolved to their inputs
 let want_env = env
 let want_test = test
 let ok_bias = (startup_iqa_ma gt 4) * (startup_vnb_v gt 0.5)
 let ok_vcas = (startup_vce_v gt 0.15) * (vr_end gt 0.15)
-let ok_lead = startup_tail_mv gt 25
+let ok_lead = startup_tail_mv gt 12
 let ok_env = want_env*(envh_end gt 0.9) + (1 - want_env)*(envh_end lt 0.1)
 let ok_test = want_test*(testh_end gt 0.9)*(testhb_end lt 0.1) + (1 - want_test)*(testh_end lt 0.1)*(testhb_end gt 0.9)
 let ok_time = startup_settle_ns lt 1000

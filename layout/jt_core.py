@@ -66,7 +66,7 @@ LEAD = [
     ("qg1", "npn13G2", {"Nx": 8}, 1, {"C": "G1", "B": "IDET", "E": "T"}),
     ("qg2", "npn13G2", {"Nx": 4}, 1, {"C": "R1T", "B": "ILB", "E": "T"}),
     ("qg3", "npn13G2", {"Nx": 4}, 1, {"C": "VDD", "B": "ILB", "E": "T"}),
-    ("rt", "rppd", {"w": "1u", "l": "1.9u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
+    ("rt", "rppd", {"w": "1u", "l": "3.2u", "b": 0}, 1, {"1": "T", "2": "VSS"}),
     ("mp1", "pmosHV", {"w": "80u", "l": "0.5u", "ng": 4}, 1, {"D": "G1", "G": "G0", "S": "VDD"}),
     ("mp2", "pmosHV", {"w": "40u", "l": "0.5u", "ng": 2}, 1, {"D": "R1T", "G": "G1", "S": "VDD"}),
     # The extraction counts 2.18 um for a bend at 1 um width (1.18 um at 0.5 um).
@@ -75,6 +75,7 @@ LEAD = [
     ("ct1", "cmim", {"w": "9u", "l": "9u"}, 2, {"PLUS": "G0", "MINUS": "S1"}),
     ("ct2", "cmim", {"w": "9u", "l": "9u"}, 4, {"PLUS": "G0", "MINUS": "S2"}),
     ("ct3", "cmim", {"w": "9u", "l": "9u"}, 8, {"PLUS": "G0", "MINUS": "S3"}),
+    ("cg", "cmim", {"w": "14u", "l": "14u"}, 1, {"PLUS": "G0", "MINUS": "VSS"}),
     ("ms0", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S0", "G": "TRIM0", "S": "VSS"}),
     ("ms1", "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1}, 1, {"D": "S1", "G": "TRIM1", "S": "VSS"}),
     ("ms2", "nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, 1, {"D": "S2", "G": "TRIM2", "S": "VSS"}),
@@ -113,7 +114,7 @@ DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc", "qcb"], 4)
 # gradient across the bank leaves the bits binary weighted.
 TRIM_BANK = [
     ["ct3", "ct2", "ct1", "ct2", "ct3"],
-    ["ct3", "ct3", "ct0", "ct3", "ct3"],
+    ["ct3", "ct3", "ct0", "ct3", "ct3", "cg"],
     ["ct3", "ct2", "ct1", "ct2", "ct3"],
 ]
 QA_FIRST_ROW = count("qa") // 2

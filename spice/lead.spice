@@ -12,7 +12,7 @@ xql2 ILB ILB VSS VSS npn13G2 Nx=1                          ; 9.6 uA from jt_bias
 xqg1 G1 IDET T VSS npn13G2 Nx=8
 xqg2 R1T ILB T VSS npn13G2 Nx=4                            ; half of the complement, as xmp2 is half of xmp1
 xqg3 VDD ILB T VSS npn13G2 Nx=4
-xrt T VSS VSS rppd w=1u l=1.9u                             ; about 55 uA of tail
+xrt T VSS VSS rppd w=1u l=3.2u                             ; about 40 uA of tail, depth r near 0.57 at tt
 
 * LEAD MIRROR
 * xmp1's gate is G1 behind RZ, and xmp2 takes G1 itself, so the bank's
@@ -23,6 +23,7 @@ xrt T VSS VSS rppd w=1u l=1.9u                             ; about 55 uA of tail
 xmp1 G1 G0 VDD VDD sg13_hv_pmos w=80u l=0.5u ng=4
 xmp2 R1T G1 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=2
 xrz G1 G0 VSS rppd w=1u l=42.47u                           ; 11 kohm, ten times xmp1's 1/gm
+xcg G0 VSS cap_cmim w=14u l=14u                            ; fixed part of the zero, puts the typical part's code near 1000
 
 * ENVELOPE-PHASE TRIM
 * Each bit adds unit MIMs on G0, so each code step moves the zero down and
