@@ -214,6 +214,94 @@ After the drawn core landed, a hand review of the plan for the envelope-phase tr
      - rows test_rise_low and test_rise_high (12 samples at tt, ss_cold and ff_hot at 27 C) and the spread goals; the ranking table in the design notes
      - yes, see DR15. Without the 3.5 sigma draw of sample 8 the all-device sigma at tt is 2.7 % (schematic ranking)
 
+Review of the landed IP and of the plan beyond the specification
+-----------------------------------------------------------------
+
+With every row of the specification met on the extracted core, a reading of the netlists, benches, trim search, register and flow, with two-tone runs at other spacings and at held codes, found DR28 to DR34. A hand review of the plan beyond the specification then found DR35 to DR39. DR28, DR33, DR36 and DR39 belong to the production trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - covered by
+     - passes now
+   * - DR28
+     - blocker
+     - a real part cannot be trimmed as the bench trims it, since the search reads internal nodes, and the RF split at 27 C cannot tell neighbouring codes apart
+     - not built: the trim mode (TMODE) and the pin procedure come with the production trim
+     - not built
+     - no, not built
+   * - DR29
+     - major
+     - ss_cold one code off the chosen one split the sidebands by 1.544 and 1.423 dB
+     - steps of 0.5 to 1.3 degrees in the new lead (DR31), about two thirds of the old ones; the temperature law that would lower r at the cold corners is not built (DR32)
+     - row im3_asym_code_step (twotone at ss_cold and ff_cold with trim_offset -1 and +1)
+     - RESULT_DR29
+   * - DR30
+     - major
+     - the settle row read QA's 200 ns mean current, which cannot see the envelope path
+     - settle_ns is the earliest start of a record-long window, on a 10 ns grid, from which every later window's IM3 phasors stay within 0.2 dB and 2 degrees of the record's on both sidebands; a run whose last window misses reads the end of the data; QA's current settle is still printed as settle_iqa_ns
+     - row settle (twotone at every corner); tests/test_measure.py (steps and a decay with known settle times, a miss just before the record)
+     - RESULT_DR30
+   * - DR31
+     - major
+     - the injection worked near 5 MHz only: 7.45, 2.6 and -0.5 dB of injection gain at 5, 10 and 20 MHz spacing at tt
+     - the envelope DC-coupled into B through RS, the gain cell's two quiescent halves cancelling at R1T; a lead mirror whose MIMs on xmp1's gate make a zero against the path's lags; the trim's bank on that gate, so that each code leads (design notes, Redesign of the lead)
+     - rows imr3, im3_asym and imr3_off at 2.5, 10 and 20 MHz spacing and their injection-gain goals (twotone at tt); envphase's phase and amplitude at 2.5, 10 and 20 MHz
+     - RESULT_DR31
+   * - DR32
+     - major
+     - the depth r spans 0.30 to 0.99 over the corners, so the injection gain is 3.1 dB at ss_hot and 5.1 dB at ff_hot
+     - not built. Four cells were tried on the schematic (design notes, Temperature law, attempts), and none raised the law beyond about T^0.7
+     - injection-off rows and injection-gain goals at every corner (twotone)
+     - RESULT_DR32
+   * - DR33
+     - major
+     - the trim's range ended at ff, which took code 1111
+     - the new lead's fixed zero puts the typical part near 1010, and every corner's search took a code between 1010 and 1100 at 27 C (trim, extracted core, commit c57ab6e); the row on trim_code at every corner comes with the production trim
+     - row trim_code (twotone, printed)
+     - not judged yet; see the trim codes in the datasheet
+   * - DR34
+     - minor
+     - the level and phase sweeps and the depth budget were of an older netlist, and the budget named its runs by paths outside the repository
+     - not run again on this netlist
+     - ``make imd-sweep``, ``make phase-sweep``, ``make depth-table``
+     - no, not run
+   * - DR35
+     - blocker
+     - a DC block near 0.3 MHz cannot settle the envelope's average within 1 us; a discharged C1 starves QA at wake-up
+     - no DC block: the envelope, its average included, goes into B DC-coupled, so nothing at the band's low edge settles; ILB comes from the detector's own bias leg, so the two halves come up together
+     - row settle (phasor rule) at every corner; the p1db rows, which now carry the average's bias shift
+     - RESULT_DR35
+   * - DR36
+     - major
+     - a trim mode that scales xmp2 moves R1's DC and the loop gain
+     - not built (production trim)
+     - not built
+     - no, not built
+   * - DR37
+     - major
+     - a T^2 depth law through G1 would move the trim's pole with temperature
+     - no law was added; the trim's phase still drifts by up to 1.8 degrees, now from the path's own lags (DR32)
+     - row trim_drift (trim bench at every corner)
+     - RESULT_DR37
+   * - DR38
+     - major
+     - r between 0.5 and 0.8 does not give 6 dB of injection gain with a split under 1.5 dB one code off
+     - r set near 0.57 at tt by the cell's tail; the window 0.55 to 0.7 at every corner waits for the law (DR32)
+     - the injection-gain goals at every corner; row im3_asym_20m
+     - RESULT_DR38
+   * - DR39
+     - major
+     - the trim-mode V is flat where r in trim mode is far from 1
+     - not built (production trim)
+     - not built
+     - no, not built
+
 Envelope amplitude at tt
 ------------------------
 

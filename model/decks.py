@@ -51,10 +51,10 @@ vtest test 0 0
 venv envin 0 {env*vddd}
 renv envin env_en 1k
 
-* TRIM CODE 1000, the centre, which sits on the typical part's optimum
+* TRIM CODE 1010, the one that the two-tone search takes for the typical part
 vtrim3 trim3 0 {vddd}
 vtrim2 trim2 0 0
-vtrim1 trim1 0 0
+vtrim1 trim1 0 {vddd}
 vtrim0 trim0 0 0
 
 * PORTS

@@ -1,6 +1,6 @@
 # Joltra
 
-Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 handset radio. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode gives about 15 dB of gain into 50 ohm. It is linearised by envelope injection. A small detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed that current back into the base, with the phase at which the envelope-driven products cancel the fixed third-order products at 2f1-f2 and 2f2-f1 alike.
+Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 handset radio. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode gives about 15 dB of gain into 50 ohm. It is linearised by envelope injection. A small detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror whose rppd/cap_cmim zero leads the envelope feeds that current, DC-coupled, back into the base, with the phase at which the envelope-driven products cancel the fixed third-order products at 2f1-f2 and 2f2-f1 alike.
 
 ```
  RFIN -|Cin|- IN1 - Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
@@ -10,7 +10,7 @@ Joltra is a 1.95 GHz driver-amplifier IP for the transmitter of an IHP SG13G2 ha
                |        |
                +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
                       |
-                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, trim bank, R1, C1 last) -- i_env --> B
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, lead mirror, trim bank, RS) -- i_env, DC --> B
                       +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT       ^
  TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)  |
  SCLK, SDI, SLE, RST_N --> TRIM REG (VDDD) -- TRIM0..TRIM3 -------------------- trim switches
@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 |---|---|---|
 | jt_amp | spice/amp.spice | QA, 16 x npn13G2 Nx=8 at 0.5 mA each; cascode MC with its gate on VCAS |
 | jt_det | spice/det.spice | QS and its base-voltage device, 16 instances each; a MIM tap that weights IN1 four times B into QS's base; replica QR and dark replica QZ; mirror to IDET and, cascoded, to ICOPY; injection select (ENV_H) between CS and a held, low-passed gate |
-| jt_lead | spice/lead.spice | translinear gain cell whose delta-VBE tail makes its gain rise with temperature; mirror K = 2.75; the envelope-phase trim, a binary bank of 15 unit MIMs on the mirror's gate node switched to VSS by nMOS from TRIM0..TRIM3, with rhigh keepers; R1 = 15 kohm (two fifths rhigh), C1 = 3.4 pF last, its top plate on B |
+| jt_lead | spice/lead.spice | translinear gain cell whose delta-VBE tail makes its gain rise with temperature; its two outputs meet at R1T, half of QG1's current through the lead mirror and half of the complement straight from QG2, so the quiescent halves cancel and the envelope adds; the lead mirror takes xmp1's gate behind RZ = 11 kohm, and the MIMs on that gate make a zero near 15 MHz against the path's lags; the envelope-phase trim, a binary bank of 15 unit MIMs on that gate switched to VSS by nMOS from TRIM0..TRIM3, with rhigh keepers, each code a lead; RS = 1 kohm from R1T into B, DC-coupled |
 | jt_bias | spice/bias.spice | reference npn at 0.5 mA, Rb = 500 ohm into B; VCAS from a replica whose source sits at QA's VCE; the detector's bias, a copy of IREF by ratios on its own cascoded leg |
 | jt_tmux | spice/tmux.spice | two VDDD to VDD level shifters, TESTOUT gate and its dummy |
 | jt_core | spice/core.spice | jt_amp, jt_det and jt_lead; drawn in layout/jt_core.py, TRIM0..TRIM3 among its ports |
@@ -41,7 +41,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 | TESTOUT | current output | detector copy when TEST is high, 0.3 V to VDD - 0.5 V |
 | IREF | current input | 100 uA sunk, about 0.86 V |
 | TEST, ENV_EN | logic inputs | VDDD CMOS |
-| TRIM0..TRIM3 | logic inputs | VDDD CMOS, envelope-phase trim code, TRIM3 the MSB; 1000 is the typical part's code; may change while the amplifier runs |
+| TRIM0..TRIM3 | logic inputs | VDDD CMOS, envelope-phase trim code, TRIM3 the MSB; each step leads the envelope; the typical part takes about 1010; may change while the amplifier runs |
 | VDD | supply | 1.4 to 1.6 V |
 | VDDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |
@@ -212,7 +212,7 @@ make trim-flow  # the register through the stock flow, OpenSTA and the gate-leve
 
 `signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure, and runs the trim register's two command benches once: trim_rtl (the register's testbench in Icarus) and trim_flow (the stock OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, and the testbench again on the routed netlist); `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
 
-The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes, and trim_gain_shift and trim_s11_shift from the gain bench at codes 0000 and 1111), the code that the two-tone search chose (trim_code and trim_code_mm, printed), the trim register's bench on the routed netlist with the slow and the fast delays (gate_failures, gate_checks, gate_unknowns), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step), the trim register's output register reset written as synchronous (trim_sync_reset, caught by trim_failures) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
+The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), the two-tone rows at 2.5, 10 and 20 MHz spacing with injection on and off and their injection-gain goals (imr3_2m5, im3_asym_2m5, imr3_off_2m5 and the same at 10m and 20m), injection on and off at each corner with an injection-gain goal at each (imr3_on_ss_cold, imr3_off_ss_cold and so on), the split one code either side of the chosen one at ss_cold and ff_cold (im3_asym_code_step), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes, and trim_gain_shift and trim_s11_shift from the gain bench at codes 0000 and 1111), the code that the two-tone search chose (trim_code and trim_code_mm, printed), the trim register's bench on the routed netlist with the slow and the fast delays (gate_failures, gate_checks, gate_unknowns), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step), the trim register's output register reset written as synchronous (trim_sync_reset, caught by trim_failures) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
 
 ## Pending
 

@@ -1,6 +1,6 @@
 # Joltra datasheet
 
-Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 handset radio. It gives about 15 dB of gain between 50 ohm ports and lowers its own third-order intermodulation by envelope injection. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode carry the RF. A detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror and an rppd/cap_cmim lead network feed its 5 MHz envelope back into the base, at the phase where the envelope-driven products cancel the fixed products at 2f1-f2 and 2f2-f1 alike. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the drawn core.
+Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 handset radio. It gives about 15 dB of gain between 50 ohm ports and lowers its own third-order intermodulation by envelope injection. An npn13G2 common-emitter stage with inductive emitter degeneration and an sg13_hv nMOS cascode carry the RF. A detector, tapped from the amplifier's base and from the node ahead of Lb, turns the input power into a baseband current, and a mirror whose rppd/cap_cmim zero leads the envelope feeds it, DC-coupled, back into the base, at the phase where the envelope-driven products cancel the fixed products at 2f1-f2 and 2f2-f1 alike. The coils are lumped models with Q = 10 at 1.95 GHz and sit outside the drawn core.
 
 ```
  RFIN -|Cin|- IN1 - Lb -+- B ---- QA (16 x npn13G2) -- C -- MC (sg13_hv_nmos) -- OUT -- Ld to VDD -|Cout|- RFOUT
@@ -10,7 +10,7 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
                |        |
                +-|4C|-+-|C|-+   MIM tap, IN1 weighted four times B
                       |
-                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, mirror K, trim bank, R1, C1 last) -- i_env --> B
+                     DET (QS sense, QR replica) -- rise --> LEAD (gain cell, lead mirror, trim bank, RS) -- i_env, DC --> B
                       +-- copy, cascoded --> TMUX (sg13_hv TG) --> TESTOUT       ^
  TEST, ENV_EN (VDDD logic) --> TMUX level shifters --> TEST_H, ENV_H (VDD logic)  |
  SCLK, SDI, SLE, RST_N --> TRIM REG (VDDD) -- TRIM0..TRIM3 -------------------- trim switches
@@ -27,7 +27,7 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
 | IREF | input | VDD | bias reference, 100 uA sunk by the IP at about 0.86 V |
 | TEST | input | VDDD | CMOS logic, high routes the detector copy to TESTOUT |
 | ENV_EN | input | VDDD | CMOS logic, high turns envelope injection on; it may toggle while the amplifier runs |
-| TRIM0..TRIM3 | input | VDDD | CMOS logic, the envelope-phase trim code, TRIM3 the MSB; each step lags the envelope at 5 MHz by 0.9 to 2 degrees; 1000 is the typical part's code; the code may change while the amplifier runs |
+| TRIM0..TRIM3 | input | VDDD | CMOS logic, the envelope-phase trim code, TRIM3 the MSB; each step leads the envelope at 5 MHz by 0.5 to 1.3 degrees; the typical part takes about 1010; the code may change while the amplifier runs |
 | VDD | supply | VDD | amplifier, bias, detector and level-shifter supply |
 | VDDD | supply | VDDD | the digital core's rail, used for the logic inputs only |
 | VSS | ground | | one ground, tied to the substrate once |
@@ -215,9 +215,9 @@ Each row's figure at every corner of the same run. Runs at other conditions, mis
 
 ## Envelope-phase trim
 
-The envelope reaches QA's base through a lag pole on the lead mirror's gate, whose capacitance the code sets from a binary bank of unit MIMs. Every step lags the envelope at 5 MHz, by 1.3 to 1.6 degrees at tt, up to 2 degrees at ss and down to 0.9 degrees at ff, and the envelope's amplitude moves by less than 0.7 dB over the sixteen codes (rows trim_step, trim_monotonic and trim_amplitude). Code 1000 sits on the typical part's optimum.
+The envelope reaches QA's base DC-coupled, through a lead mirror whose gate sits behind an 11 kohm resistor. The MIMs on that gate make a zero that leads the envelope against the lags of the detector, the mirrors and B, and the code adds unit MIMs from a binary bank, so every step leads the envelope at 5 MHz, by 0.7 to 1.0 degree at tt, up to 1.3 degrees at ss and down to 0.5 degrees at ff. The envelope's amplitude moves by less than 1 dB over the sixteen codes (rows trim_step, trim_monotonic and trim_amplitude). The typical part takes a code near 1010.
 
-A part is trimmed once, at 27 C with VDD at 1.5 V and VDDD at 1.2 V, and keeps its code over temperature and supply. The code is the one whose envelope phase at QA's vbe, for a 5 MHz rise of the detector's current, lies nearest the target -1.55 + 0.046 (p + 2.26) degrees, where p is the phase at code 1000. The target is the phase at which both IM3 sidebands come out alike, measured with two-tone runs on each process at 27 C (doc/trim_study.md). The two-tone bench searches the code in this way in every run and then runs the tones at the corner's own temperature and supply. The phase then moves from its value at 27 C by less than 0.8 degrees at any corner (row trim_drift).
+A part is trimmed once, at 27 C with VDD at 1.5 V and VDDD at 1.2 V, and keeps its code over temperature and supply. The code is the one whose envelope phase at QA's vbe, for a 5 MHz rise of the detector's current, lies nearest the target -1.55 + 0.046 (p + 2.26) degrees, where p is the phase at code 1000. The target is the phase at which both IM3 sidebands come out alike, measured with two-tone runs on each process at 27 C (doc/trim_study.md). The two-tone bench searches the code in this way in every run and then runs the tones at the corner's own temperature and supply. The target was measured on the previous lead, whose trim lagged, and has not been measured again on this one (see Known limits). The phase then moves from its value at 27 C by up to 1.8 degrees at the hot corners (row trim_drift, on the pending list).
 
 The codes that the search chose in the run named above, with the sidebands that each run gave:
 
@@ -320,7 +320,10 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 
 ## Known limits of this revision
 
-- At ff the search takes the top code, 1111, about 0.8 degrees short of its target at 27 C, so a fast part whose envelope leads more than the nominal one keeps that code and a larger phase error. The trim's range covers the process and the tt samples, but not two spare codes at the ff end.
+- The envelope's phase and amplitude at QA's vbe are flat within a few degrees from 2.5 to 10 MHz, but lag by about 30 degrees at 20 MHz against 5 MHz, where the sidebands split by more than 1.5 dB. The goals and rows of the envelope band that are not met stand on the pending list with their figures.
+- The injected envelope is DC-coupled into B, so its average raises QA's bias with the input power, and the mismatch between the gain cell's two quiescent halves reaches B as a DC offset.
+- The depth of the injection follows the gain cell's law of about T^0.5, so it is deep at the cold corners and shallow at the hot ones; the trim's phase drifts by up to 1.8 degrees from 27 C at ss_hot.
+- The trim's target is the one measured on the previous lead; `make trim-study` has not been run again on this netlist.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
 - The two-tone bench runs at a fixed 20 ps step, which moves IM3 by up to 0.28 dB at ff_cold against a 4 ps reference (step study in the design review).
 - The trim register's route is judged by the router's own violation count, taken before the fill cells are placed. KLayout's DRC and LVS of its GDS are not run, and the flow's `make lvs` fails as installed.

@@ -405,7 +405,7 @@ Every figure is from the model command bench at tt on the extracted core (about 
 
 ## Envelope band
 
-The two-tone bench takes the tone spacing and the record as parameters (tones at 1.95 GHz -/+ half the spacing, 1 us of settling, then the record), and the post takes its bins from both. Tones 2.5 MHz apart need an 800 ns record on a 1.25 MHz grid, while 10 and 20 MHz keep the 400 ns record. Every figure below is from twotone or envphase at tt on the extracted core (commits 9924856 and 9febd68), with the code that the search chose at 5 MHz (1000).
+The two-tone bench takes the tone spacing and the record as parameters (tones at 1.95 GHz -/+ half the spacing, 1 us of settling, then the record), and the post takes its bins from both. Tones 2.5 MHz apart need an 800 ns record on a 1.25 MHz grid, while 10 and 20 MHz keep the 400 ns record. The first table is the lead as it stood before the redesign below (a lag-pole trim on G1 and C1 = 3.4 pF against R1 = 15 kohm), from twotone or envphase at tt on the extracted core (commits 9924856 and 9febd68), with the code that the search chose at 5 MHz (1000).
 
 | spacing (MHz) | IM3 low / high, on (dBc) | IM3 asymmetry, on (dB) | IMR3 off (dBc) | injection gain (dB) | vbe phase (deg) | vbe amplitude (mV/uA) |
 |---|---|---|---|---|---|---|
@@ -441,3 +441,28 @@ settle_ns is now the earliest start of a record-long window, on a 10 ns grid fro
 | ff_hot | 440 | 436 | 5.08 |
 
 The corner figures are from commit f6c2599. ss_cold settles last because it cancels deepest (IM3 near -60.6 dBc), so a small residue of the envelope's start-up is a larger share of its IM3. One code below the chosen one (code 2 against 3) at ss_cold splits the sidebands by 1.54 dB and settles in 960 ns, and one code above splits them by 1.42 dB. At ff_cold the chosen code is 1111, so the code above runs 1111 again.
+
+### Redesign of the lead
+
+The old lead was a high-pass (C1 against R1 and B near 3 MHz) followed by a lag pole on G1 for the trim, so its phase fell by 120 degrees from 2.5 to 20 MHz. An AC sweep of the envelope path (as envphase, 0.5 to 200 MHz, schematic, tt) put most of the lag after the detector in three places at 20 MHz: the detector's diode node CS (about 20 degrees), G1 with the trim bank (about 45 degrees at code 1000) and B's own pole (about 18 degrees). The failures and fixes below are from AC sweeps and two-tone runs of scratch copies of jt_lead on the schematic at tt, unless an extracted run is named.
+
+- **A lag trim cannot be flat.** With the bank on G1, code 1000 adds about 4 ns of delay, which at 20 MHz is 30 degrees on its own. A single zero can take up a delay only up to about 0.8 radian at 20 MHz. We now take xmp1's gate from G1 through RZ and put the bank on that gate (G0), so the bank's MIMs make a zero at RZ C against xmp1's pole at C over gm. Each code now leads, and the zero that the typical code carries takes up the path's lags. The search and the trim bench follow the new direction.
+- **The quiescent current had to leave R1 for C1 to fall.** With the mirror's 27 uA through R1 (0.41 V), a corner below 1 MHz needs C1 near 20 pF, and C1's charge then moved QA's current for microseconds after power-up (QA's 200 ns mean 6.6 mA at 200 ns rising to 7.6 mA at 1.2 us). QG2 now sinks half of the complement straight from R1T while xmp2 sources half of QG1's current there, so the quiescent halves cancel and the envelope adds.
+- **A low corner settles slowly.** With R1 returned to a VBE node and C1 = 10 pF (0.2 MHz), QA's current still drifted by 1.4 % from 300 to 1200 ns, and the IM3 phasors of windows 200 ns apart differed by up to 0.9 dB and 7 degrees to the end of the run, so the phasor settle rule read 1000 ns. Two things were behind it. ILB came up about 50 ns before IDET at power-up, so QG2 sank current that xmp2 did not source and left 0.14 V on C1. We now take ILB from the detector's own bias leg (PD in jt_bias), and that offset fell to 0.02 V. The envelope's average, which steps when the tones start, then had to leave through R1 with the same 0.6 us time constant, and no choice of corner between 0.2 and 1 MHz gave both a flat band and the settle.
+- **DC coupling.** The envelope now goes into B DC-coupled through RS, its average included, and the quiescent halves cancel at R1T. On the schematic at tt the IM3 phasors settled by 460 ns with injection on and off, as the old lead's did (470 ns), and the injection gain at 5 MHz was 7.4 dB. The average raises QA's bias with the input power. On the extracted core op1db at ss_hot rose from 2.17 to 2.58 dBm and vce_max at ff_cold stayed at 0.889 V (p1db, commit 6df63ab). The mismatch between the two halves now reaches B as a DC offset.
+- **Shorter detector mirror, not kept.** xmpd, xmpo, xmpc and xmpz at w 20 um and l 0.5 um (the same gate area) were meant to raise CS's pole. The envelope's gain fell by 26 % and its lag at 20 MHz grew, so the 10 um by 1 um devices stay.
+- **Depth and centre.** On the extracted core with RT at 1.9 um, tt gave r = 0.71 at 5 MHz (injection gain 9.9 dB) and split the sidebands by 3.66 dB at 10 MHz and 4.85 dB at 20 MHz, where r rose to 0.79 and 0.95 with theta -6.6 and -29 degrees (twotone and envphase at tt, lead of commit 6df63ab with RT 1.9 um). RT went to 3.2 um for r near 0.57, and a fixed 14 um MIM on G0 brings the typical code back to 1010.
+- **Drift with temperature.** The old lead's R1 was two fifths rhigh, whose falling resistance turned its high-pass lead against the path's drift. The new lead has no such term, and the phase at the chosen code moves by -1.78 degrees at ss_hot and +1.05 at ff_cold (trim, extracted core, commit c57ab6e), so trim_drift is on the pending list. A gain-cell current that grows faster than T would raise xmp1's gm at hot and turn the lead the right way.
+
+### Temperature law, attempts
+
+The depth r spans 0.30 (ss_hot) to 0.99 (ff_cold) on the old lead, and a law of about T^2.4 on top of the cell's would level it. Each attempt below is an AC sweep of the envelope path at 5 MHz on the schematic at tt, at -40, 27 and 85 C, with the cell in a scratch copy of jt_lead. The figure is the path's gain at 85 C over -40 C; about 3.5 is needed.
+
+| attempt | hot over cold |
+|---|---|
+| the cell as built, its tail its own delta-VBE across RT | 1.23 to 1.25 |
+| a VBE over rppd current added into both QL diodes, so that the cell divides by a falling current | 1.23 to 1.24 |
+| an explicit delta-VBE over rppd tail (npn 1:8 loop) in place of RT | 1.36 |
+| the same with the VBE over rppd current into both diodes | 1.38 |
+
+None comes near. The VBE over rppd current of the second and fourth rows changed the gain but not its temperature law, and we have not found why. A squared-PTAT tail from a translinear squarer, which the plan names, was not built. The injection-gain goals at the hot corners and the depth window stay on the pending list.
