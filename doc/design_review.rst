@@ -240,25 +240,25 @@ With every row of the specification met on the extracted core, a reading of the 
      - ss_cold one code off the chosen one split the sidebands by 1.544 and 1.423 dB
      - steps of 0.5 to 1.3 degrees in the new lead (DR31), about two thirds of the old ones; the temperature law that would lower r at the cold corners is not built (DR32)
      - row im3_asym_code_step (twotone at ss_cold and ff_cold with trim_offset -1 and +1)
-     - RESULT_DR29
+     - no. One code above the chosen one ss_cold splits by 1.66 dB and one below by 0.38; ff_cold by 0.34 and 0.41 dB (twotone, extracted core, commit c57ab6e); on the pending list
    * - DR30
      - major
      - the settle row read QA's 200 ns mean current, which cannot see the envelope path
      - settle_ns is the earliest start of a record-long window, on a 10 ns grid, from which every later window's IM3 phasors stay within 0.2 dB and 2 degrees of the record's on both sidebands; a run whose last window misses reads the end of the data; QA's current settle is still printed as settle_iqa_ns
      - row settle (twotone at every corner); tests/test_measure.py (steps and a decay with known settle times, a miss just before the record)
-     - RESULT_DR30
+     - yes. 380 to 640 ns over the corners (ss_cold the longest) and 440 to 470 ns over the eight samples (twotone, extracted core, commit c57ab6e)
    * - DR31
      - major
      - the injection worked near 5 MHz only: 7.45, 2.6 and -0.5 dB of injection gain at 5, 10 and 20 MHz spacing at tt
      - the envelope DC-coupled into B through RS, the gain cell's two quiescent halves cancelling at R1T; a lead mirror whose MIMs on xmp1's gate make a zero against the path's lags; the trim's bank on that gate, so that each code leads (design notes, Redesign of the lead)
      - rows imr3, im3_asym and imr3_off at 2.5, 10 and 20 MHz spacing and their injection-gain goals (twotone at tt); envphase's phase and amplitude at 2.5, 10 and 20 MHz
-     - RESULT_DR31
+     - partly. Injection gain at tt 6.46, 6.73, 7.19 and 3.65 dB at 2.5, 5, 10 and 20 MHz, against 3.25, 7.45, 2.62 and -0.49 on the old lead; the sidebands split by 0.14, 0.25, 1.42 and 3.37 dB (twotone, extracted core, commit c57ab6e). The 20 MHz goal and split are on the pending list
    * - DR32
      - major
      - the depth r spans 0.30 to 0.99 over the corners, so the injection gain is 3.1 dB at ss_hot and 5.1 dB at ff_hot
      - not built. Four cells were tried on the schematic (design notes, Temperature law, attempts), and none raised the law beyond about T^0.7
      - injection-off rows and injection-gain goals at every corner (twotone)
-     - RESULT_DR32
+     - no. Injection gain 10.22 dB at ss_cold, 2.87 at ss_hot, 5.14 at ff_cold and 5.23 at ff_hot (twotone, extracted core, commit c57ab6e); on the pending list
    * - DR33
      - major
      - the trim's range ended at ff, which took code 1111
@@ -276,7 +276,7 @@ With every row of the specification met on the extracted core, a reading of the 
      - a DC block near 0.3 MHz cannot settle the envelope's average within 1 us; a discharged C1 starves QA at wake-up
      - no DC block: the envelope, its average included, goes into B DC-coupled, so nothing at the band's low edge settles; ILB comes from the detector's own bias leg, so the two halves come up together
      - row settle (phasor rule) at every corner; the p1db rows, which now carry the average's bias shift
-     - RESULT_DR35
+     - yes. The phasors settle by 640 ns at the latest (ss_cold); op1db at ss_hot is 2.58 dBm and vce_max at ff_cold 0.889 V (p1db, extracted core, lead of commit 6df63ab)
    * - DR36
      - major
      - a trim mode that scales xmp2 moves R1's DC and the loop gain
@@ -288,13 +288,13 @@ With every row of the specification met on the extracted core, a reading of the 
      - a T^2 depth law through G1 would move the trim's pole with temperature
      - no law was added; the trim's phase still drifts by up to 1.8 degrees, now from the path's own lags (DR32)
      - row trim_drift (trim bench at every corner)
-     - RESULT_DR37
+     - no. -1.78 degrees at ss_hot (trim, extracted core, commit c57ab6e); on the pending list
    * - DR38
      - major
      - r between 0.5 and 0.8 does not give 6 dB of injection gain with a split under 1.5 dB one code off
      - r set near 0.57 at tt by the cell's tail; the window 0.55 to 0.7 at every corner waits for the law (DR32)
      - the injection-gain goals at every corner; row im3_asym_20m
-     - RESULT_DR38
+     - no. r is 0.71 at tt on the first DC-coupled netlist and about 0.57 after RT was lengthened; the 20 MHz split is 3.37 dB; on the pending list
    * - DR39
      - major
      - the trim-mode V is flat where r in trim mode is far from 1
