@@ -182,7 +182,7 @@ The whole CI run took 27.8 minutes of real time and 192.1 CPU minutes (user and 
 
 The IMD model in `model/` follows the method of nonlinear currents of "Analysis of Envelope Signal Injection for Improvement of RF Amplifier Intermodulation Distortion" (section II). It takes QA's coefficients from isothermal sweeps of one QA instance at its operating point, every linear transfer from AC runs of the IP at the corner, QS's Ic(VBE) averaged over the two-tone cycle, and the cascode's distortion as a second nonlinear device. The command bench `model` runs it through signoff at the corner that signoff gives and prints both sidebands with injection on and off. Its rows and the goals that hold it within 2 dB of the two-tone bench at tt are in the tables above. doc/model.md gives its equations, parameters and omissions.
 
-Two sweeps run outside CI and are recorded in doc/ with their date, corner, netlist and runs, failures included:
+Sweeps run outside CI and are recorded in doc/ with their date, corner, netlist and runs, failures included. The records in doc/ are of the lead before the DC-coupled redesign and have not been run again (pending list):
 - `make imd-sweep` steps the two-tone bench at tt from -30 dBm out per tone to past compression, injection on and off, with the model's lines beside it (doc/imd_sweep.md).
 - `make phase-sweep` replaces the circuit's injection by a 5 MHz bench current into B and sweeps its phase, in the model at three amplitudes and on the transistors at six phases (doc/phase_sweep.md).
 - `make trim-study` measures the trim's target, the phase at QA's vbe where theta is zero, with two-tone runs at code 1000 and injection on and off at 27 C and nominal supplies on each process, and then checks the search: two-tone runs at the chosen code and both neighbours at 27 C on each process and in the two samples that split the most (doc/trim_study.md).
@@ -216,7 +216,7 @@ The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at
 
 ## Pending
 
-`signoff/pending` lists every row, goal or part that is not met or not built yet, with its reason, and CI prints it after the verdicts. Each row gives its figure and reason in the file. At this revision the list is empty. `signoff run signoff/joltra.toml --release` gave SIGNOFF PASS on commit 2001b6c, which has the circuits of the CI run named above and the testpin and p1db records from before the record study in the design review. The CI run, on the records as they stand, gave SIGNOFF PASS for both configurations without the release bars.
+`signoff/pending` lists every row, goal or part that is not met or not built yet, with its reason, and CI prints it after the verdicts. Each row gives its figure and reason in the file. At this revision it holds the envelope band's 20 MHz split and goal, the injection-gain goals at ss_hot, ff_hot and ff_cold and the temperature law behind them, the split one code above the chosen one at ss_cold, the trim's drift at ss_hot, the DC shift of QA's bias between ENV_EN states under mismatch, the model's own injection gain, the CI's cost, and the sweeps and the trim study, which have not been run on the DC-coupled lead. The release run has not been made on this revision.
 
 ## Documents
 
