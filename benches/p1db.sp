@@ -3,7 +3,7 @@ Joltra output compression, one tone stepped in power
 .include spice/core.spice
 .include spice/joltra.spice
 
-.param env=1 reference=-24 first=-13 count=8 dwell=150n
+.param env=1 reference=-24 first=-13 count=9 dwell=150n
 
 * INTEGRATION: trap at a fixed 10 ps (step study in the design review table)
 .param step=10p trap=1
@@ -32,7 +32,8 @@ vtrim0 trim0 0 {(trim - 2*floor(trim/2))*vddd}
 * RF: available power from 50 ohm, each level held one dwell: first the
 * small-signal reference, 10 dB and more below compression at every corner,
 * then count 1 dB steps from first, which start 3 dB or more below compression
-* and end 3 dB past it to half a step (ip1db -9.9 to -8.6 dBm over the corners),
+* and end 3 dB past it to half a step (ip1db up to -8.0 dBm at tt, where the
+* envelope's average raises QA's bias),
 * so the low steps that only showed the flat gain are not run; the transient
 * length is count + 1 dwells
 bsrc s1 0 v = sqrt(8*50*1e-3)*pow(10, (time < dwell ? reference : first + min(floor(time/dwell) - 1, count - 1))/20)*sin(2*pi*1.95e9*time)
