@@ -19,7 +19,7 @@ twotone: $(DEPS)
 # TESTS: every configuration in signoff/, then the pending list whatever the verdicts
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest gds
+test: pytest gds schematic
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=$$?; \
 	done; \
@@ -189,6 +189,17 @@ $(CORE_SCHEMATIC): $(BLOCKS)
 	mkdir -p build/gds
 	cat $(BLOCKS) | grep -v cparasitic > $@
 
+# SCHEMATIC CORE (signoff/schematic.toml simulates the blocks with their wire loads)
+CORE_WIRED := build/sch/jt_core.spice
+
+.PHONY: schematic
+
+schematic: $(CORE_WIRED)
+
+$(CORE_WIRED): $(BLOCKS)
+	mkdir -p build/sch
+	cat $(BLOCKS) > $@
+
 layout-png: gds
 	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/layout.png
 
@@ -199,16 +210,23 @@ core-signoff: gds
 # STRICT=1 fails where a run folder's commit cannot be read
 RUN ?= build/signoff/joltra
 CORE_RUN ?= build/signoff/core
+SCHEMATIC_RUN ?= build/signoff/schematic
 GAIN_RUN ?= $(RUN)
 CI_TIME ?=
 STRICT ?=
 results:
-	$(PYTHON) doc/results_table.py $(RUN) --run-note --core-run $(CORE_RUN) --tag run --write README.md $(if $(STRICT),--strict)
+	$(PYTHON) doc/results_table.py $(RUN) --run-note --core-run $(CORE_RUN) --schematic-run $(SCHEMATIC_RUN) \
+	  --tag run --write README.md $(if $(STRICT),--strict)
 	$(PYTHON) doc/results_table.py $(RUN) --write README.md
 	$(PYTHON) doc/results_table.py $(RUN) --goals --tag goals --write README.md
+	$(PYTHON) doc/results_table.py $(SCHEMATIC_RUN) --config signoff/schematic.toml --prefix schematic \
+	  --tag schematic-results --write README.md
+	$(PYTHON) doc/results_table.py $(SCHEMATIC_RUN) --config signoff/schematic.toml --goals --tag schematic-goals \
+	  --write README.md
 	$(PYTHON) doc/results_table.py $(CORE_RUN) --config signoff/core.toml --prefix core --tag core-results --write README.md
-	$(PYTHON) doc/results_table.py $(RUN) --datasheet --core-run $(CORE_RUN) --write doc/datasheet.md $(if $(STRICT),--strict)
-	$(PYTHON) doc/cost_table.py $(RUN) $(CORE_RUN) $(if $(CI_TIME),--time $(CI_TIME)) --write README.md
+	$(PYTHON) doc/results_table.py $(RUN) --datasheet --core-run $(CORE_RUN) --schematic-run $(SCHEMATIC_RUN) \
+	  --write doc/datasheet.md $(if $(STRICT),--strict)
+	$(PYTHON) doc/cost_table.py $(RUN) $(SCHEMATIC_RUN) $(CORE_RUN) $(if $(CI_TIME),--time $(CI_TIME)) --write README.md
 
 plots: $(DEPS)
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py $(RUN) --gain-run $(GAIN_RUN) --out doc $(if $(STRICT),--strict)

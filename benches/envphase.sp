@@ -37,6 +37,11 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 ib 0 xdut.b dc 0 ac 0
 
+* NAMES: the extraction writes xdet/cs as xdet_cs, so a 0 V source joins
+* the schematic's name to it and the probes reach either netlist
+valias_cs xdut.xcore.xdet.cs xdut.xcore.xdet_cs 0
+valias_db xdut.xcore.xdet.db xdut.xcore.xdet_db 0
+
 .control
 set num_threads=1
 

@@ -44,6 +44,10 @@ iin 0 xdut.xbias.n dc 0 ac 0
 iir1 0 xdut.xcore.xlead_r1t dc 0 ac 0
 iib 0 xdut.b dc 0 ac 0
 
+* NAMES: the extraction writes xlead/r1t as xlead_r1t, so a 0 V source joins
+* the schematic's name to it and the probes reach either netlist
+valias_r1t xdut.xcore.xlead.r1t xdut.xcore.xlead_r1t 0
+
 .control
 set num_threads=1
 

@@ -35,6 +35,10 @@ rto tbias testout 1k
 
 xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 joltra
 
+* NAMES: the extraction writes xlead/t as xlead_t, so a 0 V source joins
+* the schematic's name to it and the probes reach either netlist
+valias_t xdut.xcore.xlead.t xdut.xcore.xlead_t 0
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.xle.m) v(xdut.vcas) v(xdut.c) v(xdut.e) v(xdut.xbias.n) v(xdut.xbias.nb)

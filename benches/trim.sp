@@ -38,6 +38,10 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 * PROBE: a 5 MHz rise of Ic(QS)
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
 
+* NAMES: the extraction writes xdet/cs as xdet_cs, so a 0 V source joins
+* the schematic's name to it and the probes reach either netlist
+valias_cs xdut.xcore.xdet.cs xdut.xcore.xdet_cs 0
+
 .control
 set num_threads=1
 set corner_vdd = $&vdd_corner

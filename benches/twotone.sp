@@ -65,6 +65,11 @@ xdut rfin rfout testout iref test env_en trim0 trim1 trim2 trim3 vdd vddd 0 jolt
 * process at 27 C (two-tone and trim runs in the trim study).
 .param target_typ=-1.55 target_slope=0.046 target_phase=-2.26
 ienv xdut.xcore.xdet_cs 0 dc 0 ac 1
+
+* NAMES: the extraction writes xdet/cs as xdet_cs, so a 0 V source joins
+* the schematic's name to it and the probes reach either netlist
+valias_cs xdut.xcore.xdet.cs xdut.xcore.xdet_cs 0
+
 .param search=1 trim_offset=0
 .csparam offset={trim_offset}
 .csparam target_typ={target_typ}

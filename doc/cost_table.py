@@ -32,17 +32,20 @@ def bench_times(run):
 def table(runs):
     lines = ["| bench | runs | CPU minutes a run, mean | most | total CPU minutes |", "|---|---|---|---|---|"]
     total = 0.0
+    seen = set()
     for run in runs:
         for bench, values in sorted(bench_times(run).items()):
+            name = f"{bench} ({Path(run).name})" if bench in seen else bench
+            seen.add(bench)
             known = [value for value in values if value is not None]
             missing = len(values) - len(known)
             if not known:
-                lines.append(f"| {bench} | {len(values)} | not printed | | |")
+                lines.append(f"| {name} | {len(values)} | not printed | | |")
                 continue
             minutes = sum(known) / 60
             total += minutes
             note = f" ({missing} runs printed no time)" if missing else ""
-            lines.append(f"| {bench} | {len(values)}{note} | {minutes / len(known):.2f} | "
+            lines.append(f"| {name} | {len(values)}{note} | {minutes / len(known):.2f} | "
                          f"{max(known) / 60:.2f} | {minutes:.1f} |")
     lines.append(f"| all | | | | {total:.1f} |")
     return lines
@@ -57,7 +60,7 @@ def whole_run(path):
         raise SystemExit(f"{path} does not end in the real, user and system seconds of GNU time")
     return [f"The whole CI run took {real / 60:.1f} minutes of real time and "
             f"{(user + system) / 60:.1f} CPU minutes (user and system time of `.ci/run` under GNU time, "
-            "every run of both configurations, the faults and the tests); "
+            "every run of every configuration, the faults and the tests); "
             f"spread over 2 cores, that CPU time is {(user + system) / 120:.0f} minutes of real time.", ""]
 
 

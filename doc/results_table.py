@@ -18,6 +18,8 @@ SOURCES = {"layout": "extracted layout"}
 def tables_of(config, key):
     with open(config, "rb") as handle:
         own = tomllib.load(handle)
+    if "include" not in own:
+        return own.get(key, [])
     with open(own["include"], "rb") as handle:
         locked = tomllib.load(handle)
     return locked.get(key, []) + own.get(key, [])
@@ -279,9 +281,9 @@ def changed_since(commit):
     return None if found is None else found.split()
 
 
-def run_note(run, core_run=None, strict=False):
+def run_note(run, core_run=None, strict=False, others=()):
     parts = []
-    for folder in [run] + ([core_run] if core_run else []):
+    for folder in [run] + ([core_run] if core_run else []) + list(others):
         report = Path(folder) / "report.json"
         try:
             data = json.loads(report.read_text())
@@ -292,8 +294,8 @@ def run_note(run, core_run=None, strict=False):
         date = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).date()
         commit = run_commit(folder, strict)
         parts.append((place, commit, data.get("verdict", "unknown"), date))
-    runs = " and ".join(f"{place} (commit {commit}, SIGNOFF {verdict}, {date})"
-                        for place, commit, verdict, date in parts)
+    runs = [f"{place} (commit {commit}, SIGNOFF {verdict}, {date})" for place, commit, verdict, date in parts]
+    runs = runs[0] if len(runs) == 1 else ", ".join(runs[:-1]) + " and " + runs[-1]
     lines = [f"These figures come from the signoff run folder{'s' if len(parts) > 1 else ''} {runs}."]
     commit = parts[0][1].split()[0]
     changed = changed_since(commit)
@@ -422,7 +424,15 @@ def figures(configs, pending_path, strict=False):
     return lines
 
 
-def goal_figures(config, run, strict=False):
+def goal_figures(configs, strict=False):
+    """configs: (configuration, run folder) for each run, the IP's first."""
+    lines = ["| goal | from | limit | figure | source | run | status |", "|---|---|---|---|---|---|---|"]
+    for config, run in configs:
+        lines += goal_lines(config, run, strict)
+    return lines
+
+
+def goal_lines(config, run, strict=False):
     report = Path(run) / "report.json"
     try:
         data = json.loads(report.read_text())
@@ -434,7 +444,7 @@ def goal_figures(config, run, strict=False):
     rows = {row["name"]: row for row in rows_of(config)}
     commit = run_commit(run, strict)
 
-    lines = ["| goal | from | limit | figure | source | run | status |", "|---|---|---|---|---|---|---|"]
+    lines = []
     for goal in goals_of(config):
         name = goal["figure"]
         used = [rows[row] for row in dict.fromkeys(re.findall(r"spec\.(\w+)", goal["value"]))]
@@ -479,24 +489,33 @@ def main():
                         help="the datasheet's run, figures, goals and by-corner blocks")
     parser.add_argument("--core-run", help="the drawn core's signoff run folder, such as build/signoff/core")
     parser.add_argument("--core-config", default="signoff/core.toml")
+    parser.add_argument("--schematic-run",
+                        help="the schematic core's signoff run folder, such as build/signoff/schematic")
+    parser.add_argument("--schematic-config", default="signoff/schematic.toml")
     parser.add_argument("--strict", action="store_true", help="fail where a run's commit is unknown")
     options = parser.parse_args()
 
     if options.datasheet:
         configs = [(options.config, options.run, options.prefix)]
+        goal_configs = [(options.config, options.run)]
+        if options.schematic_run:
+            configs.append((options.schematic_config, options.schematic_run, "schematic"))
+            goal_configs.append((options.schematic_config, options.schematic_run))
         if options.core_run:
             configs.append((options.core_config, options.core_run, "core"))
         values = read_values(Path(options.run) / "spec" / "values.csv", netlist_label(options.run))
+        others = [options.schematic_run] if options.schematic_run else []
         blocks = {
-            "run": run_note(options.run, options.core_run, options.strict),
+            "run": run_note(options.run, options.core_run, options.strict, others),
             "figures": figures(configs, options.pending, options.strict),
-            "goal-figures": goal_figures(options.config, options.run, options.strict),
+            "goal-figures": goal_figures(goal_configs, options.strict),
             "by-corner": by_corner(options.config, values),
             "trim-codes": trim_codes(values),
             "trim-flow": trim_flow(options.run),
         }
     elif options.run_note:
-        blocks = {options.tag: run_note(options.run, options.core_run, options.strict)}
+        others = [options.schematic_run] if options.schematic_run else []
+        blocks = {options.tag: run_note(options.run, options.core_run, options.strict, others)}
     elif options.goals:
         blocks = {options.tag: goals(Path(options.run) / "report.json")}
     elif options.by_corner:

@@ -121,4 +121,21 @@ xmsp CS ENV_L GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xmzn GF ENV_L GO VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmzp GF ENV_H GO VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrk GO CZ VSS rppd w=0.5u l=390u                            ; 200 kohm keeps GO from floating with both gates off at power-up
+
+* WIRE LOADS
+* From the drawn core's extraction, each net's total rounded to 5 fF
+xwz CZ VSS cparasitic c=125f
+xwi IBD VSS cparasitic c=120f
+xwd IDET VSS cparasitic c=115f
+xwdb DB VSS cparasitic c=110f
+xwcs CS VSS cparasitic c=95f
+xwf GF VSS cparasitic c=80f
+xwn NR VSS cparasitic c=75f
+xwcp ICOPY VSS cparasitic c=70f
+xwf1 GF1 VSS cparasitic c=65f
+xwgo GO VSS cparasitic c=40f
+xwcc CC VSS cparasitic c=30f
+xwh ENV_H VSS cparasitic c=25f
+xwcb CB VSS cparasitic c=20f
+xwl ENV_L VSS cparasitic c=20f
 .ends jt_det

@@ -63,4 +63,20 @@ xrk3 S3 VSS VSS rhigh w=0.5u l=26.2u                       ; 71 kohm
 * the envelope loop a two-terminal element to cut, and keeps R1T's drain
 * capacitance off B at RF.
 xrs R1T B VSS rppd w=1u l=3.86u                            ; 1 kohm
+
+* WIRE LOADS
+* From the drawn core's extraction, each net's total rounded to 5 fF
+xwg0 G0 VSS cparasitic c=65f
+xws3 S3 VSS cparasitic c=50f
+xws2 S2 VSS cparasitic c=40f
+xwr R1T VSS cparasitic c=35f
+xwlb ILB VSS cparasitic c=35f
+xwg1 G1 VSS cparasitic c=35f
+xws1 S1 VSS cparasitic c=25f
+xws0 S0 VSS cparasitic c=20f
+xwt T VSS cparasitic c=15f
+xwt3 TRIM3 VSS cparasitic c=5f
+xwt2 TRIM2 VSS cparasitic c=5f
+xwt1 TRIM1 VSS cparasitic c=5f
+xwt0 TRIM0 VSS cparasitic c=5f
 .ends jt_lead

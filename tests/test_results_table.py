@@ -142,12 +142,25 @@ def test_missing_row_is_not_run():
 
 
 def test_missing_goal_is_not_run():
-    lines = results_table.goal_figures(CASE / "case.toml", CASE / "run")
+    lines = results_table.goal_figures([(CASE / "case.toml", CASE / "run")])
     goals = cells_of(lines)
     assert goals["model_error"][3:5] == ["not run", "model, schematic"]
     assert goals["model_error"][-1] == "not run"
     assert goals["gain_spread"][3] == "0.7857"
     assert goals["gain_spread"][-1] == "met"
+
+
+def test_goals_of_two_runs_in_one_table():
+    lines = results_table.goal_figures([(CASE / "case.toml", CASE / "run"), (CASE / "case.toml", CASE / "run")])
+    assert len(lines) == 2 + 2 * len(results_table.goals_of(CASE / "case.toml"))
+
+
+def test_configuration_without_include(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "gain"\nfigure = "gain.gain_db"\nmin = 12\n')
+    assert [row["name"] for row in results_table.rows_of(config)] == ["gain"]
+    assert results_table.corners_of(config) == ["tt"]
+    assert results_table.goals_of(config) == []
 
 
 # GARBLED INPUT

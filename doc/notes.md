@@ -223,7 +223,7 @@ The register is eight flip-flops with asynchronous reset: four in the shift chai
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs with the lead's RS among them, and the lead's rows placed above C2 and the detector's MIMs, right of the VCAS bypass: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors RT and RZ. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. Cd is drawn with its top plate down onto B's track, and Ci with its top plate down onto IN1's. The lead's RS sits in the caps row beside Cd, so its B end reaches B's track on an 8 um stub; its R1T end rises 81 um past the MIMs to the lead's channel. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists (build/gds/jt_core.spice, made by `make gds`). The blocks carry no estimated wire loads any more, since the IP is simulated on the extracted core.
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs with the lead's RS among them, and the lead's rows placed above C2 and the detector's MIMs, right of the VCAS bypass: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors RT and RZ. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. Cd is drawn with its top plate down onto B's track, and Ci with its top plate down onto IN1's. The lead's RS sits in the caps row beside Cd, so its B end reaches B's track on an 8 um stub; its R1T end rises 81 um past the MIMs to the lead's channel. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists with their estimated wire loads taken out (build/gds/jt_core.spice, made by `make gds`).
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
