@@ -301,6 +301,18 @@ With every row of the specification met on the extracted core, a reading of the 
      - not built (production trim)
      - not built
      - no, not built
+   * - DR40
+     - blocker
+     - tt, schematic core: injection gain 5.4 dB against 6
+     - xmc written as its eight drawn devices, not one instance with 38.5 ohm of gate resistance; wire loads estimated from the extraction
+     - goal injection_gain_schematic_db (signoff/schematic.toml)
+     - yes, 6.44 dB (twotone, schematic, tt)
+   * - DR41
+     - minor
+     - datasheet: TESTOUT given a 100 uA full scale that the copy never reaches; a trim rule that no pin can run
+     - the pin row and the trim section say what holds
+     - reading of the datasheet
+     - yes
 
 Envelope amplitude at tt
 ------------------------

@@ -41,7 +41,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 | TESTOUT | current output | detector copy when TEST is high, 0.3 V to VDD - 0.5 V |
 | IREF | current input | 100 uA sunk, about 0.86 V |
 | TEST, ENV_EN | logic inputs | VDDD CMOS |
-| TRIM0..TRIM3 | logic inputs | VDDD CMOS, envelope-phase trim code, TRIM3 the MSB; each step leads the envelope; the typical part takes about 1010; may change while the amplifier runs |
+| TRIM0..TRIM3 | logic inputs | VDDD CMOS, envelope-phase trim code, TRIM3 the MSB; each step leads the envelope; the typical part takes about 1010, a code chosen in simulation by the rule of the datasheet's Envelope-phase trim section; may change while the amplifier runs |
 | VDD | supply | 1.4 to 1.6 V |
 | VDDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |

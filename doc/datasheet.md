@@ -23,11 +23,11 @@ Joltra is a 1.95 GHz driver amplifier for the transmitter of an IHP SG13G2 hands
 |---|---|---|---|
 | RFIN | input | VDD | RF input, 50 ohm, AC-coupled, matched from 1.92 to 1.98 GHz |
 | RFOUT | output | VDD | RF output into a 50 ohm load, AC-coupled |
-| TESTOUT | output | VDD | detector copy as a current when TEST is high, 0.3 V to VDD - 0.5 V, 100 uA full scale |
+| TESTOUT | output | VDD | detector copy as a current when TEST is high, 0.3 V to VDD - 0.5 V; it is read at small rises such as that of the -15 dBm test tone, since the copy compresses far below 100 uA and falls again under strong input |
 | IREF | input | VDD | bias reference, 100 uA sunk by the IP at about 0.86 V |
 | TEST | input | VDDD | CMOS logic, high routes the detector copy to TESTOUT |
 | ENV_EN | input | VDDD | CMOS logic, high turns envelope injection on; it may toggle while the amplifier runs |
-| TRIM0..TRIM3 | input | VDDD | CMOS logic, the envelope-phase trim code, TRIM3 the MSB; each step leads the envelope at 5 MHz by 0.5 to 1.3 degrees; the typical part takes about 1010; the code may change while the amplifier runs |
+| TRIM0..TRIM3 | input | VDDD | CMOS logic, the envelope-phase trim code, TRIM3 the MSB; each step leads the envelope at 5 MHz by 0.5 to 1.3 degrees; the typical part takes about 1010, a code chosen in simulation by the rule of the Envelope-phase trim section; the code may change while the amplifier runs |
 | VDD | supply | VDD | amplifier, bias, detector and level-shifter supply |
 | VDDD | supply | VDDD | the digital core's rail, used for the logic inputs only |
 | VSS | ground | | one ground, tied to the substrate once |
@@ -259,7 +259,7 @@ Each row's figure at every corner of the same run. Runs at other conditions, mis
 
 The envelope reaches QA's base DC-coupled, through a lead mirror whose gate sits behind an 11 kohm resistor. The MIMs on that gate make a zero that leads the envelope against the lags of the detector, the mirrors and B, and the code adds unit MIMs from a binary bank, so every step leads the envelope at 5 MHz, by 0.7 to 1.0 degree at tt, up to 1.3 degrees at ss and down to 0.5 degrees at ff. The envelope's amplitude moves by less than 1 dB over the sixteen codes (rows trim_step, trim_monotonic and trim_amplitude). The typical part takes a code near 1010.
 
-A part is trimmed once, at 27 C with VDD at 1.5 V and VDDD at 1.2 V, and keeps its code over temperature and supply. The code is the one whose envelope phase at QA's vbe, for a 5 MHz rise of the detector's current, lies nearest the target -1.55 + 0.046 (p + 2.26) degrees, where p is the phase at code 1000. The target is the phase at which both IM3 sidebands come out alike, measured with two-tone runs on each process at 27 C (doc/trim_study.md). The two-tone bench searches the code in this way in every run and then runs the tones at the corner's own temperature and supply. The target was measured on the previous lead, whose trim lagged, and has not been measured again on this one (see Known limits). The phase then moves from its value at 27 C by up to 1.8 degrees at the hot corners (row trim_drift, on the pending list).
+The code is set once, at 27 C with VDD at 1.5 V and VDDD at 1.2 V, and kept over temperature and supply. The code is the one whose envelope phase at QA's vbe, for a 5 MHz rise of the detector's current, lies nearest the target -1.55 + 0.046 (p + 2.26) degrees, where p is the phase at code 1000. No pin shows this phase, so a part cannot yet be trimmed from its pins. The two IM3 sidebands at 27 C hardly move with the code, and a code chosen by balancing them fails the im3_asym limit at -40 C. The target is the phase at which both IM3 sidebands come out alike, measured with two-tone runs on each process at 27 C (doc/trim_study.md). The two-tone bench searches the code in this way in every run and then runs the tones at the corner's own temperature and supply. The target was measured on the previous lead, whose trim lagged, and has not been measured again on this one (see Known limits). The phase then moves from its value at 27 C by up to 1.8 degrees at the hot corners (row trim_drift, on the pending list).
 
 The codes that the search chose in the run named above, with the sidebands that each run gave:
 
@@ -366,6 +366,7 @@ jt_core as drawn by `layout/jt_core.py`, rendered by `layout/render.py` (`make l
 - The injected envelope is DC-coupled into B, so its average raises QA's bias with the input power, and the mismatch between the gain cell's two quiescent halves reaches B as a DC offset.
 - The depth of the injection follows the gain cell's law of about T^0.5, so it is deep at the cold corners and shallow at the hot ones; the trim's phase drifts by up to 1.8 degrees from 27 C at ss_hot.
 - The trim's target is the one measured on the previous lead; `make trim-study` has not been run again on this netlist.
+- The trim rule reads the envelope's phase at QA's vbe, which no pin shows, so a part cannot yet be trimmed from its pins. The sidebands at 27 C hardly move with the code, and a code chosen by balancing them fails the im3_asym limit at -40 C.
 - The IMD model is third order and compared with the transistors at tt only. It leaves out the cascode's charges and the electrothermal terms at 5 MHz (the model note gives its omissions).
 - The two-tone bench runs at a fixed 20 ps step, which moves IM3 by up to 0.28 dB at ff_cold against a 4 ps reference (step study in the design review).
 - The trim register's route is judged by the router's own violation count, taken before the fill cells are placed. KLayout's DRC and LVS of its GDS are not run, and the flow's `make lvs` fails as installed.
