@@ -466,3 +466,36 @@ The depth r spans 0.30 (ss_hot) to 0.99 (ff_cold) on the old lead, and a law of 
 | the same with the VBE over rppd current into both diodes | 1.38 |
 
 None comes near. The VBE over rppd current of the second and fourth rows changed the gain but not its temperature law, and we have not found why. A squared-PTAT tail from a translinear squarer, which the plan names, was not built. The injection-gain goals at the hot corners and the depth window stay on the pending list.
+
+## Injection gain on the schematic core
+
+The specification judges the injection gain on schematic transistors, while every two-tone row ran on the extracted core. Run on the schematic core as it stood (the blocks without wire loads), the two-tone bench at tt gave IMR3 51.70 dBc with injection and 46.32 dBc without, 5.38 dB against the 6 dB that the specification asks, at code 0111 (twotone, schematic, commit 3a8bcf4 with the probe fix below, 168 s of analysis time a run).
+
+- **Probes by the extraction's names.** The benches drove and read CS, DB, R1T and T by the names that the extraction writes (xdet_cs and so on). On the schematic the search's current then went into a floating node, its phase read 0 and it chose 0000. Each bench now joins the schematic's name to the extraction's with a 0 V source, so the same deck runs on either netlist.
+- **One cascode instance against eight.** The schematic wrote xmc as one 1600 um device with ng = 40, and the drawing has eight 200 um devices with ng = 5. LVS merges both alike, but the kit's PSP card gives the single instance 38.5 ohm of gate resistance and each of the eight 7.9 ohm, about 1 ohm together (operating point of the device alone at tt, VGS 0.87 V); gm, the capacitances and the current are the same. The extra resistance in the cascode's gate cost 0.7 dB of gain at 1.95 GHz and raised the fixed IM3 term by about 3.8 dB, so the injected term covered less of it. xmc is now written as the eight drawn devices.
+- **Wire loads.** The blocks had lost their estimated wire loads when the core was drawn. They are back, each net's total from the drawn core's extraction rounded to 5 fF, with the couplings between QA's and the cascode's nets (C to OUT 90 fF, C to E 40 fF, C to CG 35 fF, OUT to CG 30 fF, B to E 30 fF) written between those nets. LVS takes the blocks without them. With the loads, the envelope's phase at QA's vbe at code 1000 moves from -0.24 to -2.96 degrees (the extracted core: -3.54, envphase at tt), and the search takes 1010 as on the extracted core.
+
+| jt_core netlist | gain at 1.95 GHz (dB) | IMR3 on / off (dBc) | injection gain (dB) | code |
+|---|---|---|---|---|
+| schematic as it stood: one xmc instance, no wire loads | 14.04 | 51.70 / 46.32 | 5.38 | 0111 |
+| one xmc instance, with wire loads | 13.71 | 48.13 / 44.58 | 3.55 | 1010 |
+| xmc as drawn, no wire loads | 14.75 | 62.04 / 50.15 | 11.89 | 0111 |
+| xmc as drawn, with wire loads (kept) | 14.52 | 55.83 / 49.39 | 6.44 | 1010 |
+| extracted core | 14.70 | 56.93 / 50.19 | 6.73 | 1010 |
+
+Gain from the gain bench and IMR3 from the two-tone bench, both at tt with jt_bias and jt_tmux schematic. The extracted figures are from the CI run of 8b93826, and the kept schematic's two-tone figures from `signoff run signoff/schematic.toml` at commit 348039d. The extracted netlist is unchanged, since the drawing already had the eight devices. Without wire loads the schematic cancels far deeper than the drawn core, and its loads on the detector and lead nodes set the envelope's depth and phase, so the depth was not moved: both netlists now sit between 6.4 and 6.8 dB at tt.
+
+Every row of signoff/joltra.toml was then run once on the kept schematic core (a copy of the configuration with jt_core from its blocks and their wire loads, the faults left out, commit 348039d; jt_bias and jt_tmux schematic as always). It fails where the extracted core fails and the pending list says so: env_dc_shift_mm (1.59 % at sample 6), trim_drift (-1.85 degrees at ss_hot), im3_asym_20m (1.81 dB) and the injection-gain goals at 20 MHz (3.87 dB), ss_hot (2.72 dB) and ff_hot (4.62 dB). The model bench cannot run there, because its decks read the extraction's names. Every other row holds:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| IMR3, worse sideband (dBc) | 55.83 | 57.32 | 46.62 | 58.31 | 55.58 |
+| split (dB) | 0.14 | 0.51 | 0.03 | 0.06 | 0.14 |
+| IMR3 with injection off (dBc) | 49.39 | 47.19 | 43.90 | 51.88 | 50.96 |
+| settle (ns) | 450 | 640 | 370 | 400 | 430 |
+| trim code | 1010 | 1001 | 1001 | 1011 | 1011 |
+| gain at 1.95 GHz (dB) | 14.52 | 14.38 | 12.91 | 15.63 | 14.52 |
+| vce_max (V) | 0.925 | 0.840 | 0.757 | 0.967 | 0.882 |
+| op1db (dBm) | 4.62 | 3.24 | 1.85 | 5.26 | 4.16 |
+
+Over the eight samples at tt IMR3 is 55.08 to 56.95 dBc and the split at most 0.26 dB. One code either side of the chosen one splits 0.13 and 0.96 dB at ss_cold and 0.43 dB at ff_cold. Quiescent current is 8.217 mA, the test-pin spread goals read 0.834 and 1.156, and the band at tt gives 6.10 and 7.30 dB of injection gain at 2.5 and 10 MHz. The stretch row op1db reads 1.85 dBm at ss_hot on the schematic against 2.50 dBm on the extracted core, which the specification names for it. p1db took 574 to 662 s of analysis time a run and twotone about 165 s, with eight runs on the machine.
