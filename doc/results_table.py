@@ -363,7 +363,7 @@ def spread(row, found):
 
 def conditions(row, corners):
     places = row.get("corners") or (["tt"] if row.get("samples") else corners)
-    text = "every corner" if places == corners else ", ".join(places)
+    text = "every corner" if places == corners and len(corners) > 1 else ", ".join(places)
     for name, value in row.get("at", {}).items():
         text += f", {value:g} C" if name == "temp" else f", {name} = {value}"
     if row.get("samples"):
