@@ -163,6 +163,12 @@ def test_configuration_without_include(tmp_path):
     assert results_table.goals_of(config) == []
 
 
+def test_conditions_name_a_lone_corner():
+    assert results_table.conditions({"name": "gain"}, ["tt"]) == "tt"
+    assert results_table.conditions({"name": "gain"}, ["tt", "ss"]) == "every corner"
+    assert results_table.conditions({"name": "gain", "at": {"env": 0}}, ["tt"]) == "tt, env = 0"
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("text", [
