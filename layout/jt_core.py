@@ -107,7 +107,8 @@ def interleave(names, rows):
     return [["qdummy"] + sequence[i:i + size] + ["qdummy"] for i in range(0, total, size)]
 
 
-# Rows from the bottom up; an entry is an instance name, "ptap" or "ntap".
+# Rows from the bottom up; an entry is an instance name, "ptap", "ntap" or "tie"
+# (a substrate tie as tall as the cascode's fingers, LU.b).
 # A row mirrored in y ("flip") turns its pins the other way.
 DET_ROWS = interleave(["qd", "qs", "qz", "qrd", "qrc", "qcb"], 4)
 # Every bit of the trim bank is centred on the middle unit, so that a linear
@@ -127,7 +128,10 @@ ROWS = [
     ("det3", True, DET_ROWS[2]),
     ("det4", False, DET_ROWS[3][::-1]),
     ("qa1", False, ["qa"] * QA_FIRST_ROW),
-    ("mc", False, ["mc"] * count("mc") + ["rg"]),
+    # A tie on each side of every cascode device keeps each part of its 40 um fingers
+    # within 5.5 um of a substrate tie (tie_reach; LU.b asks 20 um). The QA rings above
+    # and below the row alone would leave the fingers' middles 27.5 um from one.
+    ("mc", False, ["tie"] + ["mc", "tie"] * count("mc") + ["rg"]),
     ("qa2", True, ["qa"] * (count("qa") - QA_FIRST_ROW)),
     ("caps", False, ["cvcas"] * count("cvcas") + ["c2", "rsb", "cd", "ci", "ch1", "ch2"]),  # RS beside Cd, on B's track
     ("trim_switches", False, ["ptap", "ms0", "ms1", "ms2", "ms3", "ptap", "rk0", "rk1", "rk2", "rk3"]),
@@ -352,7 +356,7 @@ class NullDrawing(Drawing):
 GAP = {"npn13G2": 0.0, "nmosHV": 1.0, "pmosHV": 1.0, "rppd": 1.5, "rhigh": 1.5, "cmim": 3.0, "ptap1": 1.0, "ntap1": 2.5}
 
 
-def place_rows(groups, ptap, ntap):
+def place_rows(groups, ptap, ntap, tie):
     """Instances of every row with their x origin, in table order."""
     used = {name: 0 for name in groups}
     rows = []
@@ -361,8 +365,9 @@ def place_rows(groups, ptap, ntap):
         cursor = starts.get(ROW_ALIGN.get(row_name), 0.0)
         items = []
         for entry in entries:
-            if entry in ("ptap", "ntap"):
-                dev, nets, name = (ptap, {"1": "VSS"}, entry) if entry == "ptap" else (ntap, {"1": "VDD"}, entry)
+            if entry in ("ptap", "ntap", "tie"):
+                dev, nets = {"ptap": (ptap, {"1": "VSS"}), "ntap": (ntap, {"1": "VDD"}), "tie": (tie, {"1": "VSS"})}[entry]
+                name = entry
             else:
                 dev, nets, _ = groups[entry]
                 used[entry] += 1
@@ -410,9 +415,35 @@ def wire_row(draw, row, y0, real):
             pins += rppd_wiring(draw, dev, nets, x0, y0, sign)
         elif dev.pcell == "cmim":
             pins += mim_wiring(draw, dev, nets, x0, y0, sign, entry in ROW_FLIPPED_CAPS)
+        elif entry == "tie":
+            pass  # joined on Metal1 to the QA rows' ring ties by tie_links
         else:
             pins += tap_pin(draw, x0, y0, nets["1"], sign)
     return pins, strips, (min(lows), max(highs))
+
+
+def tie_links(draw, rows, row_y):
+    """Metal1 from each tie of the cascode row to the VSS ring strips of the QA rows below and above it.
+
+    The links cross only the channels' Metal2 stubs and Metal3 tracks.
+    """
+    names = [r[0] for r in rows]
+    mc = names.index("mc")
+    y_mc = row_y[mc]
+    edges = []
+    for index in (names.index("qa1"), names.index("qa2")):
+        _, sign, items = rows[index]
+        dev = items[0][2]
+        ring = [b for b in dev.boxes[ACTIV] if b[3] - b[1] > 5][0]
+        side = ring[3] - 0.25 if (index < mc) == (sign > 0) else ring[1] + 0.25  # the ring strip facing the cascode
+        edges.append(row_y[index] + sign * side)
+    for _, entry, dev, _, x0 in rows[mc][2]:
+        if entry != "tie":
+            continue
+        metal = dev.boxes[M1][0]
+        x = x0 + (metal[0] + metal[2]) / 2
+        draw.rect(M1, x - 0.25, edges[0], x + 0.25, y_mc + metal[1] + 0.5, "VSS")
+        draw.rect(M1, x - 0.25, y_mc + metal[3] - 0.5, x + 0.25, edges[1], "VSS")
 
 
 def merge_strips(strips):
@@ -455,7 +486,9 @@ def build():
             groups[name] = (device(pcell, params), nets, count)
     ptap = device("ptap1", {})
     ntap = device("ntap1", {"w": "1u", "l": "1u"})
-    rows = place_rows(groups, ptap, ntap)
+    mc = groups["mc"][0].params
+    tie = device("ptap1", {"w": "0.78u", "l": f"{float(mc['w'][:-1]) / mc['ng']:g}u"})  # one finger's height
+    rows = place_rows(groups, ptap, ntap, tie)
 
     # VERTICAL PLACEMENT
     # Each row is first wired at y = 0 to learn its pins and extent; the
@@ -518,6 +551,8 @@ def build():
                 elements.setdefault(net, []).append((layer, x0, y + shift, 0.6))
             else:
                 elements.setdefault(net, []).append((layer, x0, y, width))
+    tie_links(draw, rows, row_y)
+
     # STUBS: spare stubs give way to any stub closer than 0.8 um in the same channel
     kept = {}
     reached = set()
@@ -687,9 +722,39 @@ def check(draw):
     return problems
 
 
+def tie_reach(path, step=0.5, limit=20.0):
+    """Distance in which every part of the N+ active outside NWell has a substrate tie (LU.b asks 20 um).
+
+    Ties grow by step at a time with cut corners, as the kit's deck grows them; the kit's
+    deck then flags only N+ regions that no grown tie touches, so a long finger with a tie
+    near one end passes there. Here each part of the region must be reached.
+    """
+    layout = kdb.Layout()
+    layout.read(path)
+    top = layout.cell("jt_core")
+
+    def layer(number, datatype=0):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+    activ, psd = layer(*ACTIV), layer(14)
+    pwell = kdb.Region(top.bbox()) - layer(46, 21) - layer(*NWELL)
+    n_active = (activ - psd - layer(7, 21)) & pwell
+    reached = (activ & psd & pwell).merged()
+    distance = 0.0
+    while not (n_active - reached).is_empty():
+        if distance >= limit + step:
+            return None
+        reached = reached.sized(int(step * 1000), int(step * 1000), 1)
+        distance += step
+    return distance
+
+
 if __name__ == "__main__":
     drawing, geometry = build()
     emitter, ground = straps(geometry)
     area = sum((b[2] - b[0]) * (b[3] - b[1]) for layer, b, net in drawing.shapes if net == "B")
     print(f"emitter strap {emitter:.4f} nH, ground strap {ground:.4f} nH, B drawn metal {area:.0f} um2")
-    sys.exit(1 if check(drawing) else 0)
+    reach = tie_reach(f"{OUT_DIR}/jt_core.gds")
+    print(f"every part of the N+ active is within {reach} um of a substrate tie" if reach is not None and reach <= 20
+          else "N+ active over 20 um from a substrate tie (LU.b)")
+    sys.exit(1 if check(drawing) or reach is None or reach > 20 else 0)

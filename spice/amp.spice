@@ -40,12 +40,12 @@ xcvcas VCAS VSS cap_cmim w=80u l=80u                       ; 9.6 pF, three times
 * From the drawn core's extraction, each net's total rounded to 5 fF. The
 * couplings between QA's and the cascode's nets are written between them.
 xwb B VSS cparasitic c=70f
-xwc C VSS cparasitic c=85f
+xwc C VSS cparasitic c=95f
 xwe E VSS cparasitic c=65f
 xwg CG VSS cparasitic c=80f
-xwo OUT VSS cparasitic c=10f
+xwo OUT VSS cparasitic c=15f
 xwv VCAS VSS cparasitic c=60f
-xwco C OUT cparasitic c=90f                                ; sidewall of the cascode's source and drain strips
+xwco C OUT cparasitic c=85f                                ; sidewall of the cascode's source and drain strips
 xwce C E cparasitic c=40f
 xwcg C CG cparasitic c=35f
 xwog OUT CG cparasitic c=30f
