@@ -313,6 +313,12 @@ With every row of the specification met on the extracted core, a reading of the 
      - the pin row and the trim section say what holds
      - reading of the datasheet
      - yes
+   * - DR42
+     - major
+     - drawn core, LU.b: the cascode fingers' middles 27.5 um from a substrate tie; the kit's deck passes them
+     - a ptap1 as tall as the fingers beside every cascode device, on Metal1 to QA's rings
+     - tie_reach in ``make gds``; fault cascode_ties_removed (signoff/core.toml)
+     - yes, every part within 5.5 um (make gds)
 
 Envelope amplitude at tt
 ------------------------

@@ -257,9 +257,9 @@ make trim-flow  # the register through the stock flow, OpenSTA and the gate-leve
 
 ## Sign-off
 
-`signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure, and runs the trim register's two command benches once: trim_rtl (the register's testbench in Icarus) and trim_flow (the stock OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, and the testbench again on the routed netlist); `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone; `signoff run signoff/schematic.toml` runs the two-tone bench at tt, injection on and off, with jt_core from its blocks' SPICE and their estimated wire loads, for the injection gain that the specification judges on schematic transistors. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
+`signoff` is a tool the project needs and does not contain. `signoff run signoff/joltra.toml` simulates every bench at every corner and mismatch sample that the locked limits name and judges each figure, and runs the trim register's two command benches once: trim_rtl (the register's testbench in Icarus) and trim_flow (the stock OpenROAD flow through detailed route, OpenSTA at the slow and fast Liberty, and the testbench again on the routed netlist); `signoff run signoff/core.toml` runs KLayout DRC, LVS and extraction on the drawn core and judges its gain alone (the kit's deck flags N+ active under LU.b only where no part of it lies within 20 um of a substrate tie, so `make gds` asks it of each part and stops the build otherwise); `signoff run signoff/schematic.toml` runs the two-tone bench at tt, injection on and off, with jt_core from its blocks' SPICE and their estimated wire loads, for the injection gain that the specification judges on schematic transistors. The last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` is a failure. The limits files `signoff/joltra.limits.toml` and `signoff/core.limits.toml` are exact copies of the locked specification limits and are never edited here.
 
-The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), the two-tone rows at 2.5, 10 and 20 MHz spacing with injection on and off and their injection-gain goals (imr3_2m5, im3_asym_2m5, imr3_off_2m5 and the same at 10m and 20m), injection on and off at each corner with an injection-gain goal at each (imr3_on_ss_cold, imr3_off_ss_cold and so on), the split one code either side of the chosen one at ss_cold and ff_cold (im3_asym_code_step), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes, and trim_gain_shift and trim_s11_shift from the gain bench at codes 0000 and 1111), the code that the two-tone search chose (trim_code and trim_code_mm, printed), the trim register's bench on the routed netlist with the slow and the fast delays (gate_failures, gate_checks, gate_unknowns), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step), the trim register's output register reset written as synchronous (trim_sync_reset, caught by trim_failures) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS).
+The project adds rows of its own in `signoff/joltra.toml`: the envelope phase at QA's vbe (env_phase), the two-tone rows at 2.5, 10 and 20 MHz spacing with injection on and off and their injection-gain goals (imr3_2m5, im3_asym_2m5, imr3_off_2m5 and the same at 10m and 20m), injection on and off at each corner with an injection-gain goal at each (imr3_on_ss_cold, imr3_off_ss_cold and so on), the split one code either side of the chosen one at ss_cold and ff_cold (im3_asym_code_step), B's 5 MHz pole (b_pole), the change of QA's current with ENV_EN at rest (env_dc_shift, and under mismatch) and while it toggles under two tones (env_toggle), stability from 0.5 to 10 GHz (stability_band, stability_band_prime), the bias loop's margins (bias_pm, bias_gm), the envelope loop's gain (env_loop), start-up from power-up (startup, startup_swapped, startup_settle), the envelope-phase trim at every corner (trim_step, trim_monotonic, trim_amplitude and trim_drift, from the trim bench's AC runs at all sixteen codes, and trim_gain_shift and trim_s11_shift from the gain bench at codes 0000 and 1111), the code that the two-tone search chose (trim_code and trim_code_mm, printed), the trim register's bench on the routed netlist with the slow and the fast delays (gate_failures, gate_checks, gate_unknowns), and the IMD model's own injection gain at tt (model_injection_gain). Planted faults in `tests/faults/` are applied to copies by signoff's faults check: Rb ten times too long (rb_decimal, caught by b_pole), the detector's bias ten times too large (ibd_decimal, caught by model_injection_gain), the trim pins wired into the core in reverse bit order (trim_reversed, caught by trim_step), the trim register's output register reset written as synchronous (trim_sync_reset, caught by trim_failures) and, on the drawn core, a detector mirror device drawn with its gate on the wrong net (mpc_gate_on_go, caught by LVS) and the cascode row drawn without its substrate ties (cascode_ties_removed, caught by the layout script's tie check, which `make gds` runs).
 
 ## Pending
 

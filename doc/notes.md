@@ -223,7 +223,7 @@ The register is eight flip-flops with asynchronous reset: four in the shift chai
 
 ## Drawn core
 
-The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with its gate resistor at the row end, QA again mirrored, the MIMs with the lead's RS among them, and the lead's rows placed above C2 and the detector's MIMs, right of the VCAS bypass: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors RT and RZ. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. Cd is drawn with its top plate down onto B's track, and Ci with its top plate down onto IN1's. The lead's RS sits in the caps row beside Cd, so its B end reaches B's track on an 8 um stub; its R1T end rises 81 um past the MIMs to the lead's channel. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists with their estimated wire loads taken out (build/gds/jt_core.spice, made by `make gds`).
+The core is drawn by layout/jt_core.py from the kit's PCells (`make gds`). Devices sit in rows, each pin leaves on a vertical stub (Metal2, or Metal5 and TopMetal1 for the MIMs) into the channel above or below its row, every net has one Metal3 track per channel, and nets that reach more than one channel meet on Metal4 spines at the left edge. The lead's own nets (G0, G1, R1T, T and the trim bank's plates S0 to S3) meet on spines at the lead block's left edge instead, above the caps row. From the bottom up the rows are the detector's rppd resistors (RS, RR, the bent held-gate resistors and the two bent keepers), the injection select's nMOS, the detector's pMOS (dark replica diode, mirror, the test copy's cascode and its bias diode, and the select's pMOS), four detector rows, QA (8 x Nx=8), the cascode (8 x 200 um) with a substrate tie on each side of every device and its gate resistor at the row end, QA again mirrored, the MIMs with the lead's RS among them, and the lead's rows placed above C2 and the detector's MIMs, right of the VCAS bypass: the trim switches and rhigh keepers, the trim bank (three rows of five 9 um units, each bit centred on the middle unit), the mirror's pMOS, the gain cell and the rppd resistors RT and RZ. QA is split into two rows of eight on either side of the cascode, which halves the emitter, base and collector runs against one row of sixteen. QS, the dark replica QZ, the base-voltage device, the replicas and the cascode bias device QCB are interleaved evenly across the four detector rows (17 devices in each of the first three rows and 14 in the last), with a dummy at each row end. The gain cell's npn sit in one row: QL1 and QL2, then QG2, QG1 and QG3, so that QG1 (Nx=8) is centred between the two Nx=4 devices of its complement. Its emitters are two nets in one row, so T's strip leaves for its spine on a Metal3 link 2 um above the row centre, clear of the VSS strip of QL1 and QL2. Cd is drawn with its top plate down onto B's track, and Ci with its top plate down onto IN1's. The lead's RS sits in the caps row beside Cd, so its B end reaches B's track on an 8 um stub; its R1T end rises 81 um past the MIMs to the lead's channel. QA's emitters are joined by Metal4 and Metal5 planes, 2 um wide over the emitter strips of both QA rows so that they stay off the base and collector strips, and by a 12 um bridge across the cascode. E is labelled on the bridge. LVS compares against the three block netlists with their estimated wire loads taken out (build/gds/jt_core.spice, made by `make gds`).
 
 Strap estimates, from the drawn geometry with the partial inductance of a flat strap, L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) nH with l in mm:
 
@@ -267,6 +267,7 @@ Mutual inductance is ignored. Both straps are in series with Le, as xstrap (0.08
 | 40 of 40 um (8 x ng 5) | 14.83 | 14.75 | 13.21 | 15.98 | 14.78 |
 
   Both lose more than 0.1 dB at some corner (0.22 dB at ss_cold with 40 fingers, 0.15 dB with 80), and the taller cascode row lengthens the emitter bridge (strap estimate 0.082 nH with 40 fingers, 0.070 nH with 80). Stability was unchanged. The drawing keeps 160 fingers of 10 um, so transients on the extracted core stay about three times slower than on the schematic.
+- **Substrate ties in the cascode row.** Each cascode device's fingers are 40 um tall, and without ties in the row the nearest are QA's rings above and below it, which leaves the middles of the fingers 27.5 um from a tie against the 20 um of LU.b. The kit's deck grows the ties by 20 um and flags only an N+ region that no grown tie touches, so it passes such a row. A ptap1 as tall as the fingers stands on each side of every cascode device, joined on Metal1 to QA's rings above and below the row. The script's tie_reach, which `make gds` runs on the written GDS, grows the ties in 0.5 um steps as the deck does but asks that each part of the N+ active be reached: every part lies within 5.5 um, and the build stops past 20 um. The planted fault cascode_ties_removed (signoff/core.toml) draws the row without its ties and must stop the build. The ties lie between the neighbouring devices' drain and source strips, so the extraction gives C 87.3 fF to VSS, OUT 15.6 fF to VSS and C to OUT 83.2 fF, where the row without ties gave 79.3, 8.8 and 88.5 fF (`signoff extract signoff/core.toml`); the schematic's estimated loads follow (95 fF on C, 15 fF on OUT, 85 fF between them). The cell's outline did not change. The two-tone bench at tt, injection on and off, gives 56.94 / 50.19 dBc on the extracted core (6.75 dB of injection gain; 56.93 / 50.19 without the ties) and 55.79 / 49.37 dBc on the schematic core with these loads (6.42 dB; 55.83 / 49.39 before), code 1010 on both (twotone, tt, commit 4b5fd1b, 424 to 427 s of analysis a run on the extracted core and 336 to 343 s on the schematic, four runs on the machine at once).
 - **Probes by hierarchical name.** envphase and loop named nodes inside jt_det and jt_lead (xcore.xdet.cs, xcore.xdet.db, xcore.xlead.r1t). The extracted core is flat, so those names became new, unconnected nodes and the runs gave no value. The probes now use the extracted names (xcore.xdet_cs, xcore.xdet_db, xcore.xlead_r1t).
 - **No zero-supply operating point at the cold corners.** On the extracted core, idle failed at ss_cold and ff_cold (singular matrix, gmin and source stepping failed) and so did startup at ss_cold, while tt, ss_hot and ff_hot converged. The netlist that signoff writes holds QRD, QRC and the dummies as one npn13g2 with nx=8 each; written back as eight devices each, the same deck converged, and more gmin and source steps or rshunt did not help. Every bench that powers up from 0 V (twotone, idle, startup) now starts its transient from all nodes at 0 V with uic, which is the state the rails start from, so no zero-supply operating point is solved. With it idle converges at ss_cold and ff_cold (7.68 and 8.00 mA) and startup at ss_cold (settled in 607 ns) on signoff's own netlist.
 
@@ -473,7 +474,7 @@ The specification judges the injection gain on schematic transistors, while ever
 
 - **Probes by the extraction's names.** The benches drove and read CS, DB, R1T and T by the names that the extraction writes (xdet_cs and so on). On the schematic the search's current then went into a floating node, its phase read 0 and it chose 0000. Each bench now joins the schematic's name to the extraction's with a 0 V source, so the same deck runs on either netlist.
 - **One cascode instance against eight.** The schematic wrote xmc as one 1600 um device with ng = 40, and the drawing has eight 200 um devices with ng = 5. LVS merges both alike, but the kit's PSP card gives the single instance 38.5 ohm of gate resistance and each of the eight 7.9 ohm, about 1 ohm together (operating point of the device alone at tt, VGS 0.87 V); gm, the capacitances and the current are the same. The extra resistance in the cascode's gate cost 0.7 dB of gain at 1.95 GHz and raised the fixed IM3 term by about 3.8 dB, so the injected term covered less of it. xmc is now written as the eight drawn devices.
-- **Wire loads.** The blocks had lost their estimated wire loads when the core was drawn. They are back, each net's total from the drawn core's extraction rounded to 5 fF, with the couplings between QA's and the cascode's nets (C to OUT 90 fF, C to E 40 fF, C to CG 35 fF, OUT to CG 30 fF, B to E 30 fF) written between those nets. LVS takes the blocks without them. With the loads, the envelope's phase at QA's vbe at code 1000 moves from -0.24 to -2.96 degrees (the extracted core: -3.54, envphase at tt), and the search takes 1010 as on the extracted core.
+- **Wire loads.** The blocks had lost their estimated wire loads when the core was drawn. They are back, each net's total from the drawn core's extraction rounded to 5 fF, with the couplings between QA's and the cascode's nets (C to OUT 90 fF, C to E 40 fF, C to CG 35 fF, OUT to CG 30 fF, B to E 30 fF) written between those nets. These are the loads of the runs in this section; with the cascode's substrate ties C carries 95 fF, OUT 15 fF and C to OUT 85 fF (see Drawn core). LVS takes the blocks without them. With the loads, the envelope's phase at QA's vbe at code 1000 moves from -0.24 to -2.96 degrees (the extracted core: -3.54, envphase at tt), and the search takes 1010 as on the extracted core.
 
 | jt_core netlist | gain at 1.95 GHz (dB) | IMR3 on / off (dBc) | injection gain (dB) | code |
 |---|---|---|---|---|
