@@ -306,7 +306,7 @@ With every row of the specification met on the extracted core, a reading of the 
      - tt, schematic core: injection gain 5.4 dB against 6
      - xmc written as its eight drawn devices, not one instance with 38.5 ohm of gate resistance; wire loads estimated from the extraction
      - goal injection_gain_schematic_db (signoff/schematic.toml)
-     - yes, 6.44 dB (twotone, schematic, tt)
+     - yes, 6.42 dB (twotone, schematic, tt, CI run of a6bed1f)
    * - DR41
      - minor
      - datasheet: TESTOUT given a 100 uA full scale that the copy never reaches; a trim rule that no pin can run
@@ -318,7 +318,7 @@ With every row of the specification met on the extracted core, a reading of the 
      - drawn core, LU.b: the cascode fingers' middles 27.5 um from a substrate tie; the kit's deck passes them
      - a ptap1 as tall as the fingers beside every cascode device, on Metal1 to QA's rings
      - tie_reach in ``make gds``; fault cascode_ties_removed (signoff/core.toml)
-     - yes, every part within 5.5 um (make gds)
+     - yes, every part within 5.5 um (make gds, commit 4b5fd1b)
 
 Envelope amplitude at tt
 ------------------------
